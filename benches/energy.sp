@@ -1,0 +1,37 @@
+* energy: supply energy per read, whole macro, whole clock cycles.
+* Rows 0..3 get the checkerboard; row 3 is read to set the pairs; rows 0..3 are read twice over (each read switches
+* every bit and changes the address: the switch reads); then rows 1, 3, 1, 3, .. (stride 2: same data, new address
+* each time: the hold reads), 8 of each.
+* Energy is the integral of v(VDD) times the current into the macro's VDD pin, over each whole cycle and over its
+* high phase alone; the bench's drivers and loads are on vlogic and not counted.
+* Raw lines for benches/measure.py energy: per cycle, whole-cycle and high-phase energy in joules.
+.param tper=10n thi=5n th=1n tedge=100p t0=4n
+.csparam tper={tper}
+.csparam thi={thi}
+.csparam t0={t0}
+Vsrc vsrc 0 pwl(0 0 1n {vdd})
+Rs vsrc vs {rsupply}
+Ls vs vs2 {lsupply}
+Vi vs2 VDD 0
+Vlogic VLOGIC 0 pwl(0 0 1n {vlogic})
+.include stim/energy.inc
+.include dut.inc
+.control
+save v(vdd) i(vi)
+let tstop = t0 + ncycles*tper
+tran 100p $&tstop
+let pw = v(vdd)*i(vi)
+let k = 1
+while k < ncycles
+  let ta = t0 + k*tper
+  let tb = ta + tper
+  let th = ta + thi
+  let ew = -1
+  let eh = -1
+  meas tran ew integ pw from=$&ta to=$&tb
+  meas tran eh integ pw from=$&ta to=$&th
+  echo "@e $&k $&ew $&eh"
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,374 @@
+#!/usr/bin/env python3
+"""Figures of the benches, from the raw lines a deck printed.
+
+A deck gathers raw numbers with ngspice's meas (samples, crossing times, window extremes, integrals) and echoes
+them as '@TAG field ...' lines; this script, run by signoff as the bench's post script, reads them from
+$SIGNOFF_DIR/run.log (or a file named on the command line), decides which cycles and bits count from the
+bench's stimulus sequence (benches/gen_stimulus.py), and prints the figures as 'name = number'.
+
+    python3 benches/measure.py BENCH [RUN_LOG]
+
+A raw line that is missing, garbled or not a number stops it with exit 1: a figure it can't decide is never
+printed. A read that should switch a bit and doesn't gives a failing figure with a line saying which bit.
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gen_stimulus as stim  # noqa: E402
+
+BITS = stim.BITS
+MISSING = 1e3   # a time figure for an edge that never came: fails every row it meets
+
+
+class MeasureError(Exception):
+    pass
+
+
+def parse(text):
+    """Raw lines '@TAG f1 f2 ...' -> {TAG: [tuple of floats, ...]}; anything unparsed after '@' fails."""
+    raw = {}
+    for n, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line.startswith("@"):
+            continue
+        parts = line[1:].split()
+        if not parts:
+            raise MeasureError(f"line {n}: empty raw line")
+        tag = parts[0]
+        try:
+            vals = tuple(float(p) for p in parts[1:])
+        except ValueError:
+            raise MeasureError(f"line {n}: not a number in {line!r}")
+        if any(math.isnan(v) for v in vals):
+            raise MeasureError(f"line {n}: nan in {line!r}")
+        raw.setdefault(tag, []).append(vals)
+    return raw
+
+
+def one(raw, tag):
+    rows = raw.get(tag)
+    if not rows or len(rows) != 1 or len(rows[0]) != 1:
+        raise MeasureError(f"expected one '@{tag} value' line")
+    return rows[0][0]
+
+
+def table(raw, tag, nkeys):
+    """Rows '@TAG k1 .. kn v...' -> {(k1..kn) or k1: value or (values...)}; duplicated keys fail."""
+    out = {}
+    for row in raw.get(tag, []):
+        if len(row) <= nkeys:
+            raise MeasureError(f"@{tag}: short line {row}")
+        key = tuple(int(round(x)) for x in row[:nkeys])
+        if nkeys == 1:
+            key = key[0]
+        if key in out:
+            raise MeasureError(f"@{tag}: {key} given twice")
+        out[key] = row[nkeys:] if len(row) - nkeys > 1 else row[nkeys]
+    return out
+
+
+def expected_reads(seq):
+    """For each read cycle k: (row, word it should return, word the previous read left on the pairs or None)."""
+    mem = {}
+    reads = {}
+    last = None
+    for k, (op, row, word) in enumerate(seq):
+        if op == "W":
+            mem[row] = word
+        elif op == "R":
+            if row not in mem:
+                raise MeasureError(f"cycle {k} reads row {row} before any write")
+            reads[k] = (row, mem[row], last)
+            last = mem[row]
+    return reads
+
+
+def bit(word, b):
+    return (word >> b) & 1
+
+
+def count_bit_errors(seq, samples, vdd, tol=0.1, out=None):
+    """Bits read wrong: a sample not within tol*vdd of the expected rail. samples: {(k, b): v}."""
+    errors = 0
+    for k, (row, word, _) in sorted(expected_reads(seq).items()):
+        for b in range(BITS):
+            if (k, b) not in samples:
+                raise MeasureError(f"no sample of Q{b} in cycle {k}")
+            v = samples[(k, b)]
+            want = bit(word, b) * vdd
+            if abs(v - want) > tol * vdd:
+                errors += 1
+                if out is not None:
+                    out.append(f"miss: cycle {k} row {row} bit {b}: {v:.3f} V, expected {want:.3f} V")
+    return errors
+
+
+def unselected_wwl_peak(seq, peaks):
+    """Highest write wordline outside its own write cycles. peaks: {(k, r): max of WWLr in cycle k}."""
+    worst = None
+    for k, (op, row, _) in enumerate(seq):
+        if op == "stop":
+            break
+        for r in range(stim.ROWS):
+            if op == "W" and r == row:
+                continue
+            if (k, r) not in peaks:
+                raise MeasureError(f"no peak of WWL{r} in cycle {k}")
+            if worst is None or peaks[(k, r)] > worst:
+                worst = peaks[(k, r)]
+    if worst is None:
+        raise MeasureError("no write wordline peaks")
+    return worst
+
+
+def switch_times(seq, clk, crossings, cycles, out=None):
+    """Clock 50% to Q 50% for every bit that a read in `cycles` switches; the worst, and each cycle's worst.
+    clk: {k: rise time}; crossings: {(k, b): first Q crossing after that rise, or a negative number if none}."""
+    reads = expected_reads(seq)
+    worst = None
+    per_cycle = {}
+    for k in cycles:
+        if k not in reads:
+            raise MeasureError(f"cycle {k} is not a read")
+        _, word, prev = reads[k]
+        if prev is None:
+            raise MeasureError(f"cycle {k} is the first read: it switches from an unknown state")
+        if k not in clk:
+            raise MeasureError(f"no clock edge for cycle {k}")
+        for b in range(BITS):
+            if bit(word, b) == bit(prev, b):
+                continue
+            if (k, b) not in crossings:
+                raise MeasureError(f"no crossing record of Q{b} in cycle {k}")
+            t = crossings[(k, b)]
+            d = (t - clk[k]) if t >= 0 else MISSING * 1e-9
+            if t < 0 and out is not None:
+                out.append(f"miss: Q{b} never switched in cycle {k}")
+            per_cycle[k] = max(per_cycle.get(k, d), d)
+            if worst is None or d > worst:
+                worst = d
+        if k not in per_cycle:
+            raise MeasureError(f"cycle {k} switches no bit")
+    return worst, per_cycle
+
+
+def rail_distance(lines, vdd):
+    """How far a bitline pair is from full rails: the larger of (vdd - high line) and (low line)."""
+    a, b = lines
+    hi, lo = max(a, b), min(a, b)
+    return max(vdd - hi, lo)
+
+
+def bench_macro(raw, out):
+    seq = stim.SEQUENCES["macro"]()
+    vdd = one(raw, "vdd")
+    samples = table(raw, "q", 2)
+    peaks = table(raw, "wwl", 2)
+    errs = count_bit_errors(seq, samples, vdd, out=out)
+    nread = sum(1 for op, _, _ in seq if op == "R") * BITS
+    return {"bits_read": nread, "bit_errors": errs, "wwl_peak_v": unselected_wwl_peak(seq, peaks)}
+
+
+ACCESS_SWITCHES = (6, 8)   # cycles of the access sequence: B after A held (6), A after B held (8)
+
+
+def bench_access(raw, out, name="access"):
+    seq = stim.SEQUENCES["access"]()
+    vdd = one(raw, "vdd")
+    clk = table(raw, "clk", 1)
+    cross = table(raw, "qx", 2)
+    worst, per = switch_times(seq, clk, cross, ACCESS_SWITCHES, out=out)
+    pairs = table(raw, "pair", 2)   # (k, column) -> (rbl, rblb) at the clock's rise
+    dist = []
+    for k in ACCESS_SWITCHES:
+        for c in range(BITS):
+            if (k, c) not in pairs:
+                raise MeasureError(f"no pair record of column {c} before cycle {k}")
+            dist.append(rail_distance(pairs[(k, c)], vdd))
+    figs = {"clk_to_q_ns": worst * 1e9, "pair_from_rails_mv": max(dist) * 1e3}
+    for k in ACCESS_SWITCHES:
+        figs[f"clk_to_q_c{k}_ns"] = per[k] * 1e9
+    return figs
+
+
+def bench_bounce(raw, out):
+    """The unbounced run (prefix 'u', the bounce sequence up to cycle 8: its switches in cycles 5 and 7 are the
+    access pattern's) and the bounced run (prefix 'b'), where case c steps the supply in its two switch reads."""
+    seq = stim.SEQUENCES["bounce"]()
+    vdd = one(raw, "vdd")
+    base, _ = switch_times(seq, table(raw, "uclk", 1), table(raw, "uqx", 2), stim.bounce_switch_cycles(1))
+    clk, cross = table(raw, "bclk", 1), table(raw, "bqx", 2)
+    worst_growth = None
+    for case, (pos, pol) in enumerate(stim.BOUNCE_CASES, 1):
+        t, _ = switch_times(seq, clk, cross, stim.bounce_switch_cycles(case), out=out)
+        growth = (t - base) / base * 100.0
+        where = {1: "clock edge", 2: "RWL 50%", 3: "mid-fight"}[pos]
+        out.append(f"bounce case {case} ({where}, {'down' if pol < 0 else 'up'}): clock to Q {t * 1e9:.3f} ns,"
+                   f" growth {growth:.1f}%")
+        if worst_growth is None or growth > worst_growth:
+            worst_growth = growth
+    errors = count_bit_errors(seq, table(raw, "bq", 2), vdd, out=out)
+    return {"read_errors": errors, "growth_pct": worst_growth, "unbounced_ns": base * 1e9}
+
+
+def bench_energy(raw, out):
+    """Whole-cycle energy from the macro's VDD pin; switch reads and hold reads of the energy sequence."""
+    seq = stim.SEQUENCES["energy"]()
+    cyc = table(raw, "e", 1)     # k -> (whole cycle J, high phase J)
+    reads = expected_reads(seq)
+    sw, hold = [], []
+    for k, (_, word, prev) in sorted(reads.items()):
+        if prev is None:
+            continue
+        if k not in cyc:
+            raise MeasureError(f"no energy record for cycle {k}")
+        whole, high = cyc[k]
+        if word == prev:
+            hold.append((whole, high))
+        elif word == (~prev) & ((1 << BITS) - 1):
+            sw.append((whole, high))
+    if not sw or not hold:
+        raise MeasureError("the sequence gives no switch reads or no hold reads")
+    e_sw = sum(w for w, _ in sw) / len(sw)
+    e_hold = sum(w for w, _ in hold) / len(hold)
+    e_sw_high = sum(h for _, h in sw) / len(sw)
+    if e_sw <= 0:
+        raise MeasureError("switch-read energy not positive")
+    return {"switch_read_pj": e_sw * 1e12, "hold_read_pj": e_hold * 1e12, "hold_to_switch": e_hold / e_sw,
+            "switch_high_phase_pj": e_sw_high * 1e12, "switch_low_phase_pj": (e_sw - e_sw_high) * 1e12}
+
+
+def bench_leakage(raw, out):
+    vdd = one(raw, "vdd")
+    i = one(raw, "idd")
+    pairs = table(raw, "pair", 1)
+    if len(pairs) != BITS + 1:
+        raise MeasureError(f"expected {BITS + 1} pair records (16 columns and the replica), got {len(pairs)}")
+    dist = max(rail_distance(v, vdd) for v in pairs.values())
+    return {"standby_ua": i * 1e6, "idle_pair_from_rails_mv": dist * 1e3}
+
+
+MISMATCH_SWITCHES = (4, 5)   # mismatch sequence: R15 sets the pair, R14 switches (Q falls), R15 switches back
+
+
+def bench_mismatch(raw, out):
+    """One column with the replica, timing and decoder, every device with mismatch.
+    read_errors counts, per read: Q not within 10% of its rail 3.5 ns after the clock; RDL falling before the
+    column's rising line reached 0.9 VDD; READB not back high (READ not ended by DONE) before the clock's fall."""
+    seq = stim.SEQUENCES["mismatch"]()
+    vdd = one(raw, "vdd")
+    reads = expected_reads(seq)
+    q = table(raw, "q", 1)
+    rwl = table(raw, "rwl", 1)
+    cross = table(raw, "cross", 1)
+    rdlfall = table(raw, "rdlfall", 1)
+    rise90 = table(raw, "rise90", 1)
+    readb = table(raw, "readb", 1)
+    rlrdl = table(raw, "rlrdl", 1)     # the rising line's level at RDL's fall
+    errors = 0
+    margin = None
+    level = None
+    for k, (_, word, prev) in sorted(reads.items()):
+        for name, tab in (("q", q), ("rdlfall", rdlfall), ("rise90", rise90), ("readb", readb)):
+            if k not in tab:
+                raise MeasureError(f"no @{name} record for cycle {k}")
+        want = bit(word, 0) * vdd
+        if abs(q[k] - want) > 0.1 * vdd:
+            errors += 1
+            out.append(f"miss: cycle {k}: Q {q[k]:.3f} V, expected {want:.3f} V")
+        if prev is not None and bit(prev, 0) != bit(word, 0):
+            if rise90[k] < 0 or rdlfall[k] < rise90[k]:
+                errors += 1
+                out.append(f"miss: cycle {k}: RDL fell before the rising line reached 0.9 VDD")
+            m = (rdlfall[k] - rise90[k]) if rise90[k] >= 0 else -MISSING * 1e-9
+            margin = m if margin is None else min(margin, m)
+            if k not in rlrdl:
+                raise MeasureError(f"no @rlrdl record for cycle {k}")
+            level = rlrdl[k] if level is None else min(level, rlrdl[k])
+        if readb[k] < 0.9 * vdd:
+            errors += 1
+            out.append(f"miss: cycle {k}: READ not ended before the clock fell (READB {readb[k]:.3f} V)")
+    worst = None
+    for k in MISMATCH_SWITCHES:
+        if k not in rwl or k not in cross:
+            raise MeasureError(f"no @rwl or @cross record for cycle {k}")
+        d = (cross[k] - rwl[k]) if cross[k] >= 0 else MISSING * 1e-9
+        worst = d if worst is None else max(worst, d)
+    cells = table(raw, "cell", 1)       # row -> (Q before the reads, Q after)
+    if len(cells) != stim.ROWS:
+        raise MeasureError(f"expected {stim.ROWS} cell records, got {len(cells)}")
+    flips = sum(1 for before, after in cells.values() if (before > vdd / 2) != (after > vdd / 2))
+    rep = table(raw, "rep", 1)          # k -> (replica RBL, RBLB, DONE) just before the clock's rise
+    rep_worst = 0.0
+    for k in sorted(reads):
+        if k not in rep:
+            raise MeasureError(f"no @rep record for cycle {k}")
+        rbl, rblb, done = rep[k]
+        # reset state: RBL at VDD, RBLB at 0; DONE low
+        rep_worst = max(rep_worst, vdd - rbl, rblb, done)
+    if margin is None:
+        raise MeasureError("the sequence has no switch read")
+    return {"read_errors": errors, "flips": flips, "rwl_to_cross_ns": worst * 1e9,
+            "read_margin_ns": margin * 1e9, "rising_at_rdl_fall_pct": level / vdd * 100.0,
+            "replica_reset_worst_pct": rep_worst / vdd * 100.0}
+
+
+WRITE_CYCLES = (2, 3)   # write sequence: 0 over 1 (cycle 2), 1 over 0 (cycle 3)
+
+
+def bench_write(raw, out):
+    """Write wordline 50% to the crossing of the written cell's storage nodes, worst of both values."""
+    wwl = table(raw, "wwl", 1)
+    flip = table(raw, "flip", 1)
+    worst = None
+    for k in WRITE_CYCLES:
+        if k not in wwl or k not in flip:
+            raise MeasureError(f"no @wwl or @flip record for cycle {k}")
+        if wwl[k] < 0:
+            raise MeasureError(f"the write wordline never rose in cycle {k}")
+        d = (flip[k] - wwl[k]) if flip[k] >= 0 else MISSING * 1e-9
+        if flip[k] < 0:
+            out.append(f"miss: the cell never flipped in cycle {k}")
+        worst = d if worst is None else max(worst, d)
+    return {"wwl_to_flip_ns": worst * 1e9}
+
+
+BENCHES = {"write": bench_write, "macro": bench_macro, "access": bench_access, "bounce": bench_bounce, "energy": bench_energy,
+           "leakage": bench_leakage, "mismatch": bench_mismatch}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(__doc__, file=sys.stderr)
+        return 2
+    if len(argv) == 3:
+        path = Path(argv[2])
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("measure: SIGNOFF_DIR is not set and no log was named", file=sys.stderr)
+            return 1
+        path = Path(folder) / "run.log"
+    try:
+        text = path.read_text()
+    except OSError as err:
+        print(f"measure: cannot read {path}: {err}", file=sys.stderr)
+        return 1
+    notes = []
+    try:
+        figs = BENCHES[argv[1]](parse(text), notes)
+    except MeasureError as err:
+        print(f"measure {argv[1]}: {err}", file=sys.stderr)
+        return 1
+    for line in notes:
+        print(line)
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

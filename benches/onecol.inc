@@ -1,0 +1,53 @@
+* onecol: one loaded column with the read and write paths that reach it, for the write and mismatch benches.
+* timing makes the strobes from the clock; the decoder's own predecode gates and line drivers make RWL/WWL of
+* rows 14 and 15 (A3 = A2 = A1 = 1 held, A0 from the bench) and RDL; the replica ends the read; a wdriver writes.
+* The rest of the macro is stood in for by equal loads: the other 15 columns on the accessed lines, the other 14
+* NOR3 strobe inputs on READB and WRITEB, the other 15 write drivers on WRITE; wire loads as in the top.
+.include ../cells/column.spice
+.include ../cells/replica.spice
+.include ../cells/decoder.spice
+.include ../cells/wdriver.spice
+.include ../cells/timing.spice
+Xtim CLK RE WE DET READB WRITE WRITEB RSTR VDD 0 timing
+* predecode: H3 (A3 A2 = 11) is low; L2 low when A1 A0 = 10, L3 low when A1 A0 = 11
+Xi0 A0 A0B VDD 0 decoder_ainv
+Xl2 VDD A0B L2 VDD 0 decoder_nand2
+Xl3 VDD A0 L3 VDD 0 decoder_nand2
+Xr14 0 L2 READB RWL14 VDD 0 decoder_rline
+Xr15 0 L3 READB RWL15 VDD 0 decoder_rline
+Xw14 0 L2 WRITEB WWL14 VDD 0 decoder_wline
+Xw15 0 L3 WRITEB WWL15 VDD 0 decoder_wline
+Xd 0 0 READB RDL VDD 0 decoder_dline
+Xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWL14 WWL15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL14 RWL15 WBL WBLB RDL Q VDD 0 column
+Xrep 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL14 RWL15 RDL RSTR DET VDD 0 replica
+Xwd D0 WRITE WBL WBLB VDD 0 wdriver
+Xff ffq 0 Q VLOGIC VLOGIC 0 sg13g2_dfrbpq_1
+Cq Q 0 10f
+* the other 15 columns on the accessed lines: read ports 30 x 0.60 um, access devices 30 x 0.40 um,
+* ccpc enables 15 x (INV_R 0.60/0.30 um and keeper gate 0.15/2.0 um)
+XLr14 0 RWL14 0 0 sg13_lv_nmos w=18u l=0.13u ng=1 m=1
+XLr15 0 RWL15 0 0 sg13_lv_nmos w=18u l=0.13u ng=1 m=1
+XLw14 0 WWL14 0 0 sg13_lv_nmos w=12u l=0.13u ng=1 m=1
+XLw15 0 WWL15 0 0 sg13_lv_nmos w=12u l=0.13u ng=1 m=1
+XLdp VDD RDL VDD VDD sg13_lv_pmos w=9u l=0.13u ng=1 m=1
+XLdn 0 RDL 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=1 m=1
+XLdk VDD RDL VDD VDD sg13_lv_pmos w=2.25u l=2.0u ng=1 m=1
+* the other 14 NOR3 strobe inputs (PMOS 1.2 um, NMOS 0.30 um each) on READB and on WRITEB
+XLrbp VDD READB VDD VDD sg13_lv_pmos w=16.8u l=0.13u ng=1 m=1
+XLrbn 0 READB 0 0 sg13_lv_nmos w=4.2u l=0.13u ng=1 m=1
+XLwbp VDD WRITEB VDD VDD sg13_lv_pmos w=16.8u l=0.13u ng=1 m=1
+XLwbn 0 WRITEB 0 0 sg13_lv_nmos w=4.2u l=0.13u ng=1 m=1
+* the other 15 write drivers' WRITE inputs: an inverter (0.60/0.30 um) and two 0.80 um enable NMOS each
+XLwp VDD WRITE VDD VDD sg13_lv_pmos w=9.0u l=0.13u ng=1 m=1
+XLwn 0 WRITE 0 0 sg13_lv_nmos w=28.5u l=0.13u ng=1 m=1
+* wire loads as in the top (cells/gen_linebuffer.py)
+Cw_rwl14 RWL14 0 10.2f
+Cw_rwl15 RWL15 0 10.2f
+Cw_wwl14 WWL14 0 9.6f
+Cw_wwl15 WWL15 0 9.6f
+Cw_rdl RDL 0 10.2f
+Cw_readb READB 0 8.16f
+Cw_writeb WRITEB 0 7.68f
+Cw_write WRITE 0 9.6f
+Cw_det DET 0 10.2f
+Cw_rstr RSTR 0 10.2f

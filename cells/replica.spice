@@ -1,0 +1,57 @@
+* replica: the 17th column, at the far end of every read wordline, that ends the self-timed read.
+* Hand-written. 16 bitcells hold a fixed 0 (write port tied: WWL high, WBL low, WBLB high), so the selected
+* row's QB-gated stack always pulls RBL down and the ccpc pulls RBLB up. While RSTR is high (clock low) a reset
+* NMOS flips the pair to the opposite state (RBLB low, RBL high) against the pull-ups, so every read is one full
+* switch through the real far-end wordline. DET watches the rising, pull-up-driven line RBLB through an inverter
+* Schmitt stage that trips near 0.75 VDD; a designed lag (extra junction load on RBLB) keeps the replica behind the slowest
+* data column, whose rising line must pass 0.9 VDD before RDL falls.
+* Ports: RWL0..15 RDL RSTR DET VDD VSS.
+.subckt replica RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ RDL RSTR DET VDD VSS
+* fixed-data cells: WWL tied to VDD, WBL to VSS, WBLB to VDD: Q held at 0 through the always-on access devices
+Xr0 VDD RWL0 VSS VDD RBL RBLB VDD VSS bitcell
+Xr1 VDD RWL1 VSS VDD RBL RBLB VDD VSS bitcell
+Xr2 VDD RWL2 VSS VDD RBL RBLB VDD VSS bitcell
+Xr3 VDD RWL3 VSS VDD RBL RBLB VDD VSS bitcell
+Xr4 VDD RWL4 VSS VDD RBL RBLB VDD VSS bitcell
+Xr5 VDD RWL5 VSS VDD RBL RBLB VDD VSS bitcell
+Xr6 VDD RWL6 VSS VDD RBL RBLB VDD VSS bitcell
+Xr7 VDD RWL7 VSS VDD RBL RBLB VDD VSS bitcell
+Xr8 VDD RWL8 VSS VDD RBL RBLB VDD VSS bitcell
+Xr9 VDD RWL9 VSS VDD RBL RBLB VDD VSS bitcell
+Xr10 VDD RWL10 VSS VDD RBL RBLB VDD VSS bitcell
+Xr11 VDD RWL11 VSS VDD RBL RBLB VDD VSS bitcell
+Xr12 VDD RWL12 VSS VDD RBL RBLB VDD VSS bitcell
+Xr13 VDD RWL13 VSS VDD RBL RBLB VDD VSS bitcell
+Xr14 VDD RWL14 VSS VDD RBL RBLB VDD VSS bitcell
+Xr15 VDD RWL15 VSS VDD RBL RBLB VDD VSS bitcell
+* pull-ups enabled by RDL (the read) or RSTR (the reset): OR2 as NOR2 + inverter, small (one ccpc enable)
+XMo1 ON1 RDL VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1      ; NOR2 series PMOS, 2x a single inverter's
+XMo2 OE RSTR ON1 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XMo3 OE RDL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMo4 OE RSTR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMo5 EN OE VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1       ; drives the ccpc's INV_R, as RDL does in a column
+XMo6 EN OE VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+Xpu EN RBL RBLB DOUT DOUTB VDD VSS ccpc
+* reset NMOS 1.0 um: over 1.6x a read stack (two 0.6 um in series) so it flips the pair against TP2 at sf_hot
+XMrst RBLB RSTR VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+* designed lag: drain junction load on the rising line, as 8 more cells' read devices (8 x 0.6 um)
+XMlag RBLB VSS VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=1 m=1
+* DET: a Schmitt stage on RBLB whose rising threshold is near 0.75 VDD (0.69 to 0.71 VDD over the five corners,
+* DC sweep); a plain inverter can't trip that high at 1.08 V, where its PMOS would be below threshold.
+* The feedback NMOS (0.8 um) holds the stack's mid node high until the 0.15 um bottom NMOS overcomes it.
+XMs1 SP RBLB VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XMs2 DETB RBLB SP VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XMs3 SP DETB VSS VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1     ; falling hysteresis only, minimum
+XMs4 DETB RBLB SN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMs5 SN RBLB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1     ; bottom NMOS weak against XMs6: sets the high trip
+XMs6 SN DETB VDD VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+* second stage restores the edge and drives the DONE latch's NOR input and its wire
+XMd3 DET DETB VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XMd4 DET DETB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+* estimated wire loads, as in a data column (9.6 fF a line)
+Cw_rbl_far RBL VSS 4.8f
+Cw_rbl_near RBL VSS 4.8f
+Cw_rblb_far RBLB VSS 4.8f
+Cw_rblb_near RBLB VSS 4.8f
+.ends replica

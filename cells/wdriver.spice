@@ -1,0 +1,33 @@
+* wdriver: write-bitline driver of one solidread-linebuffer column.
+* Hand-written. Two tri-state inverters drive WBL = D and WBLB = not D while WRITE is high; both
+* lines float (hold their charge) while WRITE is low.
+* The enable devices sit nearest the output, the data devices nearest the rails: D settles before
+* WRITE, so the node between the two devices of each stack is already at its rail when WRITE
+* rises and only the line itself has to move (WRITE is the late input). While disabled, a
+* toggling D reaches the floating line only through the off enable device, not by charge sharing.
+* Load per line (the column's): 16 access-device drains (0.40u) + 9.6 fF wire, about 16 fF, and
+* the written cell's 0.15u pull-up fighting through its 0.40u access device.
+* WRITE input 5.9 fF (gate and Miller charge, tt); D input about 7.5 fF.
+* Devices: 12 (sg13_lv only).
+.subckt wdriver D WRITE WBL WBLB VDD VSS
+* local enable complement: drives the two 3.0u/0.15u enable PMOS (about 13 fF); NMOS-heavy,
+* its fall is the enable edge
+XMp1 WRB WRITE VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
+XMn1 WRB WRITE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+* local data complement: drives the WBL tri-state inverter
+XMp2 DB D VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XMn2 DB D VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+* WBL = not DB. PMOS stack 2.6u data + 3.0u enable for the rising line (it starts one inverter
+* after WRITE). The enable PMOS holds off the full supply on a low line in standby: L 0.15u halves
+* its leakage. NMOS stack 1.0u enable (on WRITE directly, kept small for the WRITE pin) + 1.4u data,
+* strong enough to pull the line down against the cell's 0.15u pull-up.
+XMp3 pa DB VDD VDD sg13_lv_pmos w=2.6u l=0.13u ng=1 m=1
+XMp4 WBL WRB pa VDD sg13_lv_pmos w=3.0u l=0.15u ng=1 m=1
+XMn4 WBL WRITE na VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XMn3 na DB VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
+* WBLB = not D, the same sizes
+XMp5 pb D VDD VDD sg13_lv_pmos w=2.6u l=0.13u ng=1 m=1
+XMp6 WBLB WRB pb VDD sg13_lv_pmos w=3.0u l=0.15u ng=1 m=1
+XMn6 WBLB WRITE nb VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XMn5 nb D VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
+.ends wdriver

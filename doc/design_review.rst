@@ -1,0 +1,80 @@
+Design review of solidread-linebuffer
+=====================================
+
+The plan was reviewed twice before the circuits were built. The first review raised eight findings (R1 to R8);
+the second added the cases S1 onwards. For each, this table names the test or run that shows it mended, with
+its figure and the run that made it, or what is still open. "tt" figures come from
+``signoff sim signoff/linebuffer.toml BENCH --corner tt`` on the schematic with estimated wire loads; figures at
+every corner come from ``signoff run signoff/linebuffer.toml`` (see README.md, table of results). Rows still open
+are in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - finding (in short)
+     - mended by, and the run that shows it
+     - figure, or what is open
+   * - R1
+     - READ ended on the replica's fast, stack-driven edge; a slow column's rising line was still low.
+     - DET watches the replica's rising (pull-up-driven) line RBLB through a Schmitt stage whose rising threshold
+       is 0.69 to 0.75 VDD (a plain inverter can't trip that high at 1.08 V); a designed lag (4.8 um of read-port
+       junction on RBLB); RDL from the decoder's address-free line to every ccpc. ``mismatch`` reads both switch
+       directions and prints the rising line at RDL's fall (``rising_at_rdl_fall_pct``) and the margin from the
+       rising line's 0.9 VDD to RDL's fall (``read_margin_ns``); a read whose RDL falls first is a read error.
+     - tt, 2 samples: rising line at RDL fall 98.5% VDD, margin 0.83 ns. Every corner with 50 samples: README.
+       The planted fault (DET from the falling line) is not built yet: pending.
+   * - R2
+     - Floating read bitlines leak through the output inverters' band while idle.
+     - Keeper in ``ccpc``: a 0.15/2.0 um PMOS onto VV gated by RDL and a minimum NMOS cross pair with a footer
+       gated by RDLB, so the pair is a weak full latch while RDL is low and off during the read. ``leakage``
+       idles 50 us with the clock stopped and prints every read bitline pair's distance from the rails
+       (``idle_pair_from_rails_mv``).
+     - ff_hot: README. The adverse idle pattern (a second pattern besides the checkerboard) and the planted fault
+       (keeper footer left open) are not built yet: pending.
+   * - R3
+     - Inputs changing at the end of a cycle: row 15 takes the next word, or row 0 opens on the old one.
+     - Inputs change th = 1 ns after the clock's fall in every bench (benches/gen_stimulus.py); WRITEB closes
+       every write wordline whatever the address. ``macro`` writes row 15 and then reads row 0, writes adjacent
+       rows with opposite words, and prints the highest unselected write wordline (``wwl_peak_v``).
+     - README, every corner. th is the bench's setting; its minimum is not yet characterised (datasheet: pending).
+   * - R4
+     - Unmeasured replica reset; a decaying DONE would restart READ in a long high phase.
+     - Replica pull-ups enabled by RDL or RSTR during the reset; reset NMOS 1.0 um (over 1.6x a read stack);
+       DONE a static NOR latch set by DET and cleared by RSTR, RSTR dominant. ``mismatch`` prints the replica's
+       lines and DONE just before every rise (``replica_reset_worst_pct``) and counts a read error when READ has
+       not ended before the clock's fall.
+     - tt, 2 samples: worst 0.0002% of VDD from the reset rails. The 50 us high-phase run at ff_hot and the
+       minimum low time are not built yet: pending.
+   * - R5
+     - One switch direction timed, from a partial state.
+     - ``access`` reads A, A, B, B, A on the farthest rows (15 and 14) and takes the worst of both switch reads
+       over all 16 bits; it prints each pair's distance from the rails at the start of each measured switch
+       (``pair_from_rails_mv``). The worst-picking code is tested with unequal values in both orders
+       (tests/test_measure.py).
+     - tt: 1.365 ns (Q falls in cycle 6) and 1.339 ns (Q rises in cycle 8); pairs within 2.8 mV of the rails.
+   * - R6
+     - Bounce growth with no derivation; a fixed step time can miss the worst moment.
+     - Fight ratio sized at sf_hot, 0.96 V (TP L = 0.16 um: pull-up to stack current 0.32, DC scratch deck);
+       ``bounce`` places the step at the clock edge, RWL 50% and mid-fight, from its own unbounced run, down and
+       up, and prints each case's growth.
+     - Every corner: README.
+   * - R7
+     - Energy split did not add up; a high-phase window would drop the replica's reset.
+     - ``energy`` integrates whole cycles (reads at stride 2 for the hold reads: a new address each time) and
+       prints the high-phase and low-phase parts of the switch read.
+     - tt: README. The hold ratio's stretch row (0.30) is at risk, as the plan said.
+   * - R8
+     - Simulation cost of whole-macro decks.
+     - CI times ``macro`` at ss_cold before the sign-off run and prints each bench's run times
+       (scripts/bench_times.py). Benches use ``tran 100p`` and ngspice's default integration (a 5 ps step cap had
+       made a five-cycle deck 9x slower: doc/design_notes.md); the one-column benches stand in for the rest of
+       the macro with equal loads and only the decoder lines they use.
+     - CI's log. Faults are aimed at short benches when they are built.
+   * - S1
+     - No figure checked when the replica closes the read; the keeper hid an early close; a dead replica passed.
+     - ``mismatch`` counts a read error when Q is not within 10% of its rail 3.5 ns after the clock, when RDL falls
+       before the column's rising line reaches 0.9 VDD, or when READB is not back high (DONE has not ended READ)
+       just before the clock's fall (benches/measure.py, tested in tests/test_measure.py).
+     - fixed; figures at every corner with 50 samples in README.

@@ -1,0 +1,32 @@
+"""Short tests of scripts/bench_times.py: a known answer and a folder with no runs."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "bench_times.py"
+
+
+def make_run(folder, bench, where, seconds):
+    run = folder / "spec" / bench / where
+    run.mkdir(parents=True)
+    (run / "run.log.cmd").write_text("cd x && ngspice -b run.sp\n")
+    (run / "run.log").write_text("done\n")
+    os.utime(run / "run.log.cmd", (1000, 1000))
+    os.utime(run / "run.log", (1000 + seconds, 1000 + seconds))
+
+
+def test_known_answer(tmp_path):
+    make_run(tmp_path, "macro", "tt", 300)
+    make_run(tmp_path, "macro", "ss_cold", 500)
+    make_run(tmp_path, "write", "tt", 20)
+    res = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    assert res.returncode == 0
+    assert "bench macro: 2 runs, 800 s in all, longest 500 s (ss_cold)" in res.stdout
+    assert "bench write: 1 runs, 20 s in all, longest 20 s (tt)" in res.stdout
+
+
+def test_no_runs_fails(tmp_path):
+    res = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    assert res.returncode == 1

@@ -1,0 +1,61 @@
+# Design notes
+
+Each design failure met while building solidread-linebuffer: what was seen, the cause, the fix, and the run that
+shows the fix. Runs named `signoff sim signoff/linebuffer.toml BENCH --corner C` are the project's benches on the
+schematic with estimated wire loads; runs on scratch decks (a DC sweep, a column alone with ideal wordline
+edges) are named as such and are not committed.
+
+```
+2026-12-24  ccpc pull-ups too strong for the read stack at sf_hot
+Seen: with TP1/TP2 at 0.15/0.13 um, pull-up to stack current 0.43 at sf_hot, 0.96 V, RBL held at VDD/2
+      (DC operating point of one ccpc against one bitcell's read stack, scratch deck).
+Cause: minimum-length PMOS at the fast-p corner against two 0.60 um NMOS in series at the slow-n corner.
+Fix: TP1/TP2 at L = 0.16 um: ratio 0.32 (0.25 at L = 0.20 um, 0.28 at 0.18 um); 0.16 um kept for speed.
+Shown by: the same DC deck, sf_hot, --at vdd=0.96.
+```
+
+```
+2026-12-24  Q fell late on the pull-up-driven edge at ss_cold
+Seen: column alone, ideal RWL/RDL edges, ss_cold: DOUT fell only when RBLB reached 0.8 V, 1.9 ns after RWL 50%;
+      the bitlines had crossed at 0.55 ns.
+Cause: output inverter P 1.0 / N 0.5 um trips near 0.65 VDD at ss, -40 C; the rising line is the slow one
+      (one 0.15 um PMOS lifts about 20 fF), so a high trip point waits on its slow top.
+Fix: output inverters skewed the other way, P 0.60 / N 1.0 um (trip near 0.4 VDD), the stack-side edge being fast.
+Shown by: the same deck: RWL to Q 1.62 ns at ss_cold, 1.26 ns at fs_cold (TP at 0.16 um).
+```
+
+```
+2026-12-24  DET could not trip near 0.75 VDD with an inverter
+Seen: first DET stage PMOS 0.90 / NMOS 0.15/0.30 um tripped at 0.44 to 0.49 VDD over the five corners (DC sweep).
+Cause: at 1.08 V an input at 0.75 VDD leaves the PMOS below its threshold: no sizing of a plain inverter trips there.
+Fix: a Schmitt stage (feedback NMOS 0.80 um against a 0.15 um bottom NMOS): rising threshold 0.69 to 0.75 VDD
+      over the five corners (DC sweep, scratch deck).
+Shown by: mismatch at tt, 2 samples: the column's rising line at RDL's fall 98.5% of VDD, read margin 0.83 ns.
+```
+
+```
+2026-12-24  whole-macro benches far too slow
+Seen: a five-cycle deck of about 900 devices took 2 min 50 s; 10,900 time points for 54 ns.
+Cause: 'tran 5p' caps ngspice's largest step at 5 ps (tmax defaults to the smaller of tstep and a fiftieth of
+      the run); method=gear with reltol=1e-4 tripled the Newton iterations.
+Fix: 'tran 100p' and ngspice's default integration (trapezoidal, reltol 1e-3): 1,337 points, 18 s; the write
+      figure moved from 0.1368 to 0.1332 ns.
+Shown by: signoff sim signoff/linebuffer.toml write --corner tt, before and after.
+```
+
+```
+2026-12-24  hold reads of the energy bench began with a switch
+Seen: a test of the energy sequence counted 17 switch reads and 15 hold reads.
+Cause: hold reads at stride 2 from row 0 after row 15: rows 15 and 0 hold opposite checkerboard words.
+Fix: hold reads on the odd rows, the same word as the last switch read's row.
+Shown by: tests/test_measure.py::test_energy_sequence_has_8_switch_and_8_hold_reads (the sequence was shortened
+      later to 8 switch and 8 hold reads on rows 0..3).
+```
+
+```
+2026-12-24  ngspice dropped part of a probed node name
+Seen: 'no such vector as v(xcol.xc).' in the mismatch bench.
+Cause: in a .control loop, '$r.q' reads a variable named 'r.q'.
+Fix: '{$r}.q' in every probe built from a loop variable.
+Shown by: signoff sim signoff/linebuffer.toml mismatch --corner tt --samples 2: every cell record present.
+```
