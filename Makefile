@@ -1,6 +1,6 @@
 # solidread-linebuffer build.
 #   make            netlist the xschem leaf cells and check the generated top netlist is current
-#   make test       the project's own tests (measurement scripts, netlist checks)
+#   make test       the project's own tests (measurement scripts, generated files current)
 #   make macro      the main job: the whole macro at the typical corner, printing its results
 #   make signoff    signoff run on every configuration in signoff/
 export PDK_ROOT ?= /opt/pdk
@@ -10,7 +10,7 @@ LEAVES := bitcell ccpc
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all cells top test macro signoff clean
+.PHONY: all cells top deps test macro signoff clean
 all: cells top
 
 cells: $(NETLISTS)
@@ -27,8 +27,13 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 top: cells/linebuffer.spice
 	$(PYTHON) cells/gen_linebuffer.py --check cells/linebuffer.spice
 
-test: cells top
+# the tests' one dependency, installed where it is missing
+deps:
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check "pytest==8.3.4"
+
+test: deps cells top
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) benches/gen_stimulus.py --check
 
 macro: cells top
 	signoff sim signoff/linebuffer.toml macro --corner tt

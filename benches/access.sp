@@ -4,15 +4,15 @@
 * VDD from a ramped ideal source through rsupply and lsupply; inputs from kit buffers on vlogic; each Q into a kit
 * flip-flop's D and 10 fF. Raw lines for benches/measure.py access: the clock's 50% rise, each Q's first 50%
 * crossing after it, and each column's read bitline pair at the rise (its distance from the rails).
-.param tper=10n thi=5n th=1n tedge=100p t0=4n
+.param tper=10n thi=5n th=1n tedge=100p t0=6n
 .csparam tper={tper}
 .csparam t0={t0}
 .csparam vdd={vdd}
 .csparam v50={vdd/2}
-Vsrc vsrc 0 pwl(0 0 1n {vdd})
+Vsrc vsrc 0 pwl(0 0 0.2n 0 3.2n {vdd})
 Rs vsrc vs {rsupply}
 Ls vs VDD {lsupply}
-Vlogic VLOGIC 0 pwl(0 0 1n {vlogic})
+Vlogic VLOGIC 0 pwl(0 0 0.2n 0 3.2n {vlogic})
 .include stim/access.inc
 .include dut.inc
 .control

@@ -5,7 +5,7 @@
 * the far column's bitline crossing), placed from the unbounced run, down or up, and ends at the clock's fall.
 * Raw lines for benches/measure.py bounce: the unbounced run up to cycle 8 (clock and Q crossings of its switches
 * in cycles 5 and 7), then the bounced run: clock and Q crossings in every read, and every Q 3.5 ns after each rise.
-.param tper=10n thi=5n th=1n tedge=100p t0=4n tsample=3.5n
+.param tper=10n thi=5n th=1n tedge=100p t0=6n tsample=3.5n
 .param bon=0 o1f=0 o2f=0 o3f=0 o1r=0 o2r=0 o3r=0
 .csparam tper={tper}
 .csparam t0={t0}
@@ -14,7 +14,7 @@
 .csparam v50={vdd/2}
 Rs vsrc vs {rsupply}
 Ls vs VDD {lsupply}
-Vlogic VLOGIC 0 pwl(0 0 1n {vlogic})
+Vlogic VLOGIC 0 pwl(0 0 0.2n 0 3.2n {vlogic})
 .include stim/bounce.inc
 .include dut.inc
 .control

@@ -5,22 +5,22 @@
 * Energy is the integral of v(VDD) times the current into the macro's VDD pin, over each whole cycle and over its
 * high phase alone; the bench's drivers and loads are on vlogic and not counted.
 * Raw lines for benches/measure.py energy: per cycle, whole-cycle and high-phase energy in joules.
-.param tper=10n thi=5n th=1n tedge=100p t0=4n
+.param tper=10n thi=5n th=1n tedge=100p t0=6n
 .csparam tper={tper}
 .csparam thi={thi}
 .csparam t0={t0}
-Vsrc vsrc 0 pwl(0 0 1n {vdd})
+Vsrc vsrc 0 pwl(0 0 0.2n 0 3.2n {vdd})
 Rs vsrc vs {rsupply}
-Ls vs vs2 {lsupply}
-Vi vs2 VDD 0
-Vlogic VLOGIC 0 pwl(0 0 1n {vlogic})
+Ls vs VDD {lsupply}
+Vlogic VLOGIC 0 pwl(0 0 0.2n 0 3.2n {vlogic})
 .include stim/energy.inc
 .include dut.inc
 .control
-save v(vdd) i(vi)
+save v(vdd) i(vsrc)
 let tstop = t0 + ncycles*tper
 tran 100p $&tstop
-let pw = v(vdd)*i(vi)
+* the ideal source, rsupply, lsupply and the VDD pin carry one current: the source's, negated
+let pw = -v(vdd)*i(vsrc)
 let k = 1
 while k < ncycles
   let ta = t0 + k*tper

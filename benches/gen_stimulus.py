@@ -93,10 +93,10 @@ def bounce_switch_cycles(case):
 
 
 def bounce_supply():
-    """The supply source of the bounce bench: a ramp, then in each case's two switch reads a step of
+    """The supply source of the bounce bench: the benches' 3 ns ramp, then in each case's two switch reads a step of
     pol * bounce_v * bon with bounce_edge edges, starting at the offset of its position (parameters o<pos>f for the
     falling-Q switch, o<pos>r for the rising one, taken from the unbounced run) and ending at the clock's fall."""
-    pts = ["0 0", "1n {vdd}"]
+    pts = ["0 0", "0.2n 0", "3.2n {vdd}"]
     for case, (pos, pol) in enumerate(BOUNCE_CASES, 1):
         for k, off in zip(bounce_switch_cycles(case), (f"o{pos}f", f"o{pos}r")):
             ta = f"t0+{k}*tper"

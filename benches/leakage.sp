@@ -3,20 +3,19 @@
 * the mean current into the macro's VDD pin over the last 10 us is the standby current, and every read bitline
 * pair (16 columns and the replica) is printed: the keepers must hold them at the rails.
 * Raw lines for benches/measure.py leakage.
-.param tper=10n thi=5n th=1n tedge=100p t0=4n tidle=50u
+.param tper=10n thi=5n th=1n tedge=100p t0=6n tidle=50u
 .csparam tper={tper}
 .csparam t0={t0}
 .csparam tidle={tidle}
 .csparam vdd={vdd}
-Vsrc vsrc 0 pwl(0 0 1n {vdd})
+Vsrc vsrc 0 pwl(0 0 0.2n 0 3.2n {vdd})
 Rs vsrc vs {rsupply}
-Ls vs vs2 {lsupply}
-Vi vs2 VDD 0
-Vlogic VLOGIC 0 pwl(0 0 1n {vlogic})
+Ls vs VDD {lsupply}
+Vlogic VLOGIC 0 pwl(0 0 0.2n 0 3.2n {vlogic})
 .include stim/leakage.inc
 .include dut.inc
 .control
-save i(vi) v(xdut.xrep.rbl) v(xdut.xrep.rblb)
+save i(vsrc) v(xdut.xrep.rbl) v(xdut.xrep.rblb)
 + v(xdut.xcol0.rbl) v(xdut.xcol1.rbl) v(xdut.xcol2.rbl) v(xdut.xcol3.rbl) v(xdut.xcol4.rbl) v(xdut.xcol5.rbl)
 + v(xdut.xcol6.rbl) v(xdut.xcol7.rbl) v(xdut.xcol8.rbl) v(xdut.xcol9.rbl) v(xdut.xcol10.rbl) v(xdut.xcol11.rbl)
 + v(xdut.xcol12.rbl) v(xdut.xcol13.rbl) v(xdut.xcol14.rbl) v(xdut.xcol15.rbl)
@@ -29,7 +28,9 @@ let t1 = tstop - 10e-6
 tran 100p $&tstop 0 10n
 echo "@vdd $&vdd"
 let ia = -1
-meas tran ia avg i(vi) from=$&t1 to=$&tstop
+* the ideal source, rsupply, lsupply and the VDD pin carry one current: the source's, negated
+let idd = -i(vsrc)
+meas tran ia avg idd from=$&t1 to=$&tstop
 echo "@idd $&ia"
 let te = tstop - 1e-9
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -5,15 +5,15 @@
 * Raw lines (judged by benches/measure.py macro): every Q sampled 3.5 ns (the access limit) after each rise, and
 * each write wordline's peak in each cycle. Figures: bit_errors (a bit not within 10% of its rail at the sample),
 * wwl_peak_v (the highest unselected write wordline).
-.param tper=10n thi=5n th=1n tedge=100p t0=4n tsample=3.5n
+.param tper=10n thi=5n th=1n tedge=100p t0=6n tsample=3.5n
 .csparam tper={tper}
 .csparam t0={t0}
 .csparam tsample={tsample}
 .csparam vdd={vdd}
-Vsrc vsrc 0 pwl(0 0 1n {vdd})
+Vsrc vsrc 0 pwl(0 0 0.2n 0 3.2n {vdd})
 Rs vsrc vs {rsupply}
 Ls vs VDD {lsupply}
-Vlogic VLOGIC 0 pwl(0 0 1n {vlogic})
+Vlogic VLOGIC 0 pwl(0 0 0.2n 0 3.2n {vlogic})
 .include stim/macro.inc
 .include dut.inc
 .control

@@ -5,7 +5,7 @@
 * Raw lines for benches/measure.py mismatch: Q 3.5 ns after each rise; RWL 50%, bitline crossing, RDL 50% fall,
 * the rising line's 0.9 VDD time and its level at RDL's fall; READB just before each fall; the replica's lines
 * and DONE just before each rise; every cell's Q before and after the reads (flips).
-.param tper=10n thi=5n th=1n tedge=100p t0=4n tsample=3.5n
+.param tper=10n thi=5n th=1n tedge=100p t0=6n tsample=3.5n
 .csparam tper={tper}
 .csparam thi={thi}
 .csparam t0={t0}
@@ -13,10 +13,10 @@
 .csparam vdd={vdd}
 .csparam v50={vdd/2}
 .csparam v90={0.9*vdd}
-Vsrc vsrc 0 pwl(0 0 1n {vdd})
+Vsrc vsrc 0 pwl(0 0 0.2n 0 3.2n {vdd})
 Rs vsrc vs {rsupply}
 Ls vs VDD {lsupply}
-Vlogic VLOGIC 0 pwl(0 0 1n {vlogic})
+Vlogic VLOGIC 0 pwl(0 0 0.2n 0 3.2n {vlogic})
 .include stim/mismatch.inc
 .include onecol.inc
 .control

@@ -37,9 +37,9 @@ XLrbp VDD READB VDD VDD sg13_lv_pmos w=16.8u l=0.13u ng=1 m=1
 XLrbn 0 READB 0 0 sg13_lv_nmos w=4.2u l=0.13u ng=1 m=1
 XLwbp VDD WRITEB VDD VDD sg13_lv_pmos w=16.8u l=0.13u ng=1 m=1
 XLwbn 0 WRITEB 0 0 sg13_lv_nmos w=4.2u l=0.13u ng=1 m=1
-* the other 15 write drivers' WRITE inputs: an inverter (0.60/0.30 um) and two 0.80 um enable NMOS each
-XLwp VDD WRITE VDD VDD sg13_lv_pmos w=9.0u l=0.13u ng=1 m=1
-XLwn 0 WRITE 0 0 sg13_lv_nmos w=28.5u l=0.13u ng=1 m=1
+* the other 15 write drivers' WRITE inputs: an inverter (0.40/1.2 um) and two 1.0 um enable NMOS each
+XLwp VDD WRITE VDD VDD sg13_lv_pmos w=6.0u l=0.13u ng=1 m=1
+XLwn 0 WRITE 0 0 sg13_lv_nmos w=48u l=0.13u ng=1 m=1
 * wire loads as in the top (cells/gen_linebuffer.py)
 Cw_rwl14 RWL14 0 10.2f
 Cw_rwl15 RWL15 0 10.2f

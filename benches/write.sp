@@ -2,14 +2,14 @@
 * timing, the decoder's lines for rows 14 and 15, and equal loads for the rest of the macro).
 * Row 15 is written 1, then 0 over 1, then 1 over 0.
 * Raw lines for benches/measure.py write: WWL15 50% rise and the crossing of the cell's Q and QB, each write.
-.param tper=10n thi=5n th=1n tedge=100p t0=4n
+.param tper=10n thi=5n th=1n tedge=100p t0=6n
 .csparam tper={tper}
 .csparam t0={t0}
 .csparam v50={vdd/2}
-Vsrc vsrc 0 pwl(0 0 1n {vdd})
+Vsrc vsrc 0 pwl(0 0 0.2n 0 3.2n {vdd})
 Rs vsrc vs {rsupply}
 Ls vs VDD {lsupply}
-Vlogic VLOGIC 0 pwl(0 0 1n {vlogic})
+Vlogic VLOGIC 0 pwl(0 0 0.2n 0 3.2n {vlogic})
 .include stim/write.inc
 .include onecol.inc
 .control

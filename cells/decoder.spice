@@ -54,13 +54,14 @@ XMp2 WL y VDD VDD sg13_lv_pmos w=4.6u l=0.15u ng=2 m=1
 XMn2 WL y VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
 .ends decoder_rline
 
-* Write wordline driver: same NOR3 and first inverter, a smaller line inverter for about 31 fF
-* (WWL has no budget of its own; it rises after the write bitlines have settled).
+* Write wordline driver: same NOR3 and first inverter, a smaller line inverter for about 31 fF.
+* WWL has no budget of its own (it must only rise after the write bitlines have settled), so its
+* PMOS (L 0.15u, as on the read line) is sized for leakage: 1.8u keeps WWL within 0.35 ns.
 .subckt decoder_wline PA PB EN WL VDD VSS
 Xn PA PB EN x VDD VSS decoder_nor3
 XMp1 y x VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 XMn1 y x VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-XMp2 WL y VDD VDD sg13_lv_pmos w=2.6u l=0.15u ng=2 m=1
+XMp2 WL y VDD VDD sg13_lv_pmos w=1.8u l=0.15u ng=1 m=1
 XMn2 WL y VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 .ends decoder_wline
 

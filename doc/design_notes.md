@@ -59,3 +59,36 @@ Cause: in a .control loop, '$r.q' reads a variable named 'r.q'.
 Fix: '{$r}.q' in every probe built from a loop variable.
 Shown by: signoff sim signoff/linebuffer.toml mismatch --corner tt --samples 2: every cell record present.
 ```
+
+The periphery (decoder, timing, wdriver) was built and checked block by block on scratch decks (not committed),
+with figures from `signoff sim` at the named corners:
+
+```
+2026-12-24  RDL rose 38 ps after RWL at ss_cold
+Cause: the ccpc enable load on RDL is 1.6x a read wordline's, and only the line inverters had been scaled.
+Fix: the whole NOR3-inverter-inverter path of RDL scaled 1.6x.
+Then: RDL fell 35 ps early (the load is mostly PMOS gate, which holds less charge near VDD); RDL's line NMOS
+      kept near RWL's (1.7 um, not 2.6 um). RDL against RWL now within 15.4 ps at every corner, both edges.
+```
+
+```
+2026-12-24  CLK to READB 262 ps at ss_cold (budget 250 ps)
+Cause: one clock inverter drove READB, WRITEB, WRITE and RSTR.
+Fix: two clock branches (CLKI for READB; CLKW for WRITE, WRITEB, RSTR), inverters skewed to the rising edge: 212 ps.
+```
+
+```
+2026-12-24  WRITE to WBL rise 225 ps at ss_cold (budget 200 ps)
+Cause: slow enable-complement inverter in wdriver; each wdriver's WRITE input is 5.9 fF, not the 2 fF estimated,
+      so WRITE carries about 110 fF.
+Fix: faster enable-complement inverter, wider PMOS stack, stronger WRITE driver in timing: 150 ps with a 100 ps
+      WRITE edge, 188 ps with the real one.
+```
+
+```
+2026-12-24  decoder standby current 610 nA at ff_hot
+Cause: the line drivers' PMOS, off in standby (the lines are low), leak the most.
+Fix: line PMOS at L = 0.15 um (half the leakage, width added back for drive) and a smaller WWL PMOS: 346 nA.
+      In this kit NMOS leakage rises with L, so only the PMOS were lengthened. Periphery total at ff_hot
+      (operating point, clock stopped low): decoder 346 nA, timing 62 nA, 16 write drivers 169 nA.
+```

@@ -1,0 +1,81 @@
+# solidread-linebuffer
+
+A 16-word by 16-bit SRAM macro on IHP SG13G2 (`sg13_lv` devices, 1.2 V nominal, 1.08 to 1.32 V, -40 to 85 C)
+that holds one pixel row between the column ADCs and the image signal processor of a CMOS image sensor. Its read
+has no bitline precharge: each column's cross-coupled PMOS pull-ups, fed by a virtual-VDD PMOS while the read is
+enabled, regenerate a differential read bitline pair that a decoupled 10T cell's NMOS read stack starts
+("High Performance Memory Read Using Cross-Coupled Pull-up Circuitry", Blomster and Delgado-Frias, sections II
+and III). A replica column, reset to the opposite state every cycle so that each access is a full switch, ends
+the self-timed read. Everything is transistor level, designed here on the kit under `PDK_ROOT`.
+
+Status: first cut of the whole circuit in transistors, schematic with estimated wire loads. Not drawn, not
+characterised into a model, no datasheet yet; those and every unmet figure are listed in `signoff/pending`.
+
+## Block diagram
+
+```
+ CLK RE WE ──►┌───────────────────────────────┐ READB, WRITE, WRITEB, RSTR
+              │ timing: clock buffer,         ├──────────────────────────┐
+              │ READ = CLK·RE·/WE·/DONE,      │◄── DET ───────────┐      │
+              │ WRITE = CLK·WE, RSTR = /CLK,  │                   │      │
+              │ DONE latch: set DET, clr RSTR │                   │      │
+              └───────────────────────────────┘                   │      │
+ A[3:0] ──►┌────────────────────────┐ RWL[15:0], WWL[15:0], RDL   │      │
+           │ decoder: NAND2 predec, ├──────┬─────── … ───────┬────┤      │
+           │ NOR3 + 2 inv per line; │  ┌───┴───┐        ┌────┴────┴─┐    │
+           │ RDL: same path, no     │  │column0│  …x16  │ replica   │    │
+           │ address (read enable)  │  │16 cell│        │ 17th col, │    │
+           └────────────────────────┘  │+ ccpc │        │ far end   │    │
+                                       └─┬───┬─┘        └───────────┘    │
+                                   Q[i]◄─┘   │ WBL/WBLB                  │
+                                       ┌─────┴──────┐ x16                │
+                           D[i] ──────►│ wdriver    │◄───── WRITE ───────┘
+                                       └────────────┘
+```
+
+| block | file | what it is |
+|---|---|---|
+| `bitcell` | `cells/bitcell.sch` (xschem leaf) | 10T: 6T core written through WBL/WBLB only; QB-gated read stack on RBL, Q-gated on RBLB |
+| `ccpc` | `cells/ccpc.sch` (xschem leaf) | INV_R, TVV, cross-coupled TP1/TP2, keeper (long PMOS, NMOS cross pair with footer), output inverters |
+| `column` | `cells/column.spice` | 16 `bitcell` + `ccpc`, estimated bitline wire loads |
+| `decoder` | `cells/decoder.spice` | NAND2 predecode, NOR3 + two inverters per line; RDL: the same path without address |
+| `wdriver` | `cells/wdriver.spice` | two tri-state inverters on WBL/WBLB, enabled by WRITE |
+| `replica` | `cells/replica.spice` | 16 fixed-0 cells, ccpc enabled by RDL or RSTR, reset NMOS, designed lag, Schmitt DET stage |
+| `timing` | `cells/timing.spice` | clock buffer, READB, WRITE/WRITEB, RSTR, DONE latch |
+| `linebuffer` | `cells/linebuffer.spice`, typed out by `cells/gen_linebuffer.py` | the top with wordline and strobe wire loads |
+
+Ports of the top: `CLK RE WE A0..A3 D0..D15 Q0..Q15 VDD VSS`, as in the plan. Inputs are held still through
+the high phase and change a hold time after the clock's fall (1 ns in the benches); RE and WE high together is a
+write. Estimated wire loads: 0.2 fF per um of Metal2, with a 10T cell pitch of 3.0 um by 2.4 um (an estimate until
+the column is drawn).
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Python 3 and the
+sign-off command `signoff`, which is the project's sign-off: its last line is the verdict, and only
+`SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`).
+
+On a fresh machine, two commands do all the set-up:
+
+```
+make macro        # the main job: builds the netlists and runs the whole macro at tt, printing its results
+make test         # the project's own tests (installs pytest where it is missing)
+```
+
+`.ci/run` installs what it uses, builds, runs `make test`, times the whole-macro bench at ss_cold, runs
+`signoff run` on every configuration in `signoff/`, prints each bench's run times and prints `signoff/pending`.
+
+## Files
+
+- `cells/`: the circuits (xschem leaf cells and hand-written SPICE subcircuits; the top is generated).
+- `benches/`: plain ngspice decks, one a figure group of the lock; `benches/stim/*.inc` are typed out by
+  `benches/gen_stimulus.py`; `benches/measure.py` turns each deck's raw lines into its figures.
+- `signoff/`: `linebuffer.toml` (the project's configuration), the locked `linebuffer.limits.toml` and
+  `corners.toml` (copies, unchanged), and `pending`.
+- `doc/design_review.rst`: the review findings and how each is shown mended; `doc/design_notes.md`: each design
+  failure met, with its cause and fix.
+- `tests/`: tests of the project's own measurement scripts; `tests/cases/` holds their inputs.
