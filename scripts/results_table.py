@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Formats the figures of a signoff run as the README's table of results (markdown), one row a locked row.
+
+    python3 scripts/results_table.py build/signoff/linebuffer/spec/values.csv "RUN"
+
+values.csv is the one signoff leaves (row, where, value, unit, netlist); the limits come from
+signoff/linebuffer.limits.toml. Each cell is the row's worst value at that corner over its samples: the largest
+for a row with a max, the smallest for a row with a min. A row with no value at a corner shows '-'; a row with no
+value at all shows 'not measured'. RUN names the run that made the figures; 'from' is the netlist column of
+values.csv (schematic, or layout once the column is drawn). Exit 1 on a missing or garbled file.
+"""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
+
+
+def rows_of(limits_path):
+    data = tomllib.loads(Path(limits_path).read_text())
+    return data.get("spec", [])
+
+
+def worst(values, row):
+    if "max" in row:
+        return max(values)
+    return min(values)
+
+
+def table(values_path, run, limits_path=ROOT / "signoff" / "linebuffer.limits.toml"):
+    found = {}
+    sources = {}
+    with open(values_path, newline="") as f:
+        reader = csv.DictReader(f)
+        need = {"row", "where", "value", "unit", "netlist"}
+        if not reader.fieldnames or not need <= set(reader.fieldnames):
+            raise ValueError(f"{values_path}: expected the columns {sorted(need)}")
+        for rec in reader:
+            corner = rec["where"].split()[0]
+            try:
+                value = float(rec["value"])
+            except ValueError:
+                raise ValueError(f"{values_path}: not a number: {rec['value']!r} for {rec['row']}")
+            found.setdefault(rec["row"], {}).setdefault(corner, []).append(value)
+            sources.setdefault(rec["row"], set()).add(rec["netlist"])
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | from | run |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for row in rows_of(limits_path):
+        name = row["name"]
+        unit = row.get("unit", "")
+        bound = f"<= {row['max']}" if "max" in row else f">= {row['min']}"
+        limit = f"{bound} {unit}".strip() + (" (stretch)" if row.get("stretch") else "")
+        per = found.get(name, {})
+        if not per:
+            cells = ["not measured"] + [""] * (len(CORNERS) - 1)
+            src = "-"
+        else:
+            cells = [f"{worst(per[c], row):.4g}" if c in per else "-" for c in CORNERS]
+            src = ", ".join(sorted(sources[name]))
+        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {src} | {run} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        sys.stdout.write(table(argv[1], argv[2]))
+    except (OSError, ValueError, KeyError) as err:
+        print(f"results_table: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

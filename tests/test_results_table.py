@@ -1,0 +1,32 @@
+"""Short tests of scripts/results_table.py: worst per corner in both orders, missing rows, garbled input."""
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "results_table.py"
+CASES = ROOT / "tests" / "cases"
+
+
+def run(name):
+    return subprocess.run([sys.executable, SCRIPT, str(CASES / name), "run X"], capture_output=True, text=True)
+
+
+def line(out, row):
+    return next(x for x in out.splitlines() if x.startswith(f"| {row} |"))
+
+
+def test_known_answer_and_worst_of_samples_in_both_orders():
+    res = run("values_known.csv")
+    assert res.returncode == 0
+    # tt samples 0.41 then 0.45, ss_cold 0.67 then 0.60: the largest of each
+    assert line(res.stdout, "mismatch_delay") == \
+        "| mismatch_delay | <= 1.5 ns | 0.45 | 0.67 | - | - | - | schematic | run X |"
+    assert line(res.stdout, "function") == "| function | <= 0 bits | 0 | 3 | - | - | - | schematic | run X |"
+    assert "| model_agreement | <= 10 % | not measured |" in res.stdout
+    assert "(stretch)" in line(res.stdout, "hold_energy_ratio")
+
+
+def test_missing_and_garbled_files_fail():
+    assert run("no_such.csv").returncode == 1
+    assert run("values_garbled.csv").returncode == 1
