@@ -9,10 +9,8 @@
 .csparam t0={t0}
 .csparam vdd={vdd}
 .csparam v50={vdd/2}
-Vsrc vsrc 0 pwl(0 0 0.2n 0 3.2n {vdd})
 Rs vsrc vs {rsupply}
 Ls vs VDD {lsupply}
-Vlogic VLOGIC 0 pwl(0 0 0.2n 0 3.2n {vlogic})
 .include stim/access.inc
 .include dut.inc
 .control

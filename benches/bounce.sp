@@ -14,7 +14,6 @@
 .csparam v50={vdd/2}
 Rs vsrc vs {rsupply}
 Ls vs VDD {lsupply}
-Vlogic VLOGIC 0 pwl(0 0 0.2n 0 3.2n {vlogic})
 .include stim/bounce.inc
 .include dut.inc
 .control

@@ -92,18 +92,46 @@ def bounce_switch_cycles(case):
     return (5 + 4 * (case - 1), 7 + 4 * (case - 1))
 
 
+RAMP_START_NS, RAMP_NS, RAMP_STEPS, SETTLE_NS = 0.2, 3.0, 150, 5.0
+
+
+def ramp_points(level):
+    """PWL points of the power-up ramp of a supply to {level}: a straight 3 ns ramp typed as 150 pieces, then
+    flat to 5 ns. Each point is a breakpoint, which keeps ngspice's step at 20 ps or less through power-up: at
+    the nominal corners the bitcells power up balanced (Q = QB), and with 100 ps steps their snap out of
+    balance stopped a run with 'timestep too small'."""
+    pts = ["0 0"]
+    for i in range(RAMP_STEPS + 1):
+        t = RAMP_START_NS + RAMP_NS * i / RAMP_STEPS
+        pts.append(f"{t:.2f}n {{{level}*{i / RAMP_STEPS:.4f}}}")
+    t = RAMP_START_NS + RAMP_NS
+    step = RAMP_NS / RAMP_STEPS
+    while t + step <= SETTLE_NS + 1e-9:
+        t += step
+        pts.append(f"{t:.2f}n {{{level}}}")
+    return pts
+
+
+def supply():
+    """The benches' supplies: VDD's ideal source (through rsupply and lsupply in the deck) and VLOGIC's."""
+    return ("* the bench supplies, ramped at power-up (see ramp_points)\n"
+            "Vsrc vsrc 0 pwl(" + " ".join(ramp_points("vdd")) + ")\n"
+            "Vlogic VLOGIC 0 pwl(" + " ".join(ramp_points("vlogic")) + ")\n")
+
+
 def bounce_supply():
-    """The supply source of the bounce bench: the benches' 3 ns ramp, then in each case's two switch reads a step of
+    """The supply source of the bounce bench: the benches' power-up ramp, then in each case's two switch reads a step of
     pol * bounce_v * bon with bounce_edge edges, starting at the offset of its position (parameters o<pos>f for the
     falling-Q switch, o<pos>r for the rising one, taken from the unbounced run) and ending at the clock's fall."""
-    pts = ["0 0", "0.2n 0", "3.2n {vdd}"]
+    pts = ramp_points("vdd")
     for case, (pos, pol) in enumerate(BOUNCE_CASES, 1):
         for k, off in zip(bounce_switch_cycles(case), (f"o{pos}f", f"o{pos}r")):
             ta = f"t0+{k}*tper"
             lvl = f"vdd+({pol})*bounce_v*bon"
             pts += [f"{{{ta}+{off}}} {{vdd}}", f"{{{ta}+{off}+bounce_edge}} {{{lvl}}}",
                     f"{{{ta}+thi}} {{{lvl}}}", f"{{{ta}+thi+bounce_edge}} {{vdd}}"]
-    return "Vsrc vsrc 0 pwl(" + " ".join(pts) + ")"
+    return ("Vsrc vsrc 0 pwl(" + " ".join(pts) + ")\n"
+            "Vlogic VLOGIC 0 pwl(" + " ".join(ramp_points("vlogic")) + ")")
 
 
 def seq_write():
@@ -183,8 +211,10 @@ def stimulus(name):
         lines.append(f"Vs_{pin.lower()} s_{pin.lower()} 0 pwl({pwl_points(vals, change)})")
         lines.append(f"Xb_{pin.lower()} {pin} s_{pin.lower()} VLOGIC 0 sg13g2_buf_2")
     if name == "bounce":
-        lines.append("* the bench supply with its bounce steps (see bounce_supply)")
+        lines.append("* the bench supplies, VDD's source with its bounce steps (see bounce_supply)")
         lines.append(bounce_supply())
+    else:
+        lines.append(supply().rstrip("\n"))
     return "\n".join(lines) + "\n"
 
 

@@ -8,10 +8,8 @@
 .csparam t0={t0}
 .csparam tidle={tidle}
 .csparam vdd={vdd}
-Vsrc vsrc 0 pwl(0 0 0.2n 0 3.2n {vdd})
 Rs vsrc vs {rsupply}
 Ls vs VDD {lsupply}
-Vlogic VLOGIC 0 pwl(0 0 0.2n 0 3.2n {vlogic})
 .include stim/leakage.inc
 .include dut.inc
 .control

@@ -13,10 +13,8 @@
 .csparam vdd={vdd}
 .csparam v50={vdd/2}
 .csparam v90={0.9*vdd}
-Vsrc vsrc 0 pwl(0 0 0.2n 0 3.2n {vdd})
 Rs vsrc vs {rsupply}
 Ls vs VDD {lsupply}
-Vlogic VLOGIC 0 pwl(0 0 0.2n 0 3.2n {vlogic})
 .include stim/mismatch.inc
 .include onecol.inc
 .control

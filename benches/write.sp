@@ -6,10 +6,8 @@
 .csparam tper={tper}
 .csparam t0={t0}
 .csparam v50={vdd/2}
-Vsrc vsrc 0 pwl(0 0 0.2n 0 3.2n {vdd})
 Rs vsrc vs {rsupply}
 Ls vs VDD {lsupply}
-Vlogic VLOGIC 0 pwl(0 0 0.2n 0 3.2n {vlogic})
 .include stim/write.inc
 .include onecol.inc
 .control

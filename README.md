@@ -53,6 +53,26 @@ the column is drawn).
 
 RESULTS_TABLE
 
+## Benches
+
+Plain ngspice decks in `benches/`, one a figure group of the lock. VDD comes from an ideal source, ramped over
+3 ns, through the bench supply's `rsupply` and `lsupply`; clock, address, data and enables come from 100 ps PWL
+sources through kit `sg13g2_buf_2` cells on the bench supply `vlogic`, changing 1 ns after the clock's fall; each
+Q drives a kit `sg13g2_dfrbpq_1` D pin and 10 fF. The clock period is 10 ns with a 5 ns high phase. Each deck
+prints raw lines (`@tag ...`) that `benches/measure.py` turns into the figures.
+
+| bench | runs | figures (and the review runs it shows) |
+|---|---|---|
+| `macro` | whole macro: checkerboard into all 16 rows (row 15 last), read all (row 0 first), then the inverse | `bit_errors` (Q sampled 3.5 ns after each rise, within 10% of its rail); `wwl_peak_v` (R3) |
+| `access` | whole macro: rows 15 and 14 opposite; read 15, 15, 14, 14, 15 | `clk_to_q_ns`, worst of both switch directions over 16 bits; `pair_from_rails_mv` (R5) |
+| `write` | one column through its wdriver, WWL from the decoder's line driver, equal loads for the rest | `wwl_to_flip_ns`, worst of 0 over 1 and 1 over 0 |
+| `mismatch` | timing, decoder lines, replica and one column with mismatch in every device, both switch directions | `read_errors`, `flips`, `rwl_to_cross_ns`; `read_margin_ns`, `rising_at_rdl_fall_pct` (R1), `replica_reset_worst_pct` (R4) |
+| `bounce` | the access pattern unbounced, then six cases of a 120 mV step (clock edge, RWL 50%, mid-fight; down and up) | `read_errors`, `growth_pct` (R6) |
+| `energy` | whole macro, whole cycles: 8 checkerboard switch reads, then 8 hold reads at stride 2 | `switch_read_pj`, `hold_to_switch`; high- and low-phase parts (R7) |
+| `leakage` | whole macro after writes and reads, clock stopped, 50 us idle, mean current over the last 10 us | `standby_ua`; `idle_pair_from_rails_mv` (R2) |
+
+The `model` bench (the real-number model against the transistors) is not built yet.
+
 ## Set-up and use
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Python 3 and the
