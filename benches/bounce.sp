@@ -4,7 +4,8 @@
 * switch reads each get a step that starts at the clock edge, at RWL 50% or mid-fight (halfway from RWL 50% to
 * the far column's bitline crossing), placed from the unbounced run, down or up, and ends at the clock's fall.
 * Raw lines for benches/measure.py bounce: the unbounced run up to cycle 8 (clock and Q crossings of its switches
-* in cycles 5 and 7), then the bounced run: clock and Q crossings in every read, and every Q 3.5 ns after each rise.
+* in cycles 5 and 7), then the bounced run: clock and Q crossings in every switch read, and every Q and VDD itself
+* 3.5 ns after each rise (a Q is judged against the supply it has then, which a step up raises to 1.32 V).
 .param tper=10n thi=5n th=1n tedge=100p t0=6n tsample=3.5n
 .param bon=0 o1f=0 o2f=0 o3f=0 o1r=0 o2r=0 o3r=0
 .csparam tper={tper}
@@ -17,7 +18,7 @@ Ls vs VDD {lsupply}
 .include stim/bounce.inc
 .include dut.inc
 .control
-save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.rwl14) v(xdut.rwl15) v(xdut.xcol15.rbl) v(xdut.xcol15.rblb)
 echo "@vdd $&vdd"
 * the unbounced run: the access pattern's switches (cycles 5 and 7) place the steps
@@ -73,10 +74,17 @@ while k < ncycles
   meas tran tc when v(clk)=$&v50 rise=1 from=$&ta
   echo "@bclk $&k $&tc"
   let ts = tc + tsample
+  let vs = -100
+  meas tran vs find v(vdd) at=$&ts
+  echo "@bv $&k $&vs"
+* the switch reads are the odd cycles from 5 on; a hold read has no crossing to measure
+  let sw = (k >= 5) * (k - 2*floor(k/2))
   foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let tq = -1
-    meas tran tq when v(q$b)=$&v50 cross=1 from=$&tc to=$&te
-    echo "@bqx $&k $b $&tq"
+    if sw > 0
+      let tq = -1
+      meas tran tq when v(q$b)=$&v50 cross=1 from=$&tc to=$&te
+      echo "@bqx $&k $b $&tq"
+    end
     let vq = -100
     meas tran vq find v(q$b) at=$&ts
     echo "@bq $&k $b $&vq"

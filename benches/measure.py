@@ -90,15 +90,18 @@ def bit(word, b):
     return (word >> b) & 1
 
 
-def count_bit_errors(seq, samples, vdd, tol=0.1, out=None):
-    """Bits read wrong: a sample not within tol*vdd of the expected rail. samples: {(k, b): v}."""
+def count_bit_errors(seq, samples, vdd, tol=0.1, out=None, rails=None):
+    """Bits read wrong: a sample not within tol*vdd of the expected rail. samples: {(k, b): v}; rails, where
+    given, is the supply at each cycle's sample time {k: v} (a bounced supply), else the rail is vdd."""
     errors = 0
     for k, (row, word, _) in sorted(expected_reads(seq).items()):
         for b in range(BITS):
             if (k, b) not in samples:
                 raise MeasureError(f"no sample of Q{b} in cycle {k}")
             v = samples[(k, b)]
-            want = bit(word, b) * vdd
+            if rails is not None and k not in rails:
+                raise MeasureError(f"no supply sample in cycle {k}")
+            want = bit(word, b) * (rails[k] if rails is not None else vdd)
             if abs(v - want) > tol * vdd:
                 errors += 1
                 if out is not None:
@@ -210,7 +213,7 @@ def bench_bounce(raw, out):
                    f" growth {growth:.1f}%")
         if worst_growth is None or growth > worst_growth:
             worst_growth = growth
-    errors = count_bit_errors(seq, table(raw, "bq", 2), vdd, out=out)
+    errors = count_bit_errors(seq, table(raw, "bq", 2), vdd, out=out, rails=table(raw, "bv", 1))
     return {"read_errors": errors, "growth_pct": worst_growth, "unbounced_ns": base * 1e9}
 
 

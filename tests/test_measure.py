@@ -228,13 +228,22 @@ def test_bounce_growth_known_answer():
         base = 4e-9 + k * 10e-9
         case = (k - 5) // 4 + 1 if k >= 5 else 0
         t = slow.get(case, 1.05e-9)
+        rail = VDD + 0.12 if k % 4 == 3 else VDD          # some samples under a step up: Q follows VDD
         lines.append(f"@bclk {k} {base}")
+        lines.append(f"@bv {k} {rail}")
         for b in range(16):
-            lines.append(f"@bqx {k} {b} {base + (t if b == 2 else 0.5e-9)}")
-            lines.append(f"@bq {k} {b} {VDD * m.bit(reads[k][1], b)}")
-    figs, notes = run("bounce", "\n".join(lines))
+            if k >= 5 and k % 2:
+                lines.append(f"@bqx {k} {b} {base + (t if b == 2 else 0.5e-9)}")
+            lines.append(f"@bq {k} {b} {rail * m.bit(reads[k][1], b)}")
+    text = "\n".join(lines)
+    figs, notes = run("bounce", text)
     assert figs["growth_pct"] == pytest.approx(30.0)
     assert figs["read_errors"] == 0
+    # the same samples judged against the nominal rail would be wrong: the supply record matters
+    figs, _ = run("bounce", text.replace(f"@bv 7 {VDD + 0.12}", "@bv 7 1.0"))
+    assert figs["read_errors"] > 0
+    with pytest.raises(m.MeasureError):
+        run("bounce", "\n".join(x for x in lines if not x.startswith("@bv 9 ")))
     assert figs["unbounced_ns"] == pytest.approx(1.0)
     assert sum("bounce case" in n for n in notes) == 6
 

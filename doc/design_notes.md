@@ -92,3 +92,45 @@ Fix: line PMOS at L = 0.15 um (half the leakage, width added back for drive) and
       In this kit NMOS leakage rises with L, so only the PMOS were lengthened. Periphery total at ff_hot
       (operating point, clock stopped low): decoder 346 nA, timing 62 nA, 16 write drivers 169 nA.
 ```
+
+```
+2026-12-24  'timestep too small' at power-up of the whole-macro benches
+Seen: energy and bounce stopped at 1.2 to 1.4 ns (a 1 ns VDD ramp), 'trouble with node vs'; with a 3 ns ramp
+      the whole-macro benches, and write at sf_hot, stopped at 2.99 ns (tt) and 3.09 to 3.11 ns (sf_hot), at the
+      same time in every deck of a corner; write at tt passed.
+Cause: at the nominal corners the bitcells power up balanced (Q = QB = 0.51 V at 3.01 ns in write at sf_hot, the
+      rows whose write wordlines are driven); near 1.05 V they snap out of balance in a few ps, and ngspice,
+      cruising at its 100 ps step, could not follow (the node named was only where it gave up). Trapezoidal
+      integration, gear with reltol 1e-4, and a 20 ps step cap each passed; an inductor-free supply passed too.
+Fix: the power-up ramp typed as 150 PWL pieces (benches/gen_stimulus.py, ramp_points): each point is a
+      breakpoint, so the step stays at 20 ps or less through power-up and the normal step after it.
+Shown by: signoff sim signoff/linebuffer.toml write at all five corners (0.0723 to 0.1611 ns).
+```
+
+```
+2026-12-24  the supply current read through a series zero-volt source
+Seen: a 0 V source between lsupply and VDD for the current added a node with no capacitance next to the
+      inductor; reading the current as the drop across rsupply would rest on a 1 uV difference for the standby
+      current, under ngspice's voltage tolerance.
+Fix: the ideal source, rsupply, lsupply and the VDD pin carry one current: energy and standby current are read
+      from the ideal source's own branch current, negated.
+```
+
+```
+2026-12-24  whole-macro benches crawled at ss_cold
+Seen: access at ss_cold still running after 25 min of CPU (4 min at tt); 1 ns of its power-up alone took over
+      5 minutes.
+Cause: with VDD below threshold at -40 C, almost every node of the whole macro floats, and ngspice's Newton
+      iterations crawl on the near-singular matrix.
+Fix: rshunt=1e12 in the configuration's ngspice options (1 Tohm from every node to ground): 2 ns of power-up in
+      42 s. It adds at most about 3 nA to the standby current, on the pessimistic side.
+```
+
+```
+2026-12-24  bounce counted right bits as wrong, and its hold reads voided the run
+Seen: bounce at tt: 48 read errors, every one a 1 read as 1.32 V; ngspice measure errors on the hold reads.
+Cause: a step up raises VDD, and Q with it, to 1.32 V, judged against the nominal 1.2 V; and a Q crossing was
+      asked for in every read, where a hold read has none.
+Fix: each Q judged against VDD sampled at the same moment; crossings measured in the switch reads only.
+Shown by: tests/test_measure.py::test_bounce_growth_known_answer; the bounce bench in CI.
+```
