@@ -86,7 +86,7 @@ make macro        # the main job: builds the netlists and runs the whole macro a
 make test         # the project's own tests (installs pytest where it is missing)
 ```
 
-`.ci/run` installs what it uses, builds, runs `make test`, times the whole-macro bench at ss_cold, runs
+`.ci/run` installs what it uses, builds, runs `make test`, times the whole-macro bench at ss_cold beside
 `signoff run` on every configuration in `signoff/`, prints each bench's run times and prints `signoff/pending`.
 
 ## Files
