@@ -2,8 +2,8 @@
 * Four rows are written and read (checkerboard: every pair switched), then the clock stops; after 50 us of idle
 * the mean current into the macro's VDD pin over the last 10 us is the standby current, and every read bitline
 * pair (16 columns and the replica) is printed: the keepers must hold them at the rails.
-* The configuration's rshunt=1e12 puts 1 Tohm from every node to ground (ngspice needs it to power the whole macro
-* up at ss_cold): at most about 3 nA of the figure, on the pessimistic side.
+* The configuration's rshunt=1e13 puts 10 Tohm from every node to ground (ngspice needs it to power the whole macro
+* up at ss_cold): well under 1 nA of the figure, on the pessimistic side.
 * Raw lines for benches/measure.py leakage.
 .param tper=10n thi=5n th=1n tedge=100p t0=6n tidle=50u
 .csparam tper={tper}

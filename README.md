@@ -10,6 +10,8 @@ the self-timed read. Everything is transistor level, designed here on the kit un
 
 Status: first cut of the whole circuit in transistors, schematic with estimated wire loads. Not drawn, not
 characterised into a model, no datasheet yet; those and every unmet figure are listed in `signoff/pending`.
+A whole `signoff run` of this tree has not yet been seen through to its end: bounce, energy and leakage were run
+at one corner each, macro at four of five (see the table).
 
 ## Block diagram
 
@@ -51,7 +53,38 @@ the column is drawn).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (no drawn column yet), from `signoff` runs of
+this design on 2026-12-24. Runs: **A** = `signoff run signoff/linebuffer.toml` inside `.ci/run` on a clean clone
+of commit `48d3610` (this tree's circuits and benches, with rshunt=1e12 where this tree has 1e13), stopped before it ended: the
+rows it finished are given; **B** = an earlier whole `signoff run` of commit `d350235` (the same circuits, before
+the ngspice option rshunt was added), stopped after these benches; **C** = `signoff sim signoff/linebuffer.toml
+BENCH --corner C` of the same circuits as A. A '-' was not measured by a finished run yet; `signoff/pending`
+lists what is open.
+
+| row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | from | run |
+|---|---|---|---|---|---|---|---|---|
+| function_tt, bit errors | 0 bits | 0 | | | | | schematic | B |
+| function, bit errors | 0 bits | 0 | - | 0 | 0 | 0 | schematic | B |
+| read_access, clock to Q, worst switch (ns) | <= 3.5 | 1.367 | 2.243 | 0.975 (B) | 1.772 | 1.749 | schematic (extracted column: pending) | A, ff_hot B |
+| read_access_slow, stretch (ns) | <= 2.5 | | 2.243 | | | | schematic | A |
+| write_time, WWL 50% to cell crossing (ns) | <= 1.5 | 0.0999 | 0.1611 | 0.0723 | 0.1365 | 0.1236 | schematic | A |
+| mismatch_read, 50 samples (bits) | 0 | 0 | | | | | schematic | A (signoff samples at tt) |
+| mismatch_flips, 50 samples (bits) | 0 | 0 | | | | | schematic | A |
+| mismatch_delay, RWL 50% to crossing, worst of 50 (ns) | <= 1.5 | 0.445 | | | | | schematic | A |
+| bounce_read (bits) | 0 | 0 | - | - | - | - | schematic | C |
+| bounce_growth (%) | <= 35 | 24.5 | - | - | - | - | schematic | C |
+| read_energy, switch read (pJ) | <= 3 | 1.748 | | | | | schematic | C |
+| hold_energy_ratio, stretch | <= 0.30 | 0.431 | | | | | schematic | C |
+| standby_leakage (uA) | <= 1.2 | | | 1.268 (unmet) | | | schematic | an earlier signoff run of commit `1a6a71d` (same cells, old power-up ramp) |
+| model_agreement (%) | <= 10 | not built | | | | | model | - |
+
+Other figures of the same runs: mismatch at tt, worst of 50 samples: read margin (RDL fall after the rising line's
+0.9 VDD) 0.653 ns, rising line at RDL's fall 97.95% of VDD, replica lines within 0.0004% of their reset rails
+before every rise (A). Mismatch with 2 samples at each of the other corners (C, an earlier commit with the same
+column and replica): read margin 1.31 ns (ss_cold), 0.95 ns (fs_cold), 1.03 ns (sf_hot), 0.45 ns (ff_hot), no
+error. macro, unselected write wordline peak: at most 27 mV (B). access, pairs within 6.0 mV of the rails before
+each measured switch (A). bounce at tt, worst case the step down at the clock edge: 1.698 ns against 1.364 ns
+unbounced (C).
 
 ## Benches
 

@@ -122,7 +122,7 @@ Seen: access at ss_cold still running after 25 min of CPU (4 min at tt); 1 ns of
       5 minutes.
 Cause: with VDD below threshold at -40 C, almost every node of the whole macro floats, and ngspice's Newton
       iterations crawl on the near-singular matrix.
-Fix: rshunt=1e12 in the configuration's ngspice options (1 Tohm from every node to ground): 2 ns of power-up in
+Fix: rshunt=1e12 in the configuration's ngspice options (1 Tohm from every node to ground; later 1e13, below): 2 ns of power-up in
       42 s. It adds at most about 3 nA to the standby current, on the pessimistic side.
 ```
 
@@ -133,4 +133,15 @@ Cause: a step up raises VDD, and Q with it, to 1.32 V, judged against the nomina
       asked for in every read, where a hold read has none.
 Fix: each Q judged against VDD sampled at the same moment; crossings measured in the switch reads only.
 Shown by: tests/test_measure.py::test_bounce_growth_known_answer; the bounce bench in CI.
+```
+
+```
+2026-12-24  access at ff_hot stopped with 'timestep too small' once rshunt=1e12 was set
+Seen: the sign-off run in .ci/run (commit 48d3610): access at ff_hot stopped at 87.55 ns, in the switch read of
+      cycle 8 ('trouble with node vs'); it had passed without rshunt (0.975 ns).
+Cause: not found; the 1 Tohm shunts change the step sequence through a fast switch read, and the run gave up.
+Fix: rshunt=1e13 (10 Tohm). On the same run decks, run by hand with ngspice: ss_cold's power-up took 37 s for
+      2 ns (as with 1e12; 1e14 had not passed 2 ns after 2 minutes); access at ff_hot and at tt ran through
+      (Q0 of cycle 8 at 86.597 and 86.800 ns, as without a shunt).
+Open: not yet run at every corner in a whole sign-off run with this value.
 ```
