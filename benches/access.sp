@@ -9,8 +9,7 @@
 .csparam t0={t0}
 .csparam vdd={vdd}
 .csparam v50={vdd/2}
-Rs vsrc vs {rsupply}
-Ls vs VDD {lsupply}
+.include supply.inc
 .include stim/access.inc
 .include dut.inc
 .control
@@ -22,7 +21,7 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v
 + v(xdut.xcol6.rblb) v(xdut.xcol7.rblb) v(xdut.xcol8.rblb) v(xdut.xcol9.rblb) v(xdut.xcol10.rblb) v(xdut.xcol11.rblb)
 + v(xdut.xcol12.rblb) v(xdut.xcol13.rblb) v(xdut.xcol14.rblb) v(xdut.xcol15.rblb)
 let tstop = t0 + ncycles*tper
-tran 100p $&tstop
+tran 100p $&tstop uic
 echo "@vdd $&vdd"
 foreach k 6 8
   let ta = t0 + $k*tper - 0.2e-9

@@ -13,8 +13,7 @@
 .csparam tsample={tsample}
 .csparam vdd={vdd}
 .csparam v50={vdd/2}
-Rs vsrc vs {rsupply}
-Ls vs VDD {lsupply}
+.include supply.inc
 .include stim/bounce.inc
 .include dut.inc
 .control
@@ -23,7 +22,7 @@ save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v
 echo "@vdd $&vdd"
 * the unbounced run: the access pattern's switches (cycles 5 and 7) place the steps
 let tu = t0 + 8*tper
-tran 100p $&tu
+tran 100p $&tu uic
 foreach k 5 7
   let ta = t0 + $k*tper - 0.2e-9
   let te = t0 + ($k + 1)*tper
@@ -65,7 +64,7 @@ alterparam o2r = $&o2r
 alterparam o3r = $&o3r
 reset
 let tstop = t0 + ncycles*tper
-tran 100p $&tstop
+tran 100p $&tstop uic
 let k = 3
 while k < ncycles
   let ta = t0 + k*tper - 0.2e-9

@@ -9,15 +9,15 @@
 .csparam tper={tper}
 .csparam thi={thi}
 .csparam t0={t0}
-Rs vsrc vs {rsupply}
-Ls vs VDD {lsupply}
+.include supply.inc
 .include stim/energy.inc
 .include dut.inc
 .control
 save v(vdd) i(vsrc)
 let tstop = t0 + ncycles*tper
-tran 100p $&tstop
-* the ideal source, rsupply, lsupply and the VDD pin carry one current: the source's, negated
+tran 100p $&tstop uic
+* the ideal source, rsupply, lsupply (with its loss resistor beside it) and the VDD pin carry one current: the
+* source's, negated
 let pw = -v(vdd)*i(vsrc)
 let k = 1
 while k < ncycles

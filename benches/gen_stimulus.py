@@ -99,7 +99,9 @@ def ramp_points(level):
     """PWL points of the power-up ramp of a supply to {level}: a straight 3 ns ramp typed as 150 pieces, then
     flat to 5 ns. Each point is a breakpoint, which keeps ngspice's step at 20 ps or less through power-up: at
     the nominal corners the bitcells power up balanced (Q = QB), and with 100 ps steps their snap out of
-    balance stopped a run with 'timestep too small'."""
+    balance stopped a run with 'timestep too small'. Every source of a bench is 0 V at t = 0, so the decks start
+    their transient from that zero state (tran ... uic) instead of solving the operating point at VDD = 0, which
+    crawled at ss_cold with every node floating."""
     pts = ["0 0"]
     for i in range(RAMP_STEPS + 1):
         t = RAMP_START_NS + RAMP_NS * i / RAMP_STEPS
@@ -114,7 +116,7 @@ def ramp_points(level):
 
 def supply():
     """The benches' supplies: VDD's ideal source (through rsupply and lsupply in the deck) and VLOGIC's."""
-    return ("* the bench supplies, ramped at power-up (see ramp_points)\n"
+    return ("* the bench supplies, ramped at power-up from 0 V, the zero state the transient starts from (see ramp_points)\n"
             "Vsrc vsrc 0 pwl(" + " ".join(ramp_points("vdd")) + ")\n"
             "Vlogic VLOGIC 0 pwl(" + " ".join(ramp_points("vlogic")) + ")\n")
 

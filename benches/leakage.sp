@@ -2,16 +2,14 @@
 * Four rows are written and read (checkerboard: every pair switched), then the clock stops; after 50 us of idle
 * the mean current into the macro's VDD pin over the last 10 us is the standby current, and every read bitline
 * pair (16 columns and the replica) is printed: the keepers must hold them at the rails.
-* The configuration's rshunt=1e13 puts 10 Tohm from every node to ground (ngspice needs it to power the whole macro
-* up at ss_cold): well under 1 nA of the figure, on the pessimistic side.
+* No shunt resistors: the transient starts from the zero state (uic), so every figure is the circuit's own current.
 * Raw lines for benches/measure.py leakage.
 .param tper=10n thi=5n th=1n tedge=100p t0=6n tidle=50u
 .csparam tper={tper}
 .csparam t0={t0}
 .csparam tidle={tidle}
 .csparam vdd={vdd}
-Rs vsrc vs {rsupply}
-Ls vs VDD {lsupply}
+.include supply.inc
 .include stim/leakage.inc
 .include dut.inc
 .control
@@ -25,10 +23,11 @@ save i(vsrc) v(xdut.xrep.rbl) v(xdut.xrep.rblb)
 * the stimulus stops the clock after its last cycle
 let tstop = t0 + ncycles*tper + tidle
 let t1 = tstop - 10e-6
-tran 100p $&tstop 0 10n
+tran 100p $&tstop 0 10n uic
 echo "@vdd $&vdd"
 let ia = -1
-* the ideal source, rsupply, lsupply and the VDD pin carry one current: the source's, negated
+* the ideal source, rsupply, lsupply (with its loss resistor beside it) and the VDD pin carry one current: the
+* source's, negated
 let idd = -i(vsrc)
 meas tran ia avg idd from=$&t1 to=$&tstop
 echo "@idd $&ia"

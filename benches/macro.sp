@@ -10,8 +10,7 @@
 .csparam t0={t0}
 .csparam tsample={tsample}
 .csparam vdd={vdd}
-Rs vsrc vs {rsupply}
-Ls vs VDD {lsupply}
+.include supply.inc
 .include stim/macro.inc
 .include dut.inc
 .control
@@ -19,7 +18,7 @@ save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v
 + v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
 + v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
 let tstop = t0 + ncycles*tper
-tran 100p $&tstop
+tran 100p $&tstop uic
 echo "@vdd $&vdd"
 let k = 0
 while k < ncycles

@@ -13,8 +13,7 @@
 .csparam vdd={vdd}
 .csparam v50={vdd/2}
 .csparam v90={0.9*vdd}
-Rs vsrc vs {rsupply}
-Ls vs VDD {lsupply}
+.include supply.inc
 .include stim/mismatch.inc
 .include onecol.inc
 .control
@@ -22,7 +21,7 @@ save v(clk) v(q) v(readb) v(rdl) v(rwl14) v(rwl15) v(xcol.rbl) v(xcol.rblb) v(xr
 + v(xcol.xc0.q) v(xcol.xc1.q) v(xcol.xc2.q) v(xcol.xc3.q) v(xcol.xc4.q) v(xcol.xc5.q) v(xcol.xc6.q) v(xcol.xc7.q)
 + v(xcol.xc8.q) v(xcol.xc9.q) v(xcol.xc10.q) v(xcol.xc11.q) v(xcol.xc12.q) v(xcol.xc13.q) v(xcol.xc14.q) v(xcol.xc15.q)
 let tstop = t0 + ncycles*tper
-tran 100p $&tstop
+tran 100p $&tstop uic
 echo "@vdd $&vdd"
 * reads in cycles 3 (row 15), 4 (row 14, Q falls: RBLB rises) and 5 (row 15, Q rises: RBL rises)
 foreach k 3 4 5

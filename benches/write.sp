@@ -6,14 +6,13 @@
 .csparam tper={tper}
 .csparam t0={t0}
 .csparam v50={vdd/2}
-Rs vsrc vs {rsupply}
-Ls vs VDD {lsupply}
+.include supply.inc
 .include stim/write.inc
 .include onecol.inc
 .control
 save v(wwl15) v(xcol.xc15.q) v(xcol.xc15.qb)
 let tstop = t0 + ncycles*tper
-tran 100p $&tstop
+tran 100p $&tstop uic
 foreach k 2 3
   let ta = t0 + $k*tper
   let tw = -1

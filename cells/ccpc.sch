@@ -16,7 +16,7 @@ C {iopin.sym} -440 -390 0 0 {name=p4 lab=DOUT}
 C {iopin.sym} -440 -360 0 0 {name=p5 lab=DOUTB}
 C {iopin.sym} -440 -330 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -440 -300 0 0 {name=p7 lab=VSS}
-T {INV_R: drives TVV and the keeper footer, about 2 fF} -160 -540 0 0 0.2 0.2 {}
+T {INV_R: drives TVV and the keeper footer, about 4 fF} -160 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=M1 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -510 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -480 0 0 {name=l2 sig_type=std_logic lab=RDL}
@@ -27,8 +27,8 @@ C {lab_pin.sym} 20 -410 0 0 {name=l5 sig_type=std_logic lab=RDLB}
 C {lab_pin.sym} -20 -380 0 0 {name=l6 sig_type=std_logic lab=RDL}
 C {lab_pin.sym} 20 -350 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -380 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {TVV 1.0 um: in series with one TP at a time; wide so VV sags under 50 mV} 160 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -480 0 0 {name=M3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {TVV 3.0 um: in series with the rising line's TP; at 1.0 um VV sagged 60 mV and that line lost 0.12 ns (ss_cold)} 160 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -480 0 0 {name=M3 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -510 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -480 0 0 {name=l10 sig_type=std_logic lab=RDLB}
 C {lab_pin.sym} 320 -450 0 0 {name=l11 sig_type=std_logic lab=VV}

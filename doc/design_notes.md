@@ -145,3 +145,57 @@ Fix: rshunt=1e13 (10 Tohm). On the same run decks, run by hand with ngspice: ss_
       (Q0 of cycle 8 at 86.597 and 86.800 ns, as without a shunt).
 Open: not yet run at every corner in a whole sign-off run with this value.
 ```
+
+```
+2026-12-25  'timestep too small' at node vs, in macro at fs_cold and one mismatch sample at tt
+Seen: the sign-off run of commit 8131ab7 (rshunt=1e13): macro at fs_cold stopped at 198.6 ns (cycle 19, a
+      read of row 2, 2.6 ns after the clock) and mismatch at tt, sample 50, at 58.15 ns (cycle 5, 2.15 ns after
+      the clock), both 'trouble with node vs' (the node between rsupply and lsupply), step 1.25e-22 s.
+      The same decks run again by hand stopped at the same instants.
+First fix, not enough: rshunt dropped (it was there only for ss_cold's power-up, whose crawl proved to be in
+      the DC operating point at VDD = 0: its log had not reached the initial transient solution after 60 s)
+      and every transient started from the zero state (tran ... uic; every source is 0 V at t = 0, so that is
+      the operating point). ss_cold's 6 ns power-up then took 78 s; sample 50 ran through. But leakage at ff_hot
+      then stopped at 57.5 ns, 1.5 ns into a read, again at node vs, with the supply current settling smoothly
+      (0.15 mA, VDD within 1 mV of 1.32 V at the last accepted point).
+Cause: not found in full. The failure follows lsupply, not the solver or the node order: it stays with the
+      inductor and the resistor swapped (vs then between them), with KLU in place of Sparse, with a 1 fF
+      capacitor on vs and with itl4=100. It goes with method=trap, reltol=1e-4 (1.7x the time), trtol=1
+      (1.5x), no 10 ns step cap, or a resistor across the inductor: any change of the step sequence moves it.
+Fix: a 1 kohm loss resistor across lsupply, in benches/supply.inc, which every deck includes (under 1% of
+      the supply impedance below 10 GHz). With it, all three failing decks ran through: mismatch sample 50
+      (with rshunt still in, 30 s), macro at fs_cold to 202 ns (with rshunt, 662 s), leakage at ff_hot to
+      62 ns (no rshunt, 194 s). uic and no rshunt stay.
+Shown by: the whole sign-off run in .ci/run on a clean clone (the README names the run).
+```
+
+```
+2026-12-25  bounce misses at the cold 1.08 V corners: growth 48.7% and 8 read errors at ss_cold, 38.9% at fs_cold
+Seen: signoff sim bounce at ss_cold, sf_hot and fs_cold (commit 85355c1): the worst case at each is the step
+      down at the clock edge (all of the access at 0.96 V): ss_cold 3.328 ns against 2.238 ns unbounced
+      (48.7%), and Q of the switch read that takes Q low is still at 0.19 V 3.5 ns after the clock (8 bits);
+      fs_cold 38.9%; sf_hot 30.9%, no error. The cases stepping at RWL 50% and mid-fight grow less (33.4% and
+      23.1% at ss_cold).
+Cause: at -40 C every segment of the read slows by 20 to 55% from 1.08 to 0.96 V, not the fight alone.
+      One column, the timing and decoder slice of the mismatch bench, no mismatch, static supply, ss_cold,
+      1.08 -> 0.96 V: clock to READB 203 -> 253 ps (+25%, plain gates), READB to RWL 332 -> 490 ps (+47%,
+      the NOR3's 3-high PMOS stack), RWL to crossing 643 -> 1000 ps (+55%, the two-NMOS read stack), crossing
+      to Q 1071 -> 1619 ps (+51%, the rising line pulled by TP2 alone, 0.15/0.16 um through the header).
+      The slowest segment is the rising line: it reaches the output inverter's trip 1.1 ns after the crossing.
+Attempt 1 (not taken): the output inverter's trip moved lower (P/N 0.6/2.0, 0.6/3.0, 0.4/2.0, 0.8/3.0,
+      0.3/1.5 um against 0.6/1.0): the worst switch at ss_cold, 1.08 V, went from 2.250 ns to 2.205 ns at best,
+      since the larger gate slows the crossing; the opposite switch lost 0.05 to 0.17 ns.
+Attempt 2 (not taken): read stack 0.90 um and TP1/TP2 0.225 um (the fight ratio kept): worst switch 2.230 ns
+      at 1.08 V and 3.338 ns at 0.96 V (+49.7%): the faster fall is eaten by the larger drains on the lines.
+Attempt 3 (taken): TVV 1.0 -> 3.0 um. During the rise VV sagged 60 mV below VDD at 1.0 um, and the rising line's
+      PMOS lost that much drive: worst switch at ss_cold 2.250 -> 2.129 ns at 1.08 V, 3.363 -> 3.191 ns at
+      0.96 V; fs_cold 1.758 -> 1.660 ns and 2.481 -> 2.340 ns; sf_hot 1.784 -> 1.704 ns and 2.361 -> 2.266 ns,
+      the fight (RWL to crossing) 3 ps slower at sf_hot, 0.96 V. Every corner reads about 5% faster; the growth
+      is the same (49.9% at ss_cold, static).
+After attempt 3: signoff sim bounce at ss_cold and fs_cold: no read error at either (Q settles within 3.5 ns
+      at ss_cold now), growth 48.7% (ss_cold) and 38.5% (fs_cold).
+Open: bounce_growth, listed in signoff/pending. Three attempts moved the absolute time, never the ratio: at -40 C the 10T
+      read port's two-NMOS stack and the PMOS pull-up through its header each slow by about 50% at 0.96 V, and
+      they are most of the read. All three runs: one column with the mismatch bench's timing, decoder slice
+      and replica, no mismatch, static supply (scratch decks built from that bench, not committed).
+```
