@@ -73,9 +73,9 @@ are in ``signoff/pending``.
        reset among it); hold read 0.753 pJ, ratio 0.43: the stretch row (0.30) is missed, as the plan said.
    * - R8
      - Simulation cost of whole-macro decks.
-     - CI times ``macro`` at ss_cold before the sign-off run and prints each bench's run times
-       (scripts/bench_times.py). Benches use ``tran 100p`` and ngspice's default integration (a 5 ps step cap had
-       made a five-cycle deck 9x slower: doc/design_notes.md); the one-column benches stand in for the rest of
+     - CI prints each bench's run times after the sign-off run (scripts/bench_times.py). Benches use
+       ``tran 100p`` from the zero state (a 5 ps step cap had made a five-cycle deck 9x slower, and the operating
+       point at VDD = 0 crawled at ss_cold: doc/design_notes.md); the one-column benches stand in for the rest of
        the macro with equal loads and only the decoder lines they use.
      - CI's log. Faults are aimed at short benches when they are built.
    * - S1

@@ -147,7 +147,7 @@ Open: not yet run at every corner in a whole sign-off run with this value.
 ```
 
 ```
-2026-12-25  'timestep too small' at node vs, in macro at fs_cold and one mismatch sample at tt
+2026-12-25  'timestep too small' at node vs: whole-macro runs stopped where the replica's Schmitt stage snaps
 Seen: the sign-off run of commit 8131ab7 (rshunt=1e13): macro at fs_cold stopped at 198.6 ns (cycle 19, a
       read of row 2, 2.6 ns after the clock) and mismatch at tt, sample 50, at 58.15 ns (cycle 5, 2.15 ns after
       the clock), both 'trouble with node vs' (the node between rsupply and lsupply), step 1.25e-22 s.
@@ -158,14 +158,22 @@ First fix, not enough: rshunt dropped (it was there only for ss_cold's power-up,
       the operating point). ss_cold's 6 ns power-up then took 78 s; sample 50 ran through. But leakage at ff_hot
       then stopped at 57.5 ns, 1.5 ns into a read, again at node vs, with the supply current settling smoothly
       (0.15 mA, VDD within 1 mV of 1.32 V at the last accepted point).
-Cause: not found in full. The failure follows lsupply, not the solver or the node order: it stays with the
-      inductor and the resistor swapped (vs then between them), with KLU in place of Sparse, with a 1 fF
-      capacitor on vs and with itl4=100. It goes with method=trap, reltol=1e-4 (1.7x the time), trtol=1
-      (1.5x), no 10 ns step cap, or a resistor across the inductor: any change of the step sequence moves it.
-Fix: a 1 kohm loss resistor across lsupply, in benches/supply.inc, which every deck includes (under 1% of
-      the supply impedance below 10 GHz). With it, all three failing decks ran through: mismatch sample 50
-      (with rshunt still in, 30 s), macro at fs_cold to 202 ns (with rshunt, 662 s), leakage at ff_hot to
-      62 ns (no rshunt, 194 s). uic and no rshunt stay.
+Second fix, not enough: a 1 kohm loss resistor across lsupply. It let the three failing decks run through,
+      but the next whole sign-off run (commit f1a4e2d) stopped access at ff_hot (67.5 ns), macro at ff_hot
+      (627.5 ns) and macro at fs_cold (528.4 ns), each at node vs.
+Cause: every stop is 1.5 to 2.6 ns after a clock rise, where the replica's Schmitt DET stage snaps. Access at
+      ff_hot, saved up to the stop: the replica's rising line at 1.049 V, DETB just leaving VDD (1.308 V) and
+      the Schmitt's NMOS mid node at 0.555 V and falling (leakage at ff_hot, saved likewise: the supply current
+      smooth at 0.15 mA). Likely, not proven: that stage's positive feedback through nodes of a femtofarad or
+      two is what gear's step control could not get through, and ngspice names vs, where the macro's current
+      meets lsupply. The same stop stayed with the inductor and the resistor
+      swapped, with KLU in place of Sparse, with a 1 fF capacitor on vs and with itl4=100.
+Fix: method=trap in the configuration's ngspice options, with no loss resistor (the bench supply is rsupply and
+      lsupply in series, as specified). On the four stopped decks, trap ran through: access at ff_hot (341 s;
+      reltol=1e-4 took 662 s, trtol=1 592 s), leakage at ff_hot to 62 ns (163 s), and, with rshunt still in,
+      macro at fs_cold to 202 ns (552 s) and mismatch sample 50 (26 s); and the power-up of macro at tt, where the balanced bitcells snap,
+      to 40 ns. uic and no rshunt stay. 1 fF on each of the Schmitt's three inner nodes also ran through,
+      but no layout backs those capacitors yet.
 Shown by: the whole sign-off run in .ci/run on a clean clone (the README names the run).
 ```
 
