@@ -10,8 +10,7 @@ the self-timed read. Everything is transistor level, designed here on the kit un
 
 Status: first cut of the whole circuit in transistors, schematic with estimated wire loads. Not drawn, not
 characterised into a model, no datasheet yet; those and every unmet figure are listed in `signoff/pending`.
-A whole `signoff run` of this tree has not yet been seen through to its end: bounce, energy and leakage were run
-at one corner each, macro at four of five (see the table).
+The whole `signoff run` ends `SIGNOFF OPEN`: not signed off (see the results).
 
 ## Block diagram
 
@@ -53,43 +52,46 @@ the column is drawn).
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no drawn column yet), from `signoff` runs of
-this design on 2026-12-24. Runs: **A** = `signoff run signoff/linebuffer.toml` inside `.ci/run` on a clean clone
-of commit `48d3610` (this tree's circuits and benches, with rshunt=1e12 where this tree has 1e13), stopped before it ended: the
-rows it finished are given; **B** = an earlier whole `signoff run` of commit `d350235` (the same circuits, before
-the ngspice option rshunt was added), stopped after these benches; **C** = `signoff sim signoff/linebuffer.toml
-BENCH --corner C` of the same circuits as A. A '-' was not measured by a finished run yet; `signoff/pending`
-lists what is open.
+Every figure below is from the schematic with estimated wire loads (no drawn column yet). Run **R** is
+`signoff run signoff/linebuffer.toml` inside `.ci/run` on a clean clone of commit `29f5ad6`, with an empty HOME,
+on 2026-12-25: verdict `SIGNOFF OPEN` (everything that failed is in `signoff/pending`), 2858 s on 8 cores. The
+table is typed out by `scripts/results_table.py` from that run's `values.csv` (each cell the worst over the
+corner's samples; '-' where the specification sets no run at that corner). Not met: `bounce_growth` at ss_cold
+and fs_cold, `standby_leakage` at ff_hot, the stretch row `hold_energy_ratio`; `model_agreement` is not built.
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | from | run |
 |---|---|---|---|---|---|---|---|---|
-| function_tt, bit errors | 0 bits | 0 | | | | | schematic | B |
-| function, bit errors | 0 bits | 0 | - | 0 | 0 | 0 | schematic | B |
-| read_access, clock to Q, worst switch (ns) | <= 3.5 | 1.367 | 2.243 | 0.975 (B) | 1.772 | 1.749 | schematic (extracted column: pending) | A, ff_hot B |
-| read_access_slow, stretch (ns) | <= 2.5 | | 2.243 | | | | schematic | A |
-| write_time, WWL 50% to cell crossing (ns) | <= 1.5 | 0.0999 | 0.1611 | 0.0723 | 0.1365 | 0.1236 | schematic | A |
-| mismatch_read, 50 samples (bits) | 0 | 0 | | | | | schematic | A (signoff samples at tt) |
-| mismatch_flips, 50 samples (bits) | 0 | 0 | | | | | schematic | A |
-| mismatch_delay, RWL 50% to crossing, worst of 50 (ns) | <= 1.5 | 0.445 | | | | | schematic | A |
-| bounce_read (bits) | 0 | 0 | - | - | - | - | schematic | C |
-| bounce_growth (%) | <= 35 | 24.5 | - | - | - | - | schematic | C |
-| read_energy, switch read (pJ) | <= 3 | 1.748 | | | | | schematic | C |
-| hold_energy_ratio, stretch | <= 0.30 | 0.431 | | | | | schematic | C |
-| standby_leakage (uA) | <= 1.2 | | | 1.268 (unmet) | | | schematic | an earlier signoff run of commit `1a6a71d` (same cells, old power-up ramp) |
-| model_agreement (%) | <= 10 | not built | | | | | model | - |
+| function_tt | <= 0 bits | 0 | - | - | - | - | schematic | R |
+| function | <= 0 bits | 0 | 0 | 0 | 0 | 0 | schematic | R |
+| read_access | <= 3.5 ns | 1.294 | 2.125 | 0.9225 | 1.69 | 1.651 | schematic | R |
+| write_time | <= 1.5 ns | 0.1009 | 0.1639 | 0.0717 | 0.1402 | 0.1239 | schematic | R |
+| mismatch_read | <= 0 bits | 0 | - | - | - | - | schematic | R |
+| mismatch_flips | <= 0 bits | 0 | - | - | - | - | schematic | R |
+| mismatch_delay | <= 1.5 ns | 0.4399 | - | - | - | - | schematic | R |
+| bounce_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | schematic | R |
+| bounce_growth | <= 35 % | 24.58 | 48.16 | 13.4 | 31.61 | 38.45 | schematic | R |
+| read_energy | <= 3 pJ | 1.834 | - | - | - | - | schematic | R |
+| standby_leakage | <= 1.2 uA | - | - | 1.269 | - | - | schematic | R |
+| model_agreement | <= 10 % | not measured |  |  |  |  | - | R |
+| hold_energy_ratio | <= 0.3 (stretch) | 0.4504 | - | - | - | - | schematic | R |
+| read_access_slow | <= 2.5 ns (stretch) | - | 2.125 | - | - | - | schematic | R |
 
-Other figures of the same runs: mismatch at tt, worst of 50 samples: read margin (RDL fall after the rising line's
-0.9 VDD) 0.653 ns, rising line at RDL's fall 97.95% of VDD, replica lines within 0.0004% of their reset rails
-before every rise (A). Mismatch with 2 samples at each of the other corners (C, an earlier commit with the same
-column and replica): read margin 1.31 ns (ss_cold), 0.95 ns (fs_cold), 1.03 ns (sf_hot), 0.45 ns (ff_hot), no
-error. macro, unselected write wordline peak: at most 27 mV (B). access, pairs within 6.0 mV of the rails before
-each measured switch (A). bounce at tt, worst case the step down at the clock edge: 1.698 ns against 1.364 ns
-unbounced (C).
+Other figures of run R, read from each bench's post log: mismatch at tt, 50 samples: read margin (RDL's fall
+after the rising line's 0.9 VDD) at least 0.683 ns, rising line at RDL's fall at least 98.40% of VDD, replica lines
+within 0.0033% of their reset rails before every rise. macro: unselected write wordlines at most 30 mV (ff_hot).
+access: pairs within 2.1 mV of the rails before each measured switch. bounce, worst case at every corner the step
+down at the clock edge: ss_cold 3.143 ns against 2.121 ns unbounced, fs_cold 2.281 against 1.648 ns, no read error
+at any corner. energy at tt: switch read 1.834 pJ (1.660 pJ in the high phase, 0.174 pJ in the low phase), hold
+read 0.826 pJ. leakage at ff_hot: idle pairs within 2.43 mV of the rails. Mismatch at the other corners was run
+only by hand, 2 samples each, on an earlier commit with the previous ccpc header (TVV 1.0 um): margin 0.45 ns
+(ff_hot) to 1.31 ns (ss_cold), no error.
 
 ## Benches
 
 Plain ngspice decks in `benches/`, one a figure group of the lock. VDD comes from an ideal source, ramped over
-3 ns, through the bench supply's `rsupply` and `lsupply`; clock, address, data and enables come from 100 ps PWL
+3 ns, through the bench supply's `rsupply` and `lsupply` (`benches/supply.inc`); every transient starts from the
+zero state, where every source is at 0 V, and ngspice integrates with the trapezoidal rule (gear stopped runs where
+the replica's Schmitt stage snaps: `doc/design_notes.md`); clock, address, data and enables come from 100 ps PWL
 sources through kit `sg13g2_buf_2` cells on the bench supply `vlogic`, changing 1 ns after the clock's fall; each
 Q drives a kit `sg13g2_dfrbpq_1` D pin and 10 fF. The clock period is 10 ns with a 5 ns high phase. Each deck
 prints raw lines (`@tag ...`) that `benches/measure.py` turns into the figures.
@@ -119,8 +121,8 @@ make macro        # the main job: builds the netlists and runs the whole macro a
 make test         # the project's own tests (installs pytest where it is missing)
 ```
 
-`.ci/run` installs what it uses, builds, runs `make test`, times the whole-macro bench at ss_cold beside
-`signoff run` on every configuration in `signoff/`, prints each bench's run times and prints `signoff/pending`.
+`.ci/run` installs what it uses, builds, runs `make test`, runs `signoff run` on every configuration in
+`signoff/`, prints each bench's run times and prints `signoff/pending`.
 
 ## Files
 
