@@ -16,8 +16,7 @@
 save v(vdd) i(vsrc)
 let tstop = t0 + ncycles*tper
 tran 100p $&tstop uic
-* the ideal source, rsupply, lsupply and the VDD pin carry one current: the
-* source's, negated
+* the ideal source, rsupply, lsupply and the VDD pin carry one current: the source's, negated
 let pw = -v(vdd)*i(vsrc)
 let k = 1
 while k < ncycles

@@ -115,7 +115,7 @@ def ramp_points(level):
 
 
 def supply():
-    """The benches' supplies: VDD's ideal source (through rsupply and lsupply in the deck) and VLOGIC's."""
+    """The benches' supplies: VDD's ideal source (through rsupply and lsupply, benches/supply.inc) and VLOGIC's."""
     return ("* the bench supplies, ramped at power-up from 0 V, the zero state the transient starts from (see ramp_points)\n"
             "Vsrc vsrc 0 pwl(" + " ".join(ramp_points("vdd")) + ")\n"
             "Vlogic VLOGIC 0 pwl(" + " ".join(ramp_points("vlogic")) + ")\n")

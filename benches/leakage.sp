@@ -26,8 +26,7 @@ let t1 = tstop - 10e-6
 tran 100p $&tstop 0 10n uic
 echo "@vdd $&vdd"
 let ia = -1
-* the ideal source, rsupply, lsupply and the VDD pin carry one current: the
-* source's, negated
+* the ideal source, rsupply, lsupply and the VDD pin carry one current: the source's, negated
 let idd = -i(vsrc)
 meas tran ia avg idd from=$&t1 to=$&tstop
 echo "@idd $&ia"
