@@ -1,0 +1,348 @@
+# column: one data column of solidread-linebuffer drawn in Magic, 16 bitcell and the ccpc below row 0.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl
+# Writes build/layout/{bitcell,ccpc,column}.mag and column.gds. Rectangles in um on the 5 nm grid; x runs
+# across the column (wordlines, Metal3), y along it (bitlines, Metal2). The cell is mirrored about the column
+# axis x = 2.55 wherever the circuit is: both read stacks, the read bitlines, TP1/TP2 and M7/M8.
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+# start from nothing: load would otherwise read a previous run's cells and paint over them
+foreach f [glob -nocomplain *.mag *.gds *.ext] { file delete $f }
+
+set W 5.10 ;# column pitch: two 0.6 um read stacks, the 6T core and four bitline tracks
+set H 2.59 ;# row pitch: substrate tie, NMOS row, gate straps, PMOS row, n-well tie
+
+# Via1 cuts of different nets stay at least 0.23 um apart: Magic's GDS reader closes gaps of 0.22 um (V1.b's
+# minimum) between Via1 cuts, which joined the NMOS pair's three drains into one net (doc/design_notes.md).
+proc R {l x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $l }
+# a rectangle and its mirror image about the column axis
+proc S {l x1 y1 x2 y2} {
+    global W
+    R $l $x1 $y1 $x2 $y2
+    R $l [expr {$W - $x2}] $y1 [expr {$W - $x1}] $y2
+}
+proc L {name l x y {port 0}} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name FreeSans 0.1um 0 0 0 c $l
+    if {$port} { port make }
+}
+# a port or probe label on a piece of metal drawn in the top cell itself, over the subcell's wire
+proc T {name l x1 y1 x2 y2 {port 0}} {
+    R $l $x1 $y1 $x2 $y2
+    label $name FreeSans 0.1um 0 0 0 c $l
+    if {$port} { port make }
+}
+drc off
+
+# ---------------------------------------------------------------- bitcell (row 0 orientation: VSS below)
+load bitcell
+# ties: substrate tie under the VSS rail, n-well tie under the VDD rail, shared with the mirrored neighbour
+R psd 0.30 -0.15 4.80 0.15
+foreach x {0.55 1.55 2.55 3.55 4.55} { R psc [expr {$x-0.08}] -0.08 [expr {$x+0.08}] 0.08 }
+R nsd 0.30 [expr {$H-0.15}] 4.80 [expr {$H+0.15}]
+foreach x {0.55 1.55 2.55 3.55 4.55} { R nsc [expr {$x-0.08}] [expr {$H-0.08}] [expr {$x+0.08}] [expr {$H+0.08}] }
+# rails and well
+R m1 0 -0.11 $W 0.11
+R m1 0 [expr {$H-0.11}] $W [expr {$H+0.11}]
+R nwell 0 1.62 $W [expr {$H+0.39}]
+# write wordline: one poly line along the bottom joins both access gates, strapped on the axis to Metal3
+R poly 0 0.22 $W 0.35
+R poly 2.40 0.22 2.70 0.57
+R pc 2.47 0.34 2.63 0.50
+R m1 2.43 0.29 2.67 0.83
+R via1 2.45 0.34 2.65 0.54
+R m2 2.45 0.295 2.65 1.245
+R via2 2.45 0.99 2.65 1.19
+R m3 0 0.99 $W 1.19
+# NMOS row: access 0.40, pull-down 0.30, read stack 0.60 + 0.60 (mirror images about the axis)
+S ndiff 0.15 0.71 0.93 1.11
+S ndiff 0.15 0.71 1.47 1.01
+S ndiff 1.20 0.71 2.29 1.31
+S poly 0.49 0.35 0.62 1.29
+S poly 1.00 0.53 1.13 2.26
+S poly 1.51 0.53 1.64 1.49
+S poly 1.82 0.53 1.95 1.49
+S ndc 0.22 0.78 0.38 0.94
+S ndc 0.73 0.78 0.89 0.94
+S ndc 1.24 0.78 1.40 0.94
+S ndc 2.06 0.78 2.22 0.94
+S m1 0.19 0.60 0.41 1.01
+S via1 0.20 0.76 0.40 0.96
+S m1 2.03 0.60 2.25 1.01
+S via1 2.04 0.76 2.24 0.96
+S m1 1.22 -0.11 1.42 0.99
+# storage straps, NMOS drain to PMOS drain: Q left, QB right
+S m1 0.69 0.50 0.92 2.21
+# storage-gated stubs (QB left: pull-down, PMOS and read stack; Q right) with their contacts
+S poly 1.00 1.45 1.64 1.75
+S pc 1.24 1.52 1.40 1.68
+S m1 1.17 1.45 1.47 1.75
+S via1 1.22 1.50 1.42 1.70
+# read wordline: a stub across the axis joins both read gates, strapped on the axis to Metal3
+R poly 1.82 1.45 3.28 1.75
+R pc 2.47 1.52 2.63 1.68
+R m1 2.40 1.45 2.70 1.75
+R via1 2.45 1.50 2.65 1.70
+R m2 2.45 1.455 2.65 2.175
+R via2 2.45 1.90 2.65 2.10
+R m3 0 1.90 $W 2.10
+# cross-couple on Metal3: QB gate stub (left) to the QB strap, Q gate stub (right) to the Q strap
+R m2 1.22 1.20 1.42 1.92
+R via2 1.22 1.40 1.42 1.60
+R m3 1.17 1.40 4.445 1.60
+R via1 4.195 1.40 4.395 1.60
+R via2 4.195 1.40 4.395 1.60
+R m2 4.195 1.14 4.395 1.86
+R via2 3.68 0.55 3.88 0.75
+R m2 3.68 0.505 3.88 1.745
+R m3 0.66 0.55 3.93 0.75
+R via1 0.705 0.55 0.905 0.75
+R via2 0.705 0.55 0.905 0.75
+R m2 0.705 0.29 0.905 1.01
+# PMOS row: 0.15 um devices, contacts 0.14 um from the gate on widened ends
+S pdiff 0.63 1.93 1.50 2.08
+S pdiff 0.63 1.93 0.93 2.23
+S pdiff 1.20 1.93 1.50 2.23
+S pdc 0.70 2.00 0.86 2.16
+S pdc 1.27 2.00 1.43 2.16
+S m1 1.22 2.00 1.48 $H
+# bitlines: WBL, RBL left; RBLB, WBLB right
+S m2 0.20 0 0.40 $H
+S m2 2.04 0 2.24 $H
+# power straps on Metal4 (VSS at x 1.32 and 3.78, VDD at 0.81 and 4.29), a via stack on each rail
+foreach {x y} [list 1.32 0 3.78 0 0.81 $H 4.29 $H] {
+    R via1 [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
+    R via2 [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
+    R m3 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+    R via3 [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
+    R m4 [expr {$x-0.10}] -0.15 [expr {$x+0.10}] [expr {$H+0.15}]
+}
+foreach {x y} [list 1.32 0 0.81 $H 4.29 $H] { R m2 [expr {$x-0.10}] [expr {$y-0.36}] [expr {$x+0.10}] [expr {$y+0.36}] }
+R m2 3.59 -0.19 3.97 0.19
+L Q m1 0.805 1.30
+L QB m1 4.295 1.30
+L WBL m2 0.30 1.30 1
+L RBL m2 2.14 1.30 1
+L RBLB m2 2.96 1.30 1
+L WBLB m2 4.80 1.30 1
+L WWL m3 0.30 1.09 1
+L RWL m3 0.30 2.00 1
+L VSS m1 0.30 0 1
+L VDD m1 0.30 $H 1
+
+# ---------------------------------------------------------------- ccpc (y from -7.12 up to 0, row 0's VSS rail)
+load ccpc
+# VSS rail and substrate tie at the top, shared with row 0; VDD rail and n-well tie at the bottom
+R psd 0.30 -0.15 4.80 0.15
+foreach x {0.55 1.55 2.55 3.55 4.55} { R psc [expr {$x-0.08}] -0.08 [expr {$x+0.08}] 0.08 }
+R m1 0 -0.11 $W 0.11
+R nsd 0.30 -6.88 4.80 -6.58
+foreach x {0.55 1.55 2.55 3.55 4.55} { R nsc [expr {$x-0.08}] -6.81 [expr {$x+0.08}] -6.65 }
+R m1 0 -6.84 $W -6.62
+R nwell -0.20 -7.12 [expr {$W+0.20}] -2.44
+# output inverters, identical, mirrored: DOUTB = not RBL (left), DOUT = not RBLB (right); N 1.0, P 0.6
+S ndiff 0.15 -1.48 0.96 -0.48
+S pdiff 0.15 -3.67 0.96 -3.07
+S poly 0.49 -3.85 0.62 -0.30
+S ndc 0.22 -0.71 0.38 -0.55
+S ndc 0.22 -1.05 0.38 -0.89
+S ndc 0.73 -0.71 0.89 -0.55
+S ndc 0.73 -1.05 0.89 -0.89
+S m1 0.17 -1.10 0.43 0
+S m1 0.70 -1.10 0.92 -0.50
+S via1 0.71 -0.90 0.91 -0.70
+S pdc 0.22 -3.45 0.38 -3.29
+S pdc 0.73 -3.45 0.89 -3.29
+S m1 0.66 -3.52 0.96 -3.22
+S via1 0.71 -3.47 0.91 -3.27
+S m2 0.71 -3.52 0.91 -0.65
+# INV_R N 0.30 and footer 0.15, left of the axis: RDLB | RDL | VSS | RDLB | NF
+R ndiff 1.32 -0.78 2.13 -0.48
+R ndiff 2.13 -0.63 2.40 -0.48
+R ndiff 2.40 -0.78 2.70 -0.48
+R poly 1.66 -1.64 1.79 -0.30
+R poly 2.20 -1.21 2.33 -0.30
+R ndc 1.39 -0.71 1.55 -0.55
+R ndc 1.90 -0.71 2.06 -0.55
+R ndc 2.47 -0.71 2.63 -0.55
+R m1 1.85 -0.71 2.11 0
+R m1 1.19 -0.76 1.60 -0.50
+R m1 1.19 -1.16 1.41 -0.50
+R via1 1.20 -1.10 1.40 -0.90
+R poly 2.115 -1.21 2.415 -0.91
+R pc 2.185 -1.14 2.345 -0.98
+R m1 1.19 -1.16 2.395 -0.96
+R m1 2.445 -0.775 2.655 -0.33
+R via1 2.45 -0.73 2.65 -0.53
+# INV_R gate to the RDL track (Metal3, both side edges)
+R poly 1.575 -1.64 1.875 -1.34
+R pc 1.645 -1.57 1.805 -1.41
+R m1 1.575 -1.64 1.875 -1.34
+R via1 1.625 -1.59 1.825 -1.39
+R m2 1.625 -1.97 1.825 -1.13
+R via2 1.625 -1.59 1.825 -1.39
+R m3 0 -1.59 $W -1.39
+# cross-coupled NMOS pair 0.15, mirrored: RBL | RBLB | NF | RBL | RBLB
+R ndiff 1.83 -1.98 3.27 -1.83
+R ndiff 1.83 -2.13 2.13 -1.83
+R ndiff 2.40 -2.13 2.70 -1.83
+R ndiff 2.97 -2.13 3.27 -1.83
+R ndc 1.90 -2.06 2.06 -1.90
+R ndc 2.47 -2.06 2.63 -1.90
+R ndc 3.04 -2.06 3.20 -1.90
+R m1 1.90 -2.13 2.245 -1.83
+R via1 2.04 -2.08 2.24 -1.88
+R m1 2.445 -2.13 2.655 -1.41
+R via1 2.45 -1.66 2.65 -1.46
+R m1 2.855 -2.13 3.20 -1.83
+R via1 2.86 -2.08 3.06 -1.88
+R m2 2.45 -2.13 2.65 -0.48
+# gate columns shared by the NMOS pair and TP1/TP2: RBLB left (M7, TP1), RBL right (M8, TP2)
+R poly 2.20 -2.95 2.33 -1.53
+R poly 2.17 -3.40 2.33 -2.95
+R poly 2.77 -2.55 2.90 -1.53
+R poly 2.77 -3.40 2.93 -2.55
+# gate hooks: RBL to M8/TP2 and the DOUTB inverter; RBLB to M7/TP1 and the DOUT inverter
+R poly 2.685 -2.57 2.985 -2.27
+R pc 2.755 -2.50 2.915 -2.34
+R poly 0.405 -2.57 0.705 -2.27
+R pc 0.475 -2.50 0.635 -2.34
+R m1 0.425 -2.53 2.965 -2.31
+R via1 2.04 -2.52 2.24 -2.32
+R poly 2.115 -2.97 2.415 -2.67
+R pc 2.185 -2.90 2.345 -2.74
+R poly 4.395 -2.97 4.695 -2.67
+R pc 4.465 -2.90 4.625 -2.74
+R m1 2.135 -2.93 4.675 -2.71
+R via1 2.86 -2.92 3.06 -2.72
+# TP1/TP2 0.15/0.16, mirrored, sources on VV at the axis: RBL | RBLB | VV | RBL | RBLB
+R pdiff 1.80 -3.22 3.30 -3.07
+R pdiff 1.80 -3.37 2.10 -3.07
+R pdiff 2.40 -3.37 2.70 -3.07
+R pdiff 3.00 -3.37 3.30 -3.07
+R pdc 1.87 -3.30 2.03 -3.14
+R pdc 2.47 -3.30 2.63 -3.14
+R pdc 3.07 -3.30 3.23 -3.14
+S via1 1.85 -3.34 2.05 -3.14
+S m1 1.805 -3.52 2.095 -3.115
+S m2 1.845 -3.39 2.24 -3.07
+R via1 2.45 -3.34 2.65 -3.14
+R m1 2.40 -3.52 2.70 -3.115
+R m2 2.45 -5.28 2.65 -3.07
+# read bitlines end at TP1/TP2; write bitlines pass to the bottom edge
+S m2 2.04 -3.37 2.24 0
+S m2 0.20 -7.12 0.40 0
+# VDD: both output PMOS, INV_R P and the TVV fingers
+S m1 0.17 -3.50 0.43 -3.24
+R m1 0.17 -4.70 0.43 -3.50
+R m1 4.67 -6.73 4.93 -3.50
+R m1 0.17 -3.92 4.93 -3.70
+# TVV 3.0 um as four fingers of 0.75: VV | VDD | VV | VDD | VV, gates joined by a comb below
+R pdiff 1.68 -4.92 4.02 -4.17
+foreach x {1.83 2.85 3.87} {
+    R pdc [expr {$x-0.08}] -4.40 [expr {$x+0.08}] -4.24
+    R pdc [expr {$x-0.08}] -4.76 [expr {$x+0.08}] -4.60
+    R m1 [expr {$x-0.13}] -5.24 [expr {$x+0.13}] -4.19
+}
+foreach x {2.34 3.36} {
+    R pdc [expr {$x-0.08}] -4.40 [expr {$x+0.08}] -4.24
+    R pdc [expr {$x-0.08}] -4.76 [expr {$x+0.08}] -4.60
+    R m1 [expr {$x-0.13}] -4.81 [expr {$x+0.13}] -3.70
+}
+R m1 1.70 -5.24 4.00 -5.02
+R via1 2.45 -5.23 2.65 -5.03
+foreach x {2.02 2.53 3.04 3.55} { R poly $x -5.25 [expr {$x+0.13}] -3.87 }
+R poly 1.15 -5.37 3.68 -5.24
+R poly 1.15 -5.50 1.45 -5.20
+R pc 1.22 -5.43 1.38 -5.27
+R m1 1.15 -5.51 1.45 -5.19
+R via1 1.20 -5.45 1.40 -5.25
+R m2 1.20 -5.50 1.40 -0.85
+# INV_R P 0.6, under the DOUTB PMOS: VDD | RDL | RDLB
+R pdiff 0.15 -4.87 0.96 -4.27
+R poly 0.49 -5.39 0.62 -4.09
+R pdc 0.22 -4.65 0.38 -4.49
+R pdc 0.73 -4.65 0.89 -4.49
+R m1 0.68 -4.70 1.41 -4.44
+R m1 1.19 -4.73 1.41 -4.41
+R via1 1.20 -4.67 1.40 -4.47
+R poly 0.405 -5.39 0.705 -5.09
+R pc 0.475 -5.32 0.635 -5.16
+R m1 0.425 -5.35 0.96 -5.13
+R via1 0.71 -5.34 0.91 -5.14
+R m2 0.71 -5.60 0.91 -4.88
+R via2 0.71 -5.34 0.91 -5.14
+R m3 0.66 -5.34 3.93 -5.14
+R via2 3.68 -5.34 3.88 -5.14
+R m2 3.68 -6.48 3.88 -1.34
+R via2 3.68 -1.59 3.88 -1.39
+# keeper PMOS 0.15/2.0 under TVV: VDD | RDL | VV
+R pdiff 1.28 -5.88 4.02 -5.73
+R pdiff 1.28 -6.03 1.58 -5.73
+R pdiff 3.72 -6.03 4.02 -5.73
+R poly 1.65 -6.06 3.65 -5.55
+R pdc 1.35 -5.96 1.51 -5.80
+R pdc 3.79 -5.96 3.95 -5.80
+R m1 1.30 -6.73 1.56 -5.75
+R m1 3.74 -6.01 4.00 -5.24
+R poly 3.33 -6.48 3.63 -6.06
+R pc 3.40 -6.41 3.56 -6.25
+R m1 3.35 -6.44 3.93 -6.22
+R via1 3.68 -6.43 3.88 -6.23
+# VDD strap on Metal4 from the bottom rail up to the array; VSS straps reach the top rail in row 0
+R via1 0.71 -6.83 0.91 -6.63
+R m2 0.71 -7.09 0.91 -6.37
+R via2 0.71 -6.83 0.91 -6.63
+R m3 0.62 -6.92 1.00 -6.54
+R via3 0.71 -6.83 0.91 -6.63
+R m4 0.71 -6.92 0.91 0
+# DOUT to the bottom edge
+R m2 4.19 -7.12 4.39 -3.52
+L VV m1 2.85 -5.13
+L NF m2 2.55 -1.20
+L RDLB m2 1.30 -2.12
+L RDL m3 0.30 -1.49
+L RBL m2 2.14 -1.00
+L RBLB m2 2.96 -1.00
+L DOUT m2 4.29 -6.12
+L DOUTB m2 0.81 -2.12
+L VDD m1 0.30 -6.73
+L VSS m1 0.30 0
+
+# ---------------------------------------------------------------- column: ccpc below row 0, rows mirrored in pairs
+load column
+getcell ccpc child 0 0 parent 0 0
+identify xpu
+for {set r 0} {$r < 16} {incr r} {
+    if {$r % 2 == 0} {
+        getcell bitcell child 0 0 parent 0 [expr {$r*$H}]um
+    } else {
+        getcell bitcell v child 0 0 parent 0 [expr {($r+1)*$H}]um
+    }
+    identify xc$r
+}
+# ports on metal in the top cell, in the schematic's order; wordlines also labelled at the right edge
+set n 1
+foreach {pre yc} {WWL 1.09 RWL 2.00} {
+    for {set r 0} {$r < 16} {incr r} {
+        set y [expr {$r % 2 == 0 ? $r*$H + $yc : ($r+1)*$H - $yc}]
+        T $pre$r m3 0 [expr {$y-0.10}] 0.20 [expr {$y+0.10}] 1; port $n index; incr n
+        T $pre$r m3 [expr {$W-0.20}] [expr {$y-0.10}] $W [expr {$y+0.10}]
+    }
+}
+T WBL m2 0.20 -7.12 0.40 -6.92 1; port $n index; incr n
+T WBLB m2 4.70 -7.12 4.90 -6.92 1; port $n index; incr n
+T RDL m3 0 -1.59 0.20 -1.39 1; port $n index; incr n
+T RDL m3 [expr {$W-0.20}] -1.59 $W -1.39
+T DOUT m2 4.19 -7.12 4.39 -6.92 1; port $n index; incr n
+T VDD m1 0 -6.84 0.20 -6.62 1; port $n index; incr n
+T VSS m1 0 -0.11 0.20 0.11 1; port $n index; incr n
+# probed by the benches, not ports
+T RBL m2 2.04 -1.10 2.24 -0.90
+T RBLB m2 2.86 -1.10 3.06 -0.90
+T DOUTB m2 0.71 -2.10 0.91 -1.90
+catch {cellname delete (UNNAMED)}
+writeall force
+gds write column.gds
+quit -noprompt
