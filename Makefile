@@ -1,5 +1,5 @@
 # solidread-linebuffer build.
-#   make            netlist the xschem leaf cells and check the generated top netlist is current
+#   make            netlist the xschem leaf cells, draw the column (Magic) and check the generated top netlist is current
 #   make test       the project's own tests (measurement scripts, generated files current)
 #   make macro      the main job: the whole macro at the typical corner, printing its results
 #   make signoff    signoff run on every configuration in signoff/
@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON ?= python3
 
 .PHONY: all cells top deps test macro signoff clean
-all: cells top
+all: cells top layout
 
 cells: $(NETLISTS)
 
@@ -27,20 +27,72 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 top: cells/linebuffer.spice
 	$(PYTHON) cells/gen_linebuffer.py --check cells/linebuffer.spice
 
-# the tests' one dependency, installed where it is missing
+# the tests' two dependencies (pytest; the klayout module for layout/rules.py), installed where they are missing
 deps:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check "pytest==8.3.4"
+	@$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check "klayout==0.30.12"
 
 test: deps cells top
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) benches/gen_stimulus.py --check
 
-macro: cells top
+macro: cells top layout
 	signoff sim signoff/linebuffer.toml macro --corner tt
 
-signoff: cells top
+signoff: cells top layout
 	@for c in signoff/*.toml; do case $$c in *.limits.toml|*/corners.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
+# the project's own measure of LU.b and the wide-metal spacing on the drawn column (exit 1 on a figure not met)
+.PHONY: rules
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/column.gds column
+
+# the drawn column: layout/column.tcl writes build/layout/{bitcell,ccpc,column}.mag and column.gds (Magic's log beside)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout plot
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl </dev/null >build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@for f in column.mag ccpc.mag bitcell.mag column.gds; do test -s build/layout/$$f || { echo "magic wrote no build/layout/$$f (build/layout.log)"; exit 1; }; done
+
+# the layout picture for the docs, from the GDS
+plot: layout
+	$(PYTHON) layout/plot.py build/layout/column.gds doc/column_layout.png
+
 clean:
 	rm -rf build
+
+# ---- runs outside CI, each recorded in doc/runs/ with its command, date and commit (a failure is recorded too,
+# and the target then exits 1). SIM_JOBS: simulations at once.
+SIM_JOBS ?= 2
+RUNHDR = echo "\# run $$(date -u '+%Y-%m-%d %H:%M UTC') on commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches signoff 2>/dev/null || echo ', with uncommitted changes in cells, benches or signoff'); schematic with estimated wire loads"
+POSTLOGS = for f in $(1)/spec/*/*/post.log; do echo "== $$f" | sed 's|$(1)/spec/||'; cat $$f; done
+.PHONY: longhigh lowtime crossings
+
+# R4: one READ pulse in a 50 us high phase at ff_hot (benches/longhigh.sp)
+longhigh: cells top
+	@mkdir -p doc/runs
+	@{ echo "# make longhigh: signoff sim signoff/linebuffer.toml longhigh --corner ff_hot"; $(RUNHDR); \
+	  signoff sim signoff/linebuffer.toml longhigh --corner ff_hot -j $(SIM_JOBS) --out build/longhigh 2>&1; \
+	  echo "exit status $$?"; $(call POSTLOGS,build/longhigh); } > doc/runs/longhigh.txt; cat doc/runs/longhigh.txt
+	@grep -q '^exit status 0$$' doc/runs/longhigh.txt && grep -q '^long_high_errors = 0$$' doc/runs/longhigh.txt
+
+# R4: the shortest low phase and the input setup at sf_hot, ss_cold and fs_cold, nominal (benches/lowtime.sp)
+lowtime: cells top
+	@mkdir -p doc/runs
+	@{ echo "# make lowtime: signoff sim signoff/extra/lowtime.toml lowtime --corner sf_hot,ss_cold,fs_cold"; $(RUNHDR); \
+	  signoff sim signoff/extra/lowtime.toml lowtime --corner sf_hot,ss_cold,fs_cold -j $(SIM_JOBS) --out build/lowtime 2>&1; \
+	  echo "exit status $$?"; $(call POSTLOGS,build/lowtime); } > doc/runs/lowtime.txt; cat doc/runs/lowtime.txt
+	@grep -q '^exit status 0$$' doc/runs/lowtime.txt
+
+# the crossings of the specification's ranges (signoff/extra/crossings.toml): write and mismatch (nominal) at each
+CROSSINGS := x_ss_cold_hv,x_ss_hot,x_ff_hot_lv,x_ff_hot_wcs,x_ss_cold_bcs
+crossings: cells top
+	@mkdir -p doc/runs
+	@{ echo "# make crossings: signoff sim signoff/extra/crossings.toml write mismatch --corner $(CROSSINGS) --samples 0"; \
+	  $(RUNHDR); \
+	  signoff sim signoff/extra/crossings.toml write mismatch --corner $(CROSSINGS) --samples 0 -j $(SIM_JOBS) \
+	    --out build/crossings 2>&1; echo "exit status $$?"; $(call POSTLOGS,build/crossings); } > doc/runs/crossings.txt
+	@cat doc/runs/crossings.txt
+	@grep -q '^exit status 0$$' doc/runs/crossings.txt && ! grep -qi 'missed\|^miss:' doc/runs/crossings.txt

@@ -4,7 +4,7 @@
 * VDD from a ramped ideal source through rsupply and lsupply; inputs from kit buffers on vlogic; each Q into a kit
 * flip-flop's D and 10 fF. Raw lines for benches/measure.py access: the clock's 50% rise, each Q's first 50%
 * crossing after it, and each column's read bitline pair at the rise (its distance from the rails).
-.param tper=10n thi=5n th=1n tedge=100p t0=6n
+.include cycle.inc
 .csparam tper={tper}
 .csparam t0={t0}
 .csparam vdd={vdd}
@@ -40,5 +40,6 @@ foreach k 6 8
     echo "@pair $k $b $&p1 $&p2"
   end
 end
+rusage tranpoints traniter
 .endc
 .end

@@ -5,7 +5,7 @@
 * Energy is the integral of v(VDD) times the current into the macro's VDD pin, over each whole cycle and over its
 * high phase alone; the bench's drivers and loads are on vlogic and not counted.
 * Raw lines for benches/measure.py energy: per cycle, whole-cycle and high-phase energy in joules.
-.param tper=10n thi=5n th=1n tedge=100p t0=6n
+.include cycle.inc
 .csparam tper={tper}
 .csparam thi={thi}
 .csparam t0={t0}
@@ -30,5 +30,6 @@ while k < ncycles
   echo "@e $&k $&ew $&eh"
   let k = k + 1
 end
+rusage tranpoints traniter
 .endc
 .end

@@ -8,7 +8,8 @@ Each file holds PWL sources for CLK, RE, WE, A0..A3 and D0..D15 on the bench's l
 sg13g2_buf_2 on VLOGIC (100 ps source edges), and the bench's timing parameters come from the deck:
 tper (clock period), thi (high time), th (hold after the clock's fall, when inputs change), tedge (source edge),
 t0 (first rising edge). Inputs for cycle k change at the fall of cycle k-1 plus th, as the datasheet's cycle
-says; the clock of a cycle marked 'stop' stays low from then on.
+says; the clock of a cycle marked 'stop' stays low from then on, and a cycle marked 'idle' holds it low for
+tidle more (a deck parameter), after which the cycles go on, tidle later.
 
 A sequence is a list of cycles (op, row, word): op 'W' writes word to row, 'R' reads row, 'N' is a cycle with
 RE and WE low. The checkerboard word of row r has bit b = (r + b) mod 2, so adjacent rows hold opposite words.
@@ -60,11 +61,16 @@ def seq_energy():
 
 
 def seq_leakage():
-    """Writes and reads (checkerboard, every pair left switched), then the clock stops low."""
+    """Two idle periods, the clock stopped low in each (benches/leakage.sp, measure.py LEAKAGE_PATTERNS).
+    Checkerboard: all 16 rows written, rows 0 and 15 read (the second read switches every pair); each column's
+    pair then holds row 15's bit, which 8 of its other 15 cells hold the opposite of. Adverse (R2): rows 1, 3, ..,
+    13 rewritten with row 0's word, so rows 0..14 hold one word and row 15 its inverse; rows 0 and 15 read, row 15
+    last: each high read bitline has 15 cells whose storage-gated read device is on below an off RWL device."""
     seq = [("N", 0, 0)]
-    seq += [("W", r, checkerboard(r)) for r in range(4)]
-    seq += [("R", r, 0) for r in range(4)]
-    seq += [("stop", 0, 0)]
+    seq += [("W", r, checkerboard(r)) for r in range(ROWS)]
+    seq += [("R", 0, 0), ("R", 15, 0), ("idle", 0, 0)]
+    seq += [("W", r, checkerboard(0)) for r in range(1, 15, 2)]
+    seq += [("R", 0, 0), ("R", 15, 0), ("stop", 0, 0)]
     return seq
 
 
@@ -79,39 +85,31 @@ BOUNCE_CASES = [(pos, pol) for pos in (1, 2, 3) for pol in (-1, 1)]   # step at 
 
 
 def seq_bounce():
-    """The access pattern on rows 15 and 14, then one block of four reads for each bounce case: 14 (switch, the
-    bits where row 15 holds 1 fall), 14 (hold), 15 (switch back), 15 (hold). Cycles 5 and 7 are the access
-    sequence's two measured switches; case c (from 1) switches in cycles 5 + 4(c-1) and 7 + 4(c-1)."""
+    """The access pattern on rows 15 and 14 (write both, read 15 twice), then two switch reads for each bounce case:
+    14 (the bits where row 15 holds 1 fall) and 15 (they rise back). Each read leaves the pairs at full rails, held
+    by the keepers, so a switch read needs no hold read before it. Case c (from 1) switches in cycles 3 + 2c and
+    4 + 2c; case 1's two cycles, 5 and 6, are the unbounced run's measured switches."""
     seq = [("N", 0, 0), ("W", 15, checkerboard(15)), ("W", 14, checkerboard(14)), ("R", 15, 0), ("R", 15, 0)]
     for _ in BOUNCE_CASES:
-        seq += [("R", 14, 0), ("R", 14, 0), ("R", 15, 0), ("R", 15, 0)]
+        seq += [("R", 14, 0), ("R", 15, 0)]
     return seq
 
 
 def bounce_switch_cycles(case):
-    return (5 + 4 * (case - 1), 7 + 4 * (case - 1))
+    return (3 + 2 * case, 4 + 2 * case)
 
 
-RAMP_START_NS, RAMP_NS, RAMP_STEPS, SETTLE_NS = 0.2, 3.0, 150, 5.0
+RAMP_START_NS, RAMP_NS = 0.2, 3.0
 
 
 def ramp_points(level):
-    """PWL points of the power-up ramp of a supply to {level}: a straight 3 ns ramp typed as 150 pieces, then
-    flat to 5 ns. Each point is a breakpoint, which keeps ngspice's step at 20 ps or less through power-up: at
-    the nominal corners the bitcells power up balanced (Q = QB), and with 100 ps steps their snap out of
-    balance stopped a run with 'timestep too small'. Every source of a bench is 0 V at t = 0, so the decks start
-    their transient from that zero state (tran ... uic) instead of solving the operating point at VDD = 0, which
-    crawled at ss_cold with every node floating."""
-    pts = ["0 0"]
-    for i in range(RAMP_STEPS + 1):
-        t = RAMP_START_NS + RAMP_NS * i / RAMP_STEPS
-        pts.append(f"{t:.2f}n {{{level}*{i / RAMP_STEPS:.4f}}}")
-    t = RAMP_START_NS + RAMP_NS
-    step = RAMP_NS / RAMP_STEPS
-    while t + step <= SETTLE_NS + 1e-9:
-        t += step
-        pts.append(f"{t:.2f}n {{{level}}}")
-    return pts
+    """PWL points of the power-up ramp of a supply to {level}: 0 V until 0.2 ns, then a straight 3 ns ramp. Every
+    source of a bench is 0 V at t = 0, so the decks start their transient from that zero state (tran ... uic)
+    instead of solving the operating point at VDD = 0, which crawled at ss_cold with every node floating.
+    With trapezoidal integration and ngspice's 100 ps largest step, the bitcells' snap out of balance near 1 V
+    needs no breakpoints of its own; the earlier ramp of 150 pieces and flat points every 20 ps took half of a
+    mismatch run's time points (doc/design_notes.md)."""
+    return ["0 0", f"{RAMP_START_NS:.2f}n 0", f"{RAMP_START_NS + RAMP_NS:.2f}n {{{level}}}"]
 
 
 def supply():
@@ -142,8 +140,14 @@ def seq_write():
             ("N", 0, 0)]
 
 
+def seq_longhigh():
+    """One column (bit 0), every high phase 50 us long (benches/longhigh.sp): row 15 holds 1, row 14 holds 0; read 15
+    (sets the pair), then 14 (switch, Q falls): each read must make one READ pulse and keep Q through its high phase."""
+    return [("N", 0, 0), ("W", 15, checkerboard(15)), ("W", 14, checkerboard(14)), ("R", 15, 0), ("R", 14, 0)]
+
+
 SEQUENCES = {"bounce": seq_bounce, "write": seq_write, "macro": seq_macro, "access": seq_access, "energy": seq_energy, "leakage": seq_leakage,
-             "mismatch": seq_mismatch}
+             "mismatch": seq_mismatch, "longhigh": seq_longhigh}
 
 
 def levels(seq):
@@ -178,19 +182,28 @@ def pwl_points(values, change_time):
     return " ".join(pts)
 
 
+def idle_shift(seq, k):
+    """Time added to cycle k by the 'idle' cycles before it: each holds the clock low for tidle more (a deck
+    parameter of the benches whose sequence has one). Empty where there is none, so other files are unchanged."""
+    n = sum(1 for op, _, _ in seq[:k] if op == "idle")
+    return f"+{n}*tidle" if n else ""
+
+
 def clock_points(seq):
     pts = ["0 0"]
     for k, (op, _, _) in enumerate(seq):
         if op == "stop":
             break
-        rise = f"t0+{k}*tper"
-        fall = f"t0+{k}*tper+thi"
+        if op == "idle":
+            continue
+        rise = f"t0+{k}*tper{idle_shift(seq, k)}"
+        fall = f"{rise}+thi"
         pts += [f"{{{rise}}} 0", f"{{{rise}+tedge}} {{vlogic}}", f"{{{fall}}} {{vlogic}}", f"{{{fall}+tedge}} 0"]
     return " ".join(pts)
 
 
 # pins each bench drives: the one-column benches leave out the address and data pins they don't use
-PINS = {"write": ["RE", "WE", "A0", "D0"], "mismatch": ["RE", "WE", "A0", "D0"]}
+PINS = {"write": ["RE", "WE", "A0", "D0"], "mismatch": ["RE", "WE", "A0", "D0"], "longhigh": ["RE", "WE", "A0", "D0"]}
 
 
 def stimulus(name):
@@ -198,7 +211,7 @@ def stimulus(name):
     lv = levels(seq)
     # inputs of cycle k change th after the fall of cycle k-1
     def change(k):
-        return f"t0+{k - 1}*tper+thi+th"
+        return f"t0+{k - 1}*tper+thi+th{idle_shift(seq, k)}"
     lines = [
         f"* stimulus '{name}': generated by benches/gen_stimulus.py (committed beside it); do not edit by hand.",
         f"* {len(seq)} cycles: " + " ".join(f"{op}{row}" if op in 'WR' else op for op, row, _ in seq),

@@ -5,7 +5,8 @@
 * Raw lines (judged by benches/measure.py macro): every Q sampled 3.5 ns (the access limit) after each rise, and
 * each write wordline's peak in each cycle. Figures: bit_errors (a bit not within 10% of its rail at the sample),
 * wwl_peak_v (the highest unselected write wordline).
-.param tper=10n thi=5n th=1n tedge=100p t0=6n tsample=3.5n
+.include cycle.inc
+.param tsample=3.5n
 .csparam tper={tper}
 .csparam t0={t0}
 .csparam tsample={tsample}
@@ -35,5 +36,6 @@ while k < ncycles
   end
   let k = k + 1
 end
+rusage tranpoints traniter
 .endc
 .end

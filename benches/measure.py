@@ -198,7 +198,7 @@ def bench_access(raw, out, name="access"):
 
 
 def bench_bounce(raw, out):
-    """The unbounced run (prefix 'u', the bounce sequence up to cycle 8: its switches in cycles 5 and 7 are the
+    """The unbounced run (prefix 'u', the bounce sequence up to cycle 7: its switches in cycles 5 and 6 are the
     access pattern's) and the bounced run (prefix 'b'), where case c steps the supply in its two switch reads."""
     seq = stim.SEQUENCES["bounce"]()
     vdd = one(raw, "vdd")
@@ -244,14 +244,43 @@ def bench_energy(raw, out):
             "switch_high_phase_pj": e_sw_high * 1e12, "switch_low_phase_pj": (e_sw - e_sw_high) * 1e12}
 
 
+LEAKAGE_PATTERNS = ("checkerboard", "adverse")   # the leakage sequence's idle periods, in order
+
+
+def leakage_idle_cycles(seq):
+    """Cycles that end an idle period of the leakage sequence ('idle', then the final 'stop'), by pattern."""
+    ks = [k for k, (op, _, _) in enumerate(seq) if op in ("idle", "stop")]
+    if len(ks) != len(LEAKAGE_PATTERNS):
+        raise MeasureError(f"the leakage sequence has {len(ks)} idle periods, not {len(LEAKAGE_PATTERNS)}")
+    return dict(zip(LEAKAGE_PATTERNS, ks))
+
+
 def bench_leakage(raw, out):
+    """Standby current after each idle pattern: the worse of the two is the standby figure. Raw lines:
+    '@idd K amps' (mean over the idle's last 10 us) and '@pair K C rbl rblb' (columns 0..15, replica 16)."""
     vdd = one(raw, "vdd")
-    i = one(raw, "idd")
-    pairs = table(raw, "pair", 1)
-    if len(pairs) != BITS + 1:
-        raise MeasureError(f"expected {BITS + 1} pair records (16 columns and the replica), got {len(pairs)}")
-    dist = max(rail_distance(v, vdd) for v in pairs.values())
-    return {"standby_ua": i * 1e6, "idle_pair_from_rails_mv": dist * 1e3}
+    idd = table(raw, "idd", 1)
+    pairs = table(raw, "pair", 2)
+    idle = leakage_idle_cycles(stim.SEQUENCES["leakage"]())
+    for k in set(idd) | {key[0] for key in pairs}:
+        if k not in idle.values():
+            raise MeasureError(f"a record for cycle {k}, which ends no idle period")
+    figs, worst_i, worst_d = {}, None, None
+    for name, k in idle.items():
+        if k not in idd:
+            raise MeasureError(f"no @idd record for the {name} idle (cycle {k})")
+        got = [c for (kk, c) in pairs if kk == k]
+        if sorted(got) != list(range(BITS + 1)):
+            raise MeasureError(f"expected {BITS + 1} pair records (16 columns and the replica) after the {name}"
+                               f" idle, got {len(got)}")
+        dist = max(rail_distance(pairs[(k, c)], vdd) for c in got)
+        figs[f"standby_{name}_ua"] = idd[k] * 1e6
+        figs[f"idle_pair_{name}_mv"] = dist * 1e3
+        if worst_i is None or idd[k] > worst_i[1]:
+            worst_i = (name, idd[k])
+        worst_d = dist if worst_d is None else max(worst_d, dist)
+    out.append(f"standby: the worse pattern is {worst_i[0]}")
+    return {"standby_ua": worst_i[1] * 1e6, "idle_pair_from_rails_mv": worst_d * 1e3, **figs}
 
 
 MISMATCH_SWITCHES = (4, 5)   # mismatch sequence: R15 sets the pair, R14 switches (Q falls), R15 switches back
@@ -260,7 +289,8 @@ MISMATCH_SWITCHES = (4, 5)   # mismatch sequence: R15 sets the pair, R14 switche
 def bench_mismatch(raw, out):
     """One column with the replica, timing and decoder, every device with mismatch.
     read_errors counts, per read: Q not within 10% of its rail 3.5 ns after the clock; RDL falling before the
-    column's rising line reached 0.9 VDD; READB not back high (READ not ended by DONE) before the clock's fall."""
+    column's rising line reached 0.9 VDD; READB not back high (READ not ended by DONE) before the clock's fall.
+    read_end_ns: the latest READ end (READB's 50% rise) after the clock's 50% rise, over the reads."""
     seq = stim.SEQUENCES["mismatch"]()
     vdd = one(raw, "vdd")
     reads = expected_reads(seq)
@@ -271,9 +301,11 @@ def bench_mismatch(raw, out):
     rise90 = table(raw, "rise90", 1)
     readb = table(raw, "readb", 1)
     rlrdl = table(raw, "rlrdl", 1)     # the rising line's level at RDL's fall
+    readend = table(raw, "readend", 1)  # k -> (clock 50% rise, READB 50% rise after it)
     errors = 0
     margin = None
     level = None
+    read_end = None
     for k, (_, word, prev) in sorted(reads.items()):
         for name, tab in (("q", q), ("rdlfall", rdlfall), ("rise90", rise90), ("readb", readb)):
             if k not in tab:
@@ -294,6 +326,13 @@ def bench_mismatch(raw, out):
         if readb[k] < 0.9 * vdd:
             errors += 1
             out.append(f"miss: cycle {k}: READ not ended before the clock fell (READB {readb[k]:.3f} V)")
+        if k not in readend:
+            raise MeasureError(f"no @readend record for cycle {k}")
+        tck, tre = readend[k]
+        if tck < 0:
+            raise MeasureError(f"no clock edge in cycle {k}")
+        end = (tre - tck) if tre >= 0 else MISSING * 1e-9
+        read_end = end if read_end is None else max(read_end, end)
     worst = None
     for k in MISMATCH_SWITCHES:
         if k not in rwl or k not in cross:
@@ -316,7 +355,7 @@ def bench_mismatch(raw, out):
         raise MeasureError("the sequence has no switch read")
     return {"read_errors": errors, "flips": flips, "rwl_to_cross_ns": worst * 1e9,
             "read_margin_ns": margin * 1e9, "rising_at_rdl_fall_pct": level / vdd * 100.0,
-            "replica_reset_worst_pct": rep_worst / vdd * 100.0}
+            "replica_reset_worst_pct": rep_worst / vdd * 100.0, "read_end_ns": read_end * 1e9}
 
 
 WRITE_CYCLES = (2, 3)   # write sequence: 0 over 1 (cycle 2), 1 over 0 (cycle 3)
@@ -339,8 +378,151 @@ def bench_write(raw, out):
     return {"wwl_to_flip_ns": worst * 1e9}
 
 
+def bench_longhigh(raw, out):
+    """R4: each read of the longhigh sequence in a 50 us high phase. An error is a read whose READB did not fall
+    exactly once and rise after it; READB or DONE below 0.9 VDD, or Q off its rail by more than 10% of VDD, from
+    1 ns after READB's rise to the clock's fall; or Q wrong 3.5 ns after the clock. Raw lines: '@pulse K fall1
+    fall2 rise1' (READB's 50% crossings after the clock, -1 where none), '@hold K readb_min done_min q_min
+    q_max', '@q K v'."""
+    seq = stim.SEQUENCES["longhigh"]()
+    vdd = one(raw, "vdd")
+    pulse, hold, q = table(raw, "pulse", 1), table(raw, "hold", 1), table(raw, "q", 1)
+    reads = expected_reads(seq)
+    errors, counts, rb_low, done_low, q_off = 0, [], None, None, 0.0
+    for k, (row, word, _) in sorted(reads.items()):
+        for name, tab, size in (("pulse", pulse, 3), ("hold", hold, 4), ("q", q, 1)):
+            if k not in tab or len(tab[k] if isinstance(tab[k], tuple) else (tab[k],)) != size:
+                raise MeasureError(f"no @{name} record of {size} values for cycle {k}")
+        f1, f2, r1 = pulse[k]
+        n = int(f1 >= 0) + int(f2 >= 0)
+        counts.append(n)
+        if n != 1 or r1 < 0 or r1 < f1:
+            errors += 1
+            out.append(f"miss: cycle {k}: READB fell {n} times" + ("" if r1 >= f1 >= 0 else ", never rose after"))
+        rbmin, dnmin, qmin, qmax = hold[k]
+        want = bit(word, 0) * vdd
+        off = max(abs(qmin - want), abs(qmax - want), abs(q[k] - want))
+        for bad, what in ((rbmin < 0.9 * vdd, f"READB fell to {rbmin:.3f} V"),
+                          (dnmin < 0.9 * vdd, f"DONE fell to {dnmin:.3f} V"),
+                          (off > 0.1 * vdd, f"Q {off:.3f} V off its rail")):
+            if bad:
+                errors += 1
+                out.append(f"miss: cycle {k} (row {row}): {what} in the long high phase")
+        rb_low = rbmin if rb_low is None else min(rb_low, rbmin)
+        done_low = dnmin if done_low is None else min(done_low, dnmin)
+        q_off = max(q_off, off)
+    if not counts:
+        raise MeasureError("the longhigh sequence has no read")
+    return {"long_high_errors": errors, "read_pulses_min": min(counts), "read_pulses_max": max(counts),
+            "readb_min_pct": rb_low / vdd * 100.0, "done_min_pct": done_low / vdd * 100.0, "q_from_rail_mv": q_off * 1e3}
+
+
+LOWTIME_HOLD = 1e-9    # the benches' input change after the clock's fall: the low-phase sweep's th
+
+
+def bench_lowtime(raw, out):
+    """R4: the mismatch sequence at each low phase (th = 1 ns) and each setup (the longest low phase, later inputs).
+    A run passes where, in every read, the replica's RBL is within 10% of VDD, its RBLB and DONE within 10% of 0
+    before the rise; Q is within 10% of its rail 3.5 ns after it; READB is back above 0.9 VDD before the fall; and
+    the other row's read wordline stays under 10% of VDD. min_low_ns: the shortest low phase at which that run and
+    every longer one pass; min_setup_ns likewise for setup = low phase - th. Raw lines: '@run I tlow th' and
+    '@lt I K rbl rblb done q readb rwl_other'."""
+    seq = stim.SEQUENCES["mismatch"]()
+    vdd = one(raw, "vdd")
+    runs, rec = table(raw, "run", 1), table(raw, "lt", 2)
+    reads = expected_reads(seq)
+    if not runs:
+        raise MeasureError("no @run records")
+    ok, rep = {}, {}
+    for i, vals in sorted(runs.items()):
+        if not isinstance(vals, tuple) or len(vals) != 2:
+            raise MeasureError(f"@run {i}: expected a low phase and a hold time")
+        tlow, th = vals
+        fails, worst = [], 0.0
+        for k, (row, word, _) in sorted(reads.items()):
+            v = rec.get((i, k))
+            if not isinstance(v, tuple) or len(v) != 6:
+                raise MeasureError(f"no @lt record of 6 values for run {i}, cycle {k}")
+            rbl, rblb, done, q, readb, other = v
+            worst = max(worst, vdd - rbl, rblb, done)
+            want = bit(word, 0) * vdd
+            for bad, what in ((max(vdd - rbl, rblb) > 0.1 * vdd, "replica not reset"),
+                              (done > 0.1 * vdd, "DONE not cleared"), (abs(q - want) > 0.1 * vdd, "Q wrong"),
+                              (readb < 0.9 * vdd, "READ not ended"), (other > 0.1 * vdd, f"RWL of the other row rose")):
+                if bad:
+                    fails.append(f"cycle {k}: {what}")
+        ok[i], rep[i] = not fails, worst / vdd * 100.0
+        out.append(f"low phase {tlow * 1e9:.2f} ns, inputs {th * 1e9:.2f} ns after the fall (setup"
+                   f" {(tlow - th) * 1e9:.2f} ns): {'pass' if not fails else 'FAIL: ' + '; '.join(fails)};"
+                   f" replica and DONE within {rep[i]:.3g}% of their rails")
+    for i, k in rec:
+        if i not in runs:
+            raise MeasureError(f"@lt record of run {i}, which has no @run line")
+    longest = max(tl for tl, _ in runs.values())
+
+    def shortest(sweep):
+        """The smallest key down to which every run of the sweep (key -> run) passes, from the largest key."""
+        best = None
+        for key in sorted(sweep, reverse=True):
+            if not ok[sweep[key]]:
+                break
+            best = key
+        return best
+
+    low = shortest({tl: i for i, (tl, th) in runs.items() if abs(th - LOWTIME_HOLD) < 1e-12})
+    setup = shortest({tl - th: i for i, (tl, th) in runs.items() if abs(tl - longest) < 1e-12})
+    if low is None or setup is None:
+        out.append("miss: the longest low phase or the largest setup already fails")
+    figs = {"min_low_ns": low * 1e9 if low is not None else MISSING,
+            "min_setup_ns": setup * 1e9 if setup is not None else MISSING}
+    if low is not None:
+        figs["replica_reset_at_min_low_pct"] = rep[{tl: i for i, (tl, th) in runs.items()
+                                                    if abs(th - LOWTIME_HOLD) < 1e-12}[low]]
+    return figs
+
+
+COLREAD_WANT = {1: True, 2: False, 3: True}     # colread: RBL high after reads 1 and 3 (row 15 holds 1), low after 2
+COLREAD_SWITCHES = {2: "fall", 3: "rise"}       # read 2 switches RBL low, read 3 switches it back high
+
+
+def bench_colread(raw, out):
+    """The drawn column alone (benches/colread.sp): RWL 50% to the RBL/RBLB crossing in both switch directions, the
+    worse of the two. Read 1 sets the pair. A switch whose pair ends the wrong way round or more than 10% of VDD from
+    its rails, or that never crosses, gives a failing figure and a line saying which."""
+    vdd = one(raw, "vdd")
+    rwl = table(raw, "rwl", 1)
+    cross = table(raw, "cross", 1)
+    pair = table(raw, "pair", 1)
+    ok = {}
+    for k, high in COLREAD_WANT.items():
+        if k not in pair or k not in rwl:
+            raise MeasureError(f"no @pair or @rwl record for read {k}")
+        if not isinstance(pair[k], tuple) or len(pair[k]) != 2:
+            raise MeasureError(f"@pair {k} needs two levels, RBL and RBLB")
+        if not isinstance(rwl[k], float):
+            raise MeasureError(f"@rwl {k} needs one time")
+        if rwl[k] < 0:
+            raise MeasureError(f"RWL never rose in read {k}")
+        rbl, rblb = pair[k]
+        up, down = (rbl, rblb) if high else (rblb, rbl)
+        ok[k] = up > 0.9 * vdd and down < 0.1 * vdd
+        if not ok[k]:
+            out.append(f"miss: read {k} left RBL {rbl:.3f} V, RBLB {rblb:.3f} V")
+    figs = {}
+    for k, name in COLREAD_SWITCHES.items():
+        if k not in cross or not isinstance(cross[k], float):
+            raise MeasureError(f"no @cross record of one time for read {k}")
+        if cross[k] < 0:
+            out.append(f"miss: RBL and RBLB never crossed in read {k}")
+        good = ok[k - 1] and ok[k] and cross[k] >= rwl[k]
+        figs[f"rwl_to_cross_{name}_ns"] = (cross[k] - rwl[k]) * 1e9 if good else MISSING
+    figs["rwl_to_cross_ns"] = max(figs.values())
+    return figs
+
+
 BENCHES = {"write": bench_write, "macro": bench_macro, "access": bench_access, "bounce": bench_bounce, "energy": bench_energy,
-           "leakage": bench_leakage, "mismatch": bench_mismatch}
+           "leakage": bench_leakage, "mismatch": bench_mismatch, "longhigh": bench_longhigh,
+           "lowtime": bench_lowtime, "colread": bench_colread}
 
 
 def main(argv):

@@ -3,9 +3,11 @@
 * Row 15 holds 1 and row 14 holds 0: read 15 (sets the pair), 14 (switch, Q falls), 15 (switch, Q rises).
 * The other 15 columns are stood in for on the accessed lines by equal gate loads; wire loads as in the top.
 * Raw lines for benches/measure.py mismatch: Q 3.5 ns after each rise; RWL 50%, bitline crossing, RDL 50% fall,
-* the rising line's 0.9 VDD time and its level at RDL's fall; READB just before each fall; the replica's lines
-* and DONE just before each rise; every cell's Q before and after the reads (flips).
-.param tper=10n thi=5n th=1n tedge=100p t0=6n tsample=3.5n
+* the rising line's 0.9 VDD time and its level at RDL's fall; READB just before each fall, and the clock's and
+* READB's 50% rises (READ's end); the replica's lines and DONE just before each rise; every cell's Q before and
+* after the reads (flips).
+.include cycle.inc
+.param tsample=3.5n
 .csparam tper={tper}
 .csparam thi={thi}
 .csparam t0={t0}
@@ -59,6 +61,13 @@ foreach k 3 4 5
   let vrb = -100
   meas tran vrb find v(readb) at=$&tf
   echo "@readb $k $&vrb"
+* READ's end: READB back up through 50% after the clock's 50% rise
+  let tck = -1
+  let tre = -1
+  let tc0 = ta - 0.2e-9
+  meas tran tck when v(clk)=$&v50 rise=1 from=$&tc0
+  meas tran tre when v(readb)=$&v50 rise=1 from=$&tck
+  echo "@readend $k $&tck $&tre"
   let r1 = -100
   let r2 = -100
   let r3 = -100
@@ -69,12 +78,88 @@ foreach k 3 4 5
 end
 let tb = t0 + 3*tper - 50e-12
 let te = tstop - 50e-12
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let c1 = -100
-  let c2 = -100
-  meas tran c1 find v(xcol.xc{$r}.q) at=$&tb
-  meas tran c2 find v(xcol.xc{$r}.q) at=$&te
-  echo "@cell $r $&c1 $&c2"
-end
+* every cell's Q typed out by name: signoff rewrites a probe of a drawn cell's inner net only where the name is
+* written out in full (xcol.xc3.q becomes xcol.xc3_q on the extracted column)
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc0.q) at=$&tb
+meas tran c2 find v(xcol.xc0.q) at=$&te
+echo "@cell 0 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc1.q) at=$&tb
+meas tran c2 find v(xcol.xc1.q) at=$&te
+echo "@cell 1 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc2.q) at=$&tb
+meas tran c2 find v(xcol.xc2.q) at=$&te
+echo "@cell 2 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc3.q) at=$&tb
+meas tran c2 find v(xcol.xc3.q) at=$&te
+echo "@cell 3 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc4.q) at=$&tb
+meas tran c2 find v(xcol.xc4.q) at=$&te
+echo "@cell 4 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc5.q) at=$&tb
+meas tran c2 find v(xcol.xc5.q) at=$&te
+echo "@cell 5 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc6.q) at=$&tb
+meas tran c2 find v(xcol.xc6.q) at=$&te
+echo "@cell 6 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc7.q) at=$&tb
+meas tran c2 find v(xcol.xc7.q) at=$&te
+echo "@cell 7 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc8.q) at=$&tb
+meas tran c2 find v(xcol.xc8.q) at=$&te
+echo "@cell 8 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc9.q) at=$&tb
+meas tran c2 find v(xcol.xc9.q) at=$&te
+echo "@cell 9 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc10.q) at=$&tb
+meas tran c2 find v(xcol.xc10.q) at=$&te
+echo "@cell 10 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc11.q) at=$&tb
+meas tran c2 find v(xcol.xc11.q) at=$&te
+echo "@cell 11 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc12.q) at=$&tb
+meas tran c2 find v(xcol.xc12.q) at=$&te
+echo "@cell 12 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc13.q) at=$&tb
+meas tran c2 find v(xcol.xc13.q) at=$&te
+echo "@cell 13 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc14.q) at=$&tb
+meas tran c2 find v(xcol.xc14.q) at=$&te
+echo "@cell 14 $&c1 $&c2"
+let c1 = -100
+let c2 = -100
+meas tran c1 find v(xcol.xc15.q) at=$&tb
+meas tran c2 find v(xcol.xc15.q) at=$&te
+echo "@cell 15 $&c1 $&c2"
+rusage tranpoints traniter
 .endc
 .end

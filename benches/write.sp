@@ -2,7 +2,7 @@
 * timing, the decoder's lines for rows 14 and 15, and equal loads for the rest of the macro).
 * Row 15 is written 1, then 0 over 1, then 1 over 0.
 * Raw lines for benches/measure.py write: WWL15 50% rise and the crossing of the cell's Q and QB, each write.
-.param tper=10n thi=5n th=1n tedge=100p t0=6n
+.include cycle.inc
 .csparam tper={tper}
 .csparam t0={t0}
 .csparam v50={vdd/2}
@@ -22,5 +22,6 @@ foreach k 2 3
   echo "@wwl $k $&tw"
   echo "@flip $k $&tx"
 end
+rusage tranpoints traniter
 .endc
 .end

@@ -16,7 +16,7 @@ C {iopin.sym} -440 -390 0 0 {name=p4 lab=DOUT}
 C {iopin.sym} -440 -360 0 0 {name=p5 lab=DOUTB}
 C {iopin.sym} -440 -330 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -440 -300 0 0 {name=p7 lab=VSS}
-T {INV_R: drives TVV and the keeper footer, about 4 fF} -160 -540 0 0 0.2 0.2 {}
+T {INV_R: drives TVV and the keeper footer gates and 2.7 fF of wire (the drawn column, extracted)} -160 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=M1 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -510 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -480 0 0 {name=l2 sig_type=std_logic lab=RDL}

@@ -49,9 +49,12 @@ XMs6 SN DETB VDD VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 * second stage restores the edge and drives the DONE latch's NOR input and its wire
 XMd3 DET DETB VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 XMd4 DET DETB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-* estimated wire loads, as in a data column (9.6 fF a line)
-Cw_rbl_far RBL VSS 4.8f
-Cw_rbl_near RBL VSS 4.8f
-Cw_rblb_far RBLB VSS 4.8f
-Cw_rblb_near RBLB VSS 4.8f
+* wire loads of a data column's read bitline, never lighter: RBL 15.74 fF and RBLB 15.72 fF in the drawn column's
+* extraction (build/extracted/column.spice, every coupling counted as to ground), typed in; the replica's cells
+* are the schematic bitcell, whose junctions equal the drawn cell's (the extraction's ad/pd are the kit's
+* pre-layout values), so the two columns differ by the designed lag alone
+Cw_rbl_far RBL VSS 7.9f
+Cw_rbl_near RBL VSS 7.9f
+Cw_rblb_far RBLB VSS 7.9f
+Cw_rblb_near RBLB VSS 7.9f
 .ends replica

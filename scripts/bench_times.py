@@ -1,38 +1,61 @@
 #!/usr/bin/env python3
-"""Prints how long each bench's runs took in a signoff output folder, for CI's log (simulation cost).
+"""Prints how long each bench's runs took in signoff output folders, for CI's log (simulation cost).
 
-    python3 scripts/bench_times.py build/signoff/linebuffer
+    python3 scripts/bench_times.py build/signoff/linebuffer [build/signoff/column ...]
 
 A run's time is from its command file (written when ngspice starts) to its log's last write; the total per
-bench is the sum over its corners and samples (CPU time of one thread each). Exit 1 if no run is found.
+bench is the sum over its corners and samples (CPU time of one thread each). Beside it stand the run's time
+points and iterations, from the 'rusage tranpoints traniter' lines that each deck prints, which compare runs
+better than seconds on a busy machine; a run whose log has none is counted and said so. The last line is the
+sum over every folder, in seconds and core-minutes. Exit 1 if a folder holds no run.
 """
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
+POINTS = re.compile(r"^Transient timepoints = (\d+)", re.M)
+ITERS = re.compile(r"^Transient iterations = (\d+)", re.M)
 
-def times(folder):
+
+def runs(folder):
+    """{bench: [(run name, seconds, time points or None, iterations or None)]} of one output folder."""
     per = defaultdict(list)
     for cmd in sorted(Path(folder).glob("spec/*/*/run.log.cmd")):
         log = cmd.with_name("run.log")
-        if log.exists():
-            per[cmd.parent.parent.name].append((cmd.parent.name, log.stat().st_mtime - cmd.stat().st_mtime))
+        if not log.exists():
+            continue
+        text = log.read_text(errors="replace")
+        pts, its = POINTS.findall(text), ITERS.findall(text)
+        per[cmd.parent.parent.name].append((cmd.parent.name, log.stat().st_mtime - cmd.stat().st_mtime,
+                                            sum(map(int, pts)) if pts else None,
+                                            sum(map(int, its)) if its else None))
     return per
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) < 2:
         print(__doc__, file=sys.stderr)
         return 2
-    per = times(argv[1])
-    if not per:
-        print(f"bench_times: no runs under {argv[1]}/spec")
-        return 1
-    for bench, runs in sorted(per.items()):
-        total = sum(t for _, t in runs)
-        longest = max(runs, key=lambda r: r[1])
-        print(f"bench {bench}: {len(runs)} runs, {total:.0f} s in all, longest {longest[1]:.0f} s ({longest[0]})")
-    return 0
+    status, grand = 0, 0.0
+    for folder in argv[1:]:
+        per = runs(folder)
+        if not per:
+            print(f"bench_times: no runs under {folder}/spec")
+            status = 1
+            continue
+        for bench, rs in sorted(per.items()):
+            total = sum(r[1] for r in rs)
+            grand += total
+            longest = max(rs, key=lambda r: r[1])
+            counted = [r for r in rs if r[2] is not None]
+            pts = sum(r[2] for r in counted)
+            its = sum(r[3] or 0 for r in counted)
+            missing = f", {len(rs) - len(counted)} without a rusage line" if len(counted) < len(rs) else ""
+            print(f"bench {bench}: {len(rs)} runs, {total:.0f} s in all, longest {longest[1]:.0f} s ({longest[0]}),"
+                  f" {pts} time points, {its} iterations{missing}")
+    print(f"all benches: {grand:.0f} s in all, {grand / 60:.0f} core-minutes")
+    return status
 
 
 if __name__ == "__main__":

@@ -6,8 +6,11 @@
 values.csv is the one signoff leaves (row, where, value, unit, netlist); the limits come from
 signoff/linebuffer.limits.toml. Each cell is the row's worst value at that corner over its samples: the largest
 for a row with a max, the smallest for a row with a min. A row with no value at a corner shows '-'; a row with no
-value at all shows 'not measured'. RUN names the run that made the figures; 'from' is the netlist column of
-values.csv (schematic, or layout once the column is drawn). Exit 1 on a missing or garbled file.
+value at all shows 'not measured'. RUN names the run that made the figures. 'from' says what the row's bench
+simulated: 'extracted column' where every run of that bench beside values.csv (spec/BENCH/*/cells.spice) holds
+the column as Magic extracted it, else the netlist column of values.csv ('schematic'); signoff's netlist column
+says 'schematic' whenever a listed cell in the deck is a schematic, as the replica's bitcells are by design.
+Exit 1 on a missing or garbled file.
 """
 import csv
 import sys
@@ -27,6 +30,21 @@ def worst(values, row):
     if "max" in row:
         return max(values)
     return min(values)
+
+
+EXTRACTED = "* column, extracted by Magic"
+
+
+def source(values_path, bench, netlists):
+    """'extracted column' if every run of the bench beside values.csv simulated the extracted column, 'mixed' if
+    some did, else the netlists that values.csv names."""
+    runs = sorted(Path(values_path).parent.glob(f"{bench}/*/cells.spice"))
+    hits = [EXTRACTED in r.read_text(errors="replace").splitlines()[:5] for r in runs]
+    if runs and all(hits):
+        return "extracted column"
+    if any(hits):
+        return "mixed"
+    return ", ".join(sorted(netlists))
 
 
 def table(values_path, run, limits_path=ROOT / "signoff" / "linebuffer.limits.toml"):
@@ -58,7 +76,7 @@ def table(values_path, run, limits_path=ROOT / "signoff" / "linebuffer.limits.to
             src = "-"
         else:
             cells = [f"{worst(per[c], row):.4g}" if c in per else "-" for c in CORNERS]
-            src = ", ".join(sorted(sources[name]))
+            src = source(values_path, row["figure"].split(".")[0], sources[name])
         lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {src} | {run} |")
     return "\n".join(lines) + "\n"
 

@@ -8,25 +8,33 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "bench_times.py"
 
 
-def make_run(folder, bench, where, seconds):
+def make_run(folder, bench, where, seconds, points=None):
     run = folder / "spec" / bench / where
     run.mkdir(parents=True)
     (run / "run.log.cmd").write_text("cd x && ngspice -b run.sp\n")
-    (run / "run.log").write_text("done\n")
+    usage = f"Transient timepoints = {points}\n\nTransient iterations = {3 * points}\n" if points else ""
+    (run / "run.log").write_text("done\n" + usage)
     os.utime(run / "run.log.cmd", (1000, 1000))
     os.utime(run / "run.log", (1000 + seconds, 1000 + seconds))
 
 
 def test_known_answer(tmp_path):
-    make_run(tmp_path, "macro", "tt", 300)
-    make_run(tmp_path, "macro", "ss_cold", 500)
-    make_run(tmp_path, "write", "tt", 20)
-    res = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    make_run(tmp_path / "a", "macro", "tt", 300, points=1000)
+    make_run(tmp_path / "a", "macro", "ss_cold", 500, points=2000)
+    make_run(tmp_path / "a", "write", "tt", 20)
+    make_run(tmp_path / "b", "colread", "tt", 40, points=100)
+    res = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "a"), str(tmp_path / "b")],
+                         capture_output=True, text=True)
     assert res.returncode == 0
-    assert "bench macro: 2 runs, 800 s in all, longest 500 s (ss_cold)" in res.stdout
-    assert "bench write: 1 runs, 20 s in all, longest 20 s (tt)" in res.stdout
+    assert "bench macro: 2 runs, 800 s in all, longest 500 s (ss_cold), 3000 time points, 9000 iterations\n" in res.stdout
+    assert "bench write: 1 runs, 20 s in all, longest 20 s (tt), 0 time points, 0 iterations, 1 without a rusage line" in res.stdout
+    assert "all benches: 860 s in all, 14 core-minutes" in res.stdout
 
 
 def test_no_runs_fails(tmp_path):
     res = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    assert res.returncode == 1
+    make_run(tmp_path / "a", "write", "tt", 20)
+    res = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "a"), str(tmp_path / "empty")],
+                         capture_output=True, text=True)
     assert res.returncode == 1

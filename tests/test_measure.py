@@ -157,18 +157,72 @@ def test_energy_sequence_has_8_switch_and_8_hold_reads():
     assert kinds.count("switch") == 8 and kinds.count("hold") == 8
 
 
-def test_leakage_known_answer_and_missing_pair():
-    lines = [f"@vdd {VDD}", "@idd 0.5e-6"] + [f"@pair {c} {VDD} 0.0" for c in range(17)]
-    figs, _ = run("leakage", "\n".join(lines))
-    assert figs["standby_ua"] == pytest.approx(0.5)
-    assert figs["idle_pair_from_rails_mv"] == pytest.approx(0.0)
+def leakage_log(i_cb=0.5e-6, i_adv=0.7e-6, low_cb=0.0, low_adv=0.0):
+    """Both idle periods of the leakage sequence (cycles 19 and 29); column 5's low line sits low_* above VSS."""
+    lines = [f"@vdd {VDD}"]
+    for k, i, low in ((19, i_cb, low_cb), (29, i_adv, low_adv)):
+        lines.append(f"@idd {k} {i}")
+        lines += [f"@pair {k} {c} {VDD} {low if c == 5 else 0.0}" for c in range(17)]
+    return "\n".join(lines)
+
+
+def test_leakage_idle_cycles_are_the_decks():
+    idle = m.leakage_idle_cycles(stim.SEQUENCES["leakage"]())
+    assert idle == {"checkerboard": 19, "adverse": 29}
+    deck = (ROOT / "benches" / "leakage.sp").read_text()
+    assert "foreach k 19 29" in deck and "t0 + 29*tper + thi + 2*tidle" in deck
+
+
+def test_leakage_adverse_sequence_leaves_row_15_opposite_the_other_15():
+    seq = stim.SEQUENCES["leakage"]()
+    mem = {}
+    for op, row, word in seq:
+        if op == "W":
+            mem[row] = word
+    reads = m.expected_reads(seq)
+    assert reads[max(reads)][0] == 15                       # row 15 read last
+    assert all(mem[r] == (~mem[15]) & 0xFFFF for r in range(15))
+    # at the checkerboard idle, 8 of the 15 other rows hold the opposite of row 15 (read last there too)
+    assert reads[18][0] == 15
+    assert sum(stim.checkerboard(r) != stim.checkerboard(15) for r in range(15)) == 8
+
+
+def test_leakage_worst_pattern_in_both_orders():
+    figs, notes = run("leakage", leakage_log(0.5e-6, 0.7e-6))
+    assert figs["standby_ua"] == pytest.approx(0.7)
+    assert figs["standby_checkerboard_ua"] == pytest.approx(0.5)
+    assert figs["standby_adverse_ua"] == pytest.approx(0.7)
+    assert any("adverse" in n for n in notes)
+    figs, notes = run("leakage", leakage_log(0.9e-6, 0.7e-6))
+    assert figs["standby_ua"] == pytest.approx(0.9)
+    assert any("checkerboard" in n for n in notes)
+    # the pair distance: worst over both patterns, each pattern printed, in both orders
+    figs, _ = run("leakage", leakage_log(low_cb=0.004, low_adv=0.002))
+    assert figs["idle_pair_from_rails_mv"] == pytest.approx(4.0)
+    assert figs["idle_pair_adverse_mv"] == pytest.approx(2.0)
+    figs, _ = run("leakage", leakage_log(low_cb=0.002, low_adv=0.004))
+    assert figs["idle_pair_from_rails_mv"] == pytest.approx(4.0)
+    assert figs["idle_pair_checkerboard_mv"] == pytest.approx(2.0)
+
+
+def test_leakage_missing_pattern_pair_or_stray_record_fails():
+    text = leakage_log()
+    for drop in ("@idd 29 ", "@idd 19 ", "@pair 19 16 "):
+        with pytest.raises(m.MeasureError):
+            run("leakage", "\n".join(x for x in text.splitlines() if not x.startswith(drop)))
     with pytest.raises(m.MeasureError):
-        run("leakage", "\n".join(lines[:-1]))
+        run("leakage", text + "\n@idd 18 1e-6")
+    with pytest.raises(m.MeasureError):
+        run("leakage", text + "\n@idd 19 x")
+    with pytest.raises(m.MeasureError):
+        run("leakage", text.replace("@idd 19 5e-07", "@idd 19 nan"))
 
 
-def mismatch_log(rdl4=52.0e-9, rise4=51.0e-9, q5=1.2, readb5=1.2, cells_after=None, cross=(42.6e-9, 53.1e-9)):
+def mismatch_log(rdl4=52.0e-9, rise4=51.0e-9, q5=1.2, readb5=1.2, cells_after=None, cross=(42.6e-9, 53.1e-9),
+                 read_end=(3.0e-9, 3.0e-9, 3.0e-9)):
     """Reads in cycles 3 (sets the pair), 4 (switch, Q falls) and 5 (switch, Q rises); each cycle starts at
-    4 ns + k * 10 ns and its RWL rises 0.6 ns later."""
+    4 ns + k * 10 ns, its clock crosses 50% 0.1 ns later and its RWL rises 0.6 ns later; READB rises
+    read_end[k - 3] after the clock (negative: never)."""
     lines = [f"@vdd {VDD}"]
     q = {3: 1.2, 4: 0.0, 5: q5}
     for k in (3, 4, 5):
@@ -180,6 +234,9 @@ def mismatch_log(rdl4=52.0e-9, rise4=51.0e-9, q5=1.2, readb5=1.2, cells_after=No
         lines.append(f"@rlrdl {k} 1.18")
         lines.append(f"@readb {k} {readb5 if k == 5 else 1.2}")
         lines.append(f"@rep {k} 1.19 0.01 0.0")
+        tck = ta + 0.1e-9
+        end = read_end[k - 3]
+        lines.append(f"@readend {k} {tck} {tck + end if end >= 0 else -1}")
     lines.append("@cross 3 -1")
     lines.append(f"@cross 4 {cross[0]}")
     lines.append(f"@cross 5 {cross[1]}")
@@ -202,6 +259,18 @@ def test_mismatch_clean_and_worst_crossing_in_both_orders():
     assert figs["rwl_to_cross_ns"] == pytest.approx(1.3)
 
 
+def test_mismatch_read_end_is_the_latest_in_any_order_and_a_missing_end_fails():
+    figs, _ = run("mismatch", mismatch_log(read_end=(3.2e-9, 2.5e-9, 2.9e-9)))
+    assert figs["read_end_ns"] == pytest.approx(3.2)
+    figs, _ = run("mismatch", mismatch_log(read_end=(2.5e-9, 2.9e-9, 3.2e-9)))
+    assert figs["read_end_ns"] == pytest.approx(3.2)
+    figs, _ = run("mismatch", mismatch_log(read_end=(2.5e-9, -1, 3.2e-9)))   # READ never ended
+    assert figs["read_end_ns"] >= 1000
+    text = "\n".join(x for x in mismatch_log().splitlines() if not x.startswith("@readend 4 "))
+    with pytest.raises(m.MeasureError):
+        run("mismatch", text)
+
+
 def test_mismatch_counts_each_kind_of_error():
     figs, notes = run("mismatch", mismatch_log(rdl4=50.0e-9))          # RDL fell before 0.9 VDD
     assert figs["read_errors"] == 1 and figs["read_margin_ns"] == pytest.approx(-1.0)
@@ -219,20 +288,20 @@ def test_bounce_growth_known_answer():
     seq = stim.SEQUENCES["bounce"]()
     reads = m.expected_reads(seq)
     lines = [f"@vdd {VDD}"]
-    for k in (5, 7):                                       # unbounced: 1.0 ns worst, bit 2
+    for k in (5, 6):                                       # unbounced: 1.0 ns worst, bit 2
         base = 4e-9 + k * 10e-9
         lines.append(f"@uclk {k} {base}")
         lines += [f"@uqx {k} {b} {base + (1.0e-9 if b == 2 else 0.5e-9)}" for b in range(16)]
     slow = {3: 1.3e-9, 4: 1.1e-9}                          # cases 3 and 4 are the slow ones, in both orders
     for k in range(3, len(seq)):
         base = 4e-9 + k * 10e-9
-        case = (k - 5) // 4 + 1 if k >= 5 else 0
+        case = (k - 3) // 2 if k >= 5 else 0
         t = slow.get(case, 1.05e-9)
         rail = VDD + 0.12 if k % 4 == 3 else VDD          # some samples under a step up: Q follows VDD
         lines.append(f"@bclk {k} {base}")
         lines.append(f"@bv {k} {rail}")
         for b in range(16):
-            if k >= 5 and k % 2:
+            if k >= 5:
                 lines.append(f"@bqx {k} {b} {base + (t if b == 2 else 0.5e-9)}")
             lines.append(f"@bq {k} {b} {rail * m.bit(reads[k][1], b)}")
     text = "\n".join(lines)
@@ -258,3 +327,169 @@ def test_command_line_missing_and_garbled_files_fail():
                          capture_output=True, text=True)
     assert res.returncode == 0
     assert "wwl_to_flip_ns = 0.42" in res.stdout
+
+
+def longhigh_log(f2=(-1, -1), readb_min=1.32, done_min=1.31, q_end=(1.32, 0.0), vdd=1.32):
+    """Reads in cycles 3 (row 15: Q = 1) and 4 (row 14: Q = 0) of 50 us high phases; READB falls 0.3 ns after the
+    clock and rises 1.5 ns after it; f2 is each read's second fall (-1: none)."""
+    lines = [f"@vdd {vdd}"]
+    for i, k in enumerate((3, 4)):
+        ta = 6e-9 + k * 50.005e-6
+        want = vdd if k == 3 else 0.0
+        lines.append(f"@pulse {k} {ta + 0.3e-9} {f2[i]} {ta + 1.5e-9}")
+        lines.append(f"@hold {k} {readb_min if k == 4 else vdd} {done_min} {min(want, q_end[i])} {max(want, q_end[i])}")
+        lines.append(f"@q {k} {want}")
+    return "\n".join(lines)
+
+
+def test_longhigh_clean():
+    figs, notes = run("longhigh", longhigh_log())
+    assert figs["long_high_errors"] == 0 and not notes
+    assert figs["read_pulses_min"] == 1 and figs["read_pulses_max"] == 1
+    assert figs["readb_min_pct"] == pytest.approx(100.0)
+    assert figs["q_from_rail_mv"] == pytest.approx(0.0)
+
+
+def test_longhigh_each_failure_counts_in_either_read():
+    # a second READ pulse, in the first read or the second
+    for f2 in ((6e-9 + 3 * 50.005e-6 + 20e-6, -1), (-1, 6e-9 + 4 * 50.005e-6 + 20e-6)):
+        figs, notes = run("longhigh", longhigh_log(f2=f2))
+        assert figs["long_high_errors"] == 1 and figs["read_pulses_max"] == 2
+        assert any("READB fell 2 times" in n for n in notes)
+    figs, _ = run("longhigh", longhigh_log(readb_min=1.0))          # a runt below 0.9 VDD, no 50% crossing
+    assert figs["long_high_errors"] == 1 and figs["readb_min_pct"] == pytest.approx(1.0 / 1.32 * 100)
+    figs, _ = run("longhigh", longhigh_log(done_min=0.6))           # DONE decayed: both reads
+    assert figs["long_high_errors"] == 2
+    # Q drifting off its rail in either read: 0.2 V off is an error, 0.1 V is not (limit 0.132 V)
+    figs, _ = run("longhigh", longhigh_log(q_end=(1.12, 0.0)))
+    assert figs["long_high_errors"] == 1 and figs["q_from_rail_mv"] == pytest.approx(200.0)
+    figs, _ = run("longhigh", longhigh_log(q_end=(1.32, 0.1)))
+    assert figs["long_high_errors"] == 0 and figs["q_from_rail_mv"] == pytest.approx(100.0)
+
+
+def test_longhigh_missing_or_garbled_record_fails():
+    text = longhigh_log()
+    for drop in ("@pulse 4 ", "@hold 3 ", "@q 4 ", "@vdd"):
+        with pytest.raises(m.MeasureError):
+            run("longhigh", "\n".join(x for x in text.splitlines() if not x.startswith(drop)))
+    with pytest.raises(m.MeasureError):
+        run("longhigh", text.replace("@hold 3 1.32 1.31", "@hold 3 1.32"))      # a short record
+    with pytest.raises(m.MeasureError):
+        run("longhigh", text + "\n@q 3 x")
+
+
+def lowtime_log(runs, bad=(), vdd=1.08):
+    """runs: [(tlow, th)], numbered from 0 in this order; bad: {run: (cycle, field index, value)} spoils one value."""
+    seq = stim.SEQUENCES["mismatch"]()
+    reads = m.expected_reads(seq)
+    bad = dict(bad)
+    lines = [f"@vdd {vdd}"]
+    for i, (tl, th) in enumerate(runs):
+        lines.append(f"@run {i} {tl} {th}")
+        for k, (_, word, _) in sorted(reads.items()):
+            v = [vdd, 0.001, 0.0, vdd * m.bit(word, 0), vdd, 0.01]
+            if i in bad and bad[i][0] == k:
+                v[bad[i][1]] = bad[i][2]
+            lines.append(f"@lt {i} {k} " + " ".join(str(x) for x in v))
+    return "\n".join(lines)
+
+
+LOWS = [(5e-9, 1e-9), (2e-9, 1e-9), (1.6e-9, 1e-9), (1.3e-9, 1e-9), (5e-9, 4e-9), (5e-9, 4.6e-9), (5e-9, 4.9e-9)]
+
+
+def test_lowtime_known_answer_in_both_orders():
+    for runs in (LOWS, LOWS[::-1]):
+        figs, notes = run("lowtime", lowtime_log(runs))
+        assert figs["min_low_ns"] == pytest.approx(1.3)
+        assert figs["min_setup_ns"] == pytest.approx(0.1)
+        assert len(notes) == len(runs)
+
+
+def test_lowtime_a_failure_stops_the_sweep_and_each_check_counts():
+    # the replica's RBLB not reset at 1.6 ns: the shortest passing low phase is 2 ns, though 1.3 ns passed
+    for runs in (LOWS, LOWS[::-1]):
+        i = runs.index((1.6e-9, 1e-9))
+        figs, notes = run("lowtime", lowtime_log(runs, {i: (4, 1, 0.2)}))
+        assert figs["min_low_ns"] == pytest.approx(2.0)
+        assert any("replica not reset" in n for n in notes)
+    # each kind of failure, at the 0.4 ns setup: the shortest passing setup is then 1 ns
+    for field, value, what in ((0, 0.9, "replica not reset"), (2, 0.2, "DONE not cleared"), (3, 0.5, "Q wrong"),
+                               (4, 0.8, "READ not ended"), (5, 0.3, "RWL of the other row rose")):
+        figs, notes = run("lowtime", lowtime_log(LOWS, {5: (5, field, value)}))
+        assert figs["min_setup_ns"] == pytest.approx(1.0), what
+        assert figs["min_low_ns"] == pytest.approx(1.3)
+        assert any(what in n for n in notes)
+    figs, _ = run("lowtime", lowtime_log(LOWS, {0: (3, 2, 0.5)}))       # the longest fails: no figure
+    assert figs["min_low_ns"] >= 1000 and figs["min_setup_ns"] >= 1000
+
+
+def test_lowtime_missing_or_garbled_record_fails():
+    text = lowtime_log(LOWS)
+    for drop in ("@lt 2 4 ", "@vdd"):
+        with pytest.raises(m.MeasureError):
+            run("lowtime", "\n".join(x for x in text.splitlines() if not x.startswith(drop)))
+    with pytest.raises(m.MeasureError):
+        run("lowtime", "\n".join(x for x in text.splitlines() if not x.startswith("@run")))
+    with pytest.raises(m.MeasureError):
+        run("lowtime", text + "\n@lt 9 3 1 0 0 1 1 0")                  # a run with no @run line
+    with pytest.raises(m.MeasureError):
+        run("lowtime", text.replace("@run 1 2e-09 1e-09", "@run 1 2e-09"))
+
+
+# ---- colread: the drawn column alone, RWL 50% to the RBL/RBLB crossing, both switch directions
+
+def colread_log(fall_ns=0.4, rise_ns=0.7, pairs=None, drop=None):
+    """A colread log: reads at 11, 16 and 21 ns (RWL 50% 0.1 ns later), read 2 switching RBL low after fall_ns and
+    read 3 switching it back high after rise_ns; `pairs` overrides the lines' levels at the end of a read."""
+    lv = {1: (VDD, 0.0), 2: (0.0, VDD), 3: (VDD, 0.0)}
+    lv.update(pairs or {})
+    lines = [f"@vdd {VDD}"]
+    for k, t0 in ((1, 11.1e-9), (2, 16.1e-9), (3, 21.1e-9)):
+        lines.append(f"@rwl {k} {t0}")
+        if k == 2:
+            lines.append(f"@cross 2 {t0 + fall_ns * 1e-9}")
+        if k == 3:
+            lines.append(f"@cross 3 {t0 + rise_ns * 1e-9}")
+        lines.append(f"@pair {k} {lv[k][0]} {lv[k][1]}")
+    return "\n".join(x for x in lines if not (drop and x.startswith(drop)))
+
+
+def test_colread_known_answer_from_a_tt_run():
+    # tests/cases/colread_tt.log: signoff sim signoff/column.toml colread --corner tt (extracted column)
+    figs, notes = run("colread", (CASES / "colread_tt.log").read_text())
+    assert figs["rwl_to_cross_fall_ns"] == pytest.approx(16.6138 - 16.1201, abs=1e-3)
+    assert figs["rwl_to_cross_rise_ns"] == pytest.approx(21.6139 - 21.1202, abs=1e-3)
+    assert figs["rwl_to_cross_ns"] == pytest.approx(0.4937, abs=1e-3)
+    assert notes == []
+
+
+def test_colread_worst_of_both_directions_in_both_orders():
+    for fall, rise in ((0.4, 0.7), (0.7, 0.4)):
+        figs, _ = run("colread", colread_log(fall, rise))
+        assert figs["rwl_to_cross_ns"] == pytest.approx(0.7)
+        assert figs["rwl_to_cross_fall_ns"] == pytest.approx(fall)
+        assert figs["rwl_to_cross_rise_ns"] == pytest.approx(rise)
+
+
+def test_colread_a_pair_left_wrong_or_short_of_its_rails_fails():
+    # read 2 leaves RBL high (no switch), or read 3 ends at 0.85 VDD: the switch's figure is a failing one
+    for k, lv in ((2, (VDD, 0.0)), (3, (0.85 * VDD, 0.0)), (1, (0.0, VDD))):
+        figs, notes = run("colread", colread_log(pairs={k: lv}))
+        assert figs["rwl_to_cross_ns"] >= 1000
+        assert any(f"read {k}" in n for n in notes)
+    figs, notes = run("colread", colread_log().replace(f"@cross 3 {21.1e-9 + 0.7e-9}", "@cross 3 -1"))
+    assert figs["rwl_to_cross_ns"] >= 1000 and any("never crossed" in n for n in notes)
+
+
+def test_colread_missing_or_garbled_record_fails(tmp_path):
+    for drop in ("@cross 2", "@cross 3", "@pair 1", "@rwl 3", "@vdd"):
+        with pytest.raises(m.MeasureError):
+            run("colread", colread_log(drop=drop))
+    for bad in ("@pair 2 0.0", "@rwl 2 1e-8 2e-8", "@cross 2 x"):
+        text = "\n".join(bad if x.startswith(bad.split()[0] + " 2 ") else x for x in colread_log().splitlines())
+        with pytest.raises(m.MeasureError):
+            run("colread", text)
+    with pytest.raises(m.MeasureError):
+        run("colread", colread_log() + "\n@cross 2 1.7e-08")                # given twice
+    assert m.main(["measure.py", "colread", str(tmp_path / "none.log")]) == 1
+    assert m.main(["measure.py", "colread", str(CASES / "colread_tt.log")]) == 0

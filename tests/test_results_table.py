@@ -27,6 +27,22 @@ def test_known_answer_and_worst_of_samples_in_both_orders():
     assert "(stretch)" in line(res.stdout, "hold_energy_ratio")
 
 
+def test_source_is_the_extracted_column_only_where_every_run_of_the_bench_had_it(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "values_known.csv").read_text())
+    extracted = "* The cells of bench access\n* column, extracted by Magic\n.subckt column A B\n"
+    schematic = "* The cells of bench macro\n.subckt column A B\n"
+    for bench, corner, text in (("access", "tt", extracted), ("access", "ss_cold", extracted),
+                                ("macro", "tt", extracted), ("macro", "ss_cold", schematic)):
+        (tmp_path / bench / corner).mkdir(parents=True)
+        (tmp_path / bench / corner / "cells.spice").write_text(text)
+    res = subprocess.run([sys.executable, SCRIPT, str(values), "run X"], capture_output=True, text=True)
+    assert res.returncode == 0
+    assert line(res.stdout, "read_access").endswith("| extracted column | run X |")
+    assert line(res.stdout, "function").endswith("| mixed | run X |")
+    assert line(res.stdout, "mismatch_delay").endswith("| schematic | run X |")   # no runs of mismatch here
+
+
 def test_missing_and_garbled_files_fail():
     assert run("no_such.csv").returncode == 1
     assert run("values_garbled.csv").returncode == 1

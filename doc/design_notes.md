@@ -207,3 +207,84 @@ Open: bounce_growth, listed in signoff/pending. Three attempts moved the absolut
       they are most of the read. All three runs: one column with the mismatch bench's timing, decoder slice
       and replica, no mismatch, static supply (scratch decks built from that bench, not committed).
 ```
+
+```
+2026-12-25  the drawn column's NMOS pair lost its drains to one net in LVS
+Seen: signoff extract signoff/column.toml column: 132 NMOS in the layout against 134, RBL one net with 33
+      NMOS drains; the ccpc alone: 'the ports RBL and RBLB are shorted'. Magic's own extraction of the .mag,
+      and KLayout's connectivity on the same GDS, kept RBL, RBLB and NF apart; the kit's DRC deck found nothing.
+Cause: the checks read the GDS that Magic writes back into Magic, whose reader closes gaps of up to 0.22 um
+      between Via1 cuts (grow/shrink 105 nm on the 0.20 um drawn via): the NMOS pair's three Via1 (RBL, NF,
+      RBLB) sat in one line at exactly V1.b's 0.22 um and became one via. The bitcell's RBL and write-wordline
+      strap vias were 0.22 um apart too.
+Fix: Via1 cuts of different nets at least 0.23 um apart (layout/column.tcl): NF's via moved up its pad, the
+      write-wordline strap's via onto its poly contact, the VV via of TP1/TP2 down by 20 nm.
+Shown by: signoff run signoff/column.toml --only drc,lvs,pex: 173 devices and 38 ports match, no DRC error.
+```
+
+```
+2026-12-25  the column's area figure read 2.0e6 um2
+Seen: signoff run signoff/column.toml --only drc,lvs,pex: column.area_um2 = 2018220 (the drawing is 5.5 x 48.9 um).
+Cause: the cells carried a FIXED_BBOX property meant in 5 nm units; Magic wrote it to the GDS boundary layer
+      (189/4) as microns, a box of 1020 x 1978 um.
+Fix: no FIXED_BBOX: the instances are placed by explicit reference points, and the extent is the drawing's.
+Shown by: signoff run signoff/column.toml (whole run, SIGNOFF PASS): column.area_um2 = 269.06, the extent
+      (-0.2, -7.12) to (5.3, 41.8) um.
+```
+
+```
+2026-12-25  the sign-off run does not fit a two-core machine (design review R10)
+Seen: the sign-off run of commit b747196 took 15,137 s of simulation (252 core-minutes): macro 7,173 s, bounce
+      4,636, access 1,274, mismatch 955 (50 samples at tt only), energy 537, leakage 482, write 80; mismatch at
+      all five corners adds about 3,800 s. On two cores that is over CI's 120 minutes.
+Cause: whole-macro decks of about 4,200 PSP devices, whose model load is 91% of a run (access at tt, rusage
+      all: 162.7 s of 179.1 s loading, 7.0 s factoring, 1.7 s solving, 2,054 time points, 6,766 iterations);
+      so only fewer iterations, or a cheaper factorisation, save time.
+Levers, each measured by `signoff sim ... --corner tt` with 'rusage tranpoints traniter' in the deck:
+  power-up: the ramp as a straight 3 ns piece (3 PWL points) in place of 150 pieces and flat points every 20 ps:
+      mismatch at tt, sample 1: 2,657 -> 1,715 time points, 7,523 -> 5,511 iterations; rwl_to_cross within
+      1 ps. Taken: mismatch at all five corners, 4 samples each, and write at all five corners ran through.
+  largest step 1 ns or 0.3 ns ('tran 100p tstop 0 1n'): mismatch at tt, sample 2: 1,375 points, 4,999
+      iterations, but sample 1 stopped at 2.05 ns in the power-up ('timestep too small', node vs); with a
+      12-piece ramp, 2 of 20 samples over the five corners stopped where the replica's Schmitt stage snaps
+      (tt sample 3 at 58.07 ns, 2.07 ns after the clock; ss_cold sample 4 at 38.79 ns, 2.79 ns after it).
+      Not taken: the 100 ps step is what lets trapezoidal integration through that snap.
+  KLU in place of Sparse: access at tt, the same 2,054 time points and 6,766 iterations and the same
+      clk_to_q_ns (1.2955), 202 s against 228 s on the same busy machine. Taken.
+  bounce: two switch reads a case (14, 15) in place of four reads (14, 14, 15, 15), and the unbounced run
+      ends after its two switches (cycle 7, not 8): 37 -> 24 whole-macro cycles a corner. bounce at tt:
+      5,887 time points, 19,983 iterations, 730 s (run R: 1,210 s); growth 24.63% (run R: 24.58%), no error.
+  The sum after these levers, with mismatch at all five corners and the drawn column: CI's log (README).
+```
+
+```
+2026-12-25  the drawn column in every deck, and the loads that it replaces
+Seen: the drawn column (layout/column.tcl) is 5.10 um by 2.59 um a cell, 1.8 times the 3.0 by 2.4 um estimate;
+      its extraction (signoff extract signoff/column.toml column) gives RBL 15.74 fF and RBLB 15.72 fF of wiring
+      against the 9.6 fF estimated, and a column's segment of RWL 1.94 fF, of WWL 3.28 fF and of RDL 3.76 fF
+      against 0.6 fF each estimated (every coupling counted as to ground).
+Fix: signoff/linebuffer.toml gives the column its layout, so every deck simulates the extracted column; the top
+      (cells/gen_linebuffer.py) keeps only what lies outside the columns: the replica's segment of each read line
+      and of RDL (the drawn column's, typed in) and the strobes over the drawn pitches; benches/onecol.inc stands
+      in for the other 15 columns with their extracted segments; the replica's lines carry 15.8 fF each, never
+      lighter than the data column's (its cells' junctions equal the drawn ones: the extraction's ad/pd are the
+      kit's pre-layout values).
+Shown by: mismatch, nominal, on the extracted column: RWL to crossing 0.539 ns (tt; 0.39 ns before), 0.891 ns
+      (ss_cold), read margin 0.65 ns (ff_hot) to 1.58 ns (ss_cold), READ's end 2.05 ns (ff_hot) to 4.19 ns
+      (ss_cold) after the clock; access at tt 1.554 ns (1.294 ns before); write at tt 0.195 ns (0.101 ns before:
+      the write wordline carries 52 fF of wire now); energy at tt 2.30 pJ a switch read (1.83 pJ before), hold
+      ratio 0.44. Each of these benches found its probes on the extracted column (xcol.xc3_q and xcol.rbl):
+      `signoff sim signoff/linebuffer.toml BENCH --corner tt` (mismatch at all five corners, nominal).
+```
+
+```
+2026-12-25  trapezoidal integration revisited on the drawn column
+Seen: the replica, and with it the Schmitt DET stage whose snap stopped gear runs, stays a schematic, so the
+      drawn column gives that stage no capacitance of its own.
+Tried: method=gear reltol=1e-4 on the extracted column, mismatch at all five corners, 4 samples each: none of
+      the 20 runs stopped (the nominal runs at fs_cold and sf_hot were cut short unfinished), but each took 4,100 to 4,800 time points and 13,300 to 15,600 iterations against
+      1,700 and 5,500 with trap (2.7 times the cost of every run). A 1 ns largest step with trap stopped 2 of 20
+      runs at that snap (the note on R10 above).
+Kept: method=trap with ngspice's 100 ps largest step. A DET stage without positive feedback is the lasting fix;
+      it is not tried yet (a plain inverter can't trip near 0.75 VDD at 1.08 V: the note of 2026-12-24).
+```
