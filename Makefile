@@ -66,7 +66,7 @@ clean:
 # ---- runs outside CI, each recorded in doc/runs/ with its command, date and commit (a failure is recorded too,
 # and the target then exits 1). SIM_JOBS: simulations at once.
 SIM_JOBS ?= 2
-RUNHDR = echo "\# run $$(date -u '+%Y-%m-%d %H:%M UTC') on commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches signoff 2>/dev/null || echo ', with uncommitted changes in cells, benches or signoff'); schematic with estimated wire loads"
+RUNHDR = echo "\# run $$(date -u '+%Y-%m-%d %H:%M UTC') on commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches signoff 2>/dev/null || echo ', with uncommitted changes in cells, benches or signoff'); the column extracted where signoff/linebuffer.toml gives it a layout, the cells that signoff names below from their schematics"
 POSTLOGS = for f in $(1)/spec/*/*/post.log; do echo "== $$f" | sed 's|$(1)/spec/||'; cat $$f; done
 .PHONY: longhigh lowtime crossings
 
@@ -78,11 +78,14 @@ longhigh: cells top
 	  echo "exit status $$?"; $(call POSTLOGS,build/longhigh); } > doc/runs/longhigh.txt; cat doc/runs/longhigh.txt
 	@grep -q '^exit status 0$$' doc/runs/longhigh.txt && grep -q '^long_high_errors = 0$$' doc/runs/longhigh.txt
 
-# R4: the shortest low phase and the input setup at sf_hot, ss_cold and fs_cold, nominal (benches/lowtime.sp)
+# R4: the shortest low phase and the input setup at sf_hot, ss_cold, fs_cold and the slow-hot crossing, nominal
+# (benches/lowtime.sp)
 lowtime: cells top
 	@mkdir -p doc/runs
-	@{ echo "# make lowtime: signoff sim signoff/extra/lowtime.toml lowtime --corner sf_hot,ss_cold,fs_cold"; $(RUNHDR); \
-	  signoff sim signoff/extra/lowtime.toml lowtime --corner sf_hot,ss_cold,fs_cold -j $(SIM_JOBS) --out build/lowtime 2>&1; \
+	@{ echo "# make lowtime: signoff sim signoff/extra/lowtime.toml lowtime --corner sf_hot,ss_cold,fs_cold,x_ss_hot"; \
+	  $(RUNHDR); \
+	  signoff sim signoff/extra/lowtime.toml lowtime --corner sf_hot,ss_cold,fs_cold,x_ss_hot -j $(SIM_JOBS) \
+	    --out build/lowtime 2>&1; \
 	  echo "exit status $$?"; $(call POSTLOGS,build/lowtime); } > doc/runs/lowtime.txt; cat doc/runs/lowtime.txt
 	@grep -q '^exit status 0$$' doc/runs/lowtime.txt
 
@@ -93,6 +96,12 @@ crossings: cells top
 	@{ echo "# make crossings: signoff sim signoff/extra/crossings.toml write mismatch --corner $(CROSSINGS) --samples 0"; \
 	  $(RUNHDR); \
 	  signoff sim signoff/extra/crossings.toml write mismatch --corner $(CROSSINGS) --samples 0 -j $(SIM_JOBS) \
-	    --out build/crossings 2>&1; echo "exit status $$?"; $(call POSTLOGS,build/crossings); } > doc/runs/crossings.txt
+	    --out build/crossings 2>&1; echo "exit status $$?"; $(call POSTLOGS,build/crossings); \
+	  for f in build/crossings/spec/mismatch/*/post.log; do awk -v c=$$(basename $$(dirname $$f)) \
+	    '($$1 == "read_errors" || $$1 == "flips") && $$3 != 0 { print "missed at " c ": mismatch " $$1 " = " $$3 " (row: 0)" } \
+	     $$1 == "rwl_to_cross_ns" && $$3 > 1.5 { print "missed at " c ": mismatch " $$1 " = " $$3 " (row: at most 1.5)" } \
+	     $$1 == "replica_reset_worst_pct" && $$3 > 10 { print "missed at " c ": mismatch " $$1 " = " $$3 \
+	       " (R4: the replica within 10% of its reset rails and DONE low before each rise)" }' $$f; \
+	  done; } > doc/runs/crossings.txt
 	@cat doc/runs/crossings.txt
 	@grep -q '^exit status 0$$' doc/runs/crossings.txt && ! grep -qi 'missed\|^miss:' doc/runs/crossings.txt

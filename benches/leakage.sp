@@ -1,15 +1,24 @@
-* leakage: standby current of the whole macro after writes and reads, the clock stopped low.
-* Four rows are written and read (checkerboard: every pair switched), then the clock stops; after 50 us of idle
-* the mean current into the macro's VDD pin over the last 10 us is the standby current, and every read bitline
-* pair (16 columns and the replica) is printed: the keepers must hold them at the rails.
+* leakage: standby current of the whole macro, the clock stopped low, after each of two idle patterns (R2).
+* Checkerboard: all 16 rows written, rows 0 and 15 read, then 50 us idle. Adverse: rows 0..14 then hold one word
+* and row 15 its inverse, row 15 read last, then 50 us idle (benches/gen_stimulus.py, seq_leakage). After each
+* idle the mean current into the macro's VDD pin over its last 10 us is printed, and every read bitline pair
+* (16 columns and the replica) 1 ns before its end: the keepers must hold them at the rails.
 * No shunt resistors: the transient starts from the zero state (uic), so every figure is the circuit's own current.
-* Raw lines for benches/measure.py leakage.
+* Raw lines for benches/measure.py leakage (the worse pattern is the standby figure).
 .param tper=10n thi=5n th=1n tedge=100p t0=6n tidle=50u
 .csparam tper={tper}
+.csparam thi={thi}
 .csparam t0={t0}
 .csparam tidle={tidle}
 .csparam vdd={vdd}
 .include supply.inc
+* breakpoints every 100 ps through both active stretches (power-up and cycles 0..18; cycles 20..28): the
+* steps there stay at 100 ps or less, as in the 100 ps decks, where the bitcells snap out of balance at power-up
+* and the replica's Schmitt stage snaps in each read; the idles keep their 10 ns largest step
+Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+19*tper)/200p)})
+Rbp1 bp1 0 1e9
+Vbp2 bp2 0 pulse(0 1 {t0+19*tper+tidle} 100p 100p 0 200p {floor(10*tper/200p)})
+Rbp2 bp2 0 1e9
 .include stim/leakage.inc
 .include dut.inc
 .control
@@ -20,28 +29,35 @@ save i(vsrc) v(xdut.xrep.rbl) v(xdut.xrep.rblb)
 + v(xdut.xcol0.rblb) v(xdut.xcol1.rblb) v(xdut.xcol2.rblb) v(xdut.xcol3.rblb) v(xdut.xcol4.rblb) v(xdut.xcol5.rblb)
 + v(xdut.xcol6.rblb) v(xdut.xcol7.rblb) v(xdut.xcol8.rblb) v(xdut.xcol9.rblb) v(xdut.xcol10.rblb) v(xdut.xcol11.rblb)
 + v(xdut.xcol12.rblb) v(xdut.xcol13.rblb) v(xdut.xcol14.rblb) v(xdut.xcol15.rblb)
-* the stimulus stops the clock after its last cycle
-let tstop = t0 + ncycles*tper + tidle
-let t1 = tstop - 10e-6
+* the sequence's idle cycle (19, checkerboard) and stop cycle (29, adverse); each idle ends tidle after the cycle's
+* own clock time, the clock having fallen tper + tidle before that end (tests/test_measure.py checks these cycles)
+let tstop = t0 + 29*tper + thi + 2*tidle
 tran 100p $&tstop 0 10n uic
 echo "@vdd $&vdd"
-let ia = -1
 * the ideal source, rsupply, lsupply and the VDD pin carry one current: the source's, negated
 let idd = -i(vsrc)
-meas tran ia avg idd from=$&t1 to=$&tstop
-echo "@idd $&ia"
-let te = tstop - 1e-9
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+let n = 1
+foreach k 19 29
+  let te = t0 + $k*tper + thi + n*tidle
+  let t1 = te - 10e-6
+  let tp = te - 1e-9
+  let ia = -1
+  meas tran ia avg idd from=$&t1 to=$&te
+  echo "@idd $k $&ia"
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let p1 = -100
+    let p2 = -100
+    meas tran p1 find v(xdut.xcol{$c}.rbl) at=$&tp
+    meas tran p2 find v(xdut.xcol{$c}.rblb) at=$&tp
+    echo "@pair $k $c $&p1 $&p2"
+  end
   let p1 = -100
   let p2 = -100
-  meas tran p1 find v(xdut.xcol{$c}.rbl) at=$&te
-  meas tran p2 find v(xdut.xcol{$c}.rblb) at=$&te
-  echo "@pair $c $&p1 $&p2"
+  meas tran p1 find v(xdut.xrep.rbl) at=$&tp
+  meas tran p2 find v(xdut.xrep.rblb) at=$&tp
+  echo "@pair $k 16 $&p1 $&p2"
+  let n = n + 1
 end
-let p1 = -100
-let p2 = -100
-meas tran p1 find v(xdut.xrep.rbl) at=$&te
-meas tran p2 find v(xdut.xrep.rblb) at=$&te
-echo "@pair 16 $&p1 $&p2"
+rusage tranpoints traniter
 .endc
 .end

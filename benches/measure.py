@@ -159,10 +159,11 @@ def switch_times(seq, clk, crossings, cycles, out=None):
 
 
 def rail_distance(lines, vdd):
-    """How far a bitline pair is from full rails: the larger of (vdd - high line) and (low line)."""
+    """How far a bitline pair is from full rails: the larger of (vdd - high line) and (low line), and 0 where
+    both lines sit at or a few microvolts outside their rails."""
     a, b = lines
     hi, lo = max(a, b), min(a, b)
-    return max(vdd - hi, lo)
+    return max(vdd - hi, lo, 0.0)
 
 
 def bench_macro(raw, out):

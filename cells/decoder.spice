@@ -6,10 +6,12 @@
 * the selected RWL at both edges; it enables the 17 ccpc sense pairs.
 * The strobe sits on the NOR3 input whose PMOS is nearest the output: it arrives last, and the stack
 * nodes above it are already charged to VDD by the two selected (low) predecode lines.
-* Loads assumed at each line's far end (added by the column, not here):
-*   RWLi 34 read-port gates 0.60u/0.13u + 10.2 fF wire   (about 46 fF)
-*   WWLi 32 access gates    0.40u/0.13u +  9.6 fF wire   (about 31 fF)
-*   RDL  17 ccpc enables (inverter 0.60u/0.30u + keeper gate 0.15u/2.0u) + 10.2 fF (about 75 fF)
+* Loads at each line's far end (the columns and the replica, not here); wire from the drawn column's extraction,
+* a column's segment times 17 (read lines) or 16 (write lines):
+*   RWLi 34 read-port gates 0.60u/0.13u + 33 fF wire   (about 69 fF)
+*   WWLi 32 access gates    0.40u/0.13u + 52 fF wire   (about 74 fF)
+*   RDL  17 ccpc enables (inverter 0.60u/0.30u + keeper gate 0.15u/2.0u) + 64 fF (about 129 fF)
+* (the drivers were sized for the estimate before the column was drawn: 46, 31 and 75 fF)
 * Devices: 8 + 32 + 33 x 10 = 370 (sg13_lv only).
 
 * NOR3 of the decode: 3-high PMOS stack at 1.2u each (about a 0.4u PMOS, rise fast enough into
@@ -28,9 +30,11 @@ XMn3 Y EN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 
 * Predecode NAND2: drives 8 NOR3 inputs (4 rows x read and write) and the wire along 16 rows,
 * about 25 fF. Settles during address setup, so 1.0u/1.0u is ample.
+* PMOS at L 0.20u: both are off in the two selected predecoders in standby, and at 0.20u they leak a
+* quarter of a 0.13u device (ff_hot); the 30% less drive (ss_cold) only spends address setup.
 .subckt decoder_nand2 A B Y VDD VSS
-XMp1 Y A VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XMp2 Y B VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+XMp1 Y A VDD VDD sg13_lv_pmos w=1.0u l=0.20u ng=1 m=1
+XMp2 Y B VDD VDD sg13_lv_pmos w=1.0u l=0.20u ng=1 m=1
 * B nearest the output
 XMn1 n1 A VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XMn2 Y B n1 VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
@@ -44,24 +48,27 @@ XMn Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 
 * Read wordline driver: NOR3, then a small inverter (NMOS-heavy: its fall is the line's on edge),
 * then the line inverter (PMOS-heavy: its rise is the line's on edge) for about 46 fF.
-* The line PMOS is at L 0.15u: it is off on 32 of the 33 lines in standby, and at 0.15u it leaks
-* half as much as at 0.13u (ff_hot) for 14% less drive (ss_cold), bought back with width.
+* The line PMOS is off on all 33 lines in standby, the decoder's largest leak. At L 0.25u and 1.48x the
+* width it has the drive of 4.6u/0.15u (ss_cold) and leaks 45% as much (ff_hot: 0.68 nA/um against 2.2);
+* its larger gate delays RWL by about 60 ps at ss_cold (L 0.20u: 25 ps for 18 nA more over 17 lines).
 .subckt decoder_rline PA PB EN WL VDD VSS
 Xn PA PB EN x VDD VSS decoder_nor3
 XMp1 y x VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 XMn1 y x VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-XMp2 WL y VDD VDD sg13_lv_pmos w=4.6u l=0.15u ng=2 m=1
+XMp2 WL y VDD VDD sg13_lv_pmos w=6.8u l=0.25u ng=2 m=1   ; 4.6u/0.15u's drive, 45% of its leakage
 XMn2 WL y VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
 .ends decoder_rline
 
 * Write wordline driver: same NOR3 and first inverter, a smaller line inverter for about 31 fF.
 * WWL has no budget of its own (it must only rise after the write bitlines have settled), so its
-* PMOS (L 0.15u, as on the read line) is sized for leakage: 1.8u keeps WWL within 0.35 ns.
+* PMOS is sized for leakage at L 0.20u: the drive of 1.8u/0.15u keeps WWL within 0.35 ns and keeps the
+* WWL edge that write_time is measured from (half that drive slowed the write 12%; L 0.25u with a 0.45u
+* first-inverter NMOS, 5 to 7%).
 .subckt decoder_wline PA PB EN WL VDD VSS
 Xn PA PB EN x VDD VSS decoder_nor3
 XMp1 y x VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 XMn1 y x VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-XMp2 WL y VDD VDD sg13_lv_pmos w=1.8u l=0.15u ng=1 m=1
+XMp2 WL y VDD VDD sg13_lv_pmos w=2.3u l=0.20u ng=1 m=1   ; 1.8u/0.15u's drive, 57% of its leakage
 XMn2 WL y VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 .ends decoder_wline
 
@@ -79,7 +86,7 @@ XMn2 x PB VSS VSS sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
 XMn3 x EN VSS VSS sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
 XMp4 y x VDD VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1
 XMn4 y x VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMp5 WL y VDD VDD sg13_lv_pmos w=7.4u l=0.15u ng=4 m=1
+XMp5 WL y VDD VDD sg13_lv_pmos w=11.0u l=0.25u ng=4 m=1   ; as on RWL: 7.4u/0.15u's drive, off in standby
 XMn5 WL y VSS VSS sg13_lv_nmos w=1.7u l=0.13u ng=1 m=1
 .ends decoder_dline
 

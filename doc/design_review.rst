@@ -84,3 +84,43 @@ commit 29f5ad6) unless a row says otherwise. Rows still open are in ``signoff/pe
        before the column's rising line reaches 0.9 VDD, or when READB is not back high (DONE has not ended READ)
        just before the clock's fall (benches/measure.py, tested in tests/test_measure.py).
      - fixed; no read error in 50 samples at tt (signoff run in .ci/run on a clean clone of commit 29f5ad6, run R of README.md).
+   * - R9
+     - Mismatch drawn at the typical corner only.
+     - The locked mismatch rows name all five corners, 50 samples each; ``mismatch`` runs at every corner in CI
+       and prints the replica's reset (``replica_reset_worst_pct``) and READ's end (``read_end_ns``) in every run.
+     - TBD-R9
+   * - R10
+     - CI did not fit a two-core machine (252 core-minutes before mismatch at five corners).
+     - Power-up as one straight ramp, KLU, bounce with two switch reads a case (37 to 24 whole-macro cycles a
+       corner); each lever measured in time points (doc/design_notes.md); CI prints each bench's time points and
+       the sum of all runs in core-minutes (scripts/bench_times.py). A 1 ns largest step was tried and not taken:
+       it stopped runs at the replica's Schmitt snap.
+     - TBD-R10
+   * - R11
+     - Probes of inner nets break once the column is extracted.
+     - ``mismatch`` types every cell's Q out by name (``xcol.xc3.q``, which signoff rewrites to ``xcol.xc3_q``);
+       RBL and RBLB are labelled in the drawn column's top cell; every bench was run once at tt on the extracted
+       column before the whole run (doc/design_notes.md, "the drawn column in every deck").
+     - TBD-R11
+   * - R12
+     - The self-timed read ends late in the high phase at ss_cold.
+     - ``mismatch`` prints READ's end (READB's 50% rise after the clock's) in every run at every corner; the
+       replica's lines carry the extracted bitline load, never lighter.
+     - TBD-R12
+   * - R13
+     - The keeper-footer fault cannot be caught.
+     - Taken out of the plan: with the footer open the low line only leaks further down and the supply current
+       moves by under 1 nA, so no row turns from pass to fail. The first circuit fault is R1's instead: the
+       replica's DET stage fed from the falling line (tests/faults/det_falling_line.patch), aimed at the project's
+       own row ``read_margin_nominal`` (the nominal ``mismatch`` run at fs_cold, margin at least 0).
+     - TBD-R13
+   * - R14
+     - A model fault that its own characterisation follows.
+     - Not built yet: the second circuit fault comes with the model (signoff/pending).
+     - open
+   * - R15
+     - A layout fault that nothing sees.
+     - tests/faults/column_no_ties.patch draws the unit cell without its substrate and n-well ties; the kit's DRC
+       (LU.a, LU.b) catches it in ``signoff run signoff/column.toml``; layout/rules.py measures LU.b on the drawn
+       column too.
+     - TBD-R15

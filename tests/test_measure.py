@@ -113,6 +113,7 @@ def test_rail_distance_either_order():
     assert m.rail_distance((1.1, 0.05), 1.2) == pytest.approx(0.1)
     assert m.rail_distance((0.05, 1.1), 1.2) == pytest.approx(0.1)
     assert m.rail_distance((1.19, 0.2), 1.2) == pytest.approx(0.2)
+    assert m.rail_distance((1.20001, -0.00001), 1.2) == 0.0          # microvolts outside the rails
 
 
 def test_write_worst_of_both_values_in_both_orders():

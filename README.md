@@ -8,9 +8,10 @@ enabled, regenerate a differential read bitline pair that a decoupled 10T cell's
 and III). A replica column, reset to the opposite state every cycle so that each access is a full switch, ends
 the self-timed read. Everything is transistor level, designed here on the kit under `PDK_ROOT`.
 
-Status: first cut of the whole circuit in transistors, schematic with estimated wire loads. Not drawn, not
-characterised into a model, no datasheet yet; those and every unmet figure are listed in `signoff/pending`.
-The whole `signoff run` ends `SIGNOFF OPEN`: not signed off (see the results).
+Status: the whole circuit in transistors with the column drawn in Magic Tcl, DRC-clean, matched by LVS and
+simulated from its extraction in every bench; mismatch at all five corners. Not characterised into a model, no
+datasheet yet; those and every unmet figure are listed in `signoff/pending`. `signoff run signoff/column.toml`
+ends `SIGNOFF PASS`; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN`: not signed off (see the results).
 
 ## Block diagram
 
@@ -38,99 +39,114 @@ The whole `signoff run` ends `SIGNOFF OPEN`: not signed off (see the results).
 |---|---|---|
 | `bitcell` | `cells/bitcell.sch` (xschem leaf) | 10T: 6T core written through WBL/WBLB only; QB-gated read stack on RBL, Q-gated on RBLB |
 | `ccpc` | `cells/ccpc.sch` (xschem leaf) | INV_R, TVV, cross-coupled TP1/TP2, keeper (long PMOS, NMOS cross pair with footer), output inverters |
-| `column` | `cells/column.spice` | 16 `bitcell` + `ccpc`, estimated bitline wire loads |
+| `column` | `cells/column.spice`, drawn by `layout/column.tcl` | 16 `bitcell` + `ccpc`; every bench simulates its extraction |
 | `decoder` | `cells/decoder.spice` | NAND2 predecode, NOR3 + two inverters per line; RDL: the same path without address |
 | `wdriver` | `cells/wdriver.spice` | two tri-state inverters on WBL/WBLB, enabled by WRITE |
 | `replica` | `cells/replica.spice` | 16 fixed-0 cells, ccpc enabled by RDL or RSTR, reset NMOS, designed lag, Schmitt DET stage |
 | `timing` | `cells/timing.spice` | clock buffer, READB, WRITE/WRITEB, RSTR, DONE latch |
-| `linebuffer` | `cells/linebuffer.spice`, typed out by `cells/gen_linebuffer.py` | the top with wordline and strobe wire loads |
+| `linebuffer` | `cells/linebuffer.spice`, typed out by `cells/gen_linebuffer.py` | the top, with the wire loads that lie outside the drawn columns |
 
 Ports of the top: `CLK RE WE A0..A3 D0..D15 Q0..Q15 VDD VSS`, as in the plan. Inputs are held still through
 the high phase and change a hold time after the clock's fall (1 ns in the benches); RE and WE high together is a
-write. Estimated wire loads: 0.2 fF per um of Metal2, with a 10T cell pitch of 3.0 um by 2.4 um (an estimate until
-the column is drawn).
+write. Every bench runs the macro at its shortest period, 8 ns: a 5 ns high phase (READ ends at most
+@@READEND@@ ns after the clock's rise, ss_cold, mismatch) and a 3 ns low phase (the replica resets within 10% of
+its rails in 2.8 ns at ss_cold: `make lowtime`, doc/runs/lowtime.txt); `benches/cycle.inc` holds these times.
+
+## The drawn column
+
+`layout/column.tcl` (`make layout`, Magic in batch) draws the 10T cell once, places sixteen as a unit array with
+rows mirrored in pairs (a substrate tie and an n-well tie in every row pair), draws the `ccpc` with its output
+inverters below row 0, wires them (bitlines on Metal2, wordlines on Metal3 strapped to the gates) and labels every
+port on metal; RBL and RBLB are mirror images. It writes `build/layout/`, never the repository.
+`doc/column_layout.png` (`make plot`) shows it.
+
+![the drawn column](doc/column_layout.png)
+
+Measured from the drawing (`signoff run signoff/column.toml`, run F below, and `signoff extract`): cell pitch
+5.10 um by 2.59 um (the estimate was 3.0 by 2.4 um), column 5.10 um by 48.56 um on pitch, drawn extent 5.50 um by
+48.92 um, `column.area_um2` 269.06 um2; extracted wiring (capacitance only, every coupling counted as to ground)
+RBL 15.74 fF and RBLB 15.72 fF (0.2% apart), WBL 9.61 fF, WBLB 9.74 fF, a column's segment of RWL 1.94 fF, of WWL
+3.28 fF and of RDL 3.76 fF, and 2.72 fF on the ccpc's INV_R output (RDLB) besides the TVV and footer gates.
+`signoff/column.toml` judges the drawing: zero errors in the kit's KLayout DRC deck, an LVS match (173 devices,
+38 ports), the extraction, and one row on the extracted column alone (`colread`: RWL 50% to the pair's crossing,
+both switch directions, at most 1.5 ns at every corner).
+
+The project's own script `layout/rules.py` (`make rules`, in CI) measures two kit rules on the column's GDS:
+@@RULES@@
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no drawn column yet). Run **R** is
-`signoff run signoff/linebuffer.toml` inside `.ci/run` on a clean clone of commit `29f5ad6`, with an empty HOME,
-on 2026-12-25: verdict `SIGNOFF OPEN` (everything that failed is in `signoff/pending`), 2858 s on 8 cores. The
-table is typed out by `scripts/results_table.py` from that run's `values.csv` (each cell the worst over the
-corner's samples; '-' where the specification sets no run at that corner). Not met: `bounce_growth` at ss_cold
-and fs_cold, `standby_leakage` at ff_hot, the stretch row `hold_energy_ratio`; `model_agreement` is not built.
+Run **F** is `.ci/run` on a clean clone of commit `@@COMMIT@@`, with an empty HOME, on 2026-12-25:
+`signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN` (everything that failed is in `signoff/pending`) and
+`signoff run signoff/column.toml` ends `SIGNOFF PASS`; the simulations took @@CORE@@ core-minutes in all
+(@@WALL@@ on 8 cores). Every bench of `linebuffer.toml` simulates the drawn column's extraction, with the replica,
+the decoder, the write drivers and the timing block as schematics ('extracted column' below; signoff's own
+`values.csv` calls such a run 'schematic', since the replica's bitcells are). The table is typed out by
+`scripts/results_table.py` from run F's `values.csv` (each cell the worst over the corner's samples; '-' where the
+specification sets no run at that corner). @@NOTMET@@
 
-| row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | from | run |
-|---|---|---|---|---|---|---|---|---|
-| function_tt | <= 0 bits | 0 | - | - | - | - | schematic | R |
-| function | <= 0 bits | 0 | 0 | 0 | 0 | 0 | schematic | R |
-| read_access | <= 3.5 ns | 1.294 | 2.125 | 0.9225 | 1.69 | 1.651 | schematic | R |
-| write_time | <= 1.5 ns | 0.1009 | 0.1639 | 0.0717 | 0.1402 | 0.1239 | schematic | R |
-| mismatch_read | <= 0 bits | 0 | - | - | - | - | schematic | R |
-| mismatch_flips | <= 0 bits | 0 | - | - | - | - | schematic | R |
-| mismatch_delay | <= 1.5 ns | 0.4399 | - | - | - | - | schematic | R |
-| bounce_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | schematic | R |
-| bounce_growth | <= 35 % | 24.58 | 48.16 | 13.4 | 31.61 | 38.45 | schematic | R |
-| read_energy | <= 3 pJ | 1.834 | - | - | - | - | schematic | R |
-| standby_leakage | <= 1.2 uA | - | - | 1.269 | - | - | schematic | R |
-| model_agreement | <= 10 % | not measured |  |  |  |  | - | R |
-| hold_energy_ratio | <= 0.3 (stretch) | 0.4504 | - | - | - | - | schematic | R |
-| read_access_slow | <= 2.5 ns (stretch) | - | 2.125 | - | - | - | schematic | R |
+@@TABLE@@
+The project's own rows, run F: `read_margin_nominal` (linebuffer.toml; RDL's fall after the rising line's
+0.9 VDD, nominal `mismatch` at fs_cold, at least 0 ns) @@MARGIN@@; `rwl_to_cross` (column.toml; the extracted
+column alone, at most 1.5 ns) @@COLREAD@@.
 
-Other figures of run R, read from each bench's post log: mismatch at tt, 50 samples: read margin (RDL's fall
-after the rising line's 0.9 VDD) at least 0.683 ns, rising line at RDL's fall at least 98.40% of VDD, replica lines
-within 0.0033% of their reset rails before every rise. macro: unselected write wordlines at most 30 mV (ff_hot).
-access: pairs within 2.1 mV of the rails before each measured switch. bounce, worst case at every corner the step
-down at the clock edge: ss_cold 3.143 ns against 2.121 ns unbounced, fs_cold 2.281 against 1.648 ns, no read error
-at any corner. energy at tt: switch read 1.834 pJ (1.660 pJ in the high phase, 0.174 pJ in the low phase), hold
-read 0.826 pJ. leakage at ff_hot: idle pairs within 2.43 mV of the rails. Mismatch at the other corners was run
-only by hand, 2 samples each, on an earlier commit with the previous ccpc header (TVV 1.0 um): margin 0.45 ns
-(ff_hot) to 1.31 ns (ss_cold), no error.
+Other figures of run F, read from each bench's post log: @@OTHER@@
 
 ## Benches
 
 Plain ngspice decks in `benches/`, one a figure group of the lock. VDD comes from an ideal source, ramped over
 3 ns, through the bench supply's `rsupply` and `lsupply` (`benches/supply.inc`); every transient starts from the
-zero state, where every source is at 0 V, and ngspice integrates with the trapezoidal rule (gear stopped runs where
-the replica's Schmitt stage snaps: `doc/design_notes.md`); clock, address, data and enables come from 100 ps PWL
-sources through kit `sg13g2_buf_2` cells on the bench supply `vlogic`, changing 1 ns after the clock's fall; each
-Q drives a kit `sg13g2_dfrbpq_1` D pin and 10 fF. The clock period is 10 ns with a 5 ns high phase. Each deck
-prints raw lines (`@tag ...`) that `benches/measure.py` turns into the figures.
+zero state, where every source is at 0 V, and ngspice integrates with the trapezoidal rule and KLU (gear stopped
+runs where the replica's Schmitt stage snaps: `doc/design_notes.md`); clock, address, data and enables come from
+100 ps PWL sources through kit `sg13g2_buf_2` cells on the bench supply `vlogic`, changing 1 ns after the clock's
+fall; each Q drives a kit `sg13g2_dfrbpq_1` D pin and 10 fF. The clock period is 8 ns with a 5 ns high phase
+(`benches/cycle.inc`). Each deck prints raw lines (`@tag ...`) that `benches/measure.py` turns into the figures,
+and its time points and iterations (`rusage`), which CI sums (`scripts/bench_times.py`).
 
 | bench | runs | figures (and the review runs it shows) |
 |---|---|---|
 | `macro` | whole macro: checkerboard into all 16 rows (row 15 last), read all (row 0 first), then the inverse | `bit_errors` (Q sampled 3.5 ns after each rise, within 10% of its rail); `wwl_peak_v` (R3) |
 | `access` | whole macro: rows 15 and 14 opposite; read 15, 15, 14, 14, 15 | `clk_to_q_ns`, worst of both switch directions over 16 bits; `pair_from_rails_mv` (R5) |
 | `write` | one column through its wdriver, WWL from the decoder's line driver, equal loads for the rest | `wwl_to_flip_ns`, worst of 0 over 1 and 1 over 0 |
-| `mismatch` | timing, decoder lines, replica and one column with mismatch in every device, both switch directions | `read_errors`, `flips`, `rwl_to_cross_ns`; `read_margin_ns`, `rising_at_rdl_fall_pct` (R1), `replica_reset_worst_pct` (R4) |
-| `bounce` | the access pattern unbounced, then six cases of a 120 mV step (clock edge, RWL 50%, mid-fight; down and up) | `read_errors`, `growth_pct` (R6) |
+| `mismatch` | timing, decoder lines, replica and one column with mismatch in every device, both switch directions, at the 3 ns minimum low phase | `read_errors`, `flips`, `rwl_to_cross_ns`; `read_margin_ns`, `rising_at_rdl_fall_pct` (R1), `replica_reset_worst_pct` (R4), `read_end_ns` (R12) |
+| `bounce` | the access pattern unbounced, then six cases of a 120 mV step (clock edge, RWL 50%, mid-fight; down and up), two switch reads each | `read_errors`, `growth_pct` (R6) |
 | `energy` | whole macro, whole cycles: 8 checkerboard switch reads, then 8 hold reads at stride 2 | `switch_read_pj`, `hold_to_switch`; high- and low-phase parts (R7) |
-| `leakage` | whole macro after writes and reads, clock stopped, 50 us idle, mean current over the last 10 us | `standby_ua`; `idle_pair_from_rails_mv` (R2) |
+| `leakage` | whole macro after writes and reads, clock stopped, 50 us idle, mean current over the last 10 us, for the checkerboard and for the adverse pattern (R2) | `standby_ua` (the worse); `idle_pair_from_rails_mv` (R2) |
+| `colread` (column.toml) | the extracted column alone, kit-buffered RWL and RDL, write 15 and 14, read 15, 14, 15 | `rwl_to_cross_ns`, worse of both switch directions |
 
-The `model` bench (the real-number model against the transistors) is not built yet.
+Runs outside CI, each a make target whose record is committed in `doc/runs/`: `make longhigh` (R4: one READ pulse
+in a 50 us high phase at ff_hot), `make lowtime` (R4: the shortest low phase and the input setup at sf_hot, ss_cold
+and fs_cold), `make crossings` (each block's shortest bench at the specification's crossings). The `model` bench
+(the real-number model against the transistors) is not built yet.
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Python 3 and the
-sign-off command `signoff`, which is the project's sign-off: its last line is the verdict, and only
-`SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`).
+The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Python 3 with
+the `klayout` module, and the sign-off command `signoff`, which is the project's sign-off: its last line is the
+verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`).
 
 On a fresh machine, two commands do all the set-up:
 
 ```
-make macro        # the main job: builds the netlists and runs the whole macro at tt, printing its results
-make test         # the project's own tests (installs pytest where it is missing)
+make macro        # the main job: builds the netlists and the drawn column, runs the whole macro at tt, prints its results
+make test         # the project's own tests (installs pytest and the klayout module where they are missing)
 ```
 
-`.ci/run` installs what it uses, builds, runs `make test`, runs `signoff run` on every configuration in
-`signoff/`, prints each bench's run times and prints `signoff/pending`.
+`.ci/run` installs what it uses, builds, runs `make test` and `make rules`, runs `signoff run` on every
+configuration in `signoff/`, prints each bench's run times with their sum in core-minutes, and prints
+`signoff/pending`.
 
 ## Files
 
 - `cells/`: the circuits (xschem leaf cells and hand-written SPICE subcircuits; the top is generated).
+- `layout/`: `column.tcl` (the drawn column), `plot.py` (its picture), `rules.py` (LU.b and the wide-metal spacing).
 - `benches/`: plain ngspice decks, one a figure group of the lock; `benches/stim/*.inc` are typed out by
   `benches/gen_stimulus.py`; `benches/measure.py` turns each deck's raw lines into its figures.
-- `signoff/`: `linebuffer.toml` (the project's configuration), the locked `linebuffer.limits.toml` and
-  `corners.toml` (copies, unchanged), and `pending`.
+- `signoff/`: `linebuffer.toml` (the macro's configuration) and `column.toml` (the drawn column's), the locked
+  `linebuffer.limits.toml` and `corners.toml` (copies, unchanged), `extra/` (configurations of the runs outside
+  CI), and `pending`.
 - `doc/design_review.rst`: the review findings and how each is shown mended; `doc/design_notes.md`: each design
-  failure met, with its cause and fix.
-- `tests/`: tests of the project's own measurement scripts; `tests/cases/` holds their inputs.
+  failure met, with its cause and fix; `doc/runs/`: the records of the runs outside CI.
+- `tests/`: tests of the project's own measurement scripts; `tests/cases/` holds their inputs; `tests/faults/`
+  the planted faults (each a patch that signoff applies to a copy).

@@ -288,3 +288,78 @@ Tried: method=gear reltol=1e-4 on the extracted column, mismatch at all five cor
 Kept: method=trap with ngspice's 100 ps largest step. A DET stage without positive feedback is the lasting fix;
       it is not tried yet (a plain inverter can't trip near 0.75 VDD at 1.08 V: the note of 2026-12-24).
 ```
+
+```
+2026-12-25  the leakage bench stopped once the power-up ramp lost its breakpoints
+Seen: signoff sim signoff/linebuffer.toml leakage --corner ff_hot with the 3-point power-up ramp: 'timestep too
+      small' at 3.43 ns (node vs), in the power-up; with 100 ps breakpoints through the power-up only, the next
+      run stopped at 177.9 ns, 1.9 ns after the clock of cycle 17 (a read), where the replica's Schmitt stage snaps.
+Cause: the deck's largest step is 10 ns, for its two 50 us idles. The old ramp's breakpoints every 20 ps had held
+      the step down through power-up, and between clock edges the step grew past the 100 ps that carries the
+      other decks through the Schmitt stage's snap (the notes above).
+Fix: two pulse trains of breakpoints every 100 ps (ngspice's pulse with a pulse count) over the active stretches,
+      power-up with cycles 0..18 and cycles 20..28; the idles keep the 10 ns step.
+Shown by: the same bench at ff_hot ran through on both idle patterns (runs leak3_after and leak4_after below).
+```
+
+```
+2026-12-25  standby current over 1.2 uA at ff_hot, more on R2's adverse idle pattern
+Seen: run R: 1.269 uA (checkerboard in four rows, the other rows as they powered up). The leakage bench with
+      both idle patterns (benches/leakage.sp), before any change: checkerboard 1.280 uA, adverse 1.331 uA on the
+      schematic column (signoff sim signoff/linebuffer.toml leakage --corner ff_hot, run leak2_before); on the
+      extracted column, the deck of run leak3_after below with the original decoder and write driver put back (a
+      scratch copy run by ngspice): checkerboard 1.277 uA, adverse 1.327 uA. By block (a scratch copy of run R's
+      bench with a 0 V source in each block's supply, 1.2686 uA in all): columns 652 nA, decoder 346, write
+      drivers 157, replica 58.5, timing 55.5.
+Cause: the decoder's 33 line PMOS (off in standby, 110 um at L 0.15 um) and the write drivers' enable PMOS.
+      Per um at ff_hot, PMOS off current falls with L: 4.25 nA at 0.13 um, 2.23 at 0.15, 1.01 at 0.20, 0.68 at
+      0.25; on current at ss_cold 126, 109, 86, 73 uA/um; NMOS off current rises with L (1.9 nA/um at 0.13,
+      5.4 at 0.20). Two off PMOS in series leak less per um than one but drive less per gate area than one long
+      device (0.15 um pair: Ion/Ioff 65 against 86 for one at 0.20 um): no stacks. (Scratch operating-point decks.)
+Attempt 1 (taken, then lengthened in attempt 2): read and write line PMOS and RDL's at L 0.20 um with 1.26x the
+      width (the drive of 0.15 um), the predecode NAND2 PMOS at 0.20 um, the write drivers' enable PMOS at
+      4.6/0.20 um (3.0/0.15 um before) and their data-complement PMOS at 0.60/0.30 um. leakage at ff_hot (run
+      leak3_after, extracted column): checkerboard 1.134 uA, adverse 1.194 uA, idle pairs within 1.70 and 2.54 mV.
+Attempt 2 (taken): read line and RDL PMOS at L 0.25 um, 1.48x the width (6.8 and 11.0 um). leakage at ff_hot
+      (run leak4_after): checkerboard 1.117 uA, adverse 1.176 uA (the figure, 2% under the row; -151 nA),
+      idle pairs within 1.70 and 2.54 mV.
+Cost at the slow corners, one column with timing, decoder slice and replica, nominal, ss_cold (scratch deck from
+      the mismatch bench, schematic column): CLK to RWL 536 -> 564 ps (attempt 1) -> 594 ps (attempt 2); CLK to Q,
+      Q falling 2,134 -> 2,164 -> 2,199 ps (+3.0%), Q rising 1,147 -> 1,178 -> 1,214 ps. Write (the write bench,
+      scratch copy, schematic column) at ss_cold, sf_hot, fs_cold: 0.1639, 0.1402, 0.1239 ns before; 0.1594,
+      0.1388, 0.1275 ns after. On the extracted column, signoff sim: see the figures below this note.
+Not taken: the WRITE driver PMOS in timing at 11.1/0.20 um (-7.7 nA; write at sf_hot +3 to 5%); the CLKW PMOS
+      at 2.9/0.20 um (READB 13 ps later: its gate loads CLKB) or 2.0/0.18 um (-5.3 nA; write at sf_hot +2%); the
+      CLKI PMOS at 3.5/0.15 um (-4.9 nA for READB 10 ps later); the write line PMOS at half drive (2.6/0.30 um,
+      write +12% at ss_cold) or at 2.7/0.25 um with a 0.45 um first-inverter NMOS (-12 nA, write +4.7% at sf_hot,
+      +6.7% at ss_cold); the enable PMOS at 3.8/0.20 um (write +7% at fs_cold).
+Not tried: a PMOS header on the read line drivers switched by READB: benches/onecol.inc, which the write and
+      mismatch benches use, instantiates the line drivers itself, so a header in the decoder's top would be
+      missing there; on READB its gate (about 20 um) would add some 30 fF to READB's 52 fF, so it needs a buffer;
+      the estimate is some 50 nA less than attempt 2's lines.
+Shown by, on the extracted column and the 8 ns cycle, each against the same deck with the original decoder and
+      write driver put back (scratch copies run by ngspice): signoff sim signoff/linebuffer.toml leakage --corner
+      ff_hot 1.176 uA against 1.327 (adverse; checkerboard 1.117 against 1.277); access --corner ss_cold
+      clk_to_q_ns 2.648 against 2.573 (+2.9%; read_access_slow, 2.5 ns, stretch, was missed before too); write
+      --corner ss_cold 0.317 against 0.324 ns; mismatch --corner ss_cold --samples 0: rwl_to_cross_ns 0.902
+      against 0.893, read_margin_ns 1.695 against 1.575, READ's end 4.251 against 4.179 ns after the clock.
+Open: the aim of 1.1 uA. The periphery is now about 410 nA (decoder about 220, write drivers about 112, timing
+      53, by the scratch decks); the columns (about 650 nA, and 51 nA more on the adverse pattern) and the
+      replica (58 nA) are the rest.
+```
+
+```
+2026-12-25  the 3 ns low phase is too short at slow devices and 85 C, a crossing outside the five corners
+Seen: make crossings (doc/runs/crossings.txt: write and mismatch, nominal, at five crossings of the ranges): every
+      row met, but at x_ss_hot (ss, 85 C, 1.08 V) mismatch gives replica_reset_worst_pct 10.9 with the benches' 3 ns
+      low phase: the replica is not within 10% of its reset rails before the rise (R4); READ ends 4.64 ns after
+      the clock there, against 4.25 ns at ss_cold. make lowtime (doc/runs/lowtime.txt): shortest low phase 2.8 ns
+      at ss_cold, 2.4 ns at sf_hot and fs_cold, 3.5 ns at x_ss_hot (3.0 ns fails with 10.9%); input setup
+      -0.2 ns at ss_cold, -0.1 ns at sf_hot and fs_cold (the other row's RWL rises when inputs change later),
+      but 0.2 ns at x_ss_hot, where with 0.1 ns READ has not ended 50 ps before the clock's fall.
+Cause: not analysed. At 1.08 V the slow corner is slower hot than cold for the replica's reset (the pull-ups
+      that lift its RBL through the ccpc) and for the whole self-timed read; the five locked corners put ss only
+      at -40 C.
+Open: not mended. The low phase at least 3.5 ns (a 8.5 ns period) and a setup of at least 0.2 ns hold at
+      all six; the 8 ns cycle of benches/cycle.inc does not at x_ss_hot.
+```
