@@ -49,6 +49,12 @@ XMs6 SN DETB VDD VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 * second stage restores the edge and drives the DONE latch's NOR input and its wire
 XMd3 DET DETB VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 XMd4 DET DETB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+* estimated wire loads of the DET stage's own nets (local Metal1 at 0.2 fF/um: about 2.5 um to each stack node,
+* 5 um on DETB, which reaches four gates); without them ngspice could not follow the stage's snap
+* (doc/design_notes.md, 2026-12-25)
+Cw_sp SP VSS 0.5f
+Cw_sn SN VSS 0.5f
+Cw_detb DETB VSS 1f
 * wire loads of a data column's read bitline, never lighter: RBL 15.74 fF and RBLB 15.72 fF in the drawn column's
 * extraction (build/extracted/column.spice, every coupling counted as to ground), typed in; the replica's cells
 * are the schematic bitcell, whose junctions equal the drawn cell's (the extraction's ad/pd are the kit's

@@ -363,3 +363,46 @@ Cause: not analysed. At 1.08 V the slow corner is slower hot than cold for the r
 Open: not mended. The low phase at least 3.5 ns (a 8.5 ns period) and a setup of at least 0.2 ns hold at
       all six; the 8 ns cycle of benches/cycle.inc does not at x_ss_hot.
 ```
+
+```
+2026-12-25  the benches' period: 10 ns to 8 ns, then 8.5 ns for a crossing
+Seen: make lowtime (nominal, extracted column): the replica resets within 10% of its rails in a 2.8 ns low phase
+      at ss_cold and 2.4 ns at sf_hot and fs_cold, and the decoder needs no address setup (inputs may change up to
+      0.1 ns after the rise); READ ends 4.2 ns after the clock at ss_cold (mismatch, nominal). The benches were
+      set to an 8 ns period (5 ns high, 3 ns low: benches/cycle.inc). Then make crossings: at ss, 85 C, 1.08 V
+      (a crossing that none of the five corners covers) the replica was 10.9% off its rails at the rise with a
+      3 ns low phase, and READ ended 4.64 ns after the clock; make lowtime there: 3.5 ns and a 0.2 ns setup.
+Cause: the replica's reset NMOS flips its pair against the pull-ups, slowest with slow devices when hot.
+Fix: an 8.5 ns period (5 ns high, 3.5 ns low) in every bench that runs cycles (benches/cycle.inc), so the
+      mismatch bench also runs at the shortest low phase at every corner (R4).
+Shown by: make crossings on commit 2bf76ec (doc/runs/crossings.txt): every row met at the five crossings, the
+      replica within 3.9% of its rails at ss, 85 C, READ's end 4.63 ns after the clock there.
+```
+
+```
+2026-12-25  bounce_read missed at ss_cold once the column was drawn
+Seen: signoff sim signoff/linebuffer.toml bounce --corner ss_cold,fs_cold,sf_hot on the extracted column (8 ns
+      cycle): 48 bits read wrong at ss_cold, each a Q that falls in a switch read whose supply steps down (at the
+      clock edge, at RWL 50% and mid-fight), still 0.28 to 0.96 V at the 3.5 ns sample; clock to Q 4.02 ns with
+      the step at the clock edge against 2.65 ns unbounced (growth 51.9%). fs_cold: no error, growth 41.2%;
+      sf_hot: no error, 33.4%. On the schematic with estimated loads (run R) the same case took 3.14 ns.
+Cause: the drawn column's read bitlines carry 15.7 fF, not the 9.6 fF estimated, and its wordlines and RDL more
+      than the estimate: the unbounced switch read at ss_cold went from 2.13 to 2.57 ns (2.65 ns with the longer
+      line PMOS that standby needs), and the 0.96 V step stretches it by the same half as before
+      (bounce_growth's note), past the 3.5 ns at which the bench samples Q.
+Open: listed in signoff/pending with bounce_growth; no attempt on the drawn column yet. The places to try are
+      the ones that note names: the decoder's 3-high PMOS stack and the rising line.
+```
+
+```
+2026-12-25  'timestep too small' again at the replica's Schmitt snap, macro at ff_hot on the drawn column
+Seen: .ci/run on a clean clone of commit bd6c091: macro at ff_hot stopped at 160.84 ns ('trouble with node vs',
+      step 1.25e-22 s), 1.7 ns after the clock of cycle 18 (a read), where the DET stage snaps; the same run deck
+      by hand with ngspice stopped at the same instant.
+Cause: as in the note of 2026-12-25 on trapezoidal integration: the Schmitt stage's positive feedback through its
+      two stack nodes and DETB, which carried only their junctions in the schematic replica.
+Fix: the DET stage's nets get their estimated wire loads, as every schematic net of the replica does (0.2 fF/um
+      of local Metal1: 0.5 fF on each stack node, 1 fF on DETB, which reaches four gates).
+Shown by: the same run deck with those three capacitors ran through 175 ns (by hand, ngspice); the whole run in
+      .ci/run (README, run F).
+```
