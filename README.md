@@ -48,9 +48,11 @@ ends `SIGNOFF PASS`; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN`: 
 
 Ports of the top: `CLK RE WE A0..A3 D0..D15 Q0..Q15 VDD VSS`, as in the plan. Inputs are held still through
 the high phase and change a hold time after the clock's fall (1 ns in the benches); RE and WE high together is a
-write. Every bench runs the macro at its shortest period, 8 ns: a 5 ns high phase (READ ends at most
-@@READEND@@ ns after the clock's rise, ss_cold, mismatch) and a 3 ns low phase (the replica resets within 10% of
-its rails in 2.8 ns at ss_cold: `make lowtime`, doc/runs/lowtime.txt); `benches/cycle.inc` holds these times.
+write. Every bench runs the macro at its shortest period, 8.5 ns: a 5 ns high phase (READ ends at most
+@@READEND@@ ns after the clock's rise at ss_cold over 50 mismatch samples, and 4.63 ns at ss, 85 C, 1.08 V) and a
+3.5 ns low phase (the replica resets within 10% of its rails in 2.8 ns at ss_cold and 3.5 ns at ss, 85 C, 1.08 V:
+`make lowtime` and `make crossings`, doc/runs/); inputs change 1 ns after the clock's fall and need at most 0.2 ns
+of setup. `benches/cycle.inc` holds these times.
 
 ## The drawn column
 
@@ -72,7 +74,9 @@ RBL 15.74 fF and RBLB 15.72 fF (0.2% apart), WBL 9.61 fF, WBLB 9.74 fF, a column
 both switch directions, at most 1.5 ns at every corner).
 
 The project's own script `layout/rules.py` (`make rules`, in CI) measures two kit rules on the column's GDS:
-@@RULES@@
+the farthest point of an N+ area outside NWell from a substrate tie (LU.b) is 1.985 um (limit 20 um); no
+line on Metal1 is wider than 0.3 um and none on Metal2 to Metal5 wider than 0.39 um, and there is no TopMetal2,
+so the wide-metal spacing rules have nothing to measure on this column (run F's log).
 
 ## Results
 

@@ -406,3 +406,18 @@ Fix: the DET stage's nets get their estimated wire loads, as every schematic net
 Shown by: the same run deck with those three capacitors ran through 175 ns (by hand, ngspice); the whole run in
       .ci/run (README, run F).
 ```
+
+```
+2026-12-25  READ not ended before the clock's fall in one mismatch sample at ss_cold (design review R12)
+Seen: .ci/run on a clean clone of commit f7bb077 (8.5 ns cycle, 5 ns high): mismatch at ss_cold, sample 19: READB
+      crossed 50% 4.72 ns after the clock's rise but was at 0.897 V (under 0.9 VDD) 50 ps before the clock's fall,
+      a read error by the bench's rule (S1); Q was right and the read margin 2.08 ns. Over the 50 samples at
+      ss_cold READ ended 4.10 to 4.72 ns after the clock; at ff_hot 2.06 to 2.28 ns, with the read margin there
+      0.65 ns at least.
+Cause: the replica lags the slowest data column by design, and at ss_cold its lag (1.45 to 2.08 ns of read margin)
+      and READB's slow rise on its 52 fF leave too little of a 5 ns high phase; trimming the lag would take it
+      from ff_hot's 0.65 ns too.
+Fix: a 6 ns high phase, 9.5 ns period (benches/cycle.inc): the shortest high time is a datasheet figure, and
+      the lag stays.
+Shown by: the mismatch bench at ss_cold in the whole run in .ci/run (README, run F).
+```
