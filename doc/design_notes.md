@@ -375,8 +375,9 @@ Seen: make lowtime (nominal, extracted column): the replica resets within 10% of
 Cause: the replica's reset NMOS flips its pair against the pull-ups, slowest with slow devices when hot.
 Fix: an 8.5 ns period (5 ns high, 3.5 ns low) in every bench that runs cycles (benches/cycle.inc), so the
       mismatch bench also runs at the shortest low phase at every corner (R4).
-Shown by: make crossings on commit 2bf76ec (doc/runs/crossings.txt): every row met at the five crossings, the
-      replica within 3.9% of its rails at ss, 85 C, READ's end 4.63 ns after the clock there.
+Shown by: make crossings on commit 2bf76ec: every row met at the five crossings, the replica within 3.9% of its
+      rails at ss, 85 C, READ's end 4.63 ns after the clock there; again on commit 0c30f0c, with the 6 ns high
+      phase of the note below (doc/runs/crossings.txt): every row met, 4.0% and 4.74 ns.
 ```
 
 ```
