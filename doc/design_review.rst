@@ -27,7 +27,9 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
        (``read_margin_ns``); a read whose RDL falls first is a read error. The planted fault
        (tests/faults/det_falling_line.patch: DET fed from the falling line through an inverter) is aimed at the
        project's own row ``read_margin_nominal`` (nominal ``mismatch`` at fs_cold, at least 0 ns).
-     - @@R1@@
+     - 250 runs (50 samples at each corner): no read error; the rising line at RDL's fall at least 97.38% of VDD
+       (ff_hot), margin at least 0.661 ns (ff_hot; 0.901 at tt, 1.075 at fs_cold, 1.179 at sf_hot, 1.46 at
+       ss_cold); ``read_margin_nominal`` 1.360 ns at fs_cold; the planted fault @@FAULT1@@.
    * - R2
      - Floating read bitlines leak through the output inverters' band while idle.
      - Keeper in ``ccpc``: a 0.15/2.0 um PMOS onto VV gated by RDL and a minimum NMOS cross pair with a footer
@@ -41,7 +43,8 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
      - Inputs change th = 1 ns after the clock's fall in every bench (benches/cycle.inc); WRITEB closes every write
        wordline whatever the address. ``macro`` writes row 15 and then reads row 0, writes adjacent rows with
        opposite words, and prints the highest unselected write wordline (``wwl_peak_v``).
-     - @@R3@@
+     - No bit error at any of the five corners; unselected write wordlines at most 21.9 mV (ff_hot). th is the
+       benches' setting; ``make lowtime`` shows at most 0.2 ns of setup needed (doc/runs/lowtime.txt, crossings).
    * - R4
      - Unmeasured replica reset; a decaying DONE would restart READ in a long high phase.
      - Replica pull-ups enabled by RDL or RSTR during the reset; reset NMOS 1.0 um (over 1.6x a read stack);
@@ -49,14 +52,18 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
        low phase (3.5 ns: ``make lowtime`` and ``make crossings``, doc/runs/) at every corner and prints the
        replica's lines and DONE just before every rise (``replica_reset_worst_pct``); ``make longhigh`` holds the
        clock high for 50 us at ff_hot (doc/runs/longhigh.txt).
-     - @@R4@@
+     - Every mismatch run, at the 3.5 ns low phase: the replica's lines and DONE within 2.32% of their rails
+       before each rise (ss_cold; 0.60% at sf_hot, 0.58% at fs_cold). ``make longhigh`` at ff_hot (commit 1e2e584,
+       extracted column): one READ pulse in each 50 us high phase, READB and DONE above 99.99% of VDD, Q within
+       0.02 mV of its rail (doc/runs/longhigh.txt).
    * - R5
      - One switch direction timed, from a partial state.
      - ``access`` reads A, A, B, B, A on the farthest rows (15 and 14) and takes the worst of both switch reads
        over all 16 bits; it prints each pair's distance from the rails at the start of each measured switch
        (``pair_from_rails_mv``). The worst-picking code is tested with unequal values in both orders
        (tests/test_measure.py).
-     - @@R5@@
+     - Worst of both switches: 1.618 ns (tt), 2.645 (ss_cold), 1.165 (ff_hot), 2.121 (sf_hot), 2.054 (fs_cold);
+       pairs within 4.9 mV of the rails before each measured switch (ff_hot).
    * - R6
      - Bounce growth with no derivation; a fixed step time can miss the worst moment.
      - Fight ratio sized at sf_hot, 0.96 V (TP L = 0.16 um: pull-up to stack current 0.32, DC scratch deck);
@@ -78,16 +85,19 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
      - ``mismatch`` counts a read error when Q is not within 10% of its rail 3.5 ns after the clock, when RDL falls
        before the column's rising line reaches 0.9 VDD, or when READB is not back high (DONE has not ended READ)
        just before the clock's fall (benches/measure.py, tested in tests/test_measure.py).
-     - @@S1@@
+     - No read error in the 250 runs of run F. In the run before it (commit f7bb077, 5 ns high phase) one sample at
+       ss_cold ended READ too near the clock's fall and was counted: the high phase is now 6 ns
+       (doc/design_notes.md).
    * - R9
      - Mismatch drawn at the typical corner only.
      - The locked mismatch rows name all five corners, 50 samples each; ``mismatch`` runs at every corner in CI
        and prints the replica's reset (``replica_reset_worst_pct``) and READ's end (``read_end_ns``) in every run.
-     - @@R9@@
+     - ``mismatch_read`` and ``mismatch_flips`` 0 at every corner; ``mismatch_delay`` at most 1.032 ns (ss_cold;
+       0.608 tt, 0.454 ff_hot, 0.867 sf_hot, 0.737 fs_cold), all 50 samples a corner.
    * - R10
      - CI did not fit a two-core machine (252 core-minutes before mismatch at five corners).
      - Power-up as one straight ramp, KLU, bounce with two switch reads a case (37 to 24 whole-macro cycles a
-       corner), an 8.5 ns period (from 10 ns); each lever measured in time points (doc/design_notes.md); CI
+       corner), a 9.5 ns period (from 10 ns; 6 ns high, 3.5 ns low); each lever measured in time points (doc/design_notes.md); CI
        prints each bench's time points and the sum of all runs in core-minutes (scripts/bench_times.py). A 1 ns
        largest step was tried and not taken: it stopped runs at the replica's Schmitt snap.
      - @@R10@@
@@ -101,7 +111,8 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
      - The self-timed read ends late in the high phase at ss_cold.
      - ``mismatch`` prints READ's end (READB's 50% rise after the clock's) in every run at every corner; the
        replica's lines carry the extracted bitline load, never lighter; the high phase stays 5 ns.
-     - @@R12@@
+     - READ ends 4.11 to 4.73 ns after the clock's rise at ss_cold over 50 samples (2.06 to 2.28 ns at ff_hot), so
+       the minimum high time is 6 ns: 1.27 ns to spare at ss_cold; at 5 ns one sample failed (S1's row).
    * - R13
      - The keeper-footer fault cannot be caught.
      - Taken out of the plan: with the footer open the low line only leaks further down and the supply current

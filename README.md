@@ -112,7 +112,7 @@ and its time points and iterations (`rusage`), which CI sums (`scripts/bench_tim
 | `macro` | whole macro: checkerboard into all 16 rows (row 15 last), read all (row 0 first), then the inverse | `bit_errors` (Q sampled 3.5 ns after each rise, within 10% of its rail); `wwl_peak_v` (R3) |
 | `access` | whole macro: rows 15 and 14 opposite; read 15, 15, 14, 14, 15 | `clk_to_q_ns`, worst of both switch directions over 16 bits; `pair_from_rails_mv` (R5) |
 | `write` | one column through its wdriver, WWL from the decoder's line driver, equal loads for the rest | `wwl_to_flip_ns`, worst of 0 over 1 and 1 over 0 |
-| `mismatch` | timing, decoder lines, replica and one column with mismatch in every device, both switch directions, at the 3 ns minimum low phase | `read_errors`, `flips`, `rwl_to_cross_ns`; `read_margin_ns`, `rising_at_rdl_fall_pct` (R1), `replica_reset_worst_pct` (R4), `read_end_ns` (R12) |
+| `mismatch` | timing, decoder lines, replica and one column with mismatch in every device, both switch directions, at the 3.5 ns minimum low phase | `read_errors`, `flips`, `rwl_to_cross_ns`; `read_margin_ns`, `rising_at_rdl_fall_pct` (R1), `replica_reset_worst_pct` (R4), `read_end_ns` (R12) |
 | `bounce` | the access pattern unbounced, then six cases of a 120 mV step (clock edge, RWL 50%, mid-fight; down and up), two switch reads each | `read_errors`, `growth_pct` (R6) |
 | `energy` | whole macro, whole cycles: 8 checkerboard switch reads, then 8 hold reads at stride 2 | `switch_read_pj`, `hold_to_switch`; high- and low-phase parts (R7) |
 | `leakage` | whole macro after writes and reads, clock stopped, 50 us idle, mean current over the last 10 us, for the checkerboard and for the adverse pattern (R2) | `standby_ua` (the worse); `idle_pair_from_rails_mv` (R2) |
