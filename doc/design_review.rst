@@ -5,7 +5,7 @@ The plan was reviewed twice before the circuits were built and once more after t
 raised eight findings (R1 to R8); a second review of the plan added the cases S1 onwards; the review of the first
 cut added R9 to R15. For each, this table names the test or run that shows it mended, with its figure and the run
 that made it, or what is still open. Unless a row says otherwise the figures come from run F of README.md
-(``.ci/run`` on a clean clone of commit @@COMMIT@@, which runs ``signoff run`` on ``signoff/linebuffer.toml`` and
+(``.ci/run`` on a clean clone of commit 0c30f0c, which runs ``signoff run`` on ``signoff/linebuffer.toml`` and
 ``signoff/column.toml``), where every bench simulates the drawn column's extraction with the replica and the
 periphery as schematics. Rows still open are in ``signoff/pending``.
 
@@ -29,7 +29,7 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
        project's own row ``read_margin_nominal`` (nominal ``mismatch`` at fs_cold, at least 0 ns).
      - 250 runs (50 samples at each corner): no read error; the rising line at RDL's fall at least 97.38% of VDD
        (ff_hot), margin at least 0.661 ns (ff_hot; 0.901 at tt, 1.075 at fs_cold, 1.179 at sf_hot, 1.46 at
-       ss_cold); ``read_margin_nominal`` 1.360 ns at fs_cold; the planted fault @@FAULT1@@.
+       ss_cold); ``read_margin_nominal`` 1.360 ns at fs_cold; the planted fault is caught: ``read_margin_nominal`` fails with it in run F's faults check (on a patched copy by hand, at fs_cold before the column was drawn: -3.37 ns).
    * - R2
      - Floating read bitlines leak through the output inverters' band while idle.
      - Keeper in ``ccpc``: a 0.15/2.0 um PMOS onto VV gated by RDL and a minimum NMOS cross pair with a footer
@@ -37,7 +37,9 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
        idles 50 us with the clock stopped after the checkerboard and again after the adverse pattern (rows 0..14
        one word, row 15 its inverse, read last: every high read bitline over 15 on read stacks) and prints each
        pattern's current and read bitline pairs' distance from the rails.
-     - @@R2@@
+     - ff_hot: 1.176 uA after the adverse pattern and 1.116 uA after the checkerboard (the row's figure is the worse,
+       under 1.2 uA after two recorded attempts on the periphery's PMOS lengths: doc/design_notes.md); idle pairs
+       within 2.54 and 1.70 mV of the rails.
    * - R3
      - Inputs changing at the end of a cycle: row 15 takes the next word, or row 0 opens on the old one.
      - Inputs change th = 1 ns after the clock's fall in every bench (benches/cycle.inc); WRITEB closes every write
@@ -69,12 +71,17 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
      - Fight ratio sized at sf_hot, 0.96 V (TP L = 0.16 um: pull-up to stack current 0.32, DC scratch deck);
        ``bounce`` places the step at the clock edge, RWL 50% and mid-fight, from its own unbounced run, down and
        up, and prints each case's growth.
-     - @@R6@@
+     - No read error at tt, ff_hot, sf_hot and fs_cold; 48 at ss_cold, each a falling Q still above 10% of VDD at the
+       3.5 ns sample under the step down. Growth 26.4% (tt), 15.3% (ff_hot), 33.5% (sf_hot), 41.2% (fs_cold),
+       52.0% (ss_cold), the worst case at each the step down at the clock edge. bounce_growth and bounce_read are
+       pending: the drawn column slowed the unbounced read at ss_cold by a fifth and the cold corners' 50% growth
+       stayed (doc/design_notes.md).
    * - R7
      - Energy split did not add up; a high-phase window would drop the replica's reset.
      - ``energy`` integrates whole cycles (reads at stride 2 for the hold reads: a new address each time) and
        prints the high-phase and low-phase parts of the switch read.
-     - @@R7@@
+     - tt: switch read 2.364 pJ, of which 2.161 pJ in the high phase and 0.203 pJ in the low phase (the replica's
+       reset among it); hold read 1.063 pJ, ratio 0.45: the stretch row (0.30) is missed, as the plan said.
    * - R8
      - Simulation cost of whole-macro decks.
      - CI prints each bench's run times, time points and iterations and their sum (scripts/bench_times.py);
@@ -100,7 +107,9 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
        corner), a 9.5 ns period (from 10 ns; 6 ns high, 3.5 ns low); each lever measured in time points (doc/design_notes.md); CI
        prints each bench's time points and the sum of all runs in core-minutes (scripts/bench_times.py). A 1 ns
        largest step was tried and not taken: it stopped runs at the replica's Schmitt snap.
-     - @@R10@@
+     - Run F: 274 core-minutes of simulation in all (macro 113, mismatch 70 for 250 runs, bounce 47, access 18,
+       leakage 17, energy 8, write and colread 2), 43 min 39 s on 8 cores: still above the 180 that fit a two-core
+       machine; pending as ``ci_budget``, with what would bring it down.
    * - R11
      - Probes of inner nets break once the column is extracted.
      - ``mismatch`` types every cell's Q out by name (``xcol.xc3.q``, which signoff rewrites to ``xcol.xc3_q``);
@@ -117,7 +126,8 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
      - The keeper-footer fault cannot be caught.
      - Taken out of the plan: with the footer open the low line only leaks further down and the supply current
        moves by under 1 nA, so no row turns from pass to fail. The first circuit fault is R1's instead.
-     - @@R13@@
+     - The R1 fault is caught in run F (the faults check of ``signoff/linebuffer.toml``); the keeper-footer fault is
+       not planted.
    * - R14
      - A model fault that its own characterisation follows.
      - Not built yet: the second circuit fault comes with the model (signoff/pending).
@@ -127,4 +137,5 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
      - tests/faults/column_no_ties.patch draws the unit cell without its substrate and n-well ties; the kit's DRC
        (LU.a, LU.b) catches it in ``signoff run signoff/column.toml``; layout/rules.py measures LU.b on the drawn
        column too.
-     - @@R15@@
+     - Caught in run F (the faults check of ``signoff/column.toml``, which ends SIGNOFF PASS); rules.py on the drawn
+       column: LU.b farthest point 1.985 um (limit 20 um); no wide metal line to measure.

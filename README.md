@@ -49,7 +49,7 @@ ends `SIGNOFF PASS`; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN`: 
 Ports of the top: `CLK RE WE A0..A3 D0..D15 Q0..Q15 VDD VSS`, as in the plan. Inputs are held still through
 the high phase and change a hold time after the clock's fall (1 ns in the benches); RE and WE high together is a
 write. Every bench runs the macro at its shortest period, 9.5 ns: a 6 ns high phase (READ ends at most
-@@READEND@@ ns after the clock's rise at ss_cold over 50 mismatch samples, and 4.74 ns at ss, 85 C, 1.08 V) and a
+4.73 ns after the clock's rise at ss_cold over 50 mismatch samples, and 4.74 ns at ss, 85 C, 1.08 V) and a
 3.5 ns low phase (the replica resets within 10% of its rails in 2.8 ns at ss_cold and 3.5 ns at ss, 85 C, 1.08 V:
 `make lowtime` and `make crossings`, doc/runs/); inputs change 1 ns after the clock's fall and need at most 0.2 ns
 of setup. `benches/cycle.inc` holds these times.
@@ -80,21 +80,47 @@ so the wide-metal spacing rules have nothing to measure on this column (run F's 
 
 ## Results
 
-Run **F** is `.ci/run` on a clean clone of commit `@@COMMIT@@`, with an empty HOME, on 2026-12-25:
+Run **F** is `.ci/run` on a clean clone of commit `0c30f0c`, with an empty HOME, on 2026-12-25:
 `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN` (everything that failed is in `signoff/pending`) and
-`signoff run signoff/column.toml` ends `SIGNOFF PASS`; the simulations took @@CORE@@ core-minutes in all
-(@@WALL@@ on 8 cores). Every bench of `linebuffer.toml` simulates the drawn column's extraction, with the replica,
+`signoff run signoff/column.toml` ends `SIGNOFF PASS`; the simulations took 274 core-minutes in all
+(43 min 39 s of wall time for the whole `.ci/run` on 8 cores). Every bench of `linebuffer.toml` simulates the drawn column's extraction, with the replica,
 the decoder, the write drivers and the timing block as schematics ('extracted column' below; signoff's own
 `values.csv` calls such a run 'schematic', since the replica's bitcells are). The table is typed out by
 `scripts/results_table.py` from run F's `values.csv` (each cell the worst over the corner's samples; '-' where the
-specification sets no run at that corner). @@NOTMET@@
+specification sets no run at that corner). Not met: `bounce_growth` at ss_cold and fs_cold, `bounce_read` at ss_cold, the stretch rows `hold_energy_ratio` and `read_access_slow`; `model_agreement` is not built.
 
-@@TABLE@@
+| row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | from | run |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | <= 0 bits | 0 | - | - | - | - | extracted column | F |
+| function | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | F |
+| read_access | <= 3.5 ns | 1.618 | 2.645 | 1.165 | 2.121 | 2.054 | extracted column | F |
+| write_time | <= 1.5 ns | 0.2011 | 0.3244 | 0.1361 | 0.2751 | 0.2456 | extracted column | F |
+| mismatch_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | F |
+| mismatch_flips | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | F |
+| mismatch_delay | <= 1.5 ns | 0.6082 | 1.032 | 0.4538 | 0.8672 | 0.7366 | extracted column | F |
+| bounce_read | <= 0 bits | 0 | 48 | 0 | 0 | 0 | extracted column | F |
+| bounce_growth | <= 35 % | 26.44 | 51.95 | 15.26 | 33.48 | 41.18 | extracted column | F |
+| read_energy | <= 3 pJ | 2.364 | - | - | - | - | extracted column | F |
+| standby_leakage | <= 1.2 uA | - | - | 1.176 | - | - | extracted column | F |
+| model_agreement | <= 10 % | not measured |  |  |  |  | - | F |
+| hold_energy_ratio | <= 0.3 (stretch) | 0.4496 | - | - | - | - | extracted column | F |
+| read_access_slow | <= 2.5 ns (stretch) | - | 2.645 | - | - | - | extracted column | F |
+
 The project's own rows, run F: `read_margin_nominal` (linebuffer.toml; RDL's fall after the rising line's
-0.9 VDD, nominal `mismatch` at fs_cold, at least 0 ns) @@MARGIN@@; `rwl_to_cross` (column.toml; the extracted
-column alone, at most 1.5 ns) @@COLREAD@@.
+0.9 VDD, nominal `mismatch` at fs_cold, at least 0 ns) 1.360 ns; `rwl_to_cross` (column.toml; the extracted
+column alone, at most 1.5 ns) 0.494 ns (tt), 0.821 (ss_cold), 0.375 (ff_hot), 0.707 (sf_hot), 0.599 (fs_cold).
 
-Other figures of run F, read from each bench's post log: @@OTHER@@
+Other figures of run F, read from each bench's post log: mismatch, 50 samples at each corner at the 3.5 ns
+low phase: read margin (RDL's fall after the rising line's 0.9 VDD) at least 0.661 ns (ff_hot), rising line at
+RDL's fall at least 97.38% of VDD, replica lines within 2.32% of their reset rails before every rise (ss_cold),
+READ's end 4.11 to 4.73 ns after the clock at ss_cold and 2.06 to 2.28 ns at ff_hot. macro: unselected write
+wordlines at most 21.9 mV (ff_hot). access: pairs within 4.9 mV of the rails before each measured switch (ff_hot).
+bounce, worst case at every corner the step down at the clock edge: ss_cold 4.016 ns against 2.643 ns unbounced,
+fs_cold 2.893 against 2.049 ns; the 48 read errors at ss_cold are the bits whose Q falls in the down-stepped
+switch reads, still above 10% of VDD at the 3.5 ns sample. energy at tt: switch read 2.364 pJ (2.161 pJ in the
+high phase, 0.203 pJ in the low phase), hold read 1.063 pJ. leakage at ff_hot: 1.176 uA after the adverse pattern, 1.116 uA after the checkerboard, idle pairs within 2.54 and 1.70 mV of the rails. write: 0.136 ns (ff_hot) to 0.324 ns
+(ss_cold). The crossings outside CI (doc/runs/crossings.txt, commit 0c30f0c): every row met at ss at -40 C and
+1.32 V, ss at 85 C and 1.08 V, ff at 85 C and 1.08 V, and with the passives' corners swapped.
 
 ## Benches
 
