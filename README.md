@@ -48,11 +48,12 @@ ends `SIGNOFF PASS`; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN`: 
 
 Ports of the top: `CLK RE WE A0..A3 D0..D15 Q0..Q15 VDD VSS`, as in the plan. Inputs are held still through
 the high phase and change a hold time after the clock's fall (1 ns in the benches); RE and WE high together is a
-write. Every bench runs the macro at its shortest period, 9.5 ns: a 6 ns high phase (READ ends at most
+write. Every bench but `leakage` runs the macro at its shortest period, 9.5 ns: a 6 ns high phase (READ ends at most
 4.73 ns after the clock's rise at ss_cold over 50 mismatch samples, and 4.74 ns at ss, 85 C, 1.08 V) and a
 3.5 ns low phase (the replica resets within 10% of its rails in 2.8 ns at ss_cold and 3.5 ns at ss, 85 C, 1.08 V:
 `make lowtime` and `make crossings`, doc/runs/); inputs change 1 ns after the clock's fall and need at most 0.2 ns
-of setup. `benches/cycle.inc` holds these times.
+of setup. `benches/cycle.inc` holds these times; `leakage` still types its own 10 ns cycle (its figure is the
+idle current after the cycles, and it was not rerun on the shorter one).
 
 ## The drawn column
 
@@ -130,7 +131,7 @@ zero state, where every source is at 0 V, and ngspice integrates with the trapez
 runs where the replica's Schmitt stage snaps: `doc/design_notes.md`); clock, address, data and enables come from
 100 ps PWL sources through kit `sg13g2_buf_2` cells on the bench supply `vlogic`, changing 1 ns after the clock's
 fall; each Q drives a kit `sg13g2_dfrbpq_1` D pin and 10 fF. The clock period is 9.5 ns with a 6 ns high phase
-(`benches/cycle.inc`). Each deck prints raw lines (`@tag ...`) that `benches/measure.py` turns into the figures,
+(`benches/cycle.inc`; 10 ns in `leakage`). Each deck prints raw lines (`@tag ...`) that `benches/measure.py` turns into the figures,
 and its time points and iterations (`rusage`), which CI sums (`scripts/bench_times.py`).
 
 | bench | runs | figures (and the review runs it shows) |
