@@ -31,10 +31,20 @@ top: cells/linebuffer.spice
 deps:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check "pytest==8.3.4"
 	@$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check "klayout==0.30.12"
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check "matplotlib==3.10.8"
 
-test: deps cells top
+test: deps cells top model-test
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) benches/gen_stimulus.py --check
+
+# the real-number model's self-checking testbench in Icarus, on the hand-typed test parameters (not a corner);
+# fails unless vvp exits 0 and the log holds 'model-test: PASS' (an older vvp may exit 0 after a fatal stop)
+.PHONY: model-test
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_linebuffer.vvp model/linebuffer.sv model/tb_linebuffer.sv
+	@vvp -n build/model/tb_linebuffer.vvp +params=tests/cases/model_tt.params >build/model/tb_linebuffer.log 2>&1; \
+	  s=$$?; cat build/model/tb_linebuffer.log; test $$s = 0 && grep -q '^model-test: PASS$$' build/model/tb_linebuffer.log
 
 macro: cells top layout
 	signoff sim signoff/linebuffer.toml macro --corner tt
@@ -59,6 +69,18 @@ layout:
 # the layout picture for the docs, from the GDS
 plot: layout
 	$(PYTHON) layout/plot.py build/layout/column.gds doc/column_layout.png
+
+# the datasheet's plots (doc/datasheet.md): the switch read's waveforms from the wave bench at tt (one loaded column,
+# extracted, no mismatch), and the corner plot from a sign-off run's values.csv. WAVE_RUN and VALUES_RUN name the
+# runs in the pictures: give VALUES_RUN as the run that made VALUES.
+VALUES ?= build/signoff/linebuffer/spec/values.csv
+WAVE_RUN ?= make plots on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell git diff --quiet HEAD -- cells benches signoff 2>/dev/null || echo ', with uncommitted changes')
+VALUES_RUN ?= unnamed, $(VALUES)
+.PHONY: plots
+plots: deps cells top layout
+	signoff sim signoff/linebuffer.toml wave --corner tt -j 1 --out build/wave
+	$(PYTHON) doc/plots/wave.py build/wave/spec/wave/tt/wave.txt "$(WAVE_RUN)" doc/switch_read.png
+	$(PYTHON) doc/plots/corners.py $(VALUES) "$(VALUES_RUN)" doc/corners.png
 
 clean:
 	rm -rf build
@@ -105,3 +127,17 @@ crossings: cells top
 	  done; } > doc/runs/crossings.txt
 	@cat doc/runs/crossings.txt
 	@grep -q '^exit status 0$$' doc/runs/crossings.txt && ! grep -qi 'missed\|^miss:' doc/runs/crossings.txt
+
+# the datasheet's records too long for CI (every address and data pattern, long idle, the 64-row option's estimate)
+# from the real-number model, with the parameters a sign-off run characterised (PARAMS_DIR/CORNER/model.params and
+# the block logs beside it); PARAMS_RUN names that run in the record. A failure is recorded with its error.
+PARAMS_DIR ?= build/signoff/linebuffer/spec/model
+PARAMS_RUN ?= the sign-off run left in $(PARAMS_DIR), not named (give PARAMS_RUN)
+.PHONY: model-records
+model-records:
+	@mkdir -p doc/runs build/model-records
+	@$(PYTHON) model/records.py $(PARAMS_DIR) "$(PARAMS_RUN)" doc/runs/model_records.txt \
+	  2>build/model-records/error.txt; s=$$?; cat build/model-records/error.txt; \
+	  if [ $$s != 0 ]; then { echo "# make model-records: $(PYTHON) model/records.py $(PARAMS_DIR) '$(PARAMS_RUN)'"; \
+	    echo "# run $$(date -u '+%Y-%m-%d %H:%M UTC') on commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown): exit status $$s"; \
+	    cat build/model-records/error.txt; } > doc/runs/model_records.txt; exit 1; fi

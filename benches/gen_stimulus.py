@@ -146,8 +146,26 @@ def seq_longhigh():
     return [("N", 0, 0), ("W", 15, checkerboard(15)), ("W", 14, checkerboard(14)), ("R", 15, 0), ("R", 14, 0)]
 
 
+def seq_modelcol():
+    """The model's column characterisation (model/decks/column.sp), one column (bit 0): row 15 gets 1 and row 14 gets
+    0; read 15 (sets the pair from the power-up state), 15 (hold), 14 (switch, Q falls), 15 (switch, Q rises); write 1
+    into row 14 (the write bitlines toggle and the cell flips), 1 into row 15 (neither); read 14 (hold, new address);
+    a cycle with RE and WE low; then the clock stops for the idle current."""
+    one, zero = checkerboard(15), checkerboard(14)
+    return [("N", 0, 0), ("W", 15, one), ("W", 14, zero), ("R", 15, 0), ("R", 15, 0), ("R", 14, 0), ("R", 15, 0),
+            ("W", 14, one), ("W", 15, one), ("R", 14, 0), ("N", 0, 0), ("stop", 0, 0)]
+
+
+def seq_modelper():
+    """The model's periphery characterisation (model/decks/periphery.sp): timing, decoder and replica with the 16
+    columns stood in for by their loads. Reads of rows 15, 15, 14 and 0, writes of rows 15 and 0, a cycle with RE and
+    WE low, then the clock stops for the idle current. No data pins: the write drivers are the column deck's."""
+    return [("N", 0, 0), ("R", 15, 0), ("R", 15, 0), ("R", 14, 0), ("R", 0, 0), ("W", 15, 0), ("W", 0, 0),
+            ("N", 0, 0), ("stop", 0, 0)]
+
+
 SEQUENCES = {"bounce": seq_bounce, "write": seq_write, "macro": seq_macro, "access": seq_access, "energy": seq_energy, "leakage": seq_leakage,
-             "mismatch": seq_mismatch, "longhigh": seq_longhigh}
+             "mismatch": seq_mismatch, "longhigh": seq_longhigh, "modelcol": seq_modelcol, "modelper": seq_modelper}
 
 
 def levels(seq):
@@ -203,7 +221,8 @@ def clock_points(seq):
 
 
 # pins each bench drives: the one-column benches leave out the address and data pins they don't use
-PINS = {"write": ["RE", "WE", "A0", "D0"], "mismatch": ["RE", "WE", "A0", "D0"], "longhigh": ["RE", "WE", "A0", "D0"]}
+PINS = {"write": ["RE", "WE", "A0", "D0"], "mismatch": ["RE", "WE", "A0", "D0"], "longhigh": ["RE", "WE", "A0", "D0"],
+        "modelcol": ["RE", "WE", "A0", "D0"], "modelper": ["RE", "WE", "A0", "A1", "A2", "A3"]}
 
 
 def stimulus(name):

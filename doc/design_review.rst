@@ -130,8 +130,15 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
        not planted.
    * - R14
      - A model fault that its own characterisation follows.
-     - Not built yet: the second circuit fault comes with the model (signoff/pending).
-     - open
+     - The second circuit fault, tests/faults/rwl_driver_long.patch (the read wordline driver's PMOS typed at
+       L 2.5 um in place of 0.25 um), sits in the decoder, which the block decks of the characterisation run too:
+       the model follows it. It is aimed at the project's own row ``model_read_access`` (the model bench's
+       ``model_clk_to_q_ns`` at ss_cold against the specification's 3.5 ns), a figure that the model bench prints,
+       at one corner.
+     - The model bench at ss_cold on a copy with the patch applied, before run G (``signoff sim ... model --corner
+       ss_cold``, the bench as linebuffer.toml configures it): the model's clock to Q 5.403 ns against 2.667 ns without it;
+       ``access_error_pct`` 3.77% against 0.85%, so the agreement alone would not have caught it. Caught in run G
+       (the faults check of ``signoff/linebuffer.toml``): see README.md.
    * - R15
      - A layout fault that nothing sees.
      - tests/faults/column_no_ties.patch draws the unit cell without its substrate and n-well ties; the kit's DRC

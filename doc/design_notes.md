@@ -422,3 +422,16 @@ Fix: a 6 ns high phase, 9.5 ns period (benches/cycle.inc): the shortest high tim
       the lag stays.
 Shown by: the mismatch bench at ss_cold in the whole run in .ci/run (README, run F).
 ```
+
+```
+2026-12-25  the model's replay lost Q edge times to 10 ps in a long sequence
+Seen: python3 model/records.py on the characterised tt and ss_cold parameters (scratch runs of signoff sim ...
+      model, not committed): in the every-address record (1,365 cycles, 13 us) reads that the model gives the same
+      access (t_clk_rwl + t_rwl_q_fall) came out 2.667 and 2.670 ns at ss_cold, and the best read 0.850 ns at tt
+      against the equation's 0.8513.
+Cause: model/replay_tb.sv printed times in seconds with '%e' (7 digits): at 13 us that is 10 ps a step.
+Fix: times with 12 digits and energies with 10 (1 ps over a run of milliseconds); every equal read now gives the
+      same access, on the model's own 1 ps grid (`timescale 1ns/1ps: 2.6673 ns is taken as 2.667).
+Shown by: the same records.py run: worst and best access 1.631 ns at tt and 2.667 ns at ss_cold on every switch
+      read of the checkerboard; pytest tests/test_model.py tests/test_records.py.
+```
