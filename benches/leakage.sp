@@ -5,7 +5,8 @@
 * (16 columns and the replica) 1 ns before its end: the keepers must hold them at the rails.
 * No shunt resistors: the transient starts from the zero state (uic), so every figure is the circuit's own current.
 * Raw lines for benches/measure.py leakage (the worse pattern is the standby figure).
-.param tper=10n thi=5n th=1n tedge=100p t0=6n tidle=50u
+.include cycle.inc
+.param tidle=50u
 .csparam tper={tper}
 .csparam thi={thi}
 .csparam t0={t0}
