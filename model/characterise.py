@@ -140,8 +140,11 @@ def column_branch(lines):
         out.append(line)
     if found != {"Xcol": 1, "Xwd": 1}:
         raise CharError(f"column deck: expected one Xcol and one Xwd on VDD, found {found}")
-    out.append("* the column's supply branch: 0 V, it measures the current of the column and its write driver")
-    out.append("Vcolm VDD VDDC 0")
+    at = [n for n, line in enumerate(out) if line.strip().lower() == ".control"]
+    if len(at) != 1:
+        raise CharError("column deck: expected one .control line")
+    out[at[0]:at[0]] = ["* the column's supply branch: 0 V, it measures the current of the column and its write driver",
+                        "Vcolm VDD VDDC 0"]
     return out
 
 

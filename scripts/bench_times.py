@@ -3,10 +3,12 @@
 
     python3 scripts/bench_times.py build/signoff/linebuffer [build/signoff/column ...]
 
-A run's time is from its command file (written when ngspice starts) to its log's last write; the total per
-bench is the sum over its corners and samples (CPU time of one thread each). Beside it stand the run's time
-points and iterations, from the 'rusage tranpoints traniter' lines that each deck prints, which compare runs
-better than seconds on a busy machine; a run whose log has none is counted and said so. The last line is the
+A run's time is from its command file (written when ngspice starts, or the command bench's command starts) to its
+log's last write; the total per bench is the sum over its corners and samples (CPU time of one thread each: a
+command bench such as `model` runs its decks one after another). Beside it stand the run's time points and
+iterations, from the 'rusage tranpoints traniter' lines that each deck prints (a command bench's decks leave them
+in their own logs in the run folder, all of which are summed), which compare runs better than seconds on a busy
+machine; a run whose logs have none is counted and said so. The last line is the
 sum over every folder, in seconds and core-minutes. Exit 1 if a folder holds no run.
 """
 import re
@@ -21,11 +23,12 @@ ITERS = re.compile(r"^Transient iterations = (\d+)", re.M)
 def runs(folder):
     """{bench: [(run name, seconds, time points or None, iterations or None)]} of one output folder."""
     per = defaultdict(list)
-    for cmd in sorted(Path(folder).glob("spec/*/*/run.log.cmd")):
-        log = cmd.with_name("run.log")
+    cmds = sorted(Path(folder).glob("spec/*/*/run.log.cmd")) + sorted(Path(folder).glob("spec/*/*/command.log.cmd"))
+    for cmd in cmds:
+        log = cmd.with_name(cmd.name[: -len(".cmd")])
         if not log.exists():
             continue
-        text = log.read_text(errors="replace")
+        text = "".join(f.read_text(errors="replace") for f in sorted(cmd.parent.glob("*.log")))
         pts, its = POINTS.findall(text), ITERS.findall(text)
         per[cmd.parent.parent.name].append((cmd.parent.name, log.stat().st_mtime - cmd.stat().st_mtime,
                                             sum(map(int, pts)) if pts else None,

@@ -31,6 +31,23 @@ def test_known_answer(tmp_path):
     assert "all benches: 860 s in all, 14 core-minutes" in res.stdout
 
 
+def test_command_bench_sums_its_decks(tmp_path):
+    """A command bench (model): command.log.cmd to command.log, with the time points of every deck log beside it."""
+    run = tmp_path / "a" / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log.cmd").write_text("cd x && python3 model/bench.py\n")
+    (run / "command.log").write_text("access_error_pct = 1\n")
+    (run / "column.log").write_text("Transient timepoints = 400\n\nTransient iterations = 1000\n")
+    (run / "transistors.log").write_text("Transient timepoints = 2000\n\nTransient iterations = 7000\n")
+    os.utime(run / "command.log.cmd", (1000, 1000))
+    os.utime(run / "command.log", (1240, 1240))
+    make_run(tmp_path / "a", "write", "tt", 60, points=10)
+    res = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "a")], capture_output=True, text=True)
+    assert res.returncode == 0
+    assert "bench model: 1 runs, 240 s in all, longest 240 s (tt), 2400 time points, 8000 iterations\n" in res.stdout
+    assert "all benches: 300 s in all, 5 core-minutes" in res.stdout
+
+
 def test_no_runs_fails(tmp_path):
     res = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
     assert res.returncode == 1

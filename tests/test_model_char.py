@@ -113,13 +113,16 @@ def test_from_logs_command(tmp_path):
 
 def test_column_branch_edit():
     lines = ["Xtim CLK RE WE DET READB WRITE WRITEB RSTR VDD 0 timing",
-             "Xcol 0 0 WWL14 WWL15 RWL14 RWL15 WBL WBLB RDL Q VDD 0 column", "Xwd D0 WRITE WBL WBLB VDD 0 wdriver"]
+             "Xcol 0 0 WWL14 WWL15 RWL14 RWL15 WBL WBLB RDL Q VDD 0 column", "Xwd D0 WRITE WBL WBLB VDD 0 wdriver",
+             ".control", "tran 100p 10n", ".endc", ".end"]
     out = ch.column_branch(lines)
     assert out[0].endswith(" VDD 0 timing")
     assert out[1].endswith(" VDDC 0 column") and out[2].endswith(" VDDC 0 wdriver")
-    assert "Vcolm VDD VDDC 0" in out
+    assert out.index("Vcolm VDD VDDC 0") < out.index(".control")      # in the netlist, not after .end
     with pytest.raises(ch.CharError):
-        ch.column_branch(lines[:2])
+        ch.column_branch(lines[:2] + lines[3:])
+    with pytest.raises(ch.CharError):
+        ch.column_branch(lines[:3])
 
 
 def test_deck_assembly_drops_the_column_and_inlines(tmp_path):

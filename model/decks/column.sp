@@ -24,6 +24,9 @@ Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+11*tper)/200p)})
 Rbp1 bp1 0 1e9
 .include ../../benches/stim/modelcol.inc
 .include ../../benches/onecol.inc
+* Sparse in place of KLU for this deck: with the 0 V ammeter in, KLU stopped it at sf_hot ('timestep too small' at
+* the supply node, 3 ns into cycle 6); Sparse ran it at all five corners (doc/design_notes.md)
+.option sparse
 .control
 save v(vdd) i(vsrc) i(vcolm) v(clk) v(q) v(rwl14) v(rwl15)
 let tstop = t0 + 11*tper + tidle

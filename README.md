@@ -9,9 +9,10 @@ and III). A replica column, reset to the opposite state every cycle so that each
 the self-timed read. Everything is transistor level, designed here on the kit under `PDK_ROOT`.
 
 Status: the whole circuit in transistors with the column drawn in Magic Tcl, DRC-clean, matched by LVS and
-simulated from its extraction in every bench; mismatch at all five corners. Not characterised into a model, no
-datasheet yet; those and every unmet figure are listed in `signoff/pending`. `signoff run signoff/column.toml`
-ends `SIGNOFF PASS`; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN`: not signed off (see the results).
+simulated from its extraction in every bench; mismatch at all five corners; a real-number SystemVerilog model
+characterised from block runs at every corner and held against the whole macro's transistors; a datasheet
+(`doc/datasheet.md`). Every unmet figure is listed in `signoff/pending`. `signoff run signoff/column.toml` ends
+`SIGNOFF PASS`; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN`: not signed off (see the results).
 
 ## Block diagram
 
@@ -48,12 +49,11 @@ ends `SIGNOFF PASS`; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN`: 
 
 Ports of the top: `CLK RE WE A0..A3 D0..D15 Q0..Q15 VDD VSS`, as in the plan. Inputs are held still through
 the high phase and change a hold time after the clock's fall (1 ns in the benches); RE and WE high together is a
-write. Every bench but `leakage` runs the macro at its shortest period, 9.5 ns: a 6 ns high phase (READ ends at most
+write. Every bench runs the macro at its shortest period, 9.5 ns: a 6 ns high phase (READ ends at most
 4.73 ns after the clock's rise at ss_cold over 50 mismatch samples, and 4.74 ns at ss, 85 C, 1.08 V) and a
 3.5 ns low phase (the replica resets within 10% of its rails in 2.8 ns at ss_cold and 3.5 ns at ss, 85 C, 1.08 V:
 `make lowtime` and `make crossings`, doc/runs/); inputs change 1 ns after the clock's fall and need at most 0.2 ns
-of setup. `benches/cycle.inc` holds these times; `leakage` still types its own 10 ns cycle (its figure is the
-idle current after the cycles, and it was not rerun on the shorter one).
+of setup. `benches/cycle.inc` holds these times.
 
 ## The drawn column
 
@@ -78,6 +78,41 @@ The project's own script `layout/rules.py` (`make rules`, in CI) measures two ki
 the farthest point of an N+ area outside NWell from a substrate tie (LU.b) is 1.985 um (limit 20 um); no
 line on Metal1 is wider than 0.3 um and none on Metal2 to Metal5 wider than 0.39 um, and there is no TopMetal2,
 so the wide-metal spacing rules have nothing to measure on this column (run F's log).
+
+## The model
+
+`model/linebuffer.sv` is a real-number SystemVerilog model with the macro's pins (`CLK RE WE A[3:0] D[15:0]
+Q[15:0]`). It keeps the words, each column's read-pair state (the last bit read on it; unknown after power-up, and
+an unknown pair is a switch) and each column's write-bitline level, and reads like the equations:
+
+    t_access = t_clk_rwl + (switch ? t_rwl_q_rise | t_rwl_q_fall : t_rwl_q_hold)
+    E_read   = rises * e_switch_rise + falls * e_switch_fall + e_read_periphery
+    E_write  = toggled_bits * e_write_bit + e_write_periphery
+    E_nop    = e_nop;   E_idle = p_leak * t_idle (clock stopped beyond the cycle)
+
+A hold bit's Q makes no edge. RE and WE high together is a write (a warning line); an X on a pin, an input moving
+between its setup before the rise and its hold after the fall, or a high or low phase shorter than the
+datasheet's is flagged (`linebuffer: VIOLATION ...`) and makes what it may have spoilt X. The parameters are read
+from a file (`+params=PATH`), one set a corner, written by `model/characterise.py` from two block decks run through
+the corner's header and netlist: `model/decks/periphery.sp` (timing, the whole decoder and the replica, the 16
+columns stood in for by their gate and wire loads: t_clk_rwl, the periphery's whole-cycle energies and idle
+current) and `model/decks/column.sp` (one loaded extracted column on `benches/onecol.inc`, the column and its write
+driver on their own supply branch: RWL to Q for a switch each way, Q's excursion in a hold read, the column's
+whole-cycle energies and idle current).
+
+The `model` bench (`model/bench.py`, signoff's command bench, every corner) characterises the corner, runs the
+model on the `access` sequence in Icarus (`model/replay_tb.sv`), runs `benches/access.sp` on the whole macro's
+transistors, and prints `access_error_pct` (the worse of the two switch directions of |model - transistors| /
+transistors), the model's access times and energies, and its parameters. `model_agreement` holds it to 10%. The
+project's own row `model_read_access` holds the model's clock to Q at ss_cold to the specification's 3.5 ns: a slip
+in a block that the characterisation also runs moves the model with the transistors, so the agreement can't see it
+(design review R14); the planted fault `rwl_driver_long_channel` (the read wordline driver's PMOS at L 2.5 um) is
+caught there. `make model-test` (in `make test`) runs `model/tb_linebuffer.sv`, a self-checking testbench on a
+hand-typed parameter file: the checkerboard, its inverse and random words at random addresses with a fixed seed,
+every Q against a reference memory and its timing against the parameters, the energy sum, no X on Q after the
+first read, and each flagged case planted once. `make model-records` (`model/records.py`) writes the records too
+long for CI from the model, with the parameters of a sign-off run: every address pair and data pattern, a sensor
+line with long idle, and the 64-row option's estimate (`doc/runs/model_records.txt`).
 
 ## Results
 
@@ -131,7 +166,7 @@ zero state, where every source is at 0 V, and ngspice integrates with the trapez
 runs where the replica's Schmitt stage snaps: `doc/design_notes.md`); clock, address, data and enables come from
 100 ps PWL sources through kit `sg13g2_buf_2` cells on the bench supply `vlogic`, changing 1 ns after the clock's
 fall; each Q drives a kit `sg13g2_dfrbpq_1` D pin and 10 fF. The clock period is 9.5 ns with a 6 ns high phase
-(`benches/cycle.inc`; 10 ns in `leakage`). Each deck prints raw lines (`@tag ...`) that `benches/measure.py` turns into the figures,
+(`benches/cycle.inc`). Each deck prints raw lines (`@tag ...`) that `benches/measure.py` turns into the figures,
 and its time points and iterations (`rusage`), which CI sums (`scripts/bench_times.py`).
 
 | bench | runs | figures (and the review runs it shows) |
@@ -143,17 +178,20 @@ and its time points and iterations (`rusage`), which CI sums (`scripts/bench_tim
 | `bounce` | the access pattern unbounced, then six cases of a 120 mV step (clock edge, RWL 50%, mid-fight; down and up), two switch reads each | `read_errors`, `growth_pct` (R6) |
 | `energy` | whole macro, whole cycles: 8 checkerboard switch reads, then 8 hold reads at stride 2 | `switch_read_pj`, `hold_to_switch`; high- and low-phase parts (R7) |
 | `leakage` | whole macro after writes and reads, clock stopped, 50 us idle, mean current over the last 10 us, for the checkerboard and for the adverse pattern (R2) | `standby_ua` (the worse); `idle_pair_from_rails_mv` (R2) |
+| `model` | a command bench (`model/bench.py`): the block decks `model/decks/periphery.sp` and `column.sp`, the model on the `access` sequence in Icarus, `access.sp` on the whole macro | `access_error_pct`; the model's `model_clk_to_q_ns` (each direction too), `model_switch_read_pj`, `model_hold_read_pj`, `model_write_pj`, `model_standby_ua`, its parameters `param_*` (R14) |
 | `colread` (column.toml) | the extracted column alone, kit-buffered RWL and RDL, write 15 and 14, read 15, 14, 15 | `rwl_to_cross_ns`, worse of both switch directions |
 
 Runs outside CI, each a make target whose record is committed in `doc/runs/`: `make longhigh` (R4: one READ pulse
 in a 50 us high phase at ff_hot), `make lowtime` (R4: the shortest low phase and the input setup at sf_hot, ss_cold
-and fs_cold), `make crossings` (each block's shortest bench at the specification's crossings). The `model` bench
-(the real-number model against the transistors) is not built yet.
+and fs_cold), `make crossings` (each block's shortest bench at the specification's crossings), `make model-records`
+(the model's long records). `make plots` draws the datasheet's plots: `benches/wave.sp` (the mismatch sequence on
+one loaded extracted column, nominal, at tt; no row names it) through `doc/plots/wave.py`, and a sign-off run's
+figures through `doc/plots/corners.py`.
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Python 3 with
-the `klayout` module, and the sign-off command `signoff`, which is the project's sign-off: its last line is the
+The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Icarus Verilog,
+Python 3 with the `klayout` and `matplotlib` modules, and the sign-off command `signoff`, which is the project's sign-off: its last line is the
 verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`).
 
@@ -161,7 +199,7 @@ On a fresh machine, two commands do all the set-up:
 
 ```
 make macro        # the main job: builds the netlists and the drawn column, runs the whole macro at tt, prints its results
-make test         # the project's own tests (installs pytest and the klayout module where they are missing)
+make test         # the project's own tests and the model's testbench (installs pytest, klayout and matplotlib where missing)
 ```
 
 `.ci/run` installs what it uses, builds, runs `make test` and `make rules`, runs `signoff run` on every
@@ -174,10 +212,13 @@ configuration in `signoff/`, prints each bench's run times with their sum in cor
 - `layout/`: `column.tcl` (the drawn column), `plot.py` (its picture), `rules.py` (LU.b and the wide-metal spacing).
 - `benches/`: plain ngspice decks, one a figure group of the lock; `benches/stim/*.inc` are typed out by
   `benches/gen_stimulus.py`; `benches/measure.py` turns each deck's raw lines into its figures.
+- `model/`: the real-number model (`linebuffer.sv`), its testbenches (`tb_linebuffer.sv`, `replay_tb.sv`), the
+  characterisation (`characterise.py`, `decks/`), the model bench (`bench.py`) and the long records (`records.py`).
 - `signoff/`: `linebuffer.toml` (the macro's configuration) and `column.toml` (the drawn column's), the locked
   `linebuffer.limits.toml` and `corners.toml` (copies, unchanged), `extra/` (configurations of the runs outside
   CI), and `pending`.
+- `doc/datasheet.md`: the datasheet, with `doc/plots/` (the scripts of its plots) and the plots themselves.
 - `doc/design_review.rst`: the review findings and how each is shown mended; `doc/design_notes.md`: each design
   failure met, with its cause and fix; `doc/runs/`: the records of the runs outside CI.
-- `tests/`: tests of the project's own measurement scripts; `tests/cases/` holds their inputs; `tests/faults/`
+- `tests/`: tests of the project's own measurement scripts, the characterisation, the model and the plots; `tests/cases/` holds their inputs; `tests/faults/`
   the planted faults (each a patch that signoff applies to a copy).

@@ -435,3 +435,41 @@ Fix: times with 12 digits and energies with 10 (1 ps over a run of milliseconds)
 Shown by: the same records.py run: worst and best access 1.631 ns at tt and 2.667 ns at ss_cold on every switch
       read of the checkerboard; pytest tests/test_model.py tests/test_records.py.
 ```
+
+```
+2026-12-25  the model's block decks printed a node's whole waveform in place of the supply's value
+Seen: model/characterise.py's first runs of model/decks/column.sp and periphery.sp at tt (by hand, with the corner
+      header of a signoff sim run): the '@vdd' raw line held 3,900 numbers and characterise.py stopped on it.
+Cause: the decks save v(vdd) for the energy integrals, and in the control block '$&vdd' names that vector, not
+      the deck's parameter vdd (which benches/mismatch.sp can use because it saves no v(vdd)).
+Fix: the decks print the supply from '.csparam vsup={vdd}'.
+Shown by: the same two runs: '@vdd 1.2' in both logs, and the parameters at tt (t_clk_rwl 0.4027 ns, RWL to Q
+      0.4486 ns rising and 1.2281 ns falling).
+```
+
+```
+2026-12-25  the agreement row can't see a slip in a block that the characterisation runs too (design review R14)
+Seen: the model bench at ss_cold with the read wordline driver's PMOS at L 2.5 um in place of 0.25 um (the patch
+      tests/faults/rwl_driver_long.patch, on a copy): t_clk_rwl 2.364 ns against 0.613 ns, the model's clock to Q
+      5.403 ns against 2.667 ns, and access_error_pct 3.77% against 0.85%: the model followed the transistors.
+Cause: the decoder is in the block decks (model/decks/periphery.sp, and onecol.inc's line drivers), so the
+      parameters carry the slip.
+Fix: the project's own row model_read_access (the model's clock to Q at ss_cold, at most 3.5 ns, the
+      specification's read-access limit) guards it, and the slip is that row's planted fault.
+Shown by: the faults check of signoff/linebuffer.toml (README, the run that signs this off).
+
+```
+2026-12-25  the model's column deck stopped at sf_hot once the column had its own supply branch
+Seen: .ci/run on a clean clone of commit a6d964f (run G): the model bench at sf_hot exited 1: model/decks/column.sp
+      stopped 3 ns into cycle 6 (the switch read where Q rises), 'timestep too small', trouble with node vs (the
+      bench supply between rsupply and lsupply); the other four corners ran. The same deck by hand: stopped at the
+      same instant with KLU; ran through with the column back on VDD (no ammeter), with 1 fF on VDDC, or with
+      Sparse; a 50 ps breakpoint grid or gear stopped it earlier.
+Cause: the 0 V source that measures the column's current (VDD to VDDC) under KLU's ordering: a numerical stop,
+      not the circuit's, since the same read runs in every other deck (mismatch at sf_hot, run F).
+Fix: the column deck alone solves with Sparse (.option sparse); the ammeter stays, and nothing is added to the
+      circuit. The ammeter is also placed in the netlist before the control block.
+Shown by: the column deck with Sparse at all five corners (by hand, on run G's headers and cells): it ran through
+      at each; t_rwl_q_fall within 2% of KLU's at the four corners that had run (0.8576 against 0.8753 ns at
+      ff_hot, the largest). The next whole run in .ci/run (README).
+```
