@@ -121,24 +121,36 @@ def read_params(path):
     return p
 
 
-def run_model(workdir, params, seq, cycle):
-    """The model on the sequence in Icarus; returns the log's text."""
-    workdir = Path(workdir)
-    seq_path, vvp, log = workdir / f"{SEQ}.seq", workdir / "replay.vvp", workdir / "model.log"
-    seq_path.write_text(seq_file_text(seq))
+def build_replay(workdir):
+    """The model under model/replay_tb.sv, compiled by Icarus into workdir; returns the vvp file."""
+    vvp = Path(workdir) / "replay.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/linebuffer.sv"),
                             str(ROOT / "model/replay_tb.sv")], capture_output=True, text=True)
     if build.returncode != 0:
-        raise ch.CharError(f"iverilog failed: {build.stderr.strip()}")
+        raise ch.CharError(f"iverilog failed: {(build.stdout + build.stderr).strip()}")
+    return vvp
+
+
+def replay(vvp, params, seq_path, cycle, log):
+    """One replay of a sequence file with the benches' cycle; writes and returns the log's text."""
     args = ["vvp", "-n", str(vvp), f"+params={params}", f"+seq={seq_path}"]
     args += [f"+{k}_ns={cycle[k] * 1e9:.6g}" for k in ("t0", "tper", "thi", "th")]
     with open(log, "w") as f:
-        proc = subprocess.run(args, stdout=f, stderr=subprocess.STDOUT, cwd=workdir)
-    text = log.read_text()
+        proc = subprocess.run(args, stdout=f, stderr=subprocess.STDOUT, cwd=Path(log).parent)
+    text = Path(log).read_text()
     # an older vvp may exit 0 after $fatal: the closing record must be there too
     if proc.returncode != 0 or "@violations" not in text:
-        raise ch.CharError(f"the model's run failed (exit {proc.returncode}; model.log)")
+        tail = "\n".join(text.strip().splitlines()[-3:])
+        raise ch.CharError(f"the model's run on {Path(seq_path).name} failed (exit {proc.returncode}): {tail}")
     return text
+
+
+def run_model(workdir, params, seq, cycle):
+    """The model on the sequence in Icarus; returns the log's text."""
+    workdir = Path(workdir)
+    seq_path = workdir / f"{SEQ}.seq"
+    seq_path.write_text(seq_file_text(seq))
+    return replay(build_replay(workdir), params, seq_path, cycle, workdir / "model.log")
 
 
 def main(argv):

@@ -37,6 +37,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import characterise as ch  # noqa: E402
+import bench  # noqa: E402
 from bench import read_params  # noqa: E402
 from measure import MeasureError, one, parse, table  # noqa: E402
 
@@ -313,24 +314,11 @@ ASSUMPTIONS_64 = [
 # ---- the model runs ----------------------------------------------------------------------------------------------
 
 def build_model(workdir):
-    vvp = Path(workdir) / "replay.vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/linebuffer.sv"),
-                        str(ROOT / "model/replay_tb.sv")], capture_output=True, text=True)
-    if r.returncode != 0:
-        raise RecordError(f"iverilog failed: {(r.stdout + r.stderr).strip()}")
-    return vvp
+    return bench.build_replay(workdir)
 
 
 def replay(vvp, params, seq_path, cycle):
-    args = ["vvp", "-n", str(vvp), f"+params={params}", f"+seq={seq_path}"]
-    args += [f"+{k}_ns={cycle[k] * 1e9:.6g}" for k in ("t0", "tper", "thi", "th")]
-    r = subprocess.run(args, capture_output=True, text=True, timeout=600)
-    text = r.stdout + r.stderr
-    # an older vvp may exit 0 after $fatal: the closing record must be there too
-    if r.returncode != 0 or "@violations" not in text:
-        tail = "\n".join(text.strip().splitlines()[-3:])
-        raise RecordError(f"the model's run on {Path(seq_path).name} failed (exit {r.returncode}): {tail}")
-    return parse(text)
+    return parse(bench.replay(vvp, params, seq_path, cycle, Path(seq_path).with_suffix(".log")))
 
 
 def corner_dirs(params_dir):
@@ -469,7 +457,7 @@ def main(argv):
         with tempfile.TemporaryDirectory(prefix="records_") as work:
             text = record(argv[1], argv[2], argv, work)
         Path(argv[3]).write_text(text)
-    except (RecordError, MeasureError, ch.CharError, OSError, subprocess.TimeoutExpired) as err:
+    except (RecordError, MeasureError, ch.CharError, OSError) as err:
         print(f"records: {err}", file=sys.stderr)
         return 1
     print(text, end="")
