@@ -4,10 +4,11 @@ Design review of solidread-linebuffer
 The plan was reviewed twice before the circuits were built and once more after the first cut. The first review
 raised eight findings (R1 to R8); a second review of the plan added the cases S1 onwards; the review of the first
 cut added R9 to R15. For each, this table names the test or run that shows it mended, with its figure and the run
-that made it, or what is still open. Unless a row says otherwise the figures come from run F of README.md
-(``.ci/run`` on a clean clone of commit 0c30f0c, which runs ``signoff run`` on ``signoff/linebuffer.toml`` and
+that made it, or what is still open. Unless a row says otherwise the figures come from run H of README.md
+(``.ci/run`` on a clean clone of commit 47862d0, which runs ``signoff run`` on ``signoff/linebuffer.toml`` and
 ``signoff/column.toml``), where every bench simulates the drawn column's extraction with the replica and the
-periphery as schematics. Rows still open are in ``signoff/pending``.
+periphery as schematics; run F (commit 0c30f0c), which the rows written before the model name, gave the same
+transistor figures. Rows still open are in ``signoff/pending``. The minor notes of the review follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -137,8 +138,9 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
        at one corner.
      - The model bench at ss_cold on a copy with the patch applied, before run G (``signoff sim ... model --corner
        ss_cold``, the bench as linebuffer.toml configures it): the model's clock to Q 5.403 ns against 2.667 ns without it;
-       ``access_error_pct`` 3.77% against 0.85%, so the agreement alone would not have caught it. Caught in run G
-       (the faults check of ``signoff/linebuffer.toml``): see README.md.
+       ``access_error_pct`` 3.77% against 0.85%, so the agreement alone would not have caught it. Caught in run H
+       (the faults check of ``signoff/linebuffer.toml``, 2 of 2 faults); without it ``model_read_access`` is
+       2.654 ns and ``model_agreement`` at most 1.905% (ff_hot) over the five corners.
    * - R15
      - A layout fault that nothing sees.
      - tests/faults/column_no_ties.patch draws the unit cell without its substrate and n-well ties; the kit's DRC
@@ -146,3 +148,51 @@ periphery as schematics. Rows still open are in ``signoff/pending``.
        column too.
      - Caught in run F (the faults check of ``signoff/column.toml``, which ends SIGNOFF PASS); rules.py on the drawn
        column: LU.b farthest point 1.985 um (limit 20 um); no wide metal line to measure.
+
+Minor notes
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - note (in short)
+     - done by, and the run or test that shows it
+     - figure, or what is open
+   * - M1
+     - Once the column is extracted, the top's estimated wordline and RDL loads must drop to what lies outside the
+       columns.
+     - ``cells/gen_linebuffer.py`` lumps only the replica's segment of each read line (the drawn column's
+       extracted 1.94 fF and 3.76 fF) and the strobes' wires; ``benches/onecol.inc`` and
+       ``model/decks/periphery.sp`` type in the other columns' segments.
+     - Run H: every bench on the extracted column. A top that kept every column's segment slowed ``access`` by
+       3.3% at tt (1.671 against 1.618 ns; a copy, before run H).
+   * - M2
+     - The model's energy differs by switch direction (only a Q rise charges the Q load) and by toggled write
+       bitlines.
+     - ``e_switch_rise`` and ``e_switch_fall`` are characterised apart (the column deck's branch energy in the
+       two switch reads, less a hold read's); ``e_write_bit`` from a write whose bitlines toggle less one whose
+       don't; the model keeps each column's last written D. tests/test_model.py and the replay's known answer.
+     - Run H at tt: 0.0916 pJ a rising bit, 0.0680 pJ a falling one, 0.0452 pJ a toggled write pair.
+   * - M3
+     - Standby must not be added to whole-cycle integrals twice.
+     - The model adds p_leak only for time with the clock stopped beyond ``t_cycle`` (the whole-cycle energies
+       already hold a cycle's leakage); ``model/tb_linebuffer.sv`` checks the energy sum, idle included.
+     - ``make model-test`` in run H: PASS.
+   * - M4
+     - The model's pair state starts as "switch" after power-up: an unknown state makes a real-valued choice
+       return 0.
+     - The pair is X after power-up and an X pair is a switch; an unknown new value takes the slower of the two
+       times and the larger energy, never 0.
+     - ``make model-test`` in run H: PASS, no X on Q after the first read.
+   * - M5
+     - ``layout/rules.py`` prints plainly when a rule has nothing to measure.
+     - It prints "nothing to measure" for the wide-metal rules on a column with no wide line and no TopMetal2.
+     - Run H's log: LU.b 1.985 um; the wide-metal rules have nothing to measure.
+   * - M6
+     - Bounce growth at the cold corners stays pending with its three attempts; the decoder's three-high PMOS
+       stack (+47% at 0.96 V) was not touched.
+     - Not done: ``bounce_growth`` and ``bounce_read`` stay in ``signoff/pending``; the next attempts go to the
+       decoder's NOR3 stack and the rising line.
+     - open: 51.95% (ss_cold), 41.18% (fs_cold) against 35%; 48 bits at ss_cold.

@@ -65,7 +65,7 @@ port on metal; RBL and RBLB are mirror images. It writes `build/layout/`, never 
 
 ![the drawn column](doc/column_layout.png)
 
-Measured from the drawing (`signoff run signoff/column.toml`, run F below, and `signoff extract`): cell pitch
+Measured from the drawing (`signoff run signoff/column.toml`, runs F and H below, and `signoff extract`): cell pitch
 5.10 um by 2.59 um (the estimate was 3.0 by 2.4 um), column 5.10 um by 48.56 um on pitch, drawn extent 5.50 um by
 48.92 um, `column.area_um2` 269.06 um2; extracted wiring (capacitance only, every coupling counted as to ground)
 RBL 15.74 fF and RBLB 15.72 fF (0.2% apart), WBL 9.61 fF, WBLB 9.74 fF, a column's segment of RWL 1.94 fF, of WWL
@@ -77,7 +77,7 @@ both switch directions, at most 1.5 ns at every corner).
 The project's own script `layout/rules.py` (`make rules`, in CI) measures two kit rules on the column's GDS:
 the farthest point of an N+ area outside NWell from a substrate tie (LU.b) is 1.985 um (limit 20 um); no
 line on Metal1 is wider than 0.3 um and none on Metal2 to Metal5 wider than 0.39 um, and there is no TopMetal2,
-so the wide-metal spacing rules have nothing to measure on this column (run F's log).
+so the wide-metal spacing rules have nothing to measure on this column (the logs of runs F and H).
 
 ## The model
 
@@ -116,37 +116,51 @@ line with long idle, and the 64-row option's estimate (`doc/runs/model_records.t
 
 ## Results
 
-Run **F** is `.ci/run` on a clean clone of commit `0c30f0c`, with an empty HOME, on 2026-12-25:
-`signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN` (everything that failed is in `signoff/pending`) and
-`signoff run signoff/column.toml` ends `SIGNOFF PASS`; the simulations took 274 core-minutes in all
-(43 min 39 s of wall time for the whole `.ci/run` on 8 cores). Every bench of `linebuffer.toml` simulates the drawn column's extraction, with the replica,
-the decoder, the write drivers and the timing block as schematics ('extracted column' below; signoff's own
-`values.csv` calls such a run 'schematic', since the replica's bitcells are). The table is typed out by
-`scripts/results_table.py` from run F's `values.csv` (each cell the worst over the corner's samples; '-' where the
-specification sets no run at that corner). Not met: `bounce_growth` at ss_cold and fs_cold, `bounce_read` at ss_cold, the stretch rows `hold_energy_ratio` and `read_access_slow`; `model_agreement` is not built.
+Run **H** is `.ci/run` on a clean clone of commit `47862d0`, with an empty HOME, on 2026-12-25: it exited 0 after
+48 minutes on 8 cores; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN` (everything that failed is in
+`signoff/pending`; both planted circuit faults caught) and `signoff run signoff/column.toml` ends `SIGNOFF PASS`
+(the layout fault caught); the simulations took 306 core-minutes in all (`scripts/bench_times.py`, printed by CI).
+Every bench of `linebuffer.toml` simulates the drawn column's extraction, with the replica, the decoder, the write
+drivers and the timing block as schematics ('extracted column' below; signoff's own `values.csv` calls such a run
+'schematic', since the replica's bitcells are). The table is typed out by `scripts/results_table.py` from run H's
+`values.csv` (each cell the worst over the corner's samples; '-' where the specification sets no run at that
+corner). `model_agreement` compares the model with the whole macro's transistors (extracted column). Not met:
+`bounce_growth` at ss_cold and fs_cold, `bounce_read` at ss_cold, the stretch rows `hold_energy_ratio` and
+`read_access_slow`. Every transistor figure of run H equals run F's (commit 0c30f0c) to the digits shown: the
+circuits did not change between them; `leakage` now runs on the 9.5 ns cycle, and its figure is unchanged.
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | from | run |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | <= 0 bits | 0 | - | - | - | - | extracted column | F |
-| function | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | F |
-| read_access | <= 3.5 ns | 1.618 | 2.645 | 1.165 | 2.121 | 2.054 | extracted column | F |
-| write_time | <= 1.5 ns | 0.2011 | 0.3244 | 0.1361 | 0.2751 | 0.2456 | extracted column | F |
-| mismatch_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | F |
-| mismatch_flips | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | F |
-| mismatch_delay | <= 1.5 ns | 0.6082 | 1.032 | 0.4538 | 0.8672 | 0.7366 | extracted column | F |
-| bounce_read | <= 0 bits | 0 | 48 | 0 | 0 | 0 | extracted column | F |
-| bounce_growth | <= 35 % | 26.44 | 51.95 | 15.26 | 33.48 | 41.18 | extracted column | F |
-| read_energy | <= 3 pJ | 2.364 | - | - | - | - | extracted column | F |
-| standby_leakage | <= 1.2 uA | - | - | 1.176 | - | - | extracted column | F |
-| model_agreement | <= 10 % | not measured |  |  |  |  | - | F |
-| hold_energy_ratio | <= 0.3 (stretch) | 0.4496 | - | - | - | - | extracted column | F |
-| read_access_slow | <= 2.5 ns (stretch) | - | 2.645 | - | - | - | extracted column | F |
+| function_tt | <= 0 bits | 0 | - | - | - | - | extracted column | H |
+| function | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | H |
+| read_access | <= 3.5 ns | 1.618 | 2.645 | 1.165 | 2.121 | 2.054 | extracted column | H |
+| write_time | <= 1.5 ns | 0.2011 | 0.3244 | 0.1361 | 0.2751 | 0.2456 | extracted column | H |
+| mismatch_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | H |
+| mismatch_flips | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | H |
+| mismatch_delay | <= 1.5 ns | 0.6082 | 1.032 | 0.4538 | 0.8672 | 0.7366 | extracted column | H |
+| bounce_read | <= 0 bits | 0 | 48 | 0 | 0 | 0 | extracted column | H |
+| bounce_growth | <= 35 % | 26.44 | 51.95 | 15.26 | 33.48 | 41.18 | extracted column | H |
+| read_energy | <= 3 pJ | 2.364 | - | - | - | - | extracted column | H |
+| standby_leakage | <= 1.2 uA | - | - | 1.176 | - | - | extracted column | H |
+| model_agreement | <= 10 % | 0.8466 | 0.6157 | 1.905 | 0.8582 | 0.8518 | model against extracted column | H |
+| hold_energy_ratio | <= 0.3 (stretch) | 0.4496 | - | - | - | - | extracted column | H |
+| read_access_slow | <= 2.5 ns (stretch) | - | 2.645 | - | - | - | extracted column | H |
 
-The project's own rows, run F: `read_margin_nominal` (linebuffer.toml; RDL's fall after the rising line's
-0.9 VDD, nominal `mismatch` at fs_cold, at least 0 ns) 1.360 ns; `rwl_to_cross` (column.toml; the extracted
-column alone, at most 1.5 ns) 0.494 ns (tt), 0.821 (ss_cold), 0.375 (ff_hot), 0.707 (sf_hot), 0.599 (fs_cold).
+The project's own rows, run H: `read_margin_nominal` (linebuffer.toml; RDL's fall after the rising line's
+0.9 VDD, nominal `mismatch` at fs_cold, at least 0 ns) 1.360 ns; `model_read_access` (linebuffer.toml; the model's
+clock to Q at ss_cold, at most 3.5 ns) 2.654 ns; `rwl_to_cross` (column.toml; the extracted column alone, at most
+1.5 ns) 0.494 ns (tt), 0.821 (ss_cold), 0.375 (ff_hot), 0.707 (sf_hot), 0.599 (fs_cold).
 
-Other figures of run F, read from each bench's post log: mismatch, 50 samples at each corner at the 3.5 ns
+The model bench, run H (model against the whole macro's transistors on the `access` sequence; clock 50% to Q 50%,
+worst switch read, ns, Q rising / falling): tt 0.851 / 1.632 against 0.844 / 1.618; ss_cold 1.389 / 2.654 against
+1.381 / 2.645; ff_hot 0.626 / 1.162 against 0.614 / 1.166; sf_hot 1.121 / 2.139 against 1.116 / 2.121; fs_cold
+1.070 / 2.037 against 1.062 / 2.055. The model's switch read at tt 2.424 pJ and hold read 1.147 pJ (the `energy`
+bench on the transistors: 2.364 and 1.063 pJ); its standby at ff_hot 0.963 uA (the `leakage` bench: 1.176 uA after
+the adverse pattern; the model's idle current comes from 20 us idles of the block decks, with no data pattern). The
+planted faults in run H: `det_from_falling_line` fails `read_margin_nominal`, `rwl_driver_long_channel` fails
+`model_read_access` (the faults check passed, 2 of 2).
+
+Other figures of run H, read from each bench's post log: mismatch, 50 samples at each corner at the 3.5 ns
 low phase: read margin (RDL's fall after the rising line's 0.9 VDD) at least 0.661 ns (ff_hot), rising line at
 RDL's fall at least 97.38% of VDD, replica lines within 2.32% of their reset rails before every rise (ss_cold),
 READ's end 4.11 to 4.73 ns after the clock at ss_cold and 2.06 to 2.28 ns at ff_hot. macro: unselected write
@@ -154,9 +168,13 @@ wordlines at most 21.9 mV (ff_hot). access: pairs within 4.9 mV of the rails bef
 bounce, worst case at every corner the step down at the clock edge: ss_cold 4.016 ns against 2.643 ns unbounced,
 fs_cold 2.893 against 2.049 ns; the 48 read errors at ss_cold are the bits whose Q falls in the down-stepped
 switch reads, still above 10% of VDD at the 3.5 ns sample. energy at tt: switch read 2.364 pJ (2.161 pJ in the
-high phase, 0.203 pJ in the low phase), hold read 1.063 pJ. leakage at ff_hot: 1.176 uA after the adverse pattern, 1.116 uA after the checkerboard, idle pairs within 2.54 and 1.70 mV of the rails. write: 0.136 ns (ff_hot) to 0.324 ns
-(ss_cold). The crossings outside CI (doc/runs/crossings.txt, commit 0c30f0c): every row met at ss at -40 C and
-1.32 V, ss at 85 C and 1.08 V, ff at 85 C and 1.08 V, and with the passives' corners swapped.
+high phase, 0.203 pJ in the low phase), hold read 1.063 pJ. leakage at ff_hot: 1.176 uA after the adverse
+pattern, 1.116 uA after the checkerboard, idle pairs within 2.54 and 1.70 mV of the rails. write: 0.136 ns
+(ff_hot) to 0.324 ns (ss_cold). The crossings outside CI (doc/runs/crossings.txt, commit 0c30f0c): every row met at
+ss at -40 C and 1.32 V, ss at 85 C and 1.08 V, ff at 85 C and 1.08 V, and with the passives' corners swapped. The
+model's long records (doc/runs/model_records.txt, `make model-records` on run H's parameters): every address pair
+and data pattern read right in the model, and the worst read at each corner equals the model bench's clock to Q
+(the model has no term for the address).
 
 ## Benches
 
