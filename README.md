@@ -127,7 +127,10 @@ drivers and the timing block as schematics ('extracted column' below; signoff's 
 corner). `model_agreement` compares the model with the whole macro's transistors (extracted column). Not met:
 `bounce_growth` at ss_cold and fs_cold, `bounce_read` at ss_cold, the stretch rows `hold_energy_ratio` and
 `read_access_slow`. Every transistor figure of run H equals run F's (commit 0c30f0c) to the digits shown: the
-circuits did not change between them; `leakage` now runs on the 9.5 ns cycle, and its figure is unchanged.
+circuits did not change between them; `leakage` now runs on the 9.5 ns cycle, and its figure is unchanged. Run
+**I**, `.ci/run` on a clean clone of commit `7b39aaf` (after one refactor of the model bench's replay, and the
+documents), exited 0 after 43 minutes with the same verdicts and every figure of `values.csv` and of the model bench
+equal to run H's; its simulations took 270 core-minutes, with the same time points as run H's 306.
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | from | run |
 |---|---|---|---|---|---|---|---|---|
