@@ -90,7 +90,7 @@ clean:
 SIM_JOBS ?= 2
 RUNHDR = echo "\# run $$(date -u '+%Y-%m-%d %H:%M UTC') on commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches signoff 2>/dev/null || echo ', with uncommitted changes in cells, benches or signoff'); the column extracted where signoff/linebuffer.toml gives it a layout, the cells that signoff names below from their schematics"
 POSTLOGS = for f in $(1)/spec/*/*/post.log; do echo "== $$f" | sed 's|$(1)/spec/||'; cat $$f; done
-.PHONY: longhigh lowtime crossings
+.PHONY: longhigh lowtime crossings qload
 
 # R4: one READ pulse in a 50 us high phase at ff_hot (benches/longhigh.sp)
 longhigh: cells top
@@ -141,3 +141,14 @@ model-records:
 	  if [ $$s != 0 ]; then { echo "# make model-records: $(PYTHON) model/records.py $(PARAMS_DIR) '$(PARAMS_RUN)'"; \
 	    echo "# run $$(date -u '+%Y-%m-%d %H:%M UTC') on commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown): exit status $$s"; \
 	    cat build/model-records/error.txt; } > doc/runs/model_records.txt; exit 1; fi
+
+# the load on Q: clock to Q of the access pattern with each Q on a kit flip-flop's D pin and 10 fF (access_ff) and on
+# the capacitance that stands in for it in every bench (access), at tt and ss_cold; fails over 1% apart
+qload: cells top layout
+	@mkdir -p doc/runs
+	@{ echo "# make qload: signoff sim signoff/extra/qload.toml access access_ff --corner tt,ss_cold"; $(RUNHDR); \
+	  signoff sim signoff/extra/qload.toml access access_ff --corner tt,ss_cold -j $(SIM_JOBS) --out build/qload 2>&1; \
+	  echo "exit status $$?"; $(call POSTLOGS,build/qload); \
+	  $(PYTHON) scripts/compare_figure.py clk_to_q_ns 1 build/qload:access_ff build/qload:access tt ss_cold; \
+	  echo "compare exit status $$?"; } > doc/runs/qload.txt; cat doc/runs/qload.txt
+	@grep -q '^exit status 0$$' doc/runs/qload.txt && grep -q '^compare exit status 0$$' doc/runs/qload.txt

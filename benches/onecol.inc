@@ -21,8 +21,8 @@ Xd 0 0 READB RDL VDD 0 decoder_dline
 Xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWL14 WWL15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL14 RWL15 WBL WBLB RDL Q VDD 0 column
 Xrep 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL14 RWL15 RDL RSTR DET VDD 0 replica
 Xwd D0 WRITE WBL WBLB VDD 0 wdriver
-Xff ffq 0 Q VLOGIC VLOGIC 0 sg13g2_dfrbpq_1
-Cq Q 0 10f
+* Q: the kit flip-flop's D pin (1.83 fF, as in benches/dut.inc) and 10 fF of wire
+Cq Q 0 11.83f
 * the other 15 columns on the accessed lines: read ports 30 x 0.60 um, access devices 30 x 0.40 um,
 * ccpc enables 15 x (INV_R 0.60/0.30 um and keeper gate 0.15/2.0 um)
 XLr14 0 RWL14 0 0 sg13_lv_nmos w=18u l=0.13u ng=1 m=1
