@@ -85,18 +85,24 @@ BOUNCE_CASES = [(pos, pol) for pos in (1, 2, 3) for pol in (-1, 1)]   # step at 
 
 
 def seq_bounce():
-    """The access pattern on rows 15 and 14 (write both, read 15 twice), then two switch reads for each bounce case:
-    14 (the bits where row 15 holds 1 fall) and 15 (they rise back). Each read leaves the pairs at full rails, held
-    by the keepers, so a switch read needs no hold read before it. Case c (from 1) switches in cycles 3 + 2c and
-    4 + 2c; case 1's two cycles, 5 and 6, are the unbounced run's measured switches."""
-    seq = [("N", 0, 0), ("W", 15, checkerboard(15)), ("W", 14, checkerboard(14)), ("R", 15, 0), ("R", 15, 0)]
+    """The access pattern on rows 15 and 14, which hold opposite words (R5): write both, read 15, 15 (the hold read
+    leaves every pair at full rails), 14 (a switch: the bits where row 15 holds 1 fall), 14 (hold), 15 (a switch:
+    they rise back); then two switch reads for each bounce case, 14 and 15. The unbounced run ends after the access
+    pattern (BOUNCE_ACCESS_SWITCHES are its measured switches, read_access's figure); case c (from 1) switches in
+    cycles 6 + 2c and 7 + 2c, each read leaving the pairs at full rails, held by the keepers."""
+    seq = [("N", 0, 0), ("W", 15, checkerboard(15)), ("W", 14, checkerboard(14)),
+           ("R", 15, 0), ("R", 15, 0), ("R", 14, 0), ("R", 14, 0), ("R", 15, 0)]
     for _ in BOUNCE_CASES:
         seq += [("R", 14, 0), ("R", 15, 0)]
     return seq
 
 
+BOUNCE_ACCESS_SWITCHES = (5, 7)   # the unbounced access pattern's switches: Q falls in 5, rises in 7
+BOUNCE_UNBOUNCED_CYCLES = 8       # the unbounced run's length, in cycles
+
+
 def bounce_switch_cycles(case):
-    return (3 + 2 * case, 4 + 2 * case)
+    return (6 + 2 * case, 7 + 2 * case)
 
 
 RAMP_START_NS, RAMP_NS = 0.2, 3.0

@@ -185,27 +185,35 @@ def bench_access(raw, out, name="access"):
     clk = table(raw, "clk", 1)
     cross = table(raw, "qx", 2)
     worst, per = switch_times(seq, clk, cross, ACCESS_SWITCHES, out=out)
-    pairs = table(raw, "pair", 2)   # (k, column) -> (rbl, rblb) at the clock's rise
-    dist = []
-    for k in ACCESS_SWITCHES:
-        for c in range(BITS):
-            if (k, c) not in pairs:
-                raise MeasureError(f"no pair record of column {c} before cycle {k}")
-            dist.append(rail_distance(pairs[(k, c)], vdd))
-    figs = {"clk_to_q_ns": worst * 1e9, "pair_from_rails_mv": max(dist) * 1e3}
+    figs = {"clk_to_q_ns": worst * 1e9,
+            "pair_from_rails_mv": pair_distance_mv(table(raw, "pair", 2), ACCESS_SWITCHES, vdd)}
     for k in ACCESS_SWITCHES:
         figs[f"clk_to_q_c{k}_ns"] = per[k] * 1e9
     return figs
 
 
+def pair_distance_mv(pairs, cycles, vdd):
+    """The worst distance from the rails, in mV, of every column's read bitline pair at the clock edges of `cycles`
+    (R5: a measured switch must start from full rails). pairs: {(k, column): (rbl, rblb)}."""
+    dist = []
+    for k in cycles:
+        for c in range(BITS):
+            if (k, c) not in pairs:
+                raise MeasureError(f"no pair record of column {c} before cycle {k}")
+            dist.append(rail_distance(pairs[(k, c)], vdd))
+    return max(dist) * 1e3
+
+
 def bench_bounce(raw, out):
-    """The unbounced run (prefix 'u', the bounce sequence up to cycle 7: its switches in cycles 5 and 6 are the
-    access pattern's) and the bounced run (prefix 'b'), where case c steps the supply in its two switch reads."""
+    """The unbounced run (prefix 'u': the access pattern, whose switches in BOUNCE_ACCESS_SWITCHES give read_access's
+    clk_to_q_ns, each after a hold read) and the bounced run (prefix 'b'), where case c steps the supply in its two
+    switch reads; growth is each case's worst switch over the unbounced worst."""
     seq = stim.SEQUENCES["bounce"]()
     vdd = one(raw, "vdd")
-    base, _ = switch_times(seq, table(raw, "uclk", 1), table(raw, "uqx", 2), stim.bounce_switch_cycles(1))
+    base, per = switch_times(seq, table(raw, "uclk", 1), table(raw, "uqx", 2), stim.BOUNCE_ACCESS_SWITCHES)
+    pairs = pair_distance_mv(table(raw, "upair", 2), stim.BOUNCE_ACCESS_SWITCHES, vdd)
     clk, cross = table(raw, "bclk", 1), table(raw, "bqx", 2)
-    worst_growth = None
+    worst_growth, worst_bounced = None, None
     for case, (pos, pol) in enumerate(stim.BOUNCE_CASES, 1):
         t, _ = switch_times(seq, clk, cross, stim.bounce_switch_cycles(case), out=out)
         growth = (t - base) / base * 100.0
@@ -213,9 +221,14 @@ def bench_bounce(raw, out):
         out.append(f"bounce case {case} ({where}, {'down' if pol < 0 else 'up'}): clock to Q {t * 1e9:.3f} ns,"
                    f" growth {growth:.1f}%")
         if worst_growth is None or growth > worst_growth:
-            worst_growth = growth
+            worst_growth, worst_bounced = growth, t
     errors = count_bit_errors(seq, table(raw, "bq", 2), vdd, out=out, rails=table(raw, "bv", 1))
-    return {"read_errors": errors, "growth_pct": worst_growth, "unbounced_ns": base * 1e9}
+    figs = {"clk_to_q_ns": base * 1e9}
+    for k in stim.BOUNCE_ACCESS_SWITCHES:
+        figs[f"clk_to_q_c{k}_ns"] = per[k] * 1e9
+    figs.update({"pair_from_rails_mv": pairs, "read_errors": errors, "growth_pct": worst_growth,
+                 "bounced_clk_to_q_ns": worst_bounced * 1e9})
+    return figs
 
 
 def bench_energy(raw, out):

@@ -285,37 +285,73 @@ def test_mismatch_counts_each_kind_of_error():
     assert figs["rwl_to_cross_ns"] >= 1000
 
 
-def test_bounce_growth_known_answer():
+def bounce_log(slow=None, unbounced=(1.0e-9, 0.9e-9), pair_low=0.001):
+    """Clock edges every 10 ns; the unbounced switches (cycles 5 and 7) take `unbounced` on bit 2 and 0.5 ns on the
+    rest, with every pair `pair_low` V from its rails; case c's two switches take slow.get(c, 1.05 ns) on bit 2."""
+    slow = {3: 1.3e-9, 4: 1.1e-9} if slow is None else slow
     seq = stim.SEQUENCES["bounce"]()
     reads = m.expected_reads(seq)
     lines = [f"@vdd {VDD}"]
-    for k in (5, 6):                                       # unbounced: 1.0 ns worst, bit 2
+    for k, t in zip(stim.BOUNCE_ACCESS_SWITCHES, unbounced):
         base = 4e-9 + k * 10e-9
         lines.append(f"@uclk {k} {base}")
-        lines += [f"@uqx {k} {b} {base + (1.0e-9 if b == 2 else 0.5e-9)}" for b in range(16)]
-    slow = {3: 1.3e-9, 4: 1.1e-9}                          # cases 3 and 4 are the slow ones, in both orders
+        lines += [f"@uqx {k} {b} {base + (t if b == 2 else 0.5e-9)}" for b in range(16)]
+        lines += [f"@upair {k} {b} {VDD - pair_low} {pair_low / 2}" for b in range(16)]
     for k in range(3, len(seq)):
         base = 4e-9 + k * 10e-9
-        case = (k - 3) // 2 if k >= 5 else 0
+        case = (k - 6) // 2 if k >= 8 else 0
         t = slow.get(case, 1.05e-9)
         rail = VDD + 0.12 if k % 4 == 3 else VDD          # some samples under a step up: Q follows VDD
         lines.append(f"@bclk {k} {base}")
         lines.append(f"@bv {k} {rail}")
         for b in range(16):
-            if k >= 5:
+            if k >= 8:
                 lines.append(f"@bqx {k} {b} {base + (t if b == 2 else 0.5e-9)}")
             lines.append(f"@bq {k} {b} {rail * m.bit(reads[k][1], b)}")
-    text = "\n".join(lines)
+    return "\n".join(lines), lines
+
+
+def test_bounce_sequence_is_the_access_pattern_then_the_cases():
+    seq = stim.SEQUENCES["bounce"]()
+    reads = m.expected_reads(seq)
+    assert [(op, row) for op, row, _ in seq[3:8]] == [("R", 15), ("R", 15), ("R", 14), ("R", 14), ("R", 15)]
+    for k in stim.BOUNCE_ACCESS_SWITCHES:                  # each switch follows a hold read of the other row
+        assert seq[k - 1][1] == seq[k - 2][1] != seq[k][1]
+    assert [stim.bounce_switch_cycles(c) for c in (1, 6)] == [(8, 9), (18, 19)]
+    assert len(seq) == 20 and all(reads[k][1] != reads[k][2] for k in range(8, 20))
+
+
+def test_bounce_growth_known_answer():
+    text, lines = bounce_log()
     figs, notes = run("bounce", text)
     assert figs["growth_pct"] == pytest.approx(30.0)
+    assert figs["bounced_clk_to_q_ns"] == pytest.approx(1.3)
+    assert figs["clk_to_q_ns"] == pytest.approx(1.0)
+    assert figs["clk_to_q_c5_ns"] == pytest.approx(1.0) and figs["clk_to_q_c7_ns"] == pytest.approx(0.9)
+    assert figs["pair_from_rails_mv"] == pytest.approx(1.0)
     assert figs["read_errors"] == 0
     # the same samples judged against the nominal rail would be wrong: the supply record matters
     figs, _ = run("bounce", text.replace(f"@bv 7 {VDD + 0.12}", "@bv 7 1.0"))
     assert figs["read_errors"] > 0
     with pytest.raises(m.MeasureError):
         run("bounce", "\n".join(x for x in lines if not x.startswith("@bv 9 ")))
-    assert figs["unbounced_ns"] == pytest.approx(1.0)
     assert sum("bounce case" in n for n in notes) == 6
+
+
+def test_bounce_worst_of_both_orders():
+    # the slower unbounced switch in either cycle, the slower case in either order
+    assert run("bounce", bounce_log(unbounced=(0.9e-9, 1.0e-9))[0])[0]["clk_to_q_ns"] == pytest.approx(1.0)
+    figs, _ = run("bounce", bounce_log(slow={3: 1.1e-9, 4: 1.3e-9})[0])
+    assert figs["growth_pct"] == pytest.approx(30.0) and figs["bounced_clk_to_q_ns"] == pytest.approx(1.3)
+    assert run("bounce", bounce_log(pair_low=0.004)[0])[0]["pair_from_rails_mv"] == pytest.approx(4.0)
+
+
+def test_bounce_missing_pair_or_unbounced_edge_fails():
+    text, lines = bounce_log()
+    with pytest.raises(m.MeasureError):
+        run("bounce", "\n".join(x for x in lines if not x.startswith("@upair 7 3 ")))
+    with pytest.raises(m.MeasureError):
+        run("bounce", "\n".join(x for x in lines if not x.startswith("@uclk 5 ")))
 
 
 def test_command_line_missing_and_garbled_files_fail():
