@@ -90,7 +90,7 @@ clean:
 SIM_JOBS ?= 2
 RUNHDR = echo "\# run $$(date -u '+%Y-%m-%d %H:%M UTC') on commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches signoff 2>/dev/null || echo ', with uncommitted changes in cells, benches or signoff'); the column extracted where signoff/linebuffer.toml gives it a layout, the cells that signoff names below from their schematics"
 POSTLOGS = for f in $(1)/spec/*/*/post.log; do echo "== $$f" | sed 's|$(1)/spec/||'; cat $$f; done
-.PHONY: longhigh lowtime crossings qload
+.PHONY: longhigh lowtime crossings qload segments
 
 # R4: one READ pulse in a 50 us high phase at ff_hot (benches/longhigh.sp)
 longhigh: cells top
@@ -149,6 +149,24 @@ qload: cells top layout
 	@{ echo "# make qload: signoff sim signoff/extra/qload.toml access access_ff --corner tt,ss_cold"; $(RUNHDR); \
 	  signoff sim signoff/extra/qload.toml access access_ff --corner tt,ss_cold -j $(SIM_JOBS) --out build/qload 2>&1; \
 	  echo "exit status $$?"; $(call POSTLOGS,build/qload); \
-	  $(PYTHON) scripts/compare_figure.py clk_to_q_ns 1 build/qload:access_ff build/qload:access tt ss_cold; \
-	  echo "compare exit status $$?"; } > doc/runs/qload.txt; cat doc/runs/qload.txt
-	@grep -q '^exit status 0$$' doc/runs/qload.txt && grep -q '^compare exit status 0$$' doc/runs/qload.txt
+	  for c in tt ss_cold; do $(PYTHON) scripts/compare_figure.py clk_to_q_ns 1 build/qload:access_ff:$$c \
+	    build/qload:access:$$c; echo "compare exit status $$?"; done; } > doc/runs/qload.txt; cat doc/runs/qload.txt
+	@grep -q '^exit status 0$$' doc/runs/qload.txt && ! grep -q '^compare exit status [^0]' doc/runs/qload.txt
+
+# where the read's time goes: the segments bench (one loaded column, static supply, no mismatch) at ss_cold (1.08 V)
+# and on a static 0.96 V (x_ss_cold_096), each switch direction cut into segments, with the table of both, and RBL's
+# load by part (benches/rblload.py) on the extracted column at ss_cold
+SEGMENTS := clk_to_read read_to_rwl read_to_rdl rwl_to_cross cross_to_q clk_to_q
+segments: cells top layout
+	@mkdir -p doc/runs
+	@{ echo "# make segments: signoff sim signoff/extra/segments.toml segments --corner ss_cold,x_ss_cold_096;" \
+	    "signoff sim signoff/extra/segments.toml rblload --corner ss_cold"; $(RUNHDR); \
+	  signoff sim signoff/extra/segments.toml segments --corner ss_cold,x_ss_cold_096 -j $(SIM_JOBS) \
+	    --out build/segments 2>&1; echo "exit status $$?"; \
+	  signoff sim signoff/extra/segments.toml rblload --corner ss_cold --out build/rblload 2>&1; echo "exit status $$?"; \
+	  $(call POSTLOGS,build/segments); $(call POSTLOGS,build/rblload); \
+	  echo "== the segment table, ps: 1.08 V against 0.96 V (ss, -40 C)"; \
+	  $(PYTHON) scripts/compare_figure.py $$(for d in qfall qrise; do for n in $(SEGMENTS); do printf '%s_%s_ps,' $$n $$d; \
+	    done; done | sed 's/,$$//') - build/segments:segments:ss_cold build/segments:segments:x_ss_cold_096; \
+	  echo "compare exit status $$?"; } > doc/runs/segments.txt; cat doc/runs/segments.txt
+	@! grep -q '^exit status [^0]' doc/runs/segments.txt && grep -q '^compare exit status 0$$' doc/runs/segments.txt

@@ -297,6 +297,39 @@ def bench_leakage(raw, out):
     return {"standby_ua": worst_i[1] * 1e6, "idle_pair_from_rails_mv": worst_d * 1e3, **figs}
 
 
+SEGMENT_NAMES = ("clk_to_read", "read_to_rwl", "read_to_rdl", "rwl_to_cross", "cross_to_q", "clk_to_q")
+SEGMENT_SWITCHES = {4: "qfall", 5: "qrise"}   # the segments bench (mismatch sequence): R14 makes Q fall, R15 rise
+
+
+def segments(tclk, tread, trwl, trdl, tcross, tq):
+    """The read cut into segments, in ps, from one switch's edges: the clock's 50% rise, the strobe's 50% edge, RWL's
+    and RDL's 50% rises, the pair's crossing and Q's 50% crossing. cross_to_q may be negative: where Q follows the
+    falling, stack-driven line (Q rises as RBLB falls), its output inverter trips before the slow rising line meets
+    the falling one. An edge that never came (negative), or any other segment out of order (an edge before the one
+    it is measured from), fails."""
+    edges = (("clock", tclk), ("READ", tread), ("RWL", trwl), ("RDL", trdl), ("crossing", tcross), ("Q", tq))
+    for name, t in edges:
+        if t < 0:
+            raise MeasureError(f"no {name} edge")
+    spans = (tread - tclk, trwl - tread, trdl - tread, tcross - trwl, tq - tcross, tq - tclk)
+    for name, d in zip(SEGMENT_NAMES, spans):
+        if d < 0 and name != "cross_to_q":
+            raise MeasureError(f"{name} is negative: an edge came before the one it is measured from")
+    return {name: d * 1e12 for name, d in zip(SEGMENT_NAMES, spans)}
+
+
+def bench_segments(raw, out):
+    """Each switch of the segments bench cut into segments (ps), named by Q's direction."""
+    seg = table(raw, "seg", 1)
+    figs = {}
+    for k, tag in SEGMENT_SWITCHES.items():
+        if k not in seg or len(seg[k]) != 6:
+            raise MeasureError(f"no @seg record of six edges for cycle {k}")
+        for name, v in segments(*seg[k]).items():
+            figs[f"{name}_{tag}_ps"] = v
+    return figs
+
+
 MISMATCH_SWITCHES = (4, 5)   # mismatch sequence: R15 sets the pair, R14 switches (Q falls), R15 switches back
 
 
@@ -536,7 +569,8 @@ def bench_colread(raw, out):
 
 BENCHES = {"write": bench_write, "macro": bench_macro, "access": bench_access, "bounce": bench_bounce, "energy": bench_energy,
            "leakage": bench_leakage, "mismatch": bench_mismatch, "longhigh": bench_longhigh,
-           "lowtime": bench_lowtime, "colread": bench_colread}
+           "lowtime": bench_lowtime, "colread": bench_colread,
+           "segments": bench_segments}
 
 
 def main(argv):

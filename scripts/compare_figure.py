@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Compares one figure between two signoff post logs at each corner: the comparison runs outside CI (make qload).
+"""Compares figures between two signoff post logs: the comparison runs outside CI (make qload, make segments).
 
-    python3 scripts/compare_figure.py FIGURE LIMIT_PCT REF_FOLDER:BENCH OTHER_FOLDER:BENCH CORNER [CORNER ...]
+    python3 scripts/compare_figure.py FIGURES LIMIT_PCT REF OTHER
 
-Reads FIGURE (a 'name = number' line) from FOLDER/spec/BENCH/CORNER/post.log of both runs and prints, a line per
-corner, both values and (other - ref) / ref in percent; exit 1 when any |difference| is over LIMIT_PCT, and exit 1
-when a log or the figure is missing, garbled or given twice (a comparison it can't make is never a pass).
+FIGURES is one figure name or several joined by commas; REF and OTHER are FOLDER:BENCH:CORNER, read from
+FOLDER/spec/BENCH/CORNER/post.log ('name = number' lines). Prints a line a figure: both values and
+(other - ref) / ref in percent; LIMIT_PCT '-' prints only, a number makes it exit 1 when any |difference| is over
+it. Exit 1 when a log or a figure is missing, garbled or given twice (a comparison it can't make is never a pass).
 """
 import re
 import sys
@@ -32,30 +33,41 @@ def difference_pct(ref, other):
     return (other - ref) / ref * 100.0
 
 
+def post_log(spec):
+    parts = spec.split(":")
+    if len(parts) != 3 or not all(parts):
+        raise CompareError(f"{spec!r} is not FOLDER:BENCH:CORNER")
+    folder, bench, corner = parts
+    path = Path(folder) / "spec" / bench / corner / "post.log"
+    try:
+        return f"{bench} {corner}", path.read_text()
+    except OSError as err:
+        raise CompareError(f"cannot read {path}: {err}")
+
+
 def main(argv):
-    if len(argv) < 6:
+    if len(argv) != 5:
         print(__doc__, file=sys.stderr)
         return 2
-    name, limit = argv[1], float(argv[2])
-    (ref_dir, ref_bench), (oth_dir, oth_bench) = (a.rsplit(":", 1) for a in argv[3:5])
-    worst = 0.0
+    names, limit = argv[1].split(","), argv[2]
     try:
-        for corner in argv[5:]:
-            vals = []
-            for folder, bench in ((ref_dir, ref_bench), (oth_dir, oth_bench)):
-                path = Path(folder) / "spec" / bench / corner / "post.log"
-                try:
-                    vals.append(figure(path.read_text(), name))
-                except OSError as err:
-                    raise CompareError(f"cannot read {path}: {err}")
-            d = difference_pct(*vals)
-            worst = max(worst, abs(d))
-            print(f"{corner}: {name} {ref_bench} {vals[0]:.6g}, {oth_bench} {vals[1]:.6g}, difference {d:+.3f}%")
-    except CompareError as err:
+        limit = None if limit == "-" else float(limit)
+        (ref_name, ref), (oth_name, oth) = post_log(argv[3]), post_log(argv[4])
+        rows = []
+        for name in names:
+            a, b = figure(ref, name), figure(oth, name)
+            rows.append((name, a, b, difference_pct(a, b)))
+    except (CompareError, ValueError) as err:
         print(f"compare_figure: {err}", file=sys.stderr)
         return 1
-    verdict = "within" if worst <= limit else "over"
-    print(f"largest difference {worst:.3f}%: {verdict} {limit:g}%")
+    print(f"figure | {ref_name} | {oth_name} | difference")
+    for name, a, b, d in rows:
+        print(f"{name} | {a:.6g} | {b:.6g} | {d:+.3f}%")
+    worst = max(abs(d) for *_, d in rows)
+    if limit is None:
+        print(f"largest difference {worst:.3f}%")
+        return 0
+    print(f"largest difference {worst:.3f}%: {'within' if worst <= limit else 'over'} {limit:g}%")
     return 0 if worst <= limit else 1
 
 

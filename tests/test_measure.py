@@ -530,3 +530,34 @@ def test_colread_missing_or_garbled_record_fails(tmp_path):
         run("colread", colread_log() + "\n@cross 2 1.7e-08")                # given twice
     assert m.main(["measure.py", "colread", str(tmp_path / "none.log")]) == 1
     assert m.main(["measure.py", "colread", str(CASES / "colread_tt.log")]) == 0
+
+
+def segments_log(k4=(10e-9, 10.2e-9, 10.5e-9, 10.52e-9, 11.3e-9, 12.4e-9), k5=None):
+    k5 = k5 or tuple(t + 10e-9 for t in (10e-9, 10.2e-9, 10.45e-9, 10.5e-9, 11.0e-9, 11.2e-9))
+    return "\n".join(f"@seg {k} " + " ".join(str(t) for t in ts) for k, ts in ((4, k4), (5, k5)))
+
+
+def test_segments_known_answer():
+    figs, _ = run("segments", segments_log())
+    assert figs["clk_to_read_qfall_ps"] == pytest.approx(200)
+    assert figs["read_to_rwl_qfall_ps"] == pytest.approx(300)
+    assert figs["read_to_rdl_qfall_ps"] == pytest.approx(320)
+    assert figs["rwl_to_cross_qfall_ps"] == pytest.approx(800)
+    assert figs["cross_to_q_qfall_ps"] == pytest.approx(1100)
+    assert figs["clk_to_q_qfall_ps"] == pytest.approx(2400)
+    assert figs["rwl_to_cross_qrise_ps"] == pytest.approx(550)
+    assert figs["clk_to_q_qrise_ps"] == pytest.approx(1200)
+
+
+def test_segments_missing_swapped_or_absent_edges_fail():
+    with pytest.raises(m.MeasureError):        # the crossing never came
+        run("segments", segments_log(k4=(10e-9, 10.2e-9, 10.5e-9, 10.52e-9, -1, 12.4e-9)))
+    with pytest.raises(m.MeasureError):        # RWL before READ: swapped edges
+        run("segments", segments_log(k4=(10e-9, 10.5e-9, 10.2e-9, 10.52e-9, 11.3e-9, 12.4e-9)))
+    # Q ahead of the crossing is a real figure (Q following the falling line), not an error
+    figs, _ = run("segments", segments_log(k4=(10e-9, 10.2e-9, 10.5e-9, 10.52e-9, 11.3e-9, 11.2e-9)))
+    assert figs["cross_to_q_qfall_ps"] == pytest.approx(-100)
+    with pytest.raises(m.MeasureError):        # one switch's record missing
+        run("segments", segments_log().splitlines()[0])
+    with pytest.raises(m.MeasureError):        # five edges, not six
+        run("segments", "@seg 4 1 2 3 4 5\n" + segments_log().splitlines()[1])
