@@ -30,9 +30,9 @@ def test_known_answer_and_worst_of_samples_in_both_orders():
 def test_source_is_the_extracted_column_only_where_every_run_of_the_bench_had_it(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text((CASES / "values_known.csv").read_text())
-    extracted = "* The cells of bench access\n* column, extracted by Magic\n.subckt column A B\n"
+    extracted = "* The cells of bench bounce\n* column, extracted by Magic\n.subckt column A B\n"
     schematic = "* The cells of bench macro\n.subckt column A B\n"
-    for bench, corner, text in (("access", "tt", extracted), ("access", "ss_cold", extracted),
+    for bench, corner, text in (("bounce", "tt", extracted), ("bounce", "ss_cold", extracted),
                                 ("macro", "tt", extracted), ("macro", "ss_cold", schematic)):
         (tmp_path / bench / corner).mkdir(parents=True)
         (tmp_path / bench / corner / "cells.spice").write_text(text)
