@@ -155,7 +155,8 @@ qload: cells top layout
 
 # where the read's time goes: the segments bench (one loaded column, static supply, no mismatch) at ss_cold (1.08 V)
 # and on a static 0.96 V (x_ss_cold_096), each switch direction cut into segments, with the table of both, and RBL's
-# load by part (benches/rblload.py) on the extracted column at ss_cold
+# load by part (benches/rblload.py) on the extracted column at ss_cold; SEGMENTS_RECORD names the record
+SEGMENTS_RECORD ?= doc/runs/segments.txt
 SEGMENTS := clk_to_read read_to_rwl read_to_rdl rwl_to_cross cross_to_q clk_to_q
 segments: cells top layout
 	@mkdir -p doc/runs
@@ -168,5 +169,5 @@ segments: cells top layout
 	  echo "== the segment table, ps: 1.08 V against 0.96 V (ss, -40 C)"; \
 	  $(PYTHON) scripts/compare_figure.py $$(for d in qfall qrise; do for n in $(SEGMENTS); do printf '%s_%s_ps,' $$n $$d; \
 	    done; done | sed 's/,$$//') - build/segments:segments:ss_cold build/segments:segments:x_ss_cold_096; \
-	  echo "compare exit status $$?"; } > doc/runs/segments.txt; cat doc/runs/segments.txt
-	@! grep -q '^exit status [^0]' doc/runs/segments.txt && grep -q '^compare exit status 0$$' doc/runs/segments.txt
+	  echo "compare exit status $$?"; } > $(SEGMENTS_RECORD); cat $(SEGMENTS_RECORD)
+	@! grep -q '^exit status [^0]' $(SEGMENTS_RECORD) && grep -q '^compare exit status 0$$' $(SEGMENTS_RECORD)
