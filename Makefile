@@ -165,7 +165,8 @@ segments: cells top layout
 	  signoff sim signoff/extra/segments.toml segments --corner ss_cold,x_ss_cold_096 -j $(SIM_JOBS) \
 	    --out build/segments 2>&1; echo "exit status $$?"; \
 	  signoff sim signoff/extra/segments.toml rblload --corner ss_cold --out build/rblload 2>&1; echo "exit status $$?"; \
-	  $(call POSTLOGS,build/segments); $(call POSTLOGS,build/rblload); \
+	  $(call POSTLOGS,build/segments); echo "== rblload/ss_cold/command.log"; \
+	  cat build/rblload/spec/rblload/ss_cold/command.log; \
 	  echo "== the segment table, ps: 1.08 V against 0.96 V (ss, -40 C)"; \
 	  $(PYTHON) scripts/compare_figure.py $$(for d in qfall qrise; do for n in $(SEGMENTS); do printf '%s_%s_ps,' $$n $$d; \
 	    done; done | sed 's/,$$//') - build/segments:segments:ss_cold build/segments:segments:x_ss_cold_096; \
