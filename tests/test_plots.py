@@ -42,7 +42,7 @@ def test_corners_known_points():
     assert p["corners"] == ["tt", "ss_cold"]
     # each corner keeps its own value (a swapped pair would read 2.1 at tt)
     assert p["access_ns"] == {"tt": 1.2, "ss_cold": 2.1}
-    assert p["access_source"] == "extracted column"        # every access run's cells.spice holds the extraction
+    assert p["access_source"] == "extracted column"        # every bounce run's cells.spice holds the extraction
     assert p["energy_source"] == "schematic"               # no energy runs beside it: the netlist column
     # the model's access time from its logs, its energies from csv rows
     assert p["model_access_ns"] == {"tt": 1.25, "ss_cold": 2.2}

@@ -127,7 +127,7 @@ def points(values_path):
     return {
         "corners": corners,
         "access_ns": access,
-        "access_source": source(values_path, "access", records, "read_access"),
+        "access_source": source(values_path, "bounce", records, "read_access"),
         "model_access_ns": model["access"],
         "switch_tt_pj": switch["tt"],
         "hold_tt_pj": switch["tt"] * ratio["tt"],
