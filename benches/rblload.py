@@ -7,7 +7,8 @@
 From the extracted `column` subcircuit in $SIGNOFF_NETLIST each read bitline's load is split into:
 - wiring: every extracted capacitor with a terminal on the line (each coupling counted as to ground, as the
   extraction gives it);
-- drains: the read stacks' RWL-gated devices whose drain or source is on the line;
+- drains: the read stacks' RWL-gated devices whose drain or source is on the line (stack_devices counts them; two
+  mirrored rows may share one drain diffusion, which the extraction gives as each device's share of it);
 - ccpc: the pull-up pair and the keeper's cross-coupled NMOS (every other device on the line except the inverter);
 - inverter: the gates of the output inverter on the line (the device's drain on DOUT or DOUTB).
 Each device group is copied into a small AC deck at the corner: the line's node biased at VDD/2 with a 1 V AC source
@@ -132,7 +133,7 @@ def figures(found, caps):
     for line in LINES:
         total = found[line]["wiring"]
         figs[f"{line}_wiring_ff"] = found[line]["wiring"] * 1e15
-        figs[f"{line}_drain_count"] = len(found[line]["drains"])
+        figs[f"{line}_stack_devices"] = len(found[line]["drains"])
         for group in GROUPS:
             key = f"n_{line}_{group}"
             if key not in caps:

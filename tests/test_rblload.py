@@ -47,7 +47,7 @@ def test_figures_and_bad_results():
     found = {line: {"wiring": 10e-15, "drains": ["a"] * 9, "ccpc": ["b"], "inverter": ["c"]} for line in rl.LINES}
     caps = {f"n_{line}_{g}": v for line in rl.LINES for g, v in zip(rl.GROUPS, (5e-15, 0.5e-15, 1.5e-15))}
     figs = rl.figures(found, caps)
-    assert figs["rbl_total_ff"] == pytest.approx(17.0) and figs["rbl_drain_count"] == 9
+    assert figs["rbl_total_ff"] == pytest.approx(17.0) and figs["rbl_stack_devices"] == 9
     assert figs["rbl_rblb_difference_pct"] == pytest.approx(0.0)
     caps["n_rblb_drains"] = 5.17e-15                            # 1% more on RBLB
     assert rl.figures(found, caps)["rbl_rblb_difference_pct"] == pytest.approx(1.0)
