@@ -4,7 +4,10 @@
 * idle the mean current into the macro's VDD pin over its last 10 us is printed, and every read bitline pair
 * (16 columns and the replica) 1 ns before its end: the keepers must hold them at the rails.
 * No shunt resistors: the transient starts from the zero state (uic), so every figure is the circuit's own current.
-* Raw lines for benches/measure.py leakage (the worse pattern is the standby figure).
+* The macro is cells/linebuffer_split.spice, the top with each block on its own supply pin; the bench joins the pins
+* to VDD through 0 V sources, its ammeters (never in the product netlist), and prints each block's mean current
+* over the same window: the split (the sixteen columns, the replica, the decoder, the write drivers, the timing).
+* Raw lines for benches/measure.py leakage (the worse pattern is the standby figure; the split must sum to it).
 .include cycle.inc
 .param tidle=50u
 .csparam tper={tper}
@@ -21,9 +24,36 @@ Rbp1 bp1 0 1e9
 Vbp2 bp2 0 pulse(0 1 {t0+19*tper+tidle} 100p 100p 0 200p {floor(10*tper/200p)})
 Rbp2 bp2 0 1e9
 .include stim/leakage.inc
-.include dut.inc
+* the macro as in benches/dut.inc, each Q on the kit flip-flop's D pin (1.83 fF) and 10 fF, with its blocks' supplies
+* split for the ammeters
+.include ../cells/linebuffer_split.spice
+Xdut CLK RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDCOL VDDREP VDDDEC VDDWD VDDTIM 0 linebuffer_split
+* the ammeters, numbered as benches/measure.py's LEAKAGE_BLOCKS: 0 columns, 1 replica, 2 decoder, 3 write drivers,
+* 4 timing
+Vam0 VDD VDDCOL 0
+Vam1 VDD VDDREP 0
+Vam2 VDD VDDDEC 0
+Vam3 VDD VDDWD 0
+Vam4 VDD VDDTIM 0
+Cq0 Q0 0 11.83f
+Cq1 Q1 0 11.83f
+Cq2 Q2 0 11.83f
+Cq3 Q3 0 11.83f
+Cq4 Q4 0 11.83f
+Cq5 Q5 0 11.83f
+Cq6 Q6 0 11.83f
+Cq7 Q7 0 11.83f
+Cq8 Q8 0 11.83f
+Cq9 Q9 0 11.83f
+Cq10 Q10 0 11.83f
+Cq11 Q11 0 11.83f
+Cq12 Q12 0 11.83f
+Cq13 Q13 0 11.83f
+Cq14 Q14 0 11.83f
+Cq15 Q15 0 11.83f
 .control
-save i(vsrc) v(xdut.xrep.rbl) v(xdut.xrep.rblb)
+save i(vsrc) i(vam0) i(vam1) i(vam2) i(vam3) i(vam4) v(xdut.xrep.rbl) v(xdut.xrep.rblb)
 + v(xdut.xcol0.rbl) v(xdut.xcol1.rbl) v(xdut.xcol2.rbl) v(xdut.xcol3.rbl) v(xdut.xcol4.rbl) v(xdut.xcol5.rbl)
 + v(xdut.xcol6.rbl) v(xdut.xcol7.rbl) v(xdut.xcol8.rbl) v(xdut.xcol9.rbl) v(xdut.xcol10.rbl) v(xdut.xcol11.rbl)
 + v(xdut.xcol12.rbl) v(xdut.xcol13.rbl) v(xdut.xcol14.rbl) v(xdut.xcol15.rbl)
@@ -45,6 +75,12 @@ foreach k 19 29
   let ia = -1
   meas tran ia avg idd from=$&t1 to=$&te
   echo "@idd $k $&ia"
+* the split: each block's mean current over the same window (an ammeter's current flows from VDD into the block)
+  foreach b 0 1 2 3 4
+    let ib = -1
+    meas tran ib avg i(vam{$b}) from=$&t1 to=$&te
+    echo "@split $k $b $&ib"
+  end
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let p1 = -100
     let p2 = -100

@@ -1,8 +1,8 @@
 * longhigh: the self-timed read in a 50 us high phase (R4): one READ pulse a cycle, DONE held, Q kept.
 * benches/onecol.inc: timing, the decoder's lines for rows 14 and 15, the replica and one column with a wdriver.
 * Every high phase is 50 us (low phases 5 ns): row 15 holds 1, row 14 holds 0; read 15, then 14 (switch, Q falls).
-* In each read: READB's 50% falls and its 50% rise after the clock; over the rest of the high phase (from 1 ns after
-* READB's rise to the clock's fall) the lowest READB and DONE, and Q's extremes; Q 3.5 ns after the clock.
+* In each read: READ's 50% rises and its 50% fall after the clock; over the rest of the high phase (from 1 ns after
+* READ's fall to the clock's fall) the highest READ, the lowest DONE, and Q's extremes; Q 3.5 ns after the clock.
 * Raw lines for benches/measure.py longhigh.
 .param thi=50u tper={thi+5n} th=1n tedge=100p t0=6n tsample=3.5n
 .csparam tper={tper}
@@ -19,7 +19,7 @@ Rbp bp 0 1e9
 .include stim/longhigh.inc
 .include onecol.inc
 .control
-save v(clk) v(q) v(readb) v(xtim.done)
+save v(clk) v(q) v(read) v(xtim.done)
 let tstop = t0 + ncycles*tper
 tran 100p $&tstop 0 10n uic
 echo "@vdd $&vdd"
@@ -31,24 +31,24 @@ foreach k 3 4
   let f1 = -1
   let f2 = -1
   let r1 = -1
-  meas tran f1 when v(readb)=$&v50 fall=1 from=$&ta to=$&tf
-  meas tran f2 when v(readb)=$&v50 fall=2 from=$&ta to=$&tf
-  meas tran r1 when v(readb)=$&v50 rise=1 from=$&ta to=$&tf
+  meas tran f1 when v(read)=$&v50 rise=1 from=$&ta to=$&tf
+  meas tran f2 when v(read)=$&v50 rise=2 from=$&ta to=$&tf
+  meas tran r1 when v(read)=$&v50 fall=1 from=$&ta to=$&tf
   echo "@pulse $k $&f1 $&f2 $&r1"
   let tw = ta + tsample
   if r1 > 0
     let tw = r1 + 1e-9
   end
   let tz = tf - 50e-12
-  let rbmin = -100
+  let rdmax = -100
   let dnmin = -100
   let qmin = -100
   let qmax = -100
-  meas tran rbmin min v(readb) from=$&tw to=$&tz
+  meas tran rdmax max v(read) from=$&tw to=$&tz
   meas tran dnmin min v(xtim.done) from=$&tw to=$&tz
   meas tran qmin min v(q) from=$&tw to=$&tz
   meas tran qmax max v(q) from=$&tw to=$&tz
-  echo "@hold $k $&rbmin $&dnmin $&qmin $&qmax"
+  echo "@hold $k $&rdmax $&dnmin $&qmin $&qmax"
   let vq = -100
   meas tran vq find v(q) at=$&ts
   echo "@q $k $&vq"

@@ -3,15 +3,15 @@
 * switch reads), run again for each low phase (high phase 5 ns, inputs changing th = 1 ns after the fall), then
 * for each setup (low phase 5 ns, inputs changing later: setup = low phase - th).
 * In each read: the replica's lines and DONE 20 ps before the clock's rise (reset: RBL at VDD, RBLB and DONE at 0),
-* Q 3.5 ns after the rise, READB 50 ps before the fall (READ ended), the other row's read wordline's peak.
-* Raw lines for benches/measure.py lowtime: '@run I tlow th', then '@lt I K rbl rblb done q readb rwl_other'.
+* Q 3.5 ns after the rise, READ 50 ps before the fall (READ ended), the other row's read wordline's peak.
+* Raw lines for benches/measure.py lowtime: '@run I tlow th', then '@lt I K rbl rblb done q read rwl_other'.
 .param thi=5n tlow=5n tper={thi+tlow} th=1n tedge=100p t0=6n tsample=3.5n
 .csparam vdd={vdd}
 .include supply.inc
 .include stim/mismatch.inc
 .include onecol.inc
 .control
-save v(q) v(readb) v(rwl14) v(rwl15) v(xrep.rbl) v(xrep.rblb) v(xtim.done)
+save v(q) v(read) v(rwl14) v(rwl15) v(xrep.rbl) v(xrep.rblb) v(xtim.done)
 echo "@vdd $&vdd"
 * low phases at th = 1 ns, then setups (5 ns - th) at a 5 ns low phase, down to inputs changing after the rise
 compose tls values 5e-9 4e-9 3.5e-9 3e-9 2.8e-9 2.6e-9 2.4e-9 2.2e-9 2e-9 1.8e-9 1.6e-9 1.4e-9 5e-9 5e-9 5e-9 5e-9 5e-9 5e-9 5e-9 5e-9 5e-9 5e-9 5e-9
@@ -41,19 +41,19 @@ while i < length(tls)
     let r2 = -100
     let r3 = -100
     let vq = -100
-    let vrb = -100
+    let vrd = -100
     let pk = -100
     meas tran r1 find v(xrep.rbl) at=$&tr
     meas tran r2 find v(xrep.rblb) at=$&tr
     meas tran r3 find v(xtim.done) at=$&tr
     meas tran vq find v(q) at=$&ts
-    meas tran vrb find v(readb) at=$&tf
+    meas tran vrd find v(read) at=$&tf
     if $k = 4
       meas tran pk max v(rwl15) from=$&ta to=$&tf
     else
       meas tran pk max v(rwl14) from=$&ta to=$&tf
     end
-    echo "@lt $&i $k $&r1 $&r2 $&r3 $&vq $&vrb $&pk"
+    echo "@lt $&i $k $&r1 $&r2 $&r3 $&vq $&vrd $&pk"
   end
   destroy all
   let i = i + 1

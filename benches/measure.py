@@ -246,6 +246,9 @@ def bench_energy(raw, out):
 
 
 LEAKAGE_PATTERNS = ("checkerboard", "adverse")   # the leakage sequence's idle periods, in order
+# the blocks of the split, by the number of their ammeter in benches/leakage.sp (Vam0 .. Vam4)
+LEAKAGE_BLOCKS = ("columns", "replica", "decoder", "wdrivers", "timing")
+SPLIT_TOLERANCE = 0.005   # the blocks' currents must sum to the total within this fraction (one node, one window)
 
 
 def leakage_idle_cycles(seq):
@@ -256,14 +259,33 @@ def leakage_idle_cycles(seq):
     return dict(zip(LEAKAGE_PATTERNS, ks))
 
 
+def leakage_split(split, k, total, name):
+    """One idle's split {block: amps} from '@split K B amps' records, checked to sum to the total."""
+    got = {b: split[(kk, b)] for (kk, b) in split if kk == k}
+    if sorted(got) != list(range(len(LEAKAGE_BLOCKS))):
+        raise MeasureError(f"expected {len(LEAKAGE_BLOCKS)} @split records (blocks 0..{len(LEAKAGE_BLOCKS) - 1}) after the"
+                           f" {name} idle, got blocks {sorted(got)}")
+    if any(not isinstance(v, float) for v in got.values()):
+        raise MeasureError(f"@split records after the {name} idle need one current each")
+    if any(v < -1e-9 for v in got.values()):
+        raise MeasureError(f"a negative block current after the {name} idle (a failed measure?): {got}")
+    parts = sum(got.values())
+    if abs(parts - total) > SPLIT_TOLERANCE * abs(total):
+        raise MeasureError(f"the split after the {name} idle sums to {parts:.6g} A, the total is {total:.6g} A")
+    return {LEAKAGE_BLOCKS[b]: v for b, v in got.items()}
+
+
 def bench_leakage(raw, out):
-    """Standby current after each idle pattern: the worse of the two is the standby figure. Raw lines:
-    '@idd K amps' (mean over the idle's last 10 us) and '@pair K C rbl rblb' (columns 0..15, replica 16)."""
+    """Standby current after each idle pattern: the worse of the two is the standby figure, and each pattern's split
+    by block. Raw lines: '@idd K amps' (mean over the idle's last 10 us), '@split K B amps' (block B's mean current
+    over the same window: 0 columns, 1 replica, 2 decoder, 3 write drivers, 4 timing) and '@pair K C rbl rblb'
+    (columns 0..15, replica 16)."""
     vdd = one(raw, "vdd")
     idd = table(raw, "idd", 1)
     pairs = table(raw, "pair", 2)
+    split = table(raw, "split", 2)
     idle = leakage_idle_cycles(stim.SEQUENCES["leakage"]())
-    for k in set(idd) | {key[0] for key in pairs}:
+    for k in set(idd) | {key[0] for key in pairs} | {key[0] for key in split}:
         if k not in idle.values():
             raise MeasureError(f"a record for cycle {k}, which ends no idle period")
     figs, worst_i, worst_d = {}, None, None
@@ -275,7 +297,12 @@ def bench_leakage(raw, out):
             raise MeasureError(f"expected {BITS + 1} pair records (16 columns and the replica) after the {name}"
                                f" idle, got {len(got)}")
         dist = max(rail_distance(pairs[(k, c)], vdd) for c in got)
+        parts = leakage_split(split, k, idd[k], name)
         figs[f"standby_{name}_ua"] = idd[k] * 1e6
+        for block, amps in parts.items():
+            figs[f"standby_{name}_{block}_ua"] = amps * 1e6
+        out.append(f"standby split, {name}: " + ", ".join(f"{b} {a * 1e6:.4f} uA" for b, a in parts.items())
+                   + f"; sum {sum(parts.values()) * 1e6:.4f} uA of {idd[k] * 1e6:.4f} uA")
         figs[f"idle_pair_{name}_mv"] = dist * 1e3
         if worst_i is None or idd[k] > worst_i[1]:
             worst_i = (name, idd[k])
@@ -287,11 +314,26 @@ def bench_leakage(raw, out):
 MISMATCH_SWITCHES = (4, 5)   # mismatch sequence: R15 sets the pair, R14 switches (Q falls), R15 switches back
 
 
+def worst_signed(values):
+    """The value of largest magnitude, with its sign; of equal magnitudes, the first."""
+    worst = None
+    for v in values:
+        if worst is None or abs(v) > abs(worst):
+            worst = v
+    if worst is None:
+        raise MeasureError("no values to pick a worst from")
+    return worst
+
+
 def bench_mismatch(raw, out):
     """One column with the replica, timing and decoder, every device with mismatch.
     read_errors counts, per read: Q not within 10% of its rail 3.5 ns after the clock; RDL falling before the
-    column's rising line reached 0.9 VDD; READB not back high (READ not ended by DONE) before the clock's fall.
-    read_end_ns: the latest READ end (READB's 50% rise) after the clock's 50% rise, over the reads."""
+    column's rising line reached 0.9 VDD; READ not back low (not ended by DONE) before the clock's fall.
+    read_end_ns: the latest READ end (READ's 50% fall) after the clock's 50% rise, over the reads.
+    The decoder's path, over the reads: clk_to_read_ps (the clock's 50% rise to READ's 50% rise) and read_to_rwl_ps
+    and read_to_rdl_ps (READ's 50% rise to the accessed RWL's and RDL's), the latest of each; rdl_rwl_skew_rise_ps
+    and rdl_rwl_skew_fall_ps (RDL's 50% crossing minus RWL's, rising and falling), the largest in magnitude with its
+    sign (negative: RDL first). Raw line '@lines K read_rise rwl_rise rdl_rise rwl_fall rdl_fall'."""
     seq = stim.SEQUENCES["mismatch"]()
     vdd = one(raw, "vdd")
     reads = expected_reads(seq)
@@ -300,15 +342,17 @@ def bench_mismatch(raw, out):
     cross = table(raw, "cross", 1)
     rdlfall = table(raw, "rdlfall", 1)
     rise90 = table(raw, "rise90", 1)
-    readb = table(raw, "readb", 1)
+    readlv = table(raw, "read", 1)     # READ's level just before the clock's fall
     rlrdl = table(raw, "rlrdl", 1)     # the rising line's level at RDL's fall
-    readend = table(raw, "readend", 1)  # k -> (clock 50% rise, READB 50% rise after it)
+    readend = table(raw, "readend", 1)  # k -> (clock 50% rise, READ 50% fall after it)
+    lines = table(raw, "lines", 1)      # k -> (READ rise, RWL rise, RDL rise, RWL fall, RDL fall), 50% each
     errors = 0
     margin = None
     level = None
     read_end = None
+    path = {"clk_to_read": [], "read_to_rwl": [], "read_to_rdl": [], "rise": [], "fall": []}
     for k, (_, word, prev) in sorted(reads.items()):
-        for name, tab in (("q", q), ("rdlfall", rdlfall), ("rise90", rise90), ("readb", readb)):
+        for name, tab in (("q", q), ("rdlfall", rdlfall), ("rise90", rise90), ("read", readlv)):
             if k not in tab:
                 raise MeasureError(f"no @{name} record for cycle {k}")
         want = bit(word, 0) * vdd
@@ -324,9 +368,9 @@ def bench_mismatch(raw, out):
             if k not in rlrdl:
                 raise MeasureError(f"no @rlrdl record for cycle {k}")
             level = rlrdl[k] if level is None else min(level, rlrdl[k])
-        if readb[k] < 0.9 * vdd:
+        if readlv[k] > 0.1 * vdd:
             errors += 1
-            out.append(f"miss: cycle {k}: READ not ended before the clock fell (READB {readb[k]:.3f} V)")
+            out.append(f"miss: cycle {k}: READ not ended before the clock fell (READ {readlv[k]:.3f} V)")
         if k not in readend:
             raise MeasureError(f"no @readend record for cycle {k}")
         tck, tre = readend[k]
@@ -334,6 +378,19 @@ def bench_mismatch(raw, out):
             raise MeasureError(f"no clock edge in cycle {k}")
         end = (tre - tck) if tre >= 0 else MISSING * 1e-9
         read_end = end if read_end is None else max(read_end, end)
+        if k not in lines or not isinstance(lines[k], tuple) or len(lines[k]) != 5:
+            raise MeasureError(f"no @lines record of 5 times for cycle {k}")
+        t_read, t_wr, t_dr, t_wf, t_df = lines[k]
+        if min(lines[k]) < 0:
+            out.append(f"miss: cycle {k}: READ, RWL or RDL made no 50% crossing")
+            for key in path:
+                path[key].append(MISSING * 1e-9)
+            continue
+        path["clk_to_read"].append(t_read - tck)
+        path["read_to_rwl"].append(t_wr - t_read)
+        path["read_to_rdl"].append(t_dr - t_read)
+        path["rise"].append(t_dr - t_wr)
+        path["fall"].append(t_df - t_wf)
     worst = None
     for k in MISMATCH_SWITCHES:
         if k not in rwl or k not in cross:
@@ -356,7 +413,11 @@ def bench_mismatch(raw, out):
         raise MeasureError("the sequence has no switch read")
     return {"read_errors": errors, "flips": flips, "rwl_to_cross_ns": worst * 1e9,
             "read_margin_ns": margin * 1e9, "rising_at_rdl_fall_pct": level / vdd * 100.0,
-            "replica_reset_worst_pct": rep_worst / vdd * 100.0, "read_end_ns": read_end * 1e9}
+            "replica_reset_worst_pct": rep_worst / vdd * 100.0, "read_end_ns": read_end * 1e9,
+            "clk_to_read_ps": max(path["clk_to_read"]) * 1e12, "read_to_rwl_ps": max(path["read_to_rwl"]) * 1e12,
+            "read_to_rdl_ps": max(path["read_to_rdl"]) * 1e12,
+            "rdl_rwl_skew_rise_ps": worst_signed(path["rise"]) * 1e12,
+            "rdl_rwl_skew_fall_ps": worst_signed(path["fall"]) * 1e12}
 
 
 WRITE_CYCLES = (2, 3)   # write sequence: 0 over 1 (cycle 2), 1 over 0 (cycle 3)
@@ -380,42 +441,42 @@ def bench_write(raw, out):
 
 
 def bench_longhigh(raw, out):
-    """R4: each read of the longhigh sequence in a 50 us high phase. An error is a read whose READB did not fall
-    exactly once and rise after it; READB or DONE below 0.9 VDD, or Q off its rail by more than 10% of VDD, from
-    1 ns after READB's rise to the clock's fall; or Q wrong 3.5 ns after the clock. Raw lines: '@pulse K fall1
-    fall2 rise1' (READB's 50% crossings after the clock, -1 where none), '@hold K readb_min done_min q_min
+    """R4: each read of the longhigh sequence in a 50 us high phase. An error is a read whose READ did not rise
+    exactly once and fall after it; READ above 0.1 VDD, DONE below 0.9 VDD, or Q off its rail by more than 10% of
+    VDD, from 1 ns after READ's fall to the clock's fall; or Q wrong 3.5 ns after the clock. Raw lines: '@pulse K
+    rise1 rise2 fall1' (READ's 50% crossings after the clock, -1 where none), '@hold K read_max done_min q_min
     q_max', '@q K v'."""
     seq = stim.SEQUENCES["longhigh"]()
     vdd = one(raw, "vdd")
     pulse, hold, q = table(raw, "pulse", 1), table(raw, "hold", 1), table(raw, "q", 1)
     reads = expected_reads(seq)
-    errors, counts, rb_low, done_low, q_off = 0, [], None, None, 0.0
+    errors, counts, rd_high, done_low, q_off = 0, [], None, None, 0.0
     for k, (row, word, _) in sorted(reads.items()):
         for name, tab, size in (("pulse", pulse, 3), ("hold", hold, 4), ("q", q, 1)):
             if k not in tab or len(tab[k] if isinstance(tab[k], tuple) else (tab[k],)) != size:
                 raise MeasureError(f"no @{name} record of {size} values for cycle {k}")
-        f1, f2, r1 = pulse[k]
-        n = int(f1 >= 0) + int(f2 >= 0)
+        r1, r2, f1 = pulse[k]
+        n = int(r1 >= 0) + int(r2 >= 0)
         counts.append(n)
-        if n != 1 or r1 < 0 or r1 < f1:
+        if n != 1 or f1 < 0 or f1 < r1:
             errors += 1
-            out.append(f"miss: cycle {k}: READB fell {n} times" + ("" if r1 >= f1 >= 0 else ", never rose after"))
-        rbmin, dnmin, qmin, qmax = hold[k]
+            out.append(f"miss: cycle {k}: READ rose {n} times" + ("" if f1 >= r1 >= 0 else ", never fell after"))
+        rdmax, dnmin, qmin, qmax = hold[k]
         want = bit(word, 0) * vdd
         off = max(abs(qmin - want), abs(qmax - want), abs(q[k] - want))
-        for bad, what in ((rbmin < 0.9 * vdd, f"READB fell to {rbmin:.3f} V"),
+        for bad, what in ((rdmax > 0.1 * vdd, f"READ rose to {rdmax:.3f} V"),
                           (dnmin < 0.9 * vdd, f"DONE fell to {dnmin:.3f} V"),
                           (off > 0.1 * vdd, f"Q {off:.3f} V off its rail")):
             if bad:
                 errors += 1
                 out.append(f"miss: cycle {k} (row {row}): {what} in the long high phase")
-        rb_low = rbmin if rb_low is None else min(rb_low, rbmin)
+        rd_high = rdmax if rd_high is None else max(rd_high, rdmax)
         done_low = dnmin if done_low is None else min(done_low, dnmin)
         q_off = max(q_off, off)
     if not counts:
         raise MeasureError("the longhigh sequence has no read")
     return {"long_high_errors": errors, "read_pulses_min": min(counts), "read_pulses_max": max(counts),
-            "readb_min_pct": rb_low / vdd * 100.0, "done_min_pct": done_low / vdd * 100.0, "q_from_rail_mv": q_off * 1e3}
+            "read_max_pct": rd_high / vdd * 100.0, "done_min_pct": done_low / vdd * 100.0, "q_from_rail_mv": q_off * 1e3}
 
 
 LOWTIME_HOLD = 1e-9    # the benches' input change after the clock's fall: the low-phase sweep's th
@@ -424,10 +485,10 @@ LOWTIME_HOLD = 1e-9    # the benches' input change after the clock's fall: the l
 def bench_lowtime(raw, out):
     """R4: the mismatch sequence at each low phase (th = 1 ns) and each setup (the longest low phase, later inputs).
     A run passes where, in every read, the replica's RBL is within 10% of VDD, its RBLB and DONE within 10% of 0
-    before the rise; Q is within 10% of its rail 3.5 ns after it; READB is back above 0.9 VDD before the fall; and
+    before the rise; Q is within 10% of its rail 3.5 ns after it; READ is back below 0.1 VDD before the fall; and
     the other row's read wordline stays under 10% of VDD. min_low_ns: the shortest low phase at which that run and
     every longer one pass; min_setup_ns likewise for setup = low phase - th. Raw lines: '@run I tlow th' and
-    '@lt I K rbl rblb done q readb rwl_other'."""
+    '@lt I K rbl rblb done q read rwl_other'."""
     seq = stim.SEQUENCES["mismatch"]()
     vdd = one(raw, "vdd")
     runs, rec = table(raw, "run", 1), table(raw, "lt", 2)
@@ -444,12 +505,12 @@ def bench_lowtime(raw, out):
             v = rec.get((i, k))
             if not isinstance(v, tuple) or len(v) != 6:
                 raise MeasureError(f"no @lt record of 6 values for run {i}, cycle {k}")
-            rbl, rblb, done, q, readb, other = v
+            rbl, rblb, done, q, read, other = v
             worst = max(worst, vdd - rbl, rblb, done)
             want = bit(word, 0) * vdd
             for bad, what in ((max(vdd - rbl, rblb) > 0.1 * vdd, "replica not reset"),
                               (done > 0.1 * vdd, "DONE not cleared"), (abs(q - want) > 0.1 * vdd, "Q wrong"),
-                              (readb < 0.9 * vdd, "READ not ended"), (other > 0.1 * vdd, f"RWL of the other row rose")):
+                              (read > 0.1 * vdd, "READ not ended"), (other > 0.1 * vdd, f"RWL of the other row rose")):
                 if bad:
                     fails.append(f"cycle {k}: {what}")
         ok[i], rep[i] = not fails, worst / vdd * 100.0

@@ -3,9 +3,10 @@
 * Row 15 holds 1 and row 14 holds 0: read 15 (sets the pair), 14 (switch, Q falls), 15 (switch, Q rises).
 * The other 15 columns are stood in for on the accessed lines by equal gate loads; wire loads as in the top.
 * Raw lines for benches/measure.py mismatch: Q 3.5 ns after each rise; RWL 50%, bitline crossing, RDL 50% fall,
-* the rising line's 0.9 VDD time and its level at RDL's fall; READB just before each fall, and the clock's and
-* READB's 50% rises (READ's end); the replica's lines and DONE just before each rise; every cell's Q before and
-* after the reads (flips).
+* the rising line's 0.9 VDD time and its level at RDL's fall; READ just before each fall, and the clock's 50% rise
+* and READ's 50% fall (READ's end); READ's 50% rise and the accessed RWL's and RDL's 50% rise and fall (the decoder's
+* path and RDL against RWL: both are single lumped nodes here, so these are the far column's edges); the replica's
+* lines and DONE just before each rise; every cell's Q before and after the reads (flips).
 .include cycle.inc
 .param tsample=3.5n
 .csparam tper={tper}
@@ -19,7 +20,7 @@
 .include stim/mismatch.inc
 .include onecol.inc
 .control
-save v(clk) v(q) v(readb) v(rdl) v(rwl14) v(rwl15) v(xcol.rbl) v(xcol.rblb) v(xrep.rbl) v(xrep.rblb) v(xtim.done)
+save v(clk) v(q) v(read) v(rdl) v(rwl14) v(rwl15) v(xcol.rbl) v(xcol.rblb) v(xrep.rbl) v(xrep.rblb) v(xtim.done)
 + v(xcol.xc0.q) v(xcol.xc1.q) v(xcol.xc2.q) v(xcol.xc3.q) v(xcol.xc4.q) v(xcol.xc5.q) v(xcol.xc6.q) v(xcol.xc7.q)
 + v(xcol.xc8.q) v(xcol.xc9.q) v(xcol.xc10.q) v(xcol.xc11.q) v(xcol.xc12.q) v(xcol.xc13.q) v(xcol.xc14.q) v(xcol.xc15.q)
 let tstop = t0 + ncycles*tper
@@ -58,16 +59,33 @@ foreach k 3 4 5
   end
   echo "@rise90 $k $&t90"
   echo "@rlrdl $k $&vrl"
-  let vrb = -100
-  meas tran vrb find v(readb) at=$&tf
-  echo "@readb $k $&vrb"
-* READ's end: READB back up through 50% after the clock's 50% rise
+  let vrd = -100
+  meas tran vrd find v(read) at=$&tf
+  echo "@read $k $&vrd"
+* READ's end: READ back down through 50% after the clock's 50% rise
   let tck = -1
   let tre = -1
   let tc0 = ta - 0.2e-9
   meas tran tck when v(clk)=$&v50 rise=1 from=$&tc0
-  meas tran tre when v(readb)=$&v50 rise=1 from=$&tck
+  meas tran tre when v(read)=$&v50 fall=1 from=$&tck
   echo "@readend $k $&tck $&tre"
+* the decoder's path: READ's 50% rise, the accessed RWL's and RDL's 50% rise and fall
+  let tr0 = -1
+  let tw1 = -1
+  let td1 = -1
+  let tw2 = -1
+  let td2 = -1
+  meas tran tr0 when v(read)=$&v50 rise=1 from=$&tc0
+  if $k = 4
+    meas tran tw1 when v(rwl14)=$&v50 rise=1 from=$&tc0
+    meas tran tw2 when v(rwl14)=$&v50 fall=1 from=$&tc0
+  else
+    meas tran tw1 when v(rwl15)=$&v50 rise=1 from=$&tc0
+    meas tran tw2 when v(rwl15)=$&v50 fall=1 from=$&tc0
+  end
+  meas tran td1 when v(rdl)=$&v50 rise=1 from=$&tc0
+  meas tran td2 when v(rdl)=$&v50 fall=1 from=$&tc0
+  echo "@lines $k $&tr0 $&tw1 $&td1 $&tw2 $&td2"
   let r1 = -100
   let r2 = -100
   let r3 = -100

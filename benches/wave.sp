@@ -1,7 +1,7 @@
 * wave: the switch read's waveforms for the datasheet, one loaded column, no mismatch.
 * The mismatch bench's sequence and circuit (benches/onecol.inc): row 15 holds 1 and row 14 holds 0; read 15 (sets
 * the pair), 14 (switch, Q falls: RBLB rises), 15 (switch, Q rises: RBL rises). Run at one corner without samples.
-* Writes cycles 3 to 5 of CLK, RWL14, RWL15, RDL, the read bitline pair, Q and READB to wave.txt in the run's own
+* Writes cycles 3 to 5 of CLK, RWL14, RWL15, RDL, the read bitline pair, Q and READ to wave.txt in the run's own
 * folder (ngspice's working directory), one time column and a header of names, for doc/plots/wave.py.
 * Prints the saved time points and the clock 50% to Q 50% of each switch read (one column, not the access row).
 .include cycle.inc
@@ -13,7 +13,7 @@
 .include stim/mismatch.inc
 .include onecol.inc
 .control
-save v(clk) v(rwl14) v(rwl15) v(rdl) v(xcol.rbl) v(xcol.rblb) v(q) v(readb)
+save v(clk) v(rwl14) v(rwl15) v(rdl) v(xcol.rbl) v(xcol.rblb) v(q) v(read)
 * output from cycle 3's rise only (tran's tstart): the file holds the three reads and nothing before them
 let tw = t0 + 3*tper
 let tstop = t0 + ncycles*tper
@@ -38,7 +38,7 @@ echo "clk_to_q_rise_ns = $&rise_ns"
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wave.txt v(clk) v(rwl14) v(rwl15) v(rdl) v(xcol.rbl) v(xcol.rblb) v(q) v(readb)
+wrdata wave.txt v(clk) v(rwl14) v(rwl15) v(rdl) v(xcol.rbl) v(xcol.rblb) v(q) v(read)
 rusage tranpoints traniter
 .endc
 .end

@@ -1,22 +1,54 @@
 * decoder: row decoder and wordline drivers of solidread-linebuffer, 16 rows.
-* Hand-written. Static CMOS: local address inverters, two NAND2 predecoders (A1A0 and A3A2,
-* active-low one-of-four), and per line a NOR3 of the two predecode lines and the strobe (READB for
-* RWLi, WRITEB for WWLi) followed by a two-inverter wordline driver. Row i = A3A2A1A0 in binary.
-* RDL is a read line without address: the same NOR3 with both address inputs tied low, so it tracks
-* the selected RWL at both edges; it enables the 17 ccpc sense pairs.
-* The strobe sits on the NOR3 input whose PMOS is nearest the output: it arrives last, and the stack
-* nodes above it are already charged to VDD by the two selected (low) predecode lines.
+* Hand-written. Static CMOS: local address inverters and two NAND2 predecoders (A1A0 and A3A2, active-low
+* one-of-four). Row i = A3A2A1A0 in binary.
+* Read path, no PMOS stack over two high: READ (active high, from the timing block) is folded into the A1A0
+* predecode: four NAND3(A1x, A0x, READ) give the read predecode lines RPk, low while READ is high and A1A0 = k;
+* per row a NOR2(Hh, RPk) and a two-inverter line driver make RWL(4h+k).
+* Write path: per row a NOR3(Hh, Lk, WRITEB) and a two-inverter driver make WWL (WRITEB only moves on writes).
+* RDL is a read line without address: the same NAND3, NOR2 and two inverters with the address inputs tied to
+* their enabling levels (NAND3's to VDD, NOR2's to VSS), so it tracks the selected RWL at both edges; it enables
+* the 17 ccpc sense pairs.
+* The read lines' last stage and the row NOR2's pull-up take their supply from VR, behind a header PMOS, and the
+* first inverter's NMOS from VN, above a footer NMOS; both switches are on while the clock is high (RSUPB from
+* the timing block), so in standby the 17 read lines leak through two off switches, not from the rails.
 * Loads at each line's far end (the columns and the replica, not here); wire from the drawn column's extraction,
 * a column's segment times 17 (read lines) or 16 (write lines):
 *   RWLi 34 read-port gates 0.60u/0.13u + 33 fF wire   (about 69 fF)
 *   WWLi 32 access gates    0.40u/0.13u + 52 fF wire   (about 74 fF)
-*   RDL  17 ccpc enables (inverter 0.60u/0.30u + keeper gate 0.15u/2.0u) + 64 fF (about 129 fF)
-* (the drivers were sized for the estimate before the column was drawn: 46, 31 and 75 fF)
-* Devices: 8 + 32 + 33 x 10 = 370 (sg13_lv only).
+*   RDL  17 ccpc enables (INV_R 0.60u/0.30u + keeper gate 0.15u/2.0u) + 64 fF (about 129 fF)
+* Inner lines: RPk 4 NOR2 inputs (2.4u + 0.4u) + 8.3 fF of wire down the 16 rows (rows k, k+4, k+8, k+12 lie
+* every fourth row), about 20 fF; READ 5 NAND3 inputs and the header's inverter (outside: about 35 fF).
+* Devices: 8 + 32 + 24 + 3 + 16 x 8 + 16 x 10 + 14 = 369 (sg13_lv only), and the read predecode lines' wire.
 
-* NOR3 of the decode: 3-high PMOS stack at 1.2u each (about a 0.4u PMOS, rise fast enough into
+* Predecode NAND2: drives 8 inputs (Hh: 4 read NOR2 and 4 write NOR3; Lk: 4 write NOR3) and the wire along 16
+* rows, about 25 fF. Settles during address setup, so 1.0u/1.0u is ample.
+* PMOS at L 0.20u: both are off in the two selected predecoders in standby, and at 0.20u they leak a
+* quarter of a 0.13u device (ff_hot); the 30% less drive (ss_cold) only spends address setup.
+.subckt decoder_nand2 A B Y VDD VSS
+XMp1 Y A VDD VDD sg13_lv_pmos w=1.0u l=0.20u ng=1 m=1
+XMp2 Y B VDD VDD sg13_lv_pmos w=1.0u l=0.20u ng=1 m=1
+* B nearest the output
+XMn1 n1 A VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XMn2 Y B n1 VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+.ends decoder_nand2
+
+* Read predecode NAND3(A, B, EN): EN = READ, the late input, nearest the output, so its fall (the read's
+* start) finds the two address NMOS already on and the stack nodes at VSS. NMOS 3.0u each (a 1.0u NMOS's
+* drive) pull RPk (about 20 fF) down in one stage. EN PMOS 1.2u lifts it at the read's end; the address
+* PMOS only move between cycles (0.40u). In standby RPk is high and one predecoder leaks through its off
+* EN NMOS alone (the others have two off).
+.subckt decoder_nand3 A B EN Y VDD VN VSS
+XMp1 Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
+XMp2 Y B VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
+XMp3 Y EN VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1
+XMn1 n1 A VN VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 m=1
+XMn2 n2 B n1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 m=1
+XMn3 Y EN n2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 m=1
+.ends decoder_nand3
+
+* NOR3 of the write decode: 3-high PMOS stack at 1.2u each (about a 0.4u PMOS, rise fast enough into
 * the 1.4u first inverter), NMOS at the 0.30u floor (fall is the line's off edge, not critical).
-* Input capacitance about 2.3 fF, so the strobe nets fan out to 17 of these without a large buffer.
+* Input capacitance about 2.3 fF, so WRITEB fans out to 16 of these without a large buffer.
 .subckt decoder_nor3 PA PB EN Y VDD VSS
 * PA and PB (predecode, settled before the strobe) on the upper stack devices
 XMp1 n1 PA VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
@@ -28,69 +60,73 @@ XMn2 Y PB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMn3 Y EN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 .ends decoder_nor3
 
-* Predecode NAND2: drives 8 NOR3 inputs (4 rows x read and write) and the wire along 16 rows,
-* about 25 fF. Settles during address setup, so 1.0u/1.0u is ample.
-* PMOS at L 0.20u: both are off in the two selected predecoders in standby, and at 0.20u they leak a
-* quarter of a 0.13u device (ff_hot); the 30% less drive (ss_cold) only spends address setup.
-.subckt decoder_nand2 A B Y VDD VSS
-XMp1 Y A VDD VDD sg13_lv_pmos w=1.0u l=0.20u ng=1 m=1
-XMp2 Y B VDD VDD sg13_lv_pmos w=1.0u l=0.20u ng=1 m=1
-* B nearest the output
-XMn1 n1 A VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMn2 Y B n1 VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-.ends decoder_nand2
-
-* Address inverter: drives two NAND2 inputs (4 fF).
+* Address inverter: drives two NAND2 and two NAND3 inputs (about 10 fF).
 .subckt decoder_ainv A Y VDD VSS
 XMp Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 XMn Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 .ends decoder_ainv
 
-* Read wordline driver: NOR3, then a small inverter (NMOS-heavy: its fall is the line's on edge),
-* then the line inverter (PMOS-heavy: its rise is the line's on edge) for about 46 fF.
-* The line PMOS is off on all 33 lines in standby, the decoder's largest leak. At L 0.25u and 1.48x the
-* width it has the drive of 4.6u/0.15u (ss_cold) and leaks 45% as much (ff_hot: 0.68 nA/um against 2.2);
-* its larger gate delays RWL by about 60 ps at ss_cold (L 0.20u: 25 ps for 18 nA more over 17 lines).
-.subckt decoder_rline PA PB EN WL VDD VSS
-Xn PA PB EN x VDD VSS decoder_nor3
-XMp1 y x VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
-XMn1 y x VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-XMp2 WL y VDD VDD sg13_lv_pmos w=6.8u l=0.25u ng=2 m=1   ; 4.6u/0.15u's drive, 45% of its leakage
-XMn2 WL y VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
+* Supply switches of the read lines, on while the clock is high (RSUPB low, from the timing block). In
+* standby (clock low) the 17 read lines' off line PMOS and the row NOR2s' pull-ups leak through one off header
+* into VR, and their first inverters' off NMOS through one off footer from VN: each switch then sits with only
+* tens of mV across it, where it leaks a fraction of its own off current.
+* Header 60u/0.20u: one RWL and RDL rise together (about 200 fF) from VR; at L 0.20u it leaks a quarter of a
+* 0.13u device for 30% less drive (ff_hot, ss_cold). Footer 8.0u/0.13u: about twice the two first-inverter
+* NMOS that pull at once (RWL's and RDL's). RSUP, the footer's gate, from a small local inverter.
+.subckt decoder_rhead RSUPB VR VN VDD VSS
+XMh VR RSUPB VDD VDD sg13_lv_pmos w=80u l=0.20u ng=16 m=1
+XMp1 RSUP RSUPB VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=1 m=1
+XMn1 RSUP RSUPB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+XMf VN RSUP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+.ends decoder_rhead
+
+* Read wordline driver: NOR2(PA, EN) of the A3A2 predecode line and the read predecode line, then a small
+* inverter (NMOS-heavy: its fall is the line's on edge), then the line inverter (PMOS-heavy: its rise is
+* the line's on edge) for about 69 fF. The NOR2's pull-up and the line PMOS hang from VR (the header), the
+* first inverter's NMOS from VN (the footer).
+* NOR2: PMOS 2.4u each (EN, late, nearest the output), NMOS 0.40u (its fall is the line's off edge).
+.subckt decoder_rline PA EN WL VR VN VDD VSS
+XMp1 n1 PA VR VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
+XMp2 x EN n1 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
+XMn1 x PA VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+XMn2 x EN VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+XMp3 y x VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
+XMn3 y x VN VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
+XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=4 m=1
+XMn4 WL y VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 .ends decoder_rline
 
-* Write wordline driver: same NOR3 and first inverter, a smaller line inverter for about 31 fF.
+* Write wordline driver: NOR3, then a small inverter and a line inverter for about 74 fF, on the same
+* switched rails as the read lines (VR for the line PMOS, VN for the first inverter's NMOS): the switches are
+* on for every clock high phase, and a write raises no read line.
 * WWL has no budget of its own (it must only rise after the write bitlines have settled), so its
 * PMOS is sized for leakage at L 0.20u: the drive of 1.8u/0.15u keeps WWL within 0.35 ns and keeps the
 * WWL edge that write_time is measured from (half that drive slowed the write 12%; L 0.25u with a 0.45u
 * first-inverter NMOS, 5 to 7%).
-.subckt decoder_wline PA PB EN WL VDD VSS
+.subckt decoder_wline PA PB EN WL VR VN VDD VSS
 Xn PA PB EN x VDD VSS decoder_nor3
 XMp1 y x VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
-XMn1 y x VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-XMp2 WL y VDD VDD sg13_lv_pmos w=2.3u l=0.20u ng=1 m=1   ; 1.8u/0.15u's drive, 57% of its leakage
+XMn1 y x VN VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+XMp2 WL y VR VDD sg13_lv_pmos w=2.3u l=0.20u ng=1 m=1   ; 1.8u/0.15u's drive, 57% of its leakage
 XMn2 WL y VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 .ends decoder_wline
 
-* RDL driver: the same NOR3-inverter-inverter path scaled 1.6x for the heavier ccpc enable load
-* (75 fF against 46 fF), so RDL tracks RWL at both edges. The two address inputs are tied to VSS:
-* their PMOS are always on (the stack stays charged, as on a selected row) and their NMOS off.
-* The line NMOS is scaled only 1.06x: most of the ccpc load is PMOS gate, which holds less charge
-* near VDD than the NMOS gates on RWL, so a 1.6x NMOS let RDL fall 35 ps before RWL (ss_cold).
-.subckt decoder_dline PA PB EN WL VDD VSS
-XMp1 n1 PA VDD VDD sg13_lv_pmos w=1.9u l=0.13u ng=1 m=1
-XMp2 n2 PB n1 VDD sg13_lv_pmos w=1.9u l=0.13u ng=1 m=1
-XMp3 x EN n2 VDD sg13_lv_pmos w=1.9u l=0.13u ng=1 m=1
-XMn1 x PA VSS VSS sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
-XMn2 x PB VSS VSS sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
-XMn3 x EN VSS VSS sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
-XMp4 y x VDD VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1
-XMn4 y x VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMp5 WL y VDD VDD sg13_lv_pmos w=11.0u l=0.25u ng=4 m=1   ; as on RWL: 7.4u/0.15u's drive, off in standby
-XMn5 WL y VSS VSS sg13_lv_nmos w=1.7u l=0.13u ng=1 m=1
+* RDL driver: the read line's path scaled for 129 fF against 69 fF, so RDL tracks RWL at both edges: its own
+* read predecode NAND3 (EN = READ, A and B tied to VDD), a NOR2 with PA tied to VSS, two inverters.
+* Its NAND3 output drives one NOR2 (about 8 fF) against RPk's four and the wire (about 20 fF).
+.subckt decoder_dline EN WL VR VN VDD VSS
+Xp VDD VDD EN p VDD VN VSS decoder_nand3
+XMp1 n1 VSS VR VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1
+XMp2 x p n1 VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1
+XMn1 x VSS VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+XMn2 x p VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMp3 y x VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1
+XMn3 y x VN VSS sg13_lv_nmos w=4.0u l=0.13u ng=1 m=1
+XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=4 m=1
+XMn4 WL y VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 m=1
 .ends decoder_dline
 
-.subckt decoder A0 A1 A2 A3 READB WRITEB
+.subckt decoder A0 A1 A2 A3 READ RSUPB WRITEB
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RDL VDD VSS
@@ -108,40 +144,52 @@ Xh0 A3B A2B H0 VDD VSS decoder_nand2
 Xh1 A3B A2 H1 VDD VSS decoder_nand2
 Xh2 A3 A2B H2 VDD VSS decoder_nand2
 Xh3 A3 A2 H3 VDD VSS decoder_nand2
-* read wordlines: row 4h+l on Hh and Ll
-Xr0 H0 L0 READB RWL0 VDD VSS decoder_rline
-Xr1 H0 L1 READB RWL1 VDD VSS decoder_rline
-Xr2 H0 L2 READB RWL2 VDD VSS decoder_rline
-Xr3 H0 L3 READB RWL3 VDD VSS decoder_rline
-Xr4 H1 L0 READB RWL4 VDD VSS decoder_rline
-Xr5 H1 L1 READB RWL5 VDD VSS decoder_rline
-Xr6 H1 L2 READB RWL6 VDD VSS decoder_rline
-Xr7 H1 L3 READB RWL7 VDD VSS decoder_rline
-Xr8 H2 L0 READB RWL8 VDD VSS decoder_rline
-Xr9 H2 L1 READB RWL9 VDD VSS decoder_rline
-Xr10 H2 L2 READB RWL10 VDD VSS decoder_rline
-Xr11 H2 L3 READB RWL11 VDD VSS decoder_rline
-Xr12 H3 L0 READB RWL12 VDD VSS decoder_rline
-Xr13 H3 L1 READB RWL13 VDD VSS decoder_rline
-Xr14 H3 L2 READB RWL14 VDD VSS decoder_rline
-Xr15 H3 L3 READB RWL15 VDD VSS decoder_rline
+* read predecode, active low: RPk low while READ is high and A1A0 = k
+Xp0 A1B A0B READ RP0 VDD VN VSS decoder_nand3
+Xp1 A1B A0 READ RP1 VDD VN VSS decoder_nand3
+Xp2 A1 A0B READ RP2 VDD VN VSS decoder_nand3
+Xp3 A1 A0 READ RP3 VDD VN VSS decoder_nand3
+* their wire down the 16 rows, 0.2 fF/um over 16 row pitches of 2.59 um (as the strobes in cells/gen_linebuffer.py)
+Cw_rp0 RP0 VSS 8.29f
+Cw_rp1 RP1 VSS 8.29f
+Cw_rp2 RP2 VSS 8.29f
+Cw_rp3 RP3 VSS 8.29f
+* the read lines' header
+Xhd RSUPB VR VN VDD VSS decoder_rhead
+* read wordlines: row 4h+k on Hh and RPk
+Xr0 H0 RP0 RWL0 VR VN VDD VSS decoder_rline
+Xr1 H0 RP1 RWL1 VR VN VDD VSS decoder_rline
+Xr2 H0 RP2 RWL2 VR VN VDD VSS decoder_rline
+Xr3 H0 RP3 RWL3 VR VN VDD VSS decoder_rline
+Xr4 H1 RP0 RWL4 VR VN VDD VSS decoder_rline
+Xr5 H1 RP1 RWL5 VR VN VDD VSS decoder_rline
+Xr6 H1 RP2 RWL6 VR VN VDD VSS decoder_rline
+Xr7 H1 RP3 RWL7 VR VN VDD VSS decoder_rline
+Xr8 H2 RP0 RWL8 VR VN VDD VSS decoder_rline
+Xr9 H2 RP1 RWL9 VR VN VDD VSS decoder_rline
+Xr10 H2 RP2 RWL10 VR VN VDD VSS decoder_rline
+Xr11 H2 RP3 RWL11 VR VN VDD VSS decoder_rline
+Xr12 H3 RP0 RWL12 VR VN VDD VSS decoder_rline
+Xr13 H3 RP1 RWL13 VR VN VDD VSS decoder_rline
+Xr14 H3 RP2 RWL14 VR VN VDD VSS decoder_rline
+Xr15 H3 RP3 RWL15 VR VN VDD VSS decoder_rline
 * write wordlines
-Xw0 H0 L0 WRITEB WWL0 VDD VSS decoder_wline
-Xw1 H0 L1 WRITEB WWL1 VDD VSS decoder_wline
-Xw2 H0 L2 WRITEB WWL2 VDD VSS decoder_wline
-Xw3 H0 L3 WRITEB WWL3 VDD VSS decoder_wline
-Xw4 H1 L0 WRITEB WWL4 VDD VSS decoder_wline
-Xw5 H1 L1 WRITEB WWL5 VDD VSS decoder_wline
-Xw6 H1 L2 WRITEB WWL6 VDD VSS decoder_wline
-Xw7 H1 L3 WRITEB WWL7 VDD VSS decoder_wline
-Xw8 H2 L0 WRITEB WWL8 VDD VSS decoder_wline
-Xw9 H2 L1 WRITEB WWL9 VDD VSS decoder_wline
-Xw10 H2 L2 WRITEB WWL10 VDD VSS decoder_wline
-Xw11 H2 L3 WRITEB WWL11 VDD VSS decoder_wline
-Xw12 H3 L0 WRITEB WWL12 VDD VSS decoder_wline
-Xw13 H3 L1 WRITEB WWL13 VDD VSS decoder_wline
-Xw14 H3 L2 WRITEB WWL14 VDD VSS decoder_wline
-Xw15 H3 L3 WRITEB WWL15 VDD VSS decoder_wline
-* read line without address: both predecode inputs held low
-Xd VSS VSS READB RDL VDD VSS decoder_dline
+Xw0 H0 L0 WRITEB WWL0 VR VN VDD VSS decoder_wline
+Xw1 H0 L1 WRITEB WWL1 VR VN VDD VSS decoder_wline
+Xw2 H0 L2 WRITEB WWL2 VR VN VDD VSS decoder_wline
+Xw3 H0 L3 WRITEB WWL3 VR VN VDD VSS decoder_wline
+Xw4 H1 L0 WRITEB WWL4 VR VN VDD VSS decoder_wline
+Xw5 H1 L1 WRITEB WWL5 VR VN VDD VSS decoder_wline
+Xw6 H1 L2 WRITEB WWL6 VR VN VDD VSS decoder_wline
+Xw7 H1 L3 WRITEB WWL7 VR VN VDD VSS decoder_wline
+Xw8 H2 L0 WRITEB WWL8 VR VN VDD VSS decoder_wline
+Xw9 H2 L1 WRITEB WWL9 VR VN VDD VSS decoder_wline
+Xw10 H2 L2 WRITEB WWL10 VR VN VDD VSS decoder_wline
+Xw11 H2 L3 WRITEB WWL11 VR VN VDD VSS decoder_wline
+Xw12 H3 L0 WRITEB WWL12 VR VN VDD VSS decoder_wline
+Xw13 H3 L1 WRITEB WWL13 VR VN VDD VSS decoder_wline
+Xw14 H3 L2 WRITEB WWL14 VR VN VDD VSS decoder_wline
+Xw15 H3 L3 WRITEB WWL15 VR VN VDD VSS decoder_wline
+* read line without address
+Xd READ RDL VR VN VDD VSS decoder_dline
 .ends decoder

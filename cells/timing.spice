@@ -1,29 +1,39 @@
 * timing: clock buffer, read and write strobes and the read-done latch of solidread-linebuffer.
 * Hand-written. Static CMOS.
-*   READB  = not (CLK and RE and not WE and not DONE)   a write (WE) wins over a read
+*   READ   = CLK and RE and not WE and not DONE         a write (WE) wins over a read
 *   WRITE  = CLK and WE,  WRITEB = not WRITE
 *   RSTR   = not CLK                                     resets the replica and clears DONE
+*   RSUPB  = not CLK                                     the decoder's read-line supply switches, on while CLK is high
 *   DONE   : set by DET rising, cleared by RSTR, RSTR dominant; static, so it holds through a
 *            clock stopped high (one read pulse a cycle).
-* The latch is two NOR2: X = NOR(DONE, DET) is DONE's complement and goes straight into the READB
-* NAND3, so DET ends the read in two gate delays (X falls, READB rises through X's own PMOS).
+* READ is active high and the clock reaches it in two stages with no PMOS stack at all:
+*   CLK -> READB = NAND3(CLK, ENR, X) -> READ (inverter)
+* ENR and X settle before the clock rises, so only CLK moves READB. The latch is two NOR2: X = NOR(DONE,
+* DET) is DONE's complement and goes straight into the READB NAND3, so DET ends the read in three gate
+* delays (X falls, READB rises through X's own PMOS, READ falls).
 * Loads assumed (outside):
-*   CLK    from a kit sg13g2_buf_2; input here 2.4 fF (gate and Miller charge, tt)
-*   READB  17 decoder NOR3 strobe inputs (1.2u/0.30u) + 15 fF wire, about 52 fF
+*   CLK    from a kit sg13g2_buf_2; input here about 15 fF (the READB NAND3, the CLKB and RSUPB inverters)
+*   READ   5 decoder NAND3 READ inputs (4 read predecoders and RDL's: NMOS 3.0u, PMOS 1.2u) + 8.8 fF wire,
+*          about 41 fF
 *   WRITEB 16 decoder NOR3 strobe inputs + 15 fF wire, about 50 fF
 *   WRITE  16 wdriver WRITE inputs (5.9 fF each) + 15 fF wire, about 110 fF
+*   RSUPB  the decoder's read-line header gate (60u/0.20u) and footer inverter + wire, about 125 fF
 *   RSTR   replica reset NMOS (about 1 um) + a NOR2 input, about 5 fF
 *   DET    input here about 4 fF (DET NMOS 1.5u, PMOS 1.0u)
-* Devices: 38 (sg13_lv only).
-.subckt timing CLK RE WE DET READB WRITE WRITEB RSTR VDD VSS
-* clock buffer. The first inverter keeps the CLK pin near 2 fF and is skewed (NMOS-heavy) for the
-* rising clock edge that starts a read; it feeds two branches so the READB NAND3 has its own:
-*   CLKI (PMOS-heavy, rise is the critical edge) drives only the READB NAND3 clock input (10 fF)
+* Devices: 40 (sg13_lv only).
+.subckt timing CLK RE WE DET READ RSUPB WRITE WRITEB RSTR VDD VSS
+* clock buffer of the write strobes and RSTR: CLKB, then CLKW (the read takes CLK straight into its NAND3, and
+* RSUPB has its own inverter).
+*   CLKB drives only the CLKW inverter (3 fF): small, NMOS-heavy as before
 *   CLKW drives the WRITEB and WRITE NAND2s and the RSTR inverter (about 12 fF)
 XMp1 CLKB CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 XMn1 CLKB CLK VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
-XMp2 CLKI CLKB VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=2 m=1
-XMn2 CLKI CLKB VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+* RSUPB = not CLK: turns the decoder's read-line supply switches on for the clock's high phase, one stage
+* after the clock, well before the first read-line stage that draws from them (READ, then the NAND3). It
+* drives the header's gate (60u/0.20u) and the footer's inverter, about 125 fF: NMOS 4.0u for its fall;
+* PMOS 1.5u (its rise, after the clock's fall, only turns the switches off).
+XMp23 RSUPB CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMn23 RSUPB CLK VSS VSS sg13_lv_nmos w=5.0u l=0.13u ng=1 m=1
 XMp19 CLKW CLKB VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1
 XMn19 CLKW CLKB VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 
@@ -35,7 +45,7 @@ XMp5 ENR REB n4 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 XMn4 ENR WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMn5 ENR REB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 
-* done latch. X = NOR(DONE, DET): the DET NMOS is wide, it pulls X (about 13 fF) down fast;
+* done latch. X = NOR(DONE, DET): the DET NMOS is wide, it pulls X (about 6 fF) down fast;
 * X rises only in the clock low phase, through the 2-high PMOS stack.
 XMp6 n6 DONE VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XMp7 X DET n6 VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
@@ -47,17 +57,22 @@ XMp9 DONE X n8 VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 XMn8 DONE RSTR VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMn9 DONE X VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 
-* READB = NAND3(CLKI, ENR, X) driving about 52 fF directly.
-* NMOS stack 4.5u each: falls in one stage after CLKI (the CLK path); CLKI is nearest the output,
-* ENR and X are settled high first, so the nodes below it are already at VSS.
-* X PMOS 3.0u: READB rise after DET (end of read) is the fast edge; CLKI PMOS 1.5u (read end by
-* the clock falling); ENR PMOS small (it only moves between cycles).
-XMp10 READB CLKI VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+* READB = NAND3(CLK, ENR, X): CLK, the late input, nearest the output; ENR and X settle high before the
+* clock's rise, so the nodes below it are already at VSS and READB falls in one stage from the pin.
+* NMOS 3.0u each: pulls READB (the READ inverter, about 15 fF) down fast. X PMOS 1.5u: READB's rise
+* after DET (the read's end) is the fast edge; CLK PMOS 1.0u (the read's end by the clock falling);
+* ENR PMOS small (it only moves between cycles).
+XMp10 READB CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XMp11 READB ENR VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
-XMp12 READB X VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=2 m=1
-XMn10 READB CLKI n10 VSS sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1
-XMn11 n10 X n11 VSS sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1
-XMn12 n11 ENR VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1
+XMp12 READB X VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMn10 READB CLK n10 VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
+XMn11 n10 X n11 VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
+XMn12 n11 ENR VSS VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
+* READ = not READB, driving about 50 fF: a single PMOS lifts it (no stack on the read's start). It is off
+* in standby (clock low): 6.0u at L 0.20u has the drive of 4.1u/0.13u and leaks a quarter as much (ff_hot).
+* NMOS 2.0u: READ's fall ends the read.
+XMp22 READ READB VDD VDD sg13_lv_pmos w=10.0u l=0.20u ng=2 m=1
+XMn22 READ READB VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
 
 * WRITEB = NAND2(CLKW, WE) driving about 50 fF; falling edge (write start) is the sized one
 XMp13 WRITEB CLKW VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1

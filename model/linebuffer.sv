@@ -52,7 +52,7 @@ module linebuffer (
   // ---- parameters of the corner (from +params=PATH) -------------------------------------------------------
   real vdd_v;                 // supply of the characterised corner (reported, not used in the equations)
   real t_cycle_ns;            // the cycle the whole-cycle energies were integrated over
-  real t_clk_rwl_ns;          // clock 50% to the read wordline's 50%: clock buffer, READB, decoder line driver
+  real t_clk_rwl_ns;          // clock 50% to the read wordline's 50%: READ, read predecode, decoder line driver
   real t_rwl_q_rise_ns;       // RWL 50% to Q 50% when the pair switches and Q rises (the pull-up-driven line)
   real t_rwl_q_fall_ns;       // RWL 50% to Q 50% when the pair switches and Q falls
   real t_rwl_q_hold_ns;       // RWL 50% to Q guaranteed when the pair already holds the bit (no edge on Q)

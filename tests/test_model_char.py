@@ -112,7 +112,7 @@ def test_from_logs_command(tmp_path):
 
 
 def test_column_branch_edit():
-    lines = ["Xtim CLK RE WE DET READB WRITE WRITEB RSTR VDD 0 timing",
+    lines = ["Xtim CLK RE WE DET READ RSUPB WRITE WRITEB RSTR VDD 0 timing",
              "Xcol 0 0 WWL14 WWL15 RWL14 RWL15 WBL WBLB RDL Q VDD 0 column", "Xwd D0 WRITE WBL WBLB VDD 0 wdriver",
              ".control", "tran 100p 10n", ".endc", ".end"]
     out = ch.column_branch(lines)

@@ -117,7 +117,7 @@ def test_wave_parses_known_file():
     assert w["xcol.rbl"] == [1.2, 0.6, 0.0]     # RBL falls and RBLB rises: not swapped
     assert w["xcol.rblb"] == [0.0, 0.3, 1.2]
     assert w["q"] == [1.2, 1.2, 0.0]
-    assert w["readb"] == [1.2, 0.0, 0.0]
+    assert w["read"] == [0.0, 1.2, 1.2]        # READ, active high, rises with the clock
     assert wave.source(CASES / "wave" / "wave.txt") == "extracted column"
 
 

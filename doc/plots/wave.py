@@ -4,15 +4,15 @@
     python3 doc/plots/wave.py RUN_FOLDER/spec/wave/tt/wave.txt "RUN" [doc/switch_read.png]
 
 wave.txt is what benches/wave.sp writes in its run folder: a header of names (time, v(clk), v(rwl14), v(rwl15),
-v(rdl), v(xcol.rbl), v(xcol.rblb), v(q), v(readb)) and one row of numbers a time point. Three stacked panels:
-CLK, RWL14, RWL15, RDL and READB; the read bitline pair; Q. The source ('extracted column' or 'schematic') is read
+v(rdl), v(xcol.rbl), v(xcol.rblb), v(q), v(read)) and one row of numbers a time point. Three stacked panels:
+CLK, RWL14, RWL15, RDL and READ; the read bitline pair; Q. The source ('extracted column' or 'schematic') is read
 from the run's cells.spice beside wave.txt, as signoff left it; RUN names the run. Exit 1 on a missing or
 garbled file, a missing signal, or no cells.spice beside it.
 """
 import sys
 from pathlib import Path
 
-SIGNALS = ["clk", "rwl14", "rwl15", "rdl", "xcol.rbl", "xcol.rblb", "q", "readb"]
+SIGNALS = ["clk", "rwl14", "rwl15", "rdl", "xcol.rbl", "xcol.rblb", "q", "read"]
 EXTRACTED = "* column, extracted by Magic"   # signoff's line above an extracted cell in cells.spice
 
 
@@ -84,7 +84,7 @@ def plot(wave, src, run, png):
     a.plot(t, wave["rwl15"], color="tab:blue", lw=1.0, label="RWL15")
     a.plot(t, wave["rwl14"], color="tab:orange", lw=1.0, label="RWL14")
     a.plot(t, wave["rdl"], color="tab:green", lw=1.0, ls="--", label="RDL")
-    a.plot(t, wave["readb"], color="tab:gray", lw=0.8, ls=":", label="READB")
+    a.plot(t, wave["read"], color="tab:gray", lw=0.8, ls=":", label="READ")
     a.set_ylabel("V")
     a.legend(loc="upper right", fontsize=7, ncol=5, frameon=False)
     a = axes[1]

@@ -22,8 +22,8 @@ Rbp1 bp1 0 1e9
 .include ../../cells/replica.spice
 .include ../../cells/decoder.spice
 .include ../../cells/timing.spice
-Xtim CLK RE WE DET READB WRITE WRITEB RSTR VDD 0 timing
-Xdec A0 A1 A2 A3 READB WRITEB RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
+Xtim CLK RE WE DET READ RSUPB WRITE WRITEB RSTR VDD 0 timing
+Xdec A0 A1 A2 A3 READ RSUPB WRITEB RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RDL VDD 0 decoder
 Xrep RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RDL RSTR DET VDD 0 replica
 * the 16 data columns on each read wordline: 32 read-port gates 0.60u/0.13u (19.2u); wire: the drawn column's
@@ -104,7 +104,8 @@ Cw_rdl RDL 0 63.92f
 XLwp VDD WRITE VDD VDD sg13_lv_pmos w=6.4u l=0.13u ng=1 m=1
 XLwn 0 WRITE 0 0 sg13_lv_nmos w=51.2u l=0.13u ng=1 m=1
 * the strobes' wires at 0.2 fF/um over the drawn pitches, as in the top (cells/gen_linebuffer.py)
-Cw_readb READB 0 8.81f
+Cw_read READ 0 8.81f
+Cw_rsupb RSUPB 0 8.81f
 Cw_writeb WRITEB 0 8.29f
 Cw_write WRITE 0 16.32f
 Cw_det DET 0 17.34f
