@@ -16,9 +16,11 @@
 *   RWLi 34 read-port gates 0.60u/0.13u + 33 fF wire   (about 69 fF)
 *   WWLi 32 access gates    0.40u/0.13u + 52 fF wire   (about 74 fF)
 *   RDL  17 ccpc enables (INV_R 0.60u/0.30u + keeper gate 0.15u/2.0u) + 64 fF (about 129 fF)
-* Inner lines: RPk 4 NOR2 inputs (2.4u + 0.4u) + 8.3 fF of wire down the 16 rows (rows k, k+4, k+8, k+12 lie
-* every fourth row), about 20 fF; READ 5 NAND3 inputs and the header's inverter (outside: about 35 fF).
-* Devices: 8 + 32 + 24 + 3 + 16 x 8 + 16 x 10 + 14 = 369 (sg13_lv only), and the read predecode lines' wire.
+* Inner lines: RPk 4 NOR2 inputs (PMOS 2.4u, NMOS 0.80u) + 8.3 fF of wire down the 16 rows (rows k, k+4, k+8,
+* k+12 lie every fourth row, so each read predecode line runs the decoder's height), about 30 fF with the NAND3's
+* own drains; READ: 5 NAND3 inputs (NMOS 4.5u, PMOS 2.0u), about 45 fF with its wire (the timing block's load);
+* VR and VN: the 33 line drivers' switched rails.
+* Devices: 8 + 32 + 24 + 4 + 16 x 8 + 16 x 10 + 14 = 370 (sg13_lv only), and the read predecode lines' wire.
 
 * Predecode NAND2: drives 8 inputs (Hh: 4 read NOR2 and 4 write NOR3; Lk: 4 write NOR3) and the wire along 16
 * rows, about 25 fF. Settles during address setup, so 1.0u/1.0u is ample.
@@ -32,17 +34,16 @@ XMn1 n1 A VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XMn2 Y B n1 VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 .ends decoder_nand2
 
-* Read predecode NAND3(A, B, EN): EN = READ, the late input, nearest the output, so its fall (the read's
-* start) finds the two address NMOS already on and the stack nodes at VSS. NMOS 3.0u each (a 1.0u NMOS's
-* drive) pull RPk (about 20 fF) down in one stage. EN PMOS 1.2u lifts it at the read's end; the address
-* PMOS only move between cycles (0.40u). In standby RPk is high and one predecoder leaks through its off
-* EN NMOS alone (the others have two off).
+* Read predecode NAND3(A, B, EN), EN = READ. READ, the late input, sits nearest the output, so its fall (the
+* read's start) finds the two address NMOS already on and the stack nodes at the foot's level. The stack's foot
+* is VN (the footer, on while the clock is high): in standby the one predecoder whose address NMOS are on (and
+* RDL's) leaks through the off footer, not from its own rail.
 .subckt decoder_nand3 A B EN Y VDD VN VSS
-XMp1 Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
-XMp2 Y B VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
-XMp3 Y EN VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1
-XMn1 n1 A VN VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 m=1
-XMn2 n2 B n1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 m=1
+XMp1 Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1   ; moves only between cycles
+XMp2 Y B VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1   ; moves only between cycles
+XMp3 Y EN VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1   ; RPk's rise at the read's end: RWL falls with RDL
+XMn1 n1 A VN VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 m=1    ; 3-high stack of 4.5u: a 1.5u NMOS, pulls RPk
+XMn2 n2 B n1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 m=1    ;   (about 30 fF) down in one stage after READ
 XMn3 Y EN n2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 m=1
 .ends decoder_nand3
 
@@ -66,34 +67,34 @@ XMp Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 XMn Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 .ends decoder_ainv
 
-* Supply switches of the read lines, on while the clock is high (RSUPB low, from the timing block). In
-* standby (clock low) the 17 read lines' off line PMOS and the row NOR2s' pull-ups leak through one off header
-* into VR, and their first inverters' off NMOS through one off footer from VN: each switch then sits with only
-* tens of mV across it, where it leaks a fraction of its own off current.
-* Header 60u/0.20u: one RWL and RDL rise together (about 200 fF) from VR; at L 0.20u it leaks a quarter of a
-* 0.13u device for 30% less drive (ff_hot, ss_cold). Footer 8.0u/0.13u: about twice the two first-inverter
-* NMOS that pull at once (RWL's and RDL's). RSUP, the footer's gate, from a small local inverter.
+* Supply switches of the 33 line drivers, on while the clock is high (RSUPB low, from the timing block). In
+* standby (clock low) the read and write lines' off line PMOS and the row NOR2s' pull-ups leak through one off
+* header into VR, and the first inverters' and read predecoders' off NMOS through one off footer from VN: each
+* switch then sits with only tens of mV across it, where it leaks a fraction of its own off current.
 .subckt decoder_rhead RSUPB VR VN VDD VSS
-XMh VR RSUPB VDD VDD sg13_lv_pmos w=80u l=0.20u ng=16 m=1
-XMp1 RSUP RSUPB VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=1 m=1
-XMn1 RSUP RSUPB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-XMf VN RSUP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+XMh VR RSUPB VDD VDD sg13_lv_pmos w=80u l=0.20u ng=16 m=1  ; RWL and RDL rise together, 20u/0.13u each: VR sags
+*                                                          ; about 0.1 V; L 0.20u leaks a quarter of 0.13u (ff_hot)
+XMp1 RSUP RSUPB VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=1 m=1  ; lifts the footer's gate (26 fF) one stage after RSUPB
+XMn1 RSUP RSUPB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1 ; its fall (clock low) only turns the footer off
+XMf VN RSUP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1    ; sinks a NAND3 (RPk) and two first inverters at once
 .ends decoder_rhead
 
-* Read wordline driver: NOR2(PA, EN) of the A3A2 predecode line and the read predecode line, then a small
-* inverter (NMOS-heavy: its fall is the line's on edge), then the line inverter (PMOS-heavy: its rise is
-* the line's on edge) for about 69 fF. The NOR2's pull-up and the line PMOS hang from VR (the header), the
-* first inverter's NMOS from VN (the footer).
-* NOR2: PMOS 2.4u each (EN, late, nearest the output), NMOS 0.40u (its fall is the line's off edge).
+* Read wordline driver: NOR2(PA, EN) of the A3A2 predecode line and the read predecode line, then a first
+* inverter (NMOS-heavy: its fall is the line's on edge), then the line inverter (PMOS-heavy: its rise is the
+* line's on edge) for about 69 fF (and the line PMOS's own drains). The NOR2's pull-up and the line PMOS hang
+* from VR (the header), the first inverter's NMOS from VN (the footer): all at L 0.13u, as the switches carry
+* their standby leakage.
 .subckt decoder_rline PA EN WL VR VN VDD VSS
-XMp1 n1 PA VR VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-XMp2 x EN n1 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-XMn1 x PA VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-XMn2 x EN VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
-XMp3 y x VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
-XMn3 y x VN VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
-XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=4 m=1
-XMn4 WL y VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+XMp1 n1 PA VR VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1    ; PA settled low: on at the rail end of the stack
+XMp2 x EN n1 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1     ; EN (RPk), late, nearest the output; 2-high 2.4u
+*                                                          ; lifts x (about 10 fF) as fast as RPk falls
+XMn1 x PA VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1   ; PA moves only between cycles
+XMn2 x EN VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1   ; x's fall at the read's end, against the PMOS stack
+*                                                          ; while RPk rises: 0.40u made RWL's fall slow
+XMp3 y x VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1     ; y's rise at the read's end (line PMOS gate, 30 fF)
+XMn3 y x VN VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1      ; y's fall starts RWL: fanout about 8 into the line inverter
+XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=4 m=1    ; RWL's rise into 69 fF, fanout 4; off in standby behind the header
+XMn4 WL y VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1    ; RWL's fall at the read's end (1.6u: 90 ps slower)
 .ends decoder_rline
 
 * Write wordline driver: NOR3, then a small inverter and a line inverter for about 74 fF, on the same
@@ -111,19 +112,20 @@ XMp2 WL y VR VDD sg13_lv_pmos w=2.3u l=0.20u ng=1 m=1   ; 1.8u/0.15u's drive, 57
 XMn2 WL y VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 .ends decoder_wline
 
-* RDL driver: the read line's path scaled for 129 fF against 69 fF, so RDL tracks RWL at both edges: its own
-* read predecode NAND3 (EN = READ, A and B tied to VDD), a NOR2 with PA tied to VSS, two inverters.
-* Its NAND3 output drives one NOR2 (about 8 fF) against RPk's four and the wire (about 20 fF).
+* RDL driver: the read line's path for 129 fF against 69 fF, so RDL tracks RWL at both edges: its own read
+* predecode NAND3 (EN = READ, A and B tied to VDD), a NOR2 with PA tied to VSS, two inverters. Its NAND3 drives
+* one NOR2 (about 12 fF) where RPk drives four and the wire (about 30 fF), so its first stages are the faster:
+* the line inverter is no larger than RWL's and RDL still leads RWL at the far column (mismatch, ss_cold).
 .subckt decoder_dline EN WL VR VN VDD VSS
 Xp VDD VDD EN p VDD VN VSS decoder_nand3
-XMp1 n1 VSS VR VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1
-XMp2 x p n1 VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1
-XMn1 x VSS VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-XMn2 x p VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-XMp3 y x VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1
-XMn3 y x VN VSS sg13_lv_nmos w=4.0u l=0.13u ng=1 m=1
-XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=4 m=1
-XMn4 WL y VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 m=1
+XMp1 n1 VSS VR VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1   ; always on (PA tied low)
+XMp2 x p n1 VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1      ; x loaded 1.9x RWL's x: 1.9x the stack
+XMn1 x VSS VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1  ; always off: RWL's NOR2's drain load, kept
+XMn2 x p VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1     ; x's fall at the read's end, 1.9x RWL's
+XMp3 y x VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1     ; y's rise: RDL's fall within tens of ps of RWL's
+XMn3 y x VN VSS sg13_lv_nmos w=4.0u l=0.13u ng=1 m=1      ; y's fall starts RDL
+XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=4 m=1    ; as RWL's: RDL's lighter front stages already lead
+XMn4 WL y VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 m=1    ; RDL's fall at the read's end
 .ends decoder_dline
 
 .subckt decoder A0 A1 A2 A3 READ RSUPB WRITEB

@@ -159,10 +159,12 @@ def test_energy_sequence_has_8_switch_and_8_hold_reads():
 
 
 def leakage_log(i_cb=0.5e-6, i_adv=0.7e-6, low_cb=0.0, low_adv=0.0):
-    """Both idle periods of the leakage sequence (cycles 19 and 29); column 5's low line sits low_* above VSS."""
+    """Both idle periods of the leakage sequence (cycles 19 and 29); column 5's low line sits low_* above VSS.
+    The split gives the blocks (columns, replica, decoder, write drivers, timing) 60, 5, 20, 10 and 5% of the total."""
     lines = [f"@vdd {VDD}"]
     for k, i, low in ((19, i_cb, low_cb), (29, i_adv, low_adv)):
         lines.append(f"@idd {k} {i}")
+        lines += [f"@split {k} {b} {i * f}" for b, f in enumerate((0.60, 0.05, 0.20, 0.10, 0.05))]
         lines += [f"@pair {k} {c} {VDD} {low if c == 5 else 0.0}" for c in range(17)]
     return "\n".join(lines)
 
@@ -206,6 +208,34 @@ def test_leakage_worst_pattern_in_both_orders():
     assert figs["idle_pair_checkerboard_mv"] == pytest.approx(2.0)
 
 
+def test_leakage_split_known_answer_sums_to_the_total():
+    figs, notes = run("leakage", leakage_log(0.5e-6, 0.7e-6))
+    assert figs["standby_adverse_columns_ua"] == pytest.approx(0.42)
+    assert figs["standby_adverse_decoder_ua"] == pytest.approx(0.14)
+    assert figs["standby_checkerboard_timing_ua"] == pytest.approx(0.025)
+    assert figs["standby_checkerboard_wdrivers_ua"] == pytest.approx(0.05)
+    parts = [figs[f"standby_adverse_{b}_ua"] for b in m.LEAKAGE_BLOCKS]
+    assert sum(parts) == pytest.approx(figs["standby_adverse_ua"])
+    assert sum("standby split" in n for n in notes) == 2
+
+
+def test_leakage_split_that_does_not_add_up_or_is_missing_fails():
+    text = leakage_log()
+    # the decoder's current halved: the split sums to 90% of the total
+    with pytest.raises(m.MeasureError):
+        run("leakage", text.replace("@split 29 2 1.4e-07", "@split 29 2 7e-08"))
+    # a block's current doubled, in the other pattern
+    with pytest.raises(m.MeasureError):
+        run("leakage", text.replace("@split 19 0 3e-07", "@split 19 0 6e-07"))
+    for drop in ("@split 19 4 ", "@split 29 0 "):
+        with pytest.raises(m.MeasureError):
+            run("leakage", "\n".join(x for x in text.splitlines() if not x.startswith(drop)))
+    with pytest.raises(m.MeasureError):
+        run("leakage", text + "\n@split 19 5 1e-9")                      # a sixth block
+    with pytest.raises(m.MeasureError):
+        run("leakage", text.replace("@split 29 1 3.5e-08", "@split 29 1 -1"))   # a failed measure's -1
+
+
 def test_leakage_missing_pattern_pair_or_stray_record_fails():
     text = leakage_log()
     for drop in ("@idd 29 ", "@idd 19 ", "@pair 19 16 "):
@@ -219,25 +249,32 @@ def test_leakage_missing_pattern_pair_or_stray_record_fails():
         run("leakage", text.replace("@idd 19 5e-07", "@idd 19 nan"))
 
 
-def mismatch_log(rdl4=52.0e-9, rise4=51.0e-9, q5=1.2, readb5=1.2, cells_after=None, cross=(42.6e-9, 53.1e-9),
-                 read_end=(3.0e-9, 3.0e-9, 3.0e-9)):
+def mismatch_log(rdl4=52.0e-9, rise4=51.0e-9, q5=1.2, read5=0.0, cells_after=None, cross=(42.6e-9, 53.1e-9),
+                 read_end=(3.0e-9, 3.0e-9, 3.0e-9), skew=None, path=None):
     """Reads in cycles 3 (sets the pair), 4 (switch, Q falls) and 5 (switch, Q rises); each cycle starts at
-    4 ns + k * 10 ns, its clock crosses 50% 0.1 ns later and its RWL rises 0.6 ns later; READB rises
-    read_end[k - 3] after the clock (negative: never)."""
+    4 ns + k * 10 ns, its clock crosses 50% 0.1 ns later and its RWL rises 0.6 ns later; READ falls
+    read_end[k - 3] after the clock (negative: never). READ rises 0.2 ns after the clock; RDL rises 20 ps after RWL
+    and falls 10 ps before it, but where skew = {k: (rise, fall)} gives the offsets (s); path = {k: (clk to READ,
+    READ to RWL)} (s) moves READ's and RWL's rises."""
     lines = [f"@vdd {VDD}"]
     q = {3: 1.2, 4: 0.0, 5: q5}
     for k in (3, 4, 5):
         ta = 4e-9 + k * 10e-9
+        tck = ta + 0.1e-9
+        c2r, r2w = (path or {}).get(k, (0.2e-9, 0.3e-9))
+        trd, trw = tck + c2r, tck + c2r + r2w
         lines.append(f"@q {k} {q[k]}")
-        lines.append(f"@rwl {k} {ta + 0.6e-9}")
+        lines.append(f"@rwl {k} {trw}")
         lines.append(f"@rdlfall {k} {rdl4 if k == 4 else ta + 4e-9}")
         lines.append(f"@rise90 {k} {rise4 if k == 4 else ta + 3e-9}")
         lines.append(f"@rlrdl {k} 1.18")
-        lines.append(f"@readb {k} {readb5 if k == 5 else 1.2}")
+        lines.append(f"@read {k} {read5 if k == 5 else 0.0}")
         lines.append(f"@rep {k} 1.19 0.01 0.0")
-        tck = ta + 0.1e-9
         end = read_end[k - 3]
         lines.append(f"@readend {k} {tck} {tck + end if end >= 0 else -1}")
+        sr, sf = (skew or {}).get(k, (20e-12, -10e-12))
+        twf = ta + 4.2e-9
+        lines.append(f"@lines {k} {trd} {trw} {trw + sr} {twf} {twf + sf}")
     lines.append("@cross 3 -1")
     lines.append(f"@cross 4 {cross[0]}")
     lines.append(f"@cross 5 {cross[1]}")
@@ -272,12 +309,54 @@ def test_mismatch_read_end_is_the_latest_in_any_order_and_a_missing_end_fails():
         run("mismatch", text)
 
 
+def test_mismatch_decoder_path_known_answer_latest_in_both_orders():
+    figs, _ = run("mismatch", mismatch_log())
+    assert figs["clk_to_read_ps"] == pytest.approx(200.0)
+    assert figs["read_to_rwl_ps"] == pytest.approx(300.0)
+    assert figs["read_to_rdl_ps"] == pytest.approx(320.0)
+    for path in ({3: (0.25e-9, 0.30e-9), 5: (0.18e-9, 0.34e-9)}, {3: (0.18e-9, 0.34e-9), 5: (0.25e-9, 0.30e-9)}):
+        full = {k: path.get(k, (0.2e-9, 0.32e-9)) for k in (3, 4, 5)}
+        figs, _ = run("mismatch", mismatch_log(path=full))
+        assert figs["clk_to_read_ps"] == pytest.approx(250.0)
+        assert figs["read_to_rwl_ps"] == pytest.approx(340.0)
+
+
+def test_mismatch_skew_worst_in_magnitude_with_its_sign_both_orders():
+    figs, _ = run("mismatch", mismatch_log())
+    assert figs["rdl_rwl_skew_rise_ps"] == pytest.approx(20.0)          # RDL after RWL: positive
+    assert figs["rdl_rwl_skew_fall_ps"] == pytest.approx(-10.0)         # RDL before RWL: negative
+    # a large lead (negative) beats a smaller lag, whichever read it is in
+    for a, b in ((3, 5), (5, 3)):
+        figs, _ = run("mismatch", mismatch_log(skew={a: (-60e-12, 15e-12), b: (35e-12, -40e-12)}))
+        assert figs["rdl_rwl_skew_rise_ps"] == pytest.approx(-60.0)
+        assert figs["rdl_rwl_skew_fall_ps"] == pytest.approx(-40.0)
+        figs, _ = run("mismatch", mismatch_log(skew={a: (45e-12, 70e-12), b: (-30e-12, -5e-12)}))
+        assert figs["rdl_rwl_skew_rise_ps"] == pytest.approx(45.0)
+        assert figs["rdl_rwl_skew_fall_ps"] == pytest.approx(70.0)
+
+
+def test_mismatch_missing_or_garbled_lines_record_fails():
+    text = mismatch_log()
+    with pytest.raises(m.MeasureError):
+        run("mismatch", "\n".join(x for x in text.splitlines() if not x.startswith("@lines 5 ")))
+    short = "\n".join(" ".join(x.split()[:-1]) if x.startswith("@lines 4 ") else x for x in text.splitlines())
+    with pytest.raises(m.MeasureError):
+        run("mismatch", short)
+    with pytest.raises(m.MeasureError):
+        run("mismatch", text.replace("@lines 3 ", "@lines 3 x "))
+    # an edge that never crossed 50% gives failing figures, not a skew of a few ps
+    never = "\n".join(x.rsplit(" ", 1)[0] + " -1" if x.startswith("@lines 4 ") else x for x in text.splitlines())
+    figs, notes = run("mismatch", never)
+    assert figs["rdl_rwl_skew_fall_ps"] >= 1e3 and figs["read_to_rwl_ps"] >= 1e3
+    assert any("no 50% crossing" in n for n in notes)
+
+
 def test_mismatch_counts_each_kind_of_error():
     figs, notes = run("mismatch", mismatch_log(rdl4=50.0e-9))          # RDL fell before 0.9 VDD
     assert figs["read_errors"] == 1 and figs["read_margin_ns"] == pytest.approx(-1.0)
     figs, _ = run("mismatch", mismatch_log(q5=0.5))                    # Q wrong at 3.5 ns
     assert figs["read_errors"] == 1
-    figs, _ = run("mismatch", mismatch_log(readb5=0.3))                # READ not ended by DONE
+    figs, _ = run("mismatch", mismatch_log(read5=0.9))                 # READ not ended by DONE
     assert figs["read_errors"] == 1
     figs, _ = run("mismatch", mismatch_log(cells_after={3, 8}))
     assert figs["flips"] == 2
@@ -330,15 +409,15 @@ def test_command_line_missing_and_garbled_files_fail():
     assert "wwl_to_flip_ns = 0.42" in res.stdout
 
 
-def longhigh_log(f2=(-1, -1), readb_min=1.32, done_min=1.31, q_end=(1.32, 0.0), vdd=1.32):
-    """Reads in cycles 3 (row 15: Q = 1) and 4 (row 14: Q = 0) of 50 us high phases; READB falls 0.3 ns after the
-    clock and rises 1.5 ns after it; f2 is each read's second fall (-1: none)."""
+def longhigh_log(f2=(-1, -1), read_max=0.0, done_min=1.31, q_end=(1.32, 0.0), vdd=1.32):
+    """Reads in cycles 3 (row 15: Q = 1) and 4 (row 14: Q = 0) of 50 us high phases; READ rises 0.3 ns after the
+    clock and falls 1.5 ns after it; f2 is each read's second rise (-1: none)."""
     lines = [f"@vdd {vdd}"]
     for i, k in enumerate((3, 4)):
         ta = 6e-9 + k * 50.005e-6
         want = vdd if k == 3 else 0.0
         lines.append(f"@pulse {k} {ta + 0.3e-9} {f2[i]} {ta + 1.5e-9}")
-        lines.append(f"@hold {k} {readb_min if k == 4 else vdd} {done_min} {min(want, q_end[i])} {max(want, q_end[i])}")
+        lines.append(f"@hold {k} {read_max if k == 4 else 0.0} {done_min} {min(want, q_end[i])} {max(want, q_end[i])}")
         lines.append(f"@q {k} {want}")
     return "\n".join(lines)
 
@@ -347,7 +426,7 @@ def test_longhigh_clean():
     figs, notes = run("longhigh", longhigh_log())
     assert figs["long_high_errors"] == 0 and not notes
     assert figs["read_pulses_min"] == 1 and figs["read_pulses_max"] == 1
-    assert figs["readb_min_pct"] == pytest.approx(100.0)
+    assert figs["read_max_pct"] == pytest.approx(0.0)
     assert figs["q_from_rail_mv"] == pytest.approx(0.0)
 
 
@@ -356,9 +435,11 @@ def test_longhigh_each_failure_counts_in_either_read():
     for f2 in ((6e-9 + 3 * 50.005e-6 + 20e-6, -1), (-1, 6e-9 + 4 * 50.005e-6 + 20e-6)):
         figs, notes = run("longhigh", longhigh_log(f2=f2))
         assert figs["long_high_errors"] == 1 and figs["read_pulses_max"] == 2
-        assert any("READB fell 2 times" in n for n in notes)
-    figs, _ = run("longhigh", longhigh_log(readb_min=1.0))          # a runt below 0.9 VDD, no 50% crossing
-    assert figs["long_high_errors"] == 1 and figs["readb_min_pct"] == pytest.approx(1.0 / 1.32 * 100)
+        assert any("READ rose 2 times" in n for n in notes)
+    figs, _ = run("longhigh", longhigh_log(read_max=0.3))           # a runt above 0.1 VDD, no 50% crossing
+    assert figs["long_high_errors"] == 1 and figs["read_max_pct"] == pytest.approx(0.3 / 1.32 * 100)
+    figs, _ = run("longhigh", longhigh_log(read_max=0.1))           # 0.1 V is under 0.132 V: no error
+    assert figs["long_high_errors"] == 0
     figs, _ = run("longhigh", longhigh_log(done_min=0.6))           # DONE decayed: both reads
     assert figs["long_high_errors"] == 2
     # Q drifting off its rail in either read: 0.2 V off is an error, 0.1 V is not (limit 0.132 V)
@@ -374,7 +455,7 @@ def test_longhigh_missing_or_garbled_record_fails():
         with pytest.raises(m.MeasureError):
             run("longhigh", "\n".join(x for x in text.splitlines() if not x.startswith(drop)))
     with pytest.raises(m.MeasureError):
-        run("longhigh", text.replace("@hold 3 1.32 1.31", "@hold 3 1.32"))      # a short record
+        run("longhigh", text.replace("@hold 3 0.0 1.31", "@hold 3 0.0"))        # a short record
     with pytest.raises(m.MeasureError):
         run("longhigh", text + "\n@q 3 x")
 
@@ -388,7 +469,7 @@ def lowtime_log(runs, bad=(), vdd=1.08):
     for i, (tl, th) in enumerate(runs):
         lines.append(f"@run {i} {tl} {th}")
         for k, (_, word, _) in sorted(reads.items()):
-            v = [vdd, 0.001, 0.0, vdd * m.bit(word, 0), vdd, 0.01]
+            v = [vdd, 0.001, 0.0, vdd * m.bit(word, 0), 0.0, 0.01]
             if i in bad and bad[i][0] == k:
                 v[bad[i][1]] = bad[i][2]
             lines.append(f"@lt {i} {k} " + " ".join(str(x) for x in v))
@@ -415,7 +496,7 @@ def test_lowtime_a_failure_stops_the_sweep_and_each_check_counts():
         assert any("replica not reset" in n for n in notes)
     # each kind of failure, at the 0.4 ns setup: the shortest passing setup is then 1 ns
     for field, value, what in ((0, 0.9, "replica not reset"), (2, 0.2, "DONE not cleared"), (3, 0.5, "Q wrong"),
-                               (4, 0.8, "READ not ended"), (5, 0.3, "RWL of the other row rose")):
+                               (4, 0.2, "READ not ended"), (5, 0.3, "RWL of the other row rose")):
         figs, notes = run("lowtime", lowtime_log(LOWS, {5: (5, field, value)}))
         assert figs["min_setup_ns"] == pytest.approx(1.0), what
         assert figs["min_low_ns"] == pytest.approx(1.3)

@@ -15,6 +15,10 @@
 .csparam vsup={vdd}
 .csparam v50={vdd/2}
 .include ../../benches/supply.inc
+* truncation-error tolerance 3 in place of ngspice's 7 for this deck: at 7 (and with Sparse, gear, reltol 5e-4 or
+* xmu 0.3 to 0.4) the run stopped at ss_cold ('timestep too small' at the supply node, at the replica's switch that
+* ends a read) once the decoder's line drivers were switched by RSUPB (doc/design_notes.md)
+.option trtol=3
 * breakpoints every 100 ps through the active cycles (power-up and cycles 0..7), as in model/decks/column.sp
 Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+8*tper)/200p)})
 Rbp1 bp1 0 1e9
