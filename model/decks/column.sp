@@ -27,6 +27,10 @@ Rbp1 bp1 0 1e9
 * Sparse in place of KLU for this deck: with the 0 V ammeter in, KLU stopped it at sf_hot ('timestep too small' at
 * the supply node, 3 ns into cycle 6); Sparse ran it at all five corners (doc/design_notes.md)
 .option sparse
+* reltol 1e-4 in place of the header's 1e-3 for this deck: at 1e-3 (Sparse or KLU, trtol 3) it stopped at ss_cold
+* ('timestep too small' at the supply node as the replica's Schmitt DET stage snaps, 3 ns into cycle 3) once the
+* decoder's line drivers were switched by RSUPB (doc/design_notes.md)
+.option reltol=1e-4
 .control
 save v(vdd) i(vsrc) i(vcolm) v(clk) v(q) v(rwl14) v(rwl15)
 let tstop = t0 + 11*tper + tidle

@@ -473,3 +473,73 @@ Shown by: the column deck with Sparse at all five corners (by hand, on run G's h
       at each; t_rwl_q_fall within 2% of KLU's at the four corners that had run (0.8576 against 0.8753 ns at
       ff_hot, the largest). The next whole run in .ci/run (README).
 ```
+
+```
+2026-12-25  READ as NOR2(CLKB, ENXB) was slow, and leaked in standby
+Seen: READ = NOR2(CLKB, ENXB), ENXB = NAND2(ENR, X): CLK 50% to READ 50% 208 ps at ss_cold, 1.08 V (READ about
+      35 fF, the 2-high PMOS at 5.4u/0.20u); at L 0.13u the off PMOS would leak 4.3 nA/um in standby (ff_hot).
+Cause: a 2-high PMOS stack lifts the heaviest net of the clock path, and it is the off device in standby.
+Fix: READB = NAND3(CLK, ENR, X) (NMOS stack, CLK nearest the output) and one inverter (a single 10u/0.20u PMOS)
+      for READ; the CLKI inverter goes. DET still ends the read through X (three gates to READ's fall).
+Shown by: mismatch at ss_cold, no samples (commit 34f52a9): clk_to_read_ps 181.1; read_end_ns 4.39.
+```
+
+```
+2026-12-25  line drivers sized for the drawn loads would overrun standby (R22)
+Seen: scratch deck of the decoder alone at ff_hot, clock stopped low: 226 nA with the drivers of run I; the 16 read
+      and 16 write line PMOS (0.68 and 1.0 nA/um at L 0.25u and 0.20u) and the first inverters' off NMOS (1.9
+      nA/um) are most of it, and the drawn loads want 1.5 to 2x the line PMOS.
+Cause: every one of the 33 line drivers holds an off PMOS and an off NMOS across the full supply in standby.
+Fix: the line PMOS (and the row NOR2s' pull-ups) on VR behind one header (80u/0.20u), the first inverters' NMOS and
+      the read predecoders' stacks on VN above one footer (16u/0.13u); both on while the clock is high (RSUPB from
+      the timing block). Each switch sits with tens of mV across it in standby. Line PMOS at L 0.13u (20u).
+Shown by: the same scratch deck: 140 nA; signoff sim signoff/linebuffer.toml leakage --corner ff_hot (commit
+      34f52a9): 1.112 uA adverse, 1.052 uA checkerboard; decoder 0.146 uA of it.
+```
+
+```
+2026-12-25  a header switched by READ came on too late
+Seen: mismatch at ss_cold: VR sagged from 1.15 to 0.97 V as the row's NOR2 and line PMOS drew; READ to RWL
+      399 ps; the footer's node rose to 0.22 V while the first inverter pulled.
+Cause: the header's gate (about 116 fF) fell two stages after READ, and its fall coupled VR down through its
+      gate-drain capacitance just as the line drivers started to draw.
+Fix: RSUPB = not CLK, one inverter from the clock pin in the timing block, switches both; the footer's gate from a
+      local inverter. The switches are on about 250 ps before the row's NOR2 rises.
+Shown by: mismatch at ss_cold, no samples: VN below 0.1 V through the read; READ to RWL 347 to 365 ps.
+```
+
+```
+2026-12-25  RDL's fall swung from 123 ps behind RWL to 141 ps ahead with one NMOS width
+Seen: mismatch at ss_cold, no samples: rdl_rwl_skew_fall_ps +123 with RDL's NOR2 NMOS at 0.40u, -141 at 0.55u.
+Cause: at the read's end x falls only as the read predecode line rises (slowly, through a 1.2u PMOS) and its NMOS
+      overcomes the NOR2's PMOS stack: a ratioed edge, steep in the NMOS width.
+Fix: the NOR2's falling NMOS 0.80u (RWL) and 1.5u (RDL), the NAND3's READ PMOS 2.0u, RWL's line NMOS 2.4u: both
+      off edges quicker and no longer ratio-limited.
+Shown by: mismatch at ss_cold, no samples: rdl_rwl_skew_rise_ps -72.3, rdl_rwl_skew_fall_ps -95.3 (RDL first at
+      both edges); at tt -45.3 and -54.7.
+```
+
+```
+2026-12-25  READ to the far RWL misses its 250 ps budget at ss_cold
+Seen: mismatch at ss_cold, no samples: read_to_rwl_ps 365 at 1.08 V (516 at 0.96 V), against 250; clk_to_read_ps
+      181 (219 at 0.96 V). The four stages after READ take 80 to 100 ps each (FO4 is 42 ps here: scratch
+      inverter chain, ss, -40 C, 1.08 V); clock to RWL is 546 ps against 535 before the change.
+Cause: READ fans out to five NAND3s (about 45 fF) and its edge is slow; each read predecode line runs the 16 rows
+      and four NOR2s (about 30 fF); the header drops about 0.1 V as RWL and RDL rise together.
+Fix: none in this change. The RWL's sharper edge gives the column back part of it (rwl_to_cross_ns 0.829 against
+      0.897 at ss_cold), so clock to the bitline crossing is 1.375 against 1.432 ns. Open: a stronger READ net
+      (a second inverter stage for the predecoders), or the header on the predecode NAND3s too.
+Shown by: the runs above.
+```
+
+```
+2026-12-25  the model's block decks stopped at ss_cold with the switched line drivers
+Seen: signoff sim signoff/linebuffer.toml model --corner ss_cold: model/decks/periphery.sp stopped 2.75 ns into
+      cycle 2 and model/decks/column.sp 3 ns into cycle 3, 'timestep too small', trouble with node vs, each as the
+      replica's Schmitt DET stage snaps. The mismatch bench on the same circuit ran through.
+Cause: a numerical stop at the snap (as in the two notes above on KLU and gear); at ngspice's default truncation
+      tolerance the periphery deck failed with KLU, Sparse, gear, reltol 5e-4 and xmu 0.3 or 0.4.
+Fix: the periphery deck at trtol 3; the column deck at reltol 1e-4 (trtol 3 alone still stopped it).
+Shown by: the periphery deck by hand at ss_cold (4,336 time points, every read measured); the model bench at
+      ss_cold (below).
+```
