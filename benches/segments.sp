@@ -1,7 +1,7 @@
 * segments: where the read's time goes, one loaded column on a static supply (no row: make segments, doc/runs/).
 * benches/onecol.inc with the mismatch bench's sequence, no mismatch: row 15 holds 1 and row 14 holds 0; read 15
 * (sets the pair), 14 (switch: Q falls, RBLB rises through TP2) and 15 (switch: Q rises, RBL rises through TP1).
-* Each switch is cut at the clock's 50% rise, the strobe's 50% edge (READB falling), RWL's and RDL's 50% rises, the
+* Each switch is cut at the clock's 50% rise, READ's 50% rise, RWL's and RDL's 50% rises, the
 * read bitline pair's crossing and Q's 50% crossing. Raw lines for benches/measure.py segments: '@seg K tclk tread
 * trwl trdl tcross tq' (seconds; -1 for an edge that never came).
 .include cycle.inc
@@ -12,7 +12,7 @@
 .include stim/mismatch.inc
 .include onecol.inc
 .control
-save v(clk) v(readb) v(rwl14) v(rwl15) v(rdl) v(xcol.rbl) v(xcol.rblb) v(q)
+save v(clk) v(read) v(rwl14) v(rwl15) v(rdl) v(xcol.rbl) v(xcol.rblb) v(q)
 let tstop = t0 + ncycles*tper
 tran 100p $&tstop uic
 foreach k 4 5
@@ -24,7 +24,7 @@ foreach k 4 5
   let tx = -1
   let tq = -1
   meas tran tc when v(clk)=$&v50 rise=1 from=$&ta
-  meas tran tr when v(readb)=$&v50 fall=1 from=$&tc
+  meas tran tr when v(read)=$&v50 rise=1 from=$&tc
   if $k = 4
     meas tran tw when v(rwl14)=$&v50 rise=1 from=$&tc
   else
