@@ -11,11 +11,18 @@ cd $out
 foreach f [glob -nocomplain *.mag *.gds *.ext] { file delete $f }
 
 set W 5.10 ;# column pitch: two 0.6 um read stacks, the 6T core and four bitline tracks
-set H 2.59 ;# row pitch: substrate tie, NMOS row, gate straps, PMOS row, n-well tie
+# row pitch: read drains and substrate tie, both wordline gates, NMOS row, two cross-couple tracks, PMOS row,
+# n-well tie
+set H 3.05
 
 # Via1 cuts of different nets stay at least 0.23 um apart: Magic's GDS reader closes gaps of 0.22 um (V1.b's
 # minimum) between Via1 cuts, which joined the NMOS pair's three drains into one net (doc/design_notes.md).
-proc R {l x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $l }
+# OY shifts what R and L draw along y (the ccpc's devices are drawn at their own origin, then moved down)
+set OY 0
+proc R {l x1 y1 x2 y2} {
+    global OY
+    box ${x1}um [expr {$y1+$OY}]um ${x2}um [expr {$y2+$OY}]um; paint $l
+}
 # a rectangle and its mirror image about the column axis
 proc S {l x1 y1 x2 y2} {
     global W
@@ -23,6 +30,8 @@ proc S {l x1 y1 x2 y2} {
     R $l [expr {$W - $x2}] $y1 [expr {$W - $x1}] $y2
 }
 proc L {name l x y {port 0}} {
+    global OY
+    set y [expr {$y+$OY}]
     box ${x}um ${y}um ${x}um ${y}um
     label $name FreeSans 0.1um 0 0 0 c $l
     if {$port} { port make }
@@ -35,105 +44,105 @@ proc T {name l x1 y1 x2 y2 {port 0}} {
 }
 drc off
 
-# ---------------------------------------------------------------- bitcell (row 0 orientation: VSS below)
+# ---------------------------------------------------------------- bitcell (row 0 orientation: read drains below)
+# y = 0 is a row-pair boundary: the read stacks' bitline drains (shared with the mirrored row), the VSS rail and
+# substrate tie between them; y = H is the boundary inside the pair: the VDD rail and n-well tie. Across x:
+# RBL's stack | QB gate line | Q strap | access | WBL || WBLB | access | QB strap | Q gate line | RBLB's stack.
 load bitcell
-# ties: substrate tie under the VSS rail, n-well tie under the VDD rail, shared with the mirrored neighbour
-R psd 0.30 -0.15 4.80 0.15
-foreach x {0.55 1.55 2.55 3.55 4.55} { R psc [expr {$x-0.08}] -0.08 [expr {$x+0.08}] 0.08 }
-R nsd 0.30 [expr {$H-0.15}] 4.80 [expr {$H+0.15}]
-foreach x {0.55 1.55 2.55 3.55 4.55} { R nsc [expr {$x-0.08}] [expr {$H-0.08}] [expr {$x+0.08}] [expr {$H+0.08}] }
-# rails and well
-R m1 0 -0.11 $W 0.11
-R m1 0 [expr {$H-0.11}] $W [expr {$H+0.11}]
-R nwell 0 1.62 $W [expr {$H+0.39}]
-# write wordline: one poly line along the bottom joins both access gates, strapped on the axis to Metal3
+# read stacks, vertical on the side edges, 0.60 wide: RBL drain at y = 0, RWL gate, QB gate, VSS source
+S ndiff 0.30 -0.15 0.90 0.73
+S ndiff 0.30 0.73 0.97 1.25
+S ndc 0.37 -0.08 0.53 0.08
+S m1 0.24 -0.15 0.56 0.15
+S via1 0.35 -0.10 0.55 0.10
+# read wordline: one poly line across the cell gates both stacks, strapped on the axis to Metal3
 R poly 0 0.22 $W 0.35
 R poly 2.40 0.22 2.70 0.57
 R pc 2.47 0.34 2.63 0.50
-R m1 2.43 0.29 2.67 0.83
-R via1 2.45 0.34 2.65 0.54
-R m2 2.45 0.295 2.65 1.245
-R via2 2.45 0.99 2.65 1.19
-R m3 0 0.99 $W 1.19
-# NMOS row: access 0.40, pull-down 0.30, read stack 0.60 + 0.60 (mirror images about the axis)
-S ndiff 0.15 0.71 0.93 1.11
-S ndiff 0.15 0.71 1.47 1.01
-S ndiff 1.20 0.71 2.29 1.31
-S poly 0.49 0.35 0.62 1.29
-S poly 1.00 0.53 1.13 2.26
-S poly 1.51 0.53 1.64 1.49
-S poly 1.82 0.53 1.95 1.49
-S ndc 0.22 0.78 0.38 0.94
-S ndc 0.73 0.78 0.89 0.94
-S ndc 1.24 0.78 1.40 0.94
-S ndc 2.06 0.78 2.22 0.94
-S m1 0.19 0.60 0.41 1.01
-S via1 0.20 0.76 0.40 0.96
-S m1 2.03 0.60 2.25 1.01
-S via1 2.04 0.76 2.24 0.96
-S m1 1.22 -0.11 1.42 0.99
-# storage straps, NMOS drain to PMOS drain: Q left, QB right
-S m1 0.69 0.50 0.92 2.21
-# storage-gated stubs (QB left: pull-down, PMOS and read stack; Q right) with their contacts
-S poly 1.00 1.45 1.64 1.75
-S pc 1.24 1.52 1.40 1.68
-S m1 1.17 1.45 1.47 1.75
-S via1 1.22 1.50 1.42 1.70
-# read wordline: a stub across the axis joins both read gates, strapped on the axis to Metal3
-R poly 1.82 1.45 3.28 1.75
-R pc 2.47 1.52 2.63 1.68
-R m1 2.40 1.45 2.70 1.75
-R via1 2.45 1.50 2.65 1.70
-R m2 2.45 1.455 2.65 2.175
-R via2 2.45 1.90 2.65 2.10
-R m3 0 1.90 $W 2.10
-# cross-couple on Metal3: QB gate stub (left) to the QB strap, Q gate stub (right) to the Q strap
-R m2 1.22 1.20 1.42 1.92
-R via2 1.22 1.40 1.42 1.60
-R m3 1.17 1.40 4.445 1.60
-R via1 4.195 1.40 4.395 1.60
-R via2 4.195 1.40 4.395 1.60
-R m2 4.195 1.14 4.395 1.86
-R via2 3.68 0.55 3.88 0.75
-R m2 3.68 0.505 3.88 1.745
-R m3 0.66 0.55 3.93 0.75
-R via1 0.705 0.55 0.905 0.75
-R via2 0.705 0.55 0.905 0.75
-R m2 0.705 0.29 0.905 1.01
-# PMOS row: 0.15 um devices, contacts 0.14 um from the gate on widened ends
-S pdiff 0.63 1.93 1.50 2.08
-S pdiff 0.63 1.93 0.93 2.23
-S pdiff 1.20 1.93 1.50 2.23
-S pdc 0.70 2.00 0.86 2.16
-S pdc 1.27 2.00 1.43 2.16
-S m1 1.22 2.00 1.48 $H
-# bitlines: WBL, RBL left; RBLB, WBLB right
-S m2 0.20 0 0.40 $H
-S m2 2.04 0 2.24 $H
-# power straps on Metal4 (VSS at x 1.32 and 3.78, VDD at 0.81 and 4.29), a via stack on each rail
-foreach {x y} [list 1.32 0 3.78 0 0.81 $H 4.29 $H] {
+R m1 2.36 0.29 2.74 0.57
+R via1 2.45 0.33 2.65 0.53
+R m2 2.36 0.27 2.74 0.65
+R via2 2.45 0.40 2.65 0.60
+R m3 0 0.40 $W 0.60
+# storage-gated stack gates: the QB line turns under RBL's stack, the Q line under RBLB's
+S poly 0.12 0.53 1.17 0.66
+# NMOS row: pull-down 0.30 (VSS shared with the stack's source), access 0.40; WBL's contact nearest the axis
+S ndiff 0.97 0.95 1.62 1.25
+S ndiff 1.42 0.95 2.16 1.35
+S ndc 0.74 0.80 0.90 0.96
+S ndc 1.42 1.02 1.58 1.18
+S ndc 1.93 1.07 2.09 1.23
+S poly 1.04 0.53 1.17 2.72
+S poly 1.69 0.75 1.82 1.53
+# write wordline: poly below the NMOS row joins both access gates, strapped on the axis to Metal3
+R poly 1.69 0.75 3.41 0.88
+R poly 2.40 0.75 2.70 1.10
+R pc 2.47 0.87 2.63 1.03
+R m1 2.36 0.84 2.74 1.10
+R via1 2.45 0.88 2.65 1.08
+R m2 2.36 0.86 2.74 1.24
+R via2 2.45 0.94 2.65 1.14
+R m3 0 0.94 $W 1.14
+# cross-couple on two poly tracks above the NMOS row: QB line (left) to the QB strap, Q line (right) to the Q strap
+R poly 1.04 1.71 3.75 1.84
+R poly 3.45 1.71 3.75 2.01
+R pc 3.52 1.78 3.68 1.94
+R poly 1.35 2.19 4.06 2.32
+R poly 1.35 2.02 1.65 2.32
+R pc 1.42 2.09 1.58 2.25
+# PMOS row 0.15 with 0.30 contact landings: VDD | QB gate | Q
+S pdiff 0.67 2.39 1.65 2.54
+S pdiff 0.67 2.39 0.97 2.69
+S pdiff 1.35 2.39 1.65 2.69
+S pdc 0.74 2.46 0.90 2.62
+S pdc 1.42 2.46 1.58 2.62
+# storage straps, NMOS drain to PMOS drain through the cross-couple contact: Q left, QB right
+S m1 1.42 0.97 1.58 2.67
+# VSS: the stacks' source contact down to the rail; VDD: the PMOS source up to the rail
+S m1 0.74 -0.11 0.90 1.01
+S m1 0.74 2.41 0.90 $H
+R m1 0.74 -0.11 [expr {$W-0.74}] 0.11
+R m1 0.74 [expr {$H-0.11}] [expr {$W-0.74}] [expr {$H+0.11}]
+# ties: substrate tie under the VSS rail between the stacks, n-well tie under the VDD rail; shared with the
+# mirrored neighbour
+R psd 1.30 -0.15 3.80 0.15
+foreach x {1.50 2.05 3.05 3.60} { R psc [expr {$x-0.08}] -0.08 [expr {$x+0.08}] 0.08 }
+R nsd 0.30 [expr {$H-0.15}] 4.80 [expr {$H+0.15}]
+foreach x {1.05 1.75 3.35 4.05} { R nsc [expr {$x-0.08}] [expr {$H-0.08}] [expr {$x+0.08}] [expr {$H+0.08}] }
+R nwell 0 1.70 $W [expr {$H+0.39}]
+# WBL's contact
+S m1 1.89 0.96 2.13 1.34
+S via1 1.91 1.05 2.11 1.25
+# bitlines on Metal2: RBL over its stack's drains, WBL beside the axis; nothing else within 0.56 um of RBL on Metal2
+S m2 0.35 -0.15 0.55 $H
+S m2 1.91 0 2.11 $H
+# power straps on Metal4 (VSS at x 1.30 and 3.80, VDD on the axis), a via stack on each rail
+foreach {x y} [list 1.30 0 3.80 0 2.55 $H] {
     R via1 [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
+    R m2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
     R via2 [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
     R m3 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
     R via3 [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
     R m4 [expr {$x-0.10}] -0.15 [expr {$x+0.10}] [expr {$H+0.15}]
 }
-foreach {x y} [list 1.32 0 0.81 $H 4.29 $H] { R m2 [expr {$x-0.10}] [expr {$y-0.36}] [expr {$x+0.10}] [expr {$y+0.36}] }
-R m2 3.59 -0.19 3.97 0.19
-L Q m1 0.805 1.30
-L QB m1 4.295 1.30
-L WBL m2 0.30 1.30 1
-L RBL m2 2.14 1.30 1
-L RBLB m2 2.96 1.30 1
-L WBLB m2 4.80 1.30 1
-L WWL m3 0.30 1.09 1
-L RWL m3 0.30 2.00 1
-L VSS m1 0.30 0 1
-L VDD m1 0.30 $H 1
+L Q m1 1.50 1.50
+L QB m1 3.60 1.50
+L WBL m2 2.01 1.60 1
+L RBL m2 0.45 1.60 1
+L RBLB m2 4.65 1.60 1
+L WBLB m2 3.09 1.60 1
+L WWL m3 0.30 1.04 1
+L RWL m3 0.30 0.50 1
+L VSS m1 1.00 0 1
+L VDD m1 1.00 $H 1
 
-# ---------------------------------------------------------------- ccpc (y from -7.12 up to 0, row 0's VSS rail)
+# ---------------------------------------------------------------- ccpc (devices drawn from y -7.12 to 0, moved down by CY)
+# Above the devices a band where the bitline pairs change sides: the cell brings RBL/RBLB in at the side edges and
+# WBL/WBLB beside the axis, the ccpc takes RBL/RBLB beside the axis and WBL/WBLB at the side edges.
 load ccpc
-# VSS rail and substrate tie at the top, shared with row 0; VDD rail and n-well tie at the bottom
+set CY -1.20
+set OY $CY
+# VSS rail and substrate tie at the top, VDD rail and n-well tie at the bottom
 R psd 0.30 -0.15 4.80 0.15
 foreach x {0.55 1.55 2.55 3.55 4.55} { R psc [expr {$x-0.08}] -0.08 [expr {$x+0.08}] 0.08 }
 R m1 0 -0.11 $W 0.11
@@ -232,7 +241,7 @@ R m1 2.40 -3.52 2.70 -3.115
 R m2 2.45 -5.28 2.65 -3.07
 # read bitlines end at TP1/TP2; write bitlines pass to the bottom edge
 S m2 2.04 -3.37 2.24 0
-S m2 0.20 -7.12 0.40 0
+S m2 0.20 -7.12 0.40 -0.05
 # VDD: both output PMOS, INV_R P and the TVV fingers
 S m1 0.17 -3.50 0.43 -3.24
 R m1 0.17 -4.70 0.43 -3.50
@@ -290,13 +299,13 @@ R poly 3.33 -6.48 3.63 -6.06
 R pc 3.40 -6.41 3.56 -6.25
 R m1 3.35 -6.44 3.93 -6.22
 R via1 3.68 -6.43 3.88 -6.23
-# VDD strap on Metal4 from the bottom rail up to the array; VSS straps reach the top rail in row 0
-R via1 0.71 -6.83 0.91 -6.63
-R m2 0.71 -7.09 0.91 -6.37
-R via2 0.71 -6.83 0.91 -6.63
-R m3 0.62 -6.92 1.00 -6.54
-R via3 0.71 -6.83 0.91 -6.63
-R m4 0.71 -6.92 0.91 0
+# VDD strap on Metal4 on the axis from the bottom rail up to the array's; VSS by Metal1 to row 0's rail (below)
+R via1 2.45 -6.83 2.65 -6.63
+R m2 2.45 -7.09 2.65 -6.37
+R via2 2.45 -6.83 2.65 -6.63
+R m3 2.36 -6.92 2.74 -6.54
+R via3 2.45 -6.83 2.65 -6.63
+R m4 2.45 -6.92 2.65 [expr {-$CY}]
 # DOUT to the bottom edge
 R m2 4.19 -7.12 4.39 -3.52
 L VV m1 2.85 -5.13
@@ -309,6 +318,20 @@ L DOUT m2 4.29 -6.12
 L DOUTB m2 0.81 -2.12
 L VDD m1 0.30 -6.73
 L VSS m1 0.30 0
+# the band, in the column's own coordinates: RBL down its edge track, then in to its ccpc track on Metal2; WBL
+# under RBL on Metal1 (the one crossing), down the outer edge and into its ccpc track below RBL's turn
+set OY 0
+S m2 0.35 -1.02 0.55 0
+S m2 0.35 -1.02 2.24 -0.82
+S m2 2.04 $CY 2.24 -0.82
+S m2 1.91 -0.61 2.11 0
+S via1 1.91 -0.56 2.11 -0.36
+S m1 -0.11 -0.58 2.16 -0.34
+S via1 -0.06 -0.56 0.14 -0.36
+S m2 -0.06 -1.43 0.14 -0.31
+S m2 -0.06 -1.43 0.40 -1.23
+# the ccpc's VSS rail up the axis to row 0's
+R m1 2.45 $CY 2.65 0
 
 # ---------------------------------------------------------------- column: ccpc below row 0, rows mirrored in pairs
 load column
@@ -324,13 +347,15 @@ for {set r 0} {$r < 16} {incr r} {
 }
 # ports on metal in the top cell, in the schematic's order; wordlines also labelled at the right edge
 set n 1
-foreach {pre yc} {WWL 1.09 RWL 2.00} {
+foreach {pre yc} {WWL 1.04 RWL 0.50} {
     for {set r 0} {$r < 16} {incr r} {
         set y [expr {$r % 2 == 0 ? $r*$H + $yc : ($r+1)*$H - $yc}]
         T $pre$r m3 0 [expr {$y-0.10}] 0.20 [expr {$y+0.10}] 1; port $n index; incr n
         T $pre$r m3 [expr {$W-0.20}] [expr {$y-0.10}] $W [expr {$y+0.10}]
     }
 }
+# on the ccpc, in its own coordinates
+set OY $CY
 T WBL m2 0.20 -7.12 0.40 -6.92 1; port $n index; incr n
 T WBLB m2 4.70 -7.12 4.90 -6.92 1; port $n index; incr n
 T RDL m3 0 -1.59 0.20 -1.39 1; port $n index; incr n
@@ -342,6 +367,7 @@ T VSS m1 0 -0.11 0.20 0.11 1; port $n index; incr n
 T RBL m2 2.04 -1.10 2.24 -0.90
 T RBLB m2 2.86 -1.10 3.06 -0.90
 T DOUTB m2 0.71 -2.10 0.91 -1.90
+set OY 0
 catch {cellname delete (UNNAMED)}
 writeall force
 gds write column.gds
