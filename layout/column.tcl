@@ -98,17 +98,20 @@ S pdc 0.74 2.46 0.90 2.62
 S pdc 1.42 2.46 1.58 2.62
 # storage straps, NMOS drain to PMOS drain through the cross-couple contact: Q left, QB right
 S m1 1.42 0.97 1.58 2.67
-# VSS: the stacks' source contact down to the rail; VDD: the PMOS source up to the rail
-S m1 0.74 -0.11 0.90 1.01
-S m1 0.74 2.41 0.90 $H
-R m1 0.74 -0.11 [expr {$W-0.74}] 0.11
-R m1 0.74 [expr {$H-0.11}] [expr {$W-0.74}] [expr {$H+0.11}]
+# VSS: the stacks' source contact over the QB line and down to the rail; VDD: the PMOS source the same way up;
+# the rails stop 0.45 um short of RBL
+S m1 0.74 0.75 1.16 1.01
+S m1 1.00 -0.11 1.16 1.01
+S m1 0.74 2.41 1.16 2.67
+S m1 1.00 2.41 1.16 $H
+R m1 1.00 -0.11 [expr {$W-1.00}] 0.11
+R m1 1.00 [expr {$H-0.11}] [expr {$W-1.00}] [expr {$H+0.11}]
 # ties: substrate tie under the VSS rail between the stacks, n-well tie under the VDD rail; shared with the
 # mirrored neighbour
 R psd 1.30 -0.15 3.80 0.15
 foreach x {1.50 2.05 3.05 3.60} { R psc [expr {$x-0.08}] -0.08 [expr {$x+0.08}] 0.08 }
 R nsd 0.30 [expr {$H-0.15}] 4.80 [expr {$H+0.15}]
-foreach x {1.05 1.75 3.35 4.05} { R nsc [expr {$x-0.08}] [expr {$H-0.08}] [expr {$x+0.08}] [expr {$H+0.08}] }
+foreach x {1.35 1.85 3.25 3.75} { R nsc [expr {$x-0.08}] [expr {$H-0.08}] [expr {$x+0.08}] [expr {$H+0.08}] }
 R nwell 0 1.70 $W [expr {$H+0.39}]
 # WBL's contact
 S m1 1.89 0.96 2.13 1.34
@@ -133,8 +136,8 @@ L RBLB m2 4.65 1.60 1
 L WBLB m2 3.09 1.60 1
 L WWL m3 0.30 1.04 1
 L RWL m3 0.30 0.50 1
-L VSS m1 1.00 0 1
-L VDD m1 1.00 $H 1
+L VSS m1 1.10 0 1
+L VDD m1 1.10 $H 1
 
 # ---------------------------------------------------------------- ccpc (devices drawn from y -7.12 to 0, moved down by CY)
 # Above the devices a band where the bitline pairs change sides: the cell brings RBL/RBLB in at the side edges and
@@ -183,7 +186,6 @@ R poly 2.115 -1.21 2.415 -0.91
 R pc 2.185 -1.14 2.345 -0.98
 R m1 1.19 -1.16 2.395 -0.96
 R m1 2.445 -0.775 2.655 -0.33
-R via1 2.45 -0.73 2.65 -0.53
 # INV_R gate to the RDL track (Metal3, both side edges)
 R poly 1.575 -1.64 1.875 -1.34
 R pc 1.645 -1.57 1.805 -1.41
@@ -203,10 +205,13 @@ R ndc 3.04 -2.06 3.20 -1.90
 R m1 1.90 -2.13 2.245 -1.83
 R via1 2.04 -2.08 2.24 -1.88
 R m1 2.445 -2.13 2.655 -1.41
-R via1 2.45 -1.66 2.65 -1.46
+# NF on Metal1 from the pair's sources to the footer, stepped right of the footer's gate contact: no Metal2
+# between RBL and RBLB in the ccpc
+R m1 2.575 -1.61 2.775 -0.575
+R m1 2.445 -1.61 2.775 -1.41
+R m1 2.445 -0.775 2.775 -0.575
 R m1 2.855 -2.13 3.20 -1.83
 R via1 2.86 -2.08 3.06 -1.88
-R m2 2.45 -2.13 2.65 -0.48
 # gate columns shared by the NMOS pair and TP1/TP2: RBLB left (M7, TP1), RBL right (M8, TP2)
 R poly 2.20 -2.95 2.33 -1.53
 R poly 2.17 -3.40 2.33 -2.95
@@ -309,7 +314,7 @@ R m4 2.45 -6.92 2.65 [expr {-$CY}]
 # DOUT to the bottom edge
 R m2 4.19 -7.12 4.39 -3.52
 L VV m1 2.85 -5.13
-L NF m2 2.55 -1.20
+L NF m1 2.675 -1.10
 L RDLB m2 1.30 -2.12
 L RDL m3 0.30 -1.49
 L RBL m2 2.14 -1.00
