@@ -153,10 +153,13 @@ R nsd 0.30 -6.88 4.80 -6.58
 foreach x {0.55 1.55 2.55 3.55 4.55} { R nsc [expr {$x-0.08}] -6.81 [expr {$x+0.08}] -6.65 }
 R m1 0 -6.84 $W -6.62
 R nwell -0.20 -7.12 [expr {$W+0.20}] -2.44
-# output inverters, identical, mirrored: DOUTB = not RBL (left), DOUT = not RBLB (right); N 1.0, P 0.6
-S ndiff 0.15 -1.48 0.96 -0.48
-S pdiff 0.15 -3.67 0.96 -3.07
-S poly 0.49 -3.85 0.62 -0.30
+# output inverters, identical, mirrored: DOUTB = not RBL (left), DOUT = not RBLB (right). Their widths (cells/ccpc.sch)
+# grow away from the gate hooks; the contacts below sit where WN >= 0.64 and WP >= 0.45 um still cover them.
+set WN 1.0
+set WP 0.6
+S ndiff 0.15 [expr {-0.48-$WN}] 0.96 -0.48
+S pdiff 0.15 [expr {-3.07-$WP}] 0.96 -3.07
+S poly 0.49 [expr {-3.07-$WP-0.18}] 0.62 -0.30
 S ndc 0.22 -0.71 0.38 -0.55
 S ndc 0.22 -1.05 0.38 -0.89
 S ndc 0.73 -0.71 0.89 -0.55

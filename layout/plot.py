@@ -11,7 +11,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-ZOOM = db.DBox(-0.3, -7.3, 5.4, 5.4)   # the ccpc and the first row pair, in um
+ZOOM = db.DBox(-0.3, -8.5, 5.4, 6.3)   # the ccpc and the first row pair, in um
 MAG = 3.0
 SHOW = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (14, 0)}
 
