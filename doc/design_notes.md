@@ -473,3 +473,35 @@ Shown by: the column deck with Sparse at all five corners (by hand, on run G's h
       at each; t_rwl_q_fall within 2% of KLU's at the four corners that had run (0.8576 against 0.8753 ns at
       ff_hot, the largest). The next whole run in .ci/run (README).
 ```
+
+```
+2026-12-25  the substrate tie between the read stacks too near their RWL gates
+Seen: first drawing of the cell on the 3.05 um row pitch: 64 errors of pSD.j in the kit's KLayout deck
+      (`signoff run signoff/column.toml --only drc`), at the read stacks' RWL gates beside the row-pair boundary.
+Cause: the substrate tie under the VSS rail was spaced from the stacks' N+ area by the active rule alone (0.21 um);
+      its pSD must also stay 0.30 um from an NFET gate, and the RWL gates sit 0.22 um above the boundary.
+Fix: the tie drawn from x 1.30 to 3.80 (0.40 um from each stack), four contacts under the rail.
+Shown by: the same DRC run: no pSD.j.
+```
+
+```
+2026-12-25  a pSD sliver around the end of the n-well tie
+Seen: the same first drawing: 16 errors of pSD.a (pSD width 0.31 um) at the VDD rail, x 0.58 and 4.52, each row pair.
+Cause: the n-well tie was drawn only under the shortened VDD rail (x 0.70 to 4.40); the pSD of the two mirrored
+      rows' PMOS contact landings (from x 0.67) met around the tie's end in a strip 0.12 um wide.
+Fix: the n-well tie spans x 0.30 to 4.80 as before, wider than the landings' pSD; its contacts stay under the rail.
+Shown by: the same DRC run: no pSD.a.
+```
+
+```
+2026-12-25  minimum pads and via ends in the first drawing of the cell and band
+Seen: the same first drawing: M1.d (Metal1 area under 0.09 um2) on the WBL, RWL, WWL and read-drain pads, V1.c and
+      V1.c1 on the WBL contact (Metal1 narrower than its Via1), M2.c1 where the band's WBL Via1 met the end of its
+      Metal2, Cnt.d on the WWL contact (poly 0.05 um over the contact); after the NF strap moved to Metal1, M1.a
+      on its step (0.08 um necks where two rectangles overlapped).
+Cause: pads drawn to the contact's size, not to the area rule; via ends drawn flush; the step's rectangles
+      overlapping by less than a line width.
+Fix: pads of 0.24 x 0.38 or 0.38 x 0.28 um (the read-drain pad 0.32 x 0.30, shared by the mirrored rows), Metal2
+      0.05 um past every band Via1, the WWL contact moved 0.02 um down, the NF step joined by two full-width pieces.
+Shown by: `signoff run signoff/column.toml --only drc`: zero errors; `--only lvs`: match.
+```
