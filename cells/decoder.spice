@@ -13,10 +13,10 @@
 * the timing block), so in standby the 17 read lines leak through two off switches, not from the rails.
 * Loads at each line's far end (the columns and the replica, not here); wire from the drawn column's extraction,
 * a column's segment times 17 (read lines) or 16 (write lines):
-*   RWLi 34 read-port gates 0.60u/0.13u + 33 fF wire   (about 69 fF)
-*   WWLi 32 access gates    0.40u/0.13u + 52 fF wire   (about 74 fF)
+*   RWLi 34 read-port gates 0.60u/0.13u + 38 fF wire   (about 74 fF)
+*   WWLi 32 access gates    0.40u/0.13u + 27 fF wire   (about 49 fF)
 *   RDL  17 ccpc enables (INV_R 0.60u/0.30u + keeper gate 0.15u/2.0u) + 64 fF (about 129 fF)
-* Inner lines: RPk 4 NOR2 inputs (PMOS 2.4u, NMOS 0.80u) + 8.3 fF of wire down the 16 rows (rows k, k+4, k+8,
+* Inner lines: RPk 4 NOR2 inputs (PMOS 2.4u, NMOS 0.80u) + 9.8 fF of wire down the 16 rows (rows k, k+4, k+8,
 * k+12 lie every fourth row, so each read predecode line runs the decoder's height), about 30 fF with the NAND3's
 * own drains; READ: 5 NAND3 inputs (NMOS 4.5u, PMOS 2.0u), about 45 fF with its wire (the timing block's load);
 * VR and VN: the 33 line drivers' switched rails.
@@ -81,7 +81,7 @@ XMf VN RSUP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1    ; sinks a NAND3 (RPk)
 
 * Read wordline driver: NOR2(PA, EN) of the A3A2 predecode line and the read predecode line, then a first
 * inverter (NMOS-heavy: its fall is the line's on edge), then the line inverter (PMOS-heavy: its rise is the
-* line's on edge) for about 69 fF (and the line PMOS's own drains). The NOR2's pull-up and the line PMOS hang
+* line's on edge) for about 74 fF (and the line PMOS's own drains). The NOR2's pull-up and the line PMOS hang
 * from VR (the header), the first inverter's NMOS from VN (the footer): all at L 0.13u, as the switches carry
 * their standby leakage.
 .subckt decoder_rline PA EN WL VR VN VDD VSS
@@ -93,11 +93,11 @@ XMn2 x EN VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1   ; x's fall at the read
 *                                                          ; while RPk rises: 0.40u made RWL's fall slow
 XMp3 y x VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1     ; y's rise at the read's end (line PMOS gate, 30 fF)
 XMn3 y x VN VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1      ; y's fall starts RWL: fanout about 8 into the line inverter
-XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=4 m=1    ; RWL's rise into 69 fF, fanout 4; off in standby behind the header
+XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=4 m=1    ; RWL's rise into 74 fF, fanout 4; off in standby behind the header
 XMn4 WL y VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1    ; RWL's fall at the read's end (1.6u: 90 ps slower)
 .ends decoder_rline
 
-* Write wordline driver: NOR3, then a small inverter and a line inverter for about 74 fF, on the same
+* Write wordline driver: NOR3, then a small inverter and a line inverter for about 49 fF, on the same
 * switched rails as the read lines (VR for the line PMOS, VN for the first inverter's NMOS): the switches are
 * on for every clock high phase, and a write raises no read line.
 * WWL has no budget of its own (it must only rise after the write bitlines have settled), so its
@@ -112,7 +112,7 @@ XMp2 WL y VR VDD sg13_lv_pmos w=2.3u l=0.20u ng=1 m=1   ; 1.8u/0.15u's drive, 57
 XMn2 WL y VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 .ends decoder_wline
 
-* RDL driver: the read line's path for 129 fF against 69 fF, so RDL tracks RWL at both edges: its own read
+* RDL driver: the read line's path for 129 fF against 74 fF, so RDL tracks RWL at both edges: its own read
 * predecode NAND3 (EN = READ, A and B tied to VDD), a NOR2 with PA tied to VSS, two inverters. Its NAND3 drives
 * one NOR2 (about 12 fF) where RPk drives four and the wire (about 30 fF), so its first stages are the faster:
 * the line inverter is no larger than RWL's and RDL still leads RWL at the far column (mismatch, ss_cold).
@@ -151,11 +151,11 @@ Xp0 A1B A0B READ RP0 VDD VN VSS decoder_nand3
 Xp1 A1B A0 READ RP1 VDD VN VSS decoder_nand3
 Xp2 A1 A0B READ RP2 VDD VN VSS decoder_nand3
 Xp3 A1 A0 READ RP3 VDD VN VSS decoder_nand3
-* their wire down the 16 rows, 0.2 fF/um over 16 row pitches of 2.59 um (as the strobes in cells/gen_linebuffer.py)
-Cw_rp0 RP0 VSS 8.29f
-Cw_rp1 RP1 VSS 8.29f
-Cw_rp2 RP2 VSS 8.29f
-Cw_rp3 RP3 VSS 8.29f
+* their wire down the 16 rows, 0.2 fF/um over 16 row pitches of 3.05 um (as the strobes in cells/gen_linebuffer.py)
+Cw_rp0 RP0 VSS 9.76f
+Cw_rp1 RP1 VSS 9.76f
+Cw_rp2 RP2 VSS 9.76f
+Cw_rp3 RP3 VSS 9.76f
 * the read lines' header
 Xhd RSUPB VR VN VDD VSS decoder_rhead
 * read wordlines: row 4h+k on Hh and RPk

@@ -21,10 +21,10 @@ import sys
 ROWS, BITS = 16, 16
 FF_PER_UM = 0.2
 COL_PITCH_UM = 5.10     # the drawn column's pitch (layout/column.tcl, W)
-ROW_PITCH_UM = 2.59     # the drawn row pitch (layout/column.tcl, H)
+ROW_PITCH_UM = 3.05     # the drawn row pitch (layout/column.tcl, H)
 # one column's segment of a read wordline and of RDL: each net's whole capacitance in the drawn column's
 # extraction (build/extracted/column.spice, every coupling counted as to ground), typed in
-RWL_SEGMENT_FF = 1.94
+RWL_SEGMENT_FF = 2.23
 RDL_SEGMENT_FF = 3.76
 
 
@@ -57,7 +57,7 @@ def netlist(split=False):
         out.append("* Ports: CLK RE WE A0..A3 D0..D15 Q0..Q15 VDD VSS.")
     out += [
         "* Wire loads outside the drawn columns: the replica's read-line segments (as extracted from the drawn column)",
-        "* and the strobes at 0.2 fF/um over the drawn pitches (5.10 um column, 2.59 um row), one lumped C a net.",
+        "* and the strobes at 0.2 fF/um over the drawn pitches (5.10 um column, 3.05 um row), one lumped C a net.",
         ".include column.spice",
         ".include replica.spice",
         ".include decoder.spice",
