@@ -91,6 +91,8 @@ SIM_JOBS ?= 2
 RUNHDR = echo "\# run $$(date -u '+%Y-%m-%d %H:%M UTC') on commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches signoff 2>/dev/null || echo ', with uncommitted changes in cells, benches or signoff'); the column extracted where signoff/linebuffer.toml gives it a layout, the cells that signoff names below from their schematics"
 POSTLOGS = for f in $(1)/spec/*/*/post.log; do echo "== $$f" | sed 's|$(1)/spec/||'; cat $$f; done
 .PHONY: longhigh lowtime crossings qload
+# the crossings of the specification's ranges (signoff/extra/crossings.toml)
+CROSSINGS := x_ss_cold_hv,x_ss_hot,x_ff_hot_lv,x_ff_hot_wcs,x_ss_cold_bcs
 
 # R4: one READ pulse in a 50 us high phase at ff_hot (benches/longhigh.sp)
 longhigh: cells top
@@ -100,19 +102,22 @@ longhigh: cells top
 	  echo "exit status $$?"; $(call POSTLOGS,build/longhigh); } > doc/runs/longhigh.txt; cat doc/runs/longhigh.txt
 	@grep -q '^exit status 0$$' doc/runs/longhigh.txt && grep -q '^long_high_errors = 0$$' doc/runs/longhigh.txt
 
-# R4: the shortest low phase and the input setup at sf_hot, ss_cold, fs_cold and the slow-hot crossing, nominal
-# (benches/lowtime.sp)
-lowtime: cells top
+# R4, R17: the shortest low phase and the input setup at the five corners and every crossing, nominal
+# (benches/lowtime.sp); fails where the 3.5 ns tCKL less 15% (3.04 ns) does not reset the replica
+LOWTIME_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_cold,$(CROSSINGS)
+lowtime: cells top layout
 	@mkdir -p doc/runs
-	@{ echo "# make lowtime: signoff sim signoff/extra/lowtime.toml lowtime --corner sf_hot,ss_cold,fs_cold,x_ss_hot"; \
+	@{ echo "# make lowtime: signoff sim signoff/extra/lowtime.toml lowtime --corner $(LOWTIME_CORNERS)"; \
 	  $(RUNHDR); \
-	  signoff sim signoff/extra/lowtime.toml lowtime --corner sf_hot,ss_cold,fs_cold,x_ss_hot -j $(SIM_JOBS) \
+	  signoff sim signoff/extra/lowtime.toml lowtime --corner $(LOWTIME_CORNERS) -j $(SIM_JOBS) \
 	    --out build/lowtime 2>&1; \
-	  echo "exit status $$?"; $(call POSTLOGS,build/lowtime); } > doc/runs/lowtime.txt; cat doc/runs/lowtime.txt
-	@grep -q '^exit status 0$$' doc/runs/lowtime.txt
+	  echo "exit status $$?"; $(call POSTLOGS,build/lowtime); \
+	  for f in build/lowtime/spec/lowtime/*/post.log; do awk -v c=$$(basename $$(dirname $$f)) \
+	    '$$1 == "min_low_ns" && $$3 > 3.04 { print "missed at " c ": min_low_ns = " $$3 " (R17: at most 3.04, tCKL 3.5 ns less 15%)" }' $$f; \
+	  done; } > doc/runs/lowtime.txt; cat doc/runs/lowtime.txt
+	@grep -q '^exit status 0$$' doc/runs/lowtime.txt && ! grep -qi 'missed\|^miss:' doc/runs/lowtime.txt
 
 # the crossings of the specification's ranges (signoff/extra/crossings.toml): write and mismatch (nominal) at each
-CROSSINGS := x_ss_cold_hv,x_ss_hot,x_ff_hot_lv,x_ff_hot_wcs,x_ss_cold_bcs
 crossings: cells top
 	@mkdir -p doc/runs
 	@{ echo "# make crossings: signoff sim signoff/extra/crossings.toml write mismatch --corner $(CROSSINGS) --samples 0"; \

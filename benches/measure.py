@@ -424,26 +424,40 @@ LOWTIME_HOLD = 1e-9    # the benches' input change after the clock's fall: the l
 def bench_lowtime(raw, out):
     """R4: the mismatch sequence at each low phase (th = 1 ns) and each setup (the longest low phase, later inputs).
     A run passes where, in every read, the replica's RBL is within 10% of VDD, its RBLB and DONE within 10% of 0
-    before the rise; Q is within 10% of its rail 3.5 ns after it; READB is back above 0.9 VDD before the fall; and
-    the other row's read wordline stays under 10% of VDD. min_low_ns: the shortest low phase at which that run and
-    every longer one pass; min_setup_ns likewise for setup = low phase - th. Raw lines: '@run I tlow th' and
-    '@lt I K rbl rblb done q readb rwl_other'."""
+    before the rise; Q is within 10% of its rail 3.5 ns after it; READB is back above 0.9 VDD before the fall; the
+    other row's read wordline stays under 10% of VDD; and the replica's reset PMOS is off (its gate RSTRB above
+    0.9 VDD) before the read row's RWL passes 10% of VDD, and stays off until RWL is back under 10%.
+    min_low_ns: the shortest low phase at which that run and every longer one pass; min_setup_ns likewise for
+    setup = low phase - th; reset_clear_ns: the smallest of those two gaps over the passing runs. Raw lines:
+    '@run I tlow th', '@lt I K rbl rblb done q readb rwl_other' and '@ov I K rstrb_off rwl_on rwl_off rstrb_on'
+    (times after the clock's rise, -1 where an edge never came)."""
     seq = stim.SEQUENCES["mismatch"]()
     vdd = one(raw, "vdd")
-    runs, rec = table(raw, "run", 1), table(raw, "lt", 2)
+    runs, rec, ov = table(raw, "run", 1), table(raw, "lt", 2), table(raw, "ov", 2)
     reads = expected_reads(seq)
     if not runs:
         raise MeasureError("no @run records")
-    ok, rep = {}, {}
+    ok, rep, clear = {}, {}, {}
     for i, vals in sorted(runs.items()):
         if not isinstance(vals, tuple) or len(vals) != 2:
             raise MeasureError(f"@run {i}: expected a low phase and a hold time")
         tlow, th = vals
-        fails, worst = [], 0.0
+        fails, worst, gap = [], 0.0, None
         for k, (row, word, _) in sorted(reads.items()):
             v = rec.get((i, k))
             if not isinstance(v, tuple) or len(v) != 6:
                 raise MeasureError(f"no @lt record of 6 values for run {i}, cycle {k}")
+            e = ov.get((i, k))
+            if not isinstance(e, tuple) or len(e) != 4:
+                raise MeasureError(f"no @ov record of 4 times for run {i}, cycle {k}")
+            if min(e) < 0:
+                fails.append(f"cycle {k}: an edge of RSTRB or RWL never came")
+            else:
+                rstrb_off, rwl_on, rwl_off, rstrb_on = e
+                g = min(rwl_on - rstrb_off, rstrb_on - rwl_off)
+                gap = g if gap is None else min(gap, g)
+                if g <= 0:
+                    fails.append(f"cycle {k}: reset PMOS on while RWL is up")
             rbl, rblb, done, q, readb, other = v
             worst = max(worst, vdd - rbl, rblb, done)
             want = bit(word, 0) * vdd
@@ -452,13 +466,13 @@ def bench_lowtime(raw, out):
                               (readb < 0.9 * vdd, "READ not ended"), (other > 0.1 * vdd, f"RWL of the other row rose")):
                 if bad:
                     fails.append(f"cycle {k}: {what}")
-        ok[i], rep[i] = not fails, worst / vdd * 100.0
+        ok[i], rep[i], clear[i] = not fails, worst / vdd * 100.0, gap
         out.append(f"low phase {tlow * 1e9:.2f} ns, inputs {th * 1e9:.2f} ns after the fall (setup"
                    f" {(tlow - th) * 1e9:.2f} ns): {'pass' if not fails else 'FAIL: ' + '; '.join(fails)};"
                    f" replica and DONE within {rep[i]:.3g}% of their rails")
-    for i, k in rec:
+    for i, k in list(rec) + list(ov):
         if i not in runs:
-            raise MeasureError(f"@lt record of run {i}, which has no @run line")
+            raise MeasureError(f"@lt or @ov record of run {i}, which has no @run line")
     longest = max(tl for tl, _ in runs.values())
 
     def shortest(sweep):
@@ -474,8 +488,13 @@ def bench_lowtime(raw, out):
     setup = shortest({tl - th: i for i, (tl, th) in runs.items() if abs(tl - longest) < 1e-12})
     if low is None or setup is None:
         out.append("miss: the longest low phase or the largest setup already fails")
+    lows = [tl for tl, th in runs.values() if abs(th - LOWTIME_HOLD) < 1e-12]
+    if low is not None and lows and low == min(lows):
+        out.append(f"the shortest low phase swept ({low * 1e9:.2f} ns) passes: min_low_ns is an upper bound")
+    passed = [clear[i] for i in runs if ok[i]]
     figs = {"min_low_ns": low * 1e9 if low is not None else MISSING,
-            "min_setup_ns": setup * 1e9 if setup is not None else MISSING}
+            "min_setup_ns": setup * 1e9 if setup is not None else MISSING,
+            "reset_clear_ns": min(passed) * 1e9 if passed else MISSING}
     if low is not None:
         figs["replica_reset_at_min_low_pct"] = rep[{tl: i for i, (tl, th) in runs.items()
                                                     if abs(th - LOWTIME_HOLD) < 1e-12}[low]]

@@ -1,8 +1,8 @@
 * replica: the 17th column, at the far end of every read wordline, that ends the self-timed read.
 * Hand-written. 16 bitcells hold a fixed 0 (write port tied: WWL high, WBL low, WBLB high), so the selected
 * row's QB-gated stack always pulls RBL down and the ccpc pulls RBLB up. While RSTR is high (clock low) a reset
-* NMOS flips the pair to the opposite state (RBLB low, RBL high) against the pull-ups, so every read is one full
-* switch through the real far-end wordline. DET watches the rising, pull-up-driven line RBLB through an inverter
+* NMOS on RBLB and a reset PMOS on RBL flip the pair to the opposite state (RBLB low, RBL high), so every read is
+* one full switch through the real far-end wordline. DET watches the rising, pull-up-driven line RBLB through an inverter
 * Schmitt stage that trips near 0.75 VDD; a designed lag (extra junction load on RBLB) keeps the replica behind the slowest
 * data column, whose rising line must pass 0.9 VDD before RDL falls.
 * Ports: RWL0..15 RDL RSTR DET VDD VSS.
@@ -33,8 +33,18 @@ XMo4 OE RSTR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMo5 EN OE VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1       ; drives the ccpc's INV_R, as RDL does in a column
 XMo6 EN OE VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 Xpu EN RBL RBLB DOUT DOUTB VDD VSS ccpc
-* reset NMOS 1.0 um: over 1.6x a read stack (two 0.6 um in series) so it flips the pair against TP2 at sf_hot
-XMrst RBLB RSTR VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+* reset, both lines, while RSTR is high (clock low): the PMOS lifts RBL, which TP1 alone (0.15/0.16 um) took the
+* whole 3.5 ns low phase to do at ss, 85 C, 1.08 V; with RBL up TP2 is off and the NMOS discharges RBLB unopposed.
+* No crowbar: the read stacks pull only RBL, and the PMOS is on only while RWL and RDL are low, since RSTR rises at
+* the clock's fall, after DONE has ended READ; at the clock's rise RSTRB rises in the fourth stage from the clock,
+* RWL in the sixth (READB, the decoder's NOR and two inverters): the lowtime bench prints that gap and the one at the
+* clock's fall (reset_clear_ns). Each line has one reset device.
+* Junctions: 0.70 um NMOS and 0.50 um PMOS in place of the one 1.0 um NMOS, sized so that the replica reads no
+* slower than before at the five corners (nominal mismatch bench): the designed lag below stays what it was.
+XMri1 RSTRB RSTR VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1  ; off in standby: L 0.20 um, a third of L 0.13's leak
+XMri2 RSTRB RSTR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  ; local inverter for the PMOS gate, ports unchanged
+XMrst RBLB RSTR VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
+XMrsp RBL RSTRB VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1   ; lifts RBL itself (R17)
 * designed lag: drain junction load on the rising line, as 8 more cells' read devices (8 x 0.6 um)
 XMlag RBLB VSS VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=1 m=1
 * DET: a Schmitt stage on RBLB whose rising threshold is near 0.75 VDD (0.69 to 0.71 VDD over the five corners,

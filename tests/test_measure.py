@@ -379,8 +379,12 @@ def test_longhigh_missing_or_garbled_record_fails():
         run("longhigh", text + "\n@q 3 x")
 
 
-def lowtime_log(runs, bad=(), vdd=1.08):
-    """runs: [(tlow, th)], numbered from 0 in this order; bad: {run: (cycle, field index, value)} spoils one value."""
+OV = (0.2e-9, 0.5e-9, 4.0e-9, 4.6e-9)   # reset PMOS off, RWL up, RWL down, reset PMOS on: clear by 0.3 and 0.6 ns
+
+
+def lowtime_log(runs, bad=(), vdd=1.08, ov=None):
+    """runs: [(tlow, th)], numbered from 0 in this order; bad: {run: (cycle, field index, value)} spoils one value;
+    ov: {(run, cycle): the four @ov times} in place of OV."""
     seq = stim.SEQUENCES["mismatch"]()
     reads = m.expected_reads(seq)
     bad = dict(bad)
@@ -392,6 +396,7 @@ def lowtime_log(runs, bad=(), vdd=1.08):
             if i in bad and bad[i][0] == k:
                 v[bad[i][1]] = bad[i][2]
             lines.append(f"@lt {i} {k} " + " ".join(str(x) for x in v))
+            lines.append(f"@ov {i} {k} " + " ".join(str(x) for x in (ov or {}).get((i, k), OV)))
     return "\n".join(lines)
 
 
@@ -403,7 +408,27 @@ def test_lowtime_known_answer_in_both_orders():
         figs, notes = run("lowtime", lowtime_log(runs))
         assert figs["min_low_ns"] == pytest.approx(1.3)
         assert figs["min_setup_ns"] == pytest.approx(0.1)
-        assert len(notes) == len(runs)
+        assert figs["reset_clear_ns"] == pytest.approx(0.3)
+        assert len(notes) == len(runs) + 1
+        assert any("shortest low phase swept (1.30 ns) passes" in n for n in notes)
+
+
+def test_lowtime_reset_clear_is_the_smaller_gap_of_either_edge_in_either_order():
+    late_off = (0.2e-9, 0.5e-9, 4.0e-9, 4.1e-9)      # the PMOS back on 0.1 ns after RWL fell
+    late_on = (0.45e-9, 0.5e-9, 4.0e-9, 4.6e-9)      # the PMOS off 0.05 ns before RWL rose
+    for runs in (LOWS, LOWS[::-1]):
+        i = runs.index((2e-9, 1e-9))
+        figs, _ = run("lowtime", lowtime_log(runs, ov={(i, 4): late_off}))
+        assert figs["reset_clear_ns"] == pytest.approx(0.1)
+        figs, _ = run("lowtime", lowtime_log(runs, ov={(i, 5): late_on, (i, 3): late_off}))
+        assert figs["reset_clear_ns"] == pytest.approx(0.05)
+        # a crowbar (the PMOS on before RWL fell) or a missing edge fails the run and stops the sweep there
+        for bad, what in (((0.2e-9, 0.5e-9, 4.0e-9, 3.9e-9), "reset PMOS on while RWL is up"),
+                          ((0.2e-9, -1, 4.0e-9, 4.6e-9), "never came")):
+            figs, notes = run("lowtime", lowtime_log(runs, ov={(runs.index((1.6e-9, 1e-9)), 4): bad}))
+            assert figs["min_low_ns"] == pytest.approx(2.0)
+            assert figs["reset_clear_ns"] == pytest.approx(0.3)      # over the passing runs only
+            assert any(what in n for n in notes)
 
 
 def test_lowtime_a_failure_stops_the_sweep_and_each_check_counts():
@@ -426,9 +451,13 @@ def test_lowtime_a_failure_stops_the_sweep_and_each_check_counts():
 
 def test_lowtime_missing_or_garbled_record_fails():
     text = lowtime_log(LOWS)
-    for drop in ("@lt 2 4 ", "@vdd"):
+    for drop in ("@lt 2 4 ", "@ov 2 4 ", "@vdd"):
         with pytest.raises(m.MeasureError):
             run("lowtime", "\n".join(x for x in text.splitlines() if not x.startswith(drop)))
+    with pytest.raises(m.MeasureError):
+        run("lowtime", text + "\n@ov 9 3 1 1 1 1")                         # a run with no @run line
+    with pytest.raises(m.MeasureError):
+        run("lowtime", text.replace("@ov 1 4 2e-10 5e-10 4e-09 4.6e-09", "@ov 1 4 2e-10 5e-10 4e-09"))
     with pytest.raises(m.MeasureError):
         run("lowtime", "\n".join(x for x in text.splitlines() if not x.startswith("@run")))
     with pytest.raises(m.MeasureError):
