@@ -102,6 +102,17 @@ longhigh: cells top
 	  echo "exit status $$?"; $(call POSTLOGS,build/longhigh); } > doc/runs/longhigh.txt; cat doc/runs/longhigh.txt
 	@grep -q '^exit status 0$$' doc/runs/longhigh.txt && grep -q '^long_high_errors = 0$$' doc/runs/longhigh.txt
 
+# R19: the standby current with the clock stopped high after a read (RE high, WE low) at ff_hot
+# (benches/leakage_high.sp), against the leakage bench's clock stopped low
+.PHONY: standby-high
+standby-high: cells top layout
+	@mkdir -p doc/runs
+	@{ echo "# make standby-high: signoff sim signoff/extra/standby.toml leakage_high --corner ff_hot"; $(RUNHDR); \
+	  signoff sim signoff/extra/standby.toml leakage_high --corner ff_hot -j 1 --out build/standby-high 2>&1; \
+	  echo "exit status $$?"; $(call POSTLOGS,build/standby-high); } > doc/runs/standby_high.txt; \
+	  cat doc/runs/standby_high.txt
+	@grep -q '^exit status 0$$' doc/runs/standby_high.txt && grep -q '^read_pulse_errors = 0$$' doc/runs/standby_high.txt
+
 # R4, R17: the shortest low phase and the input setup at the five corners and every crossing, nominal
 # (benches/lowtime.sp); fails where the 3.5 ns tCKL less 15% (3.04 ns) does not reset the replica
 LOWTIME_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_cold,$(CROSSINGS)

@@ -8,8 +8,9 @@ Each file holds PWL sources for CLK, RE, WE, A0..A3 and D0..D15 on the bench's l
 sg13g2_buf_2 on VLOGIC (100 ps source edges), and the bench's timing parameters come from the deck:
 tper (clock period), thi (high time), th (hold after the clock's fall, when inputs change), tedge (source edge),
 t0 (first rising edge). Inputs for cycle k change at the fall of cycle k-1 plus th, as the datasheet's cycle
-says; the clock of a cycle marked 'stop' stays low from then on, and a cycle marked 'idle' holds it low for
-tidle more (a deck parameter), after which the cycles go on, tidle later.
+says; the clock of a cycle marked 'stop' stays low from then on, a cycle marked 'idle' holds it low for
+tidle more (a deck parameter), after which the cycles go on, tidle later, and a cycle marked 'high' keeps the
+clock high from the previous cycle's rise on and changes no input.
 
 A sequence is a list of cycles (op, row, word): op 'W' writes word to row, 'R' reads row, 'N' is a cycle with
 RE and WE low. The checkerboard word of row r has bit b = (r + b) mod 2, so adjacent rows hold opposite words.
@@ -71,6 +72,16 @@ def seq_leakage():
     seq += [("R", 0, 0), ("R", 15, 0), ("idle", 0, 0)]
     seq += [("W", r, checkerboard(0)) for r in range(1, 15, 2)]
     seq += [("R", 0, 0), ("R", 15, 0), ("stop", 0, 0)]
+    return seq
+
+
+def seq_leakage_high():
+    """The clock stopped high after a read (R19, benches/leakage_high.sp): rows 0..14 hold one word and row 15 its
+    inverse (the leakage sequence's adverse pattern), row 0 read, then row 15 read and the clock left high from that
+    read's rise, RE high and WE low held: one READ pulse, then the idle."""
+    seq = [("N", 0, 0)]
+    seq += [("W", r, checkerboard(0 if r < ROWS - 1 else ROWS - 1)) for r in range(ROWS)]
+    seq += [("R", 0, 0), ("R", 15, 0), ("high", 15, 0)]
     return seq
 
 
@@ -165,6 +176,7 @@ def seq_modelper():
 
 
 SEQUENCES = {"bounce": seq_bounce, "write": seq_write, "macro": seq_macro, "access": seq_access, "energy": seq_energy, "leakage": seq_leakage,
+             "leakage_high": seq_leakage_high,
              "mismatch": seq_mismatch, "longhigh": seq_longhigh, "modelcol": seq_modelcol, "modelper": seq_modelper}
 
 
@@ -172,6 +184,9 @@ def levels(seq):
     """Per cycle, the logic level of every input pin (before buffering)."""
     out = []
     for op, row, word in seq:
+        if op == "high":
+            out.append(dict(out[-1]))
+            continue
         pins = {"RE": int(op == "R"), "WE": int(op == "W")}
         for i in range(4):
             pins[f"A{i}"] = (row >> i) & 1
@@ -211,6 +226,9 @@ def clock_points(seq):
     pts = ["0 0"]
     for k, (op, _, _) in enumerate(seq):
         if op == "stop":
+            break
+        if op == "high":
+            del pts[-2:]         # the previous cycle's fall: the clock stays high
             break
         if op == "idle":
             continue

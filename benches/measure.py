@@ -256,6 +256,24 @@ def leakage_idle_cycles(seq):
     return dict(zip(LEAKAGE_PATTERNS, ks))
 
 
+def idle_record(k, name, idd, pairs, vdd):
+    """The mean idle current after cycle k and the pairs' farthest distance from their rails: '@idd K amps' and the
+    17 '@pair K C rbl rblb' records (columns 0..15, the replica 16) must be there."""
+    if k not in idd:
+        raise MeasureError(f"no @idd record for the {name} idle (cycle {k})")
+    got = [c for (kk, c) in pairs if kk == k]
+    if sorted(got) != list(range(BITS + 1)):
+        raise MeasureError(f"expected {BITS + 1} pair records (16 columns and the replica) after the {name}"
+                           f" idle, got {len(got)}")
+    return idd[k], max(rail_distance(pairs[(k, c)], vdd) for c in got)
+
+
+def stray_records(idd, pairs, cycles):
+    for k in set(idd) | {key[0] for key in pairs}:
+        if k not in cycles:
+            raise MeasureError(f"a record for cycle {k}, which ends no idle period")
+
+
 def bench_leakage(raw, out):
     """Standby current after each idle pattern: the worse of the two is the standby figure. Raw lines:
     '@idd K amps' (mean over the idle's last 10 us) and '@pair K C rbl rblb' (columns 0..15, replica 16)."""
@@ -263,25 +281,42 @@ def bench_leakage(raw, out):
     idd = table(raw, "idd", 1)
     pairs = table(raw, "pair", 2)
     idle = leakage_idle_cycles(stim.SEQUENCES["leakage"]())
-    for k in set(idd) | {key[0] for key in pairs}:
-        if k not in idle.values():
-            raise MeasureError(f"a record for cycle {k}, which ends no idle period")
+    stray_records(idd, pairs, idle.values())
     figs, worst_i, worst_d = {}, None, None
     for name, k in idle.items():
-        if k not in idd:
-            raise MeasureError(f"no @idd record for the {name} idle (cycle {k})")
-        got = [c for (kk, c) in pairs if kk == k]
-        if sorted(got) != list(range(BITS + 1)):
-            raise MeasureError(f"expected {BITS + 1} pair records (16 columns and the replica) after the {name}"
-                               f" idle, got {len(got)}")
-        dist = max(rail_distance(pairs[(k, c)], vdd) for c in got)
-        figs[f"standby_{name}_ua"] = idd[k] * 1e6
+        i, dist = idle_record(k, name, idd, pairs, vdd)
+        figs[f"standby_{name}_ua"] = i * 1e6
         figs[f"idle_pair_{name}_mv"] = dist * 1e3
-        if worst_i is None or idd[k] > worst_i[1]:
-            worst_i = (name, idd[k])
+        if worst_i is None or i > worst_i[1]:
+            worst_i = (name, i)
         worst_d = dist if worst_d is None else max(worst_d, dist)
     out.append(f"standby: the worse pattern is {worst_i[0]}")
     return {"standby_ua": worst_i[1] * 1e6, "idle_pair_from_rails_mv": worst_d * 1e3, **figs}
+
+
+def leakage_high_cycle(seq):
+    """The read cycle whose clock stays high: the one before the sequence's only 'high' cycle, which ends it."""
+    ks = [k for k, (op, _, _) in enumerate(seq) if op == "high"]
+    if len(ks) != 1 or ks[0] != len(seq) - 1 or seq[ks[0] - 1][0] != "R":
+        raise MeasureError("the leakage_high sequence must end with one read and a 'high' cycle")
+    return ks[0] - 1
+
+
+def bench_leakage_high(raw, out):
+    """Standby current with the clock stopped high after a read (R19): '@idd K amps', the 17 '@pair K C rbl rblb'
+    and '@pulse K fall1 fall2 rise1' (READB's 50% crossings from the clock's rise, -1 where none) for that read.
+    read_pulse_errors: 1 where READB did not fall exactly once and rise after it (DONE ends the one pulse);
+    read_pulses: its falls."""
+    vdd = one(raw, "vdd")
+    idd, pairs, pulse = table(raw, "idd", 1), table(raw, "pair", 2), table(raw, "pulse", 1)
+    k = leakage_high_cycle(stim.SEQUENCES["leakage_high"]())
+    stray_records(idd, pairs, (k,))
+    i, dist = idle_record(k, "clock-high", idd, pairs, vdd)
+    if k not in pulse or not isinstance(pulse[k], tuple) or len(pulse[k]) != 3:
+        raise MeasureError(f"no @pulse record of 3 values for cycle {k}")
+    n, miss = read_pulse(k, pulse[k], out)
+    return {"standby_high_ua": i * 1e6, "idle_pair_from_rails_mv": dist * 1e3, "read_pulses": n,
+            "read_pulse_errors": int(miss)}
 
 
 MISMATCH_SWITCHES = (4, 5)   # mismatch sequence: R15 sets the pair, R14 switches (Q falls), R15 switches back
@@ -379,6 +414,17 @@ def bench_write(raw, out):
     return {"wwl_to_flip_ns": worst * 1e9}
 
 
+def read_pulse(k, times, out):
+    """READB's falls in a read cycle, from its 50% crossings (fall1, fall2, rise1; -1 where none): the count, and
+    whether it missed (anything but one fall and a rise after it), with a 'miss:' line then."""
+    f1, f2, r1 = times
+    n = int(f1 >= 0) + int(f2 >= 0)
+    miss = n != 1 or r1 < 0 or r1 < f1
+    if miss:
+        out.append(f"miss: cycle {k}: READB fell {n} times" + ("" if r1 >= f1 >= 0 else ", never rose after"))
+    return n, miss
+
+
 def bench_longhigh(raw, out):
     """R4: each read of the longhigh sequence in a 50 us high phase. An error is a read whose READB did not fall
     exactly once and rise after it; READB or DONE below 0.9 VDD, or Q off its rail by more than 10% of VDD, from
@@ -394,12 +440,9 @@ def bench_longhigh(raw, out):
         for name, tab, size in (("pulse", pulse, 3), ("hold", hold, 4), ("q", q, 1)):
             if k not in tab or len(tab[k] if isinstance(tab[k], tuple) else (tab[k],)) != size:
                 raise MeasureError(f"no @{name} record of {size} values for cycle {k}")
-        f1, f2, r1 = pulse[k]
-        n = int(f1 >= 0) + int(f2 >= 0)
+        n, miss = read_pulse(k, pulse[k], out)
         counts.append(n)
-        if n != 1 or r1 < 0 or r1 < f1:
-            errors += 1
-            out.append(f"miss: cycle {k}: READB fell {n} times" + ("" if r1 >= f1 >= 0 else ", never rose after"))
+        errors += int(miss)
         rbmin, dnmin, qmin, qmax = hold[k]
         want = bit(word, 0) * vdd
         off = max(abs(qmin - want), abs(qmax - want), abs(q[k] - want))
@@ -541,7 +584,7 @@ def bench_colread(raw, out):
 
 
 BENCHES = {"write": bench_write, "macro": bench_macro, "access": bench_access, "bounce": bench_bounce, "energy": bench_energy,
-           "leakage": bench_leakage, "mismatch": bench_mismatch, "longhigh": bench_longhigh,
+           "leakage": bench_leakage, "leakage_high": bench_leakage_high, "mismatch": bench_mismatch, "longhigh": bench_longhigh,
            "lowtime": bench_lowtime, "colread": bench_colread}
 
 

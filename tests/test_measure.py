@@ -219,6 +219,56 @@ def test_leakage_missing_pattern_pair_or_stray_record_fails():
         run("leakage", text.replace("@idd 19 5e-07", "@idd 19 nan"))
 
 
+def leakage_high_log(i=0.9e-6, low=0.0, pulse=(0.25e-9, -1, 2.1e-9)):
+    """The clock-high idle (cycle 18): column 7's low line sits `low` above VSS; READB's crossings `pulse`."""
+    lines = [f"@vdd {VDD}", f"@idd 18 {i}", "@pulse 18 " + " ".join(str(x) for x in pulse)]
+    lines += [f"@pair 18 {c} {0.0 if c == 16 else VDD} {low if c == 7 else (VDD if c == 16 else 0.0)}"
+              for c in range(17)]
+    return "\n".join(lines)
+
+
+def test_leakage_high_sequence_and_deck_agree():
+    seq = stim.SEQUENCES["leakage_high"]()
+    assert m.leakage_high_cycle(seq) == 18
+    assert seq[18][:2] == ("R", 15) and seq[-1][0] == "high"
+    reads = m.expected_reads(seq)
+    assert reads[18][1] == (~reads[17][1]) & 0xFFFF                 # the held read switches every pair
+    deck = (ROOT / "benches" / "leakage_high.sp").read_text()
+    assert "let ta = t0 + 18*tper" in deck and "@idd 18 " in deck
+    # the clock's last points: cycle 18 rises and never falls; RE and WE never change after cycle 18's inputs
+    clk = stim.clock_points(seq)
+    assert clk.endswith("{t0+18*tper} 0 {t0+18*tper+tedge} {vlogic}")
+    text = stim.stimulus("leakage_high")
+    assert "t0+18*tper+thi" not in text
+
+
+def test_leakage_high_known_answer():
+    figs, notes = run("leakage_high", leakage_high_log(0.9e-6, low=0.003))
+    assert figs["standby_high_ua"] == pytest.approx(0.9)
+    assert figs["idle_pair_from_rails_mv"] == pytest.approx(3.0)       # the replica's pair the other way round: 0
+    assert figs["read_pulses"] == 1 and figs["read_pulse_errors"] == 0 and not notes
+
+
+def test_leakage_high_counts_a_second_pulse_or_one_never_ended():
+    for pulse, n in (((0.25e-9, 30e-6, 2.1e-9), 2), ((0.25e-9, -1, -1), 1), ((-1, -1, -1), 0)):
+        figs, notes = run("leakage_high", leakage_high_log(pulse=pulse))
+        assert figs["read_pulse_errors"] == 1 and figs["read_pulses"] == n
+        assert any(n.startswith("miss: cycle 18") for n in notes)
+
+
+def test_leakage_high_missing_garbled_or_stray_record_fails():
+    text = leakage_high_log()
+    for drop in ("@idd 18 ", "@pair 18 16 ", "@pulse 18 ", "@vdd"):
+        with pytest.raises(m.MeasureError):
+            run("leakage_high", "\n".join(x for x in text.splitlines() if not x.startswith(drop)))
+    with pytest.raises(m.MeasureError):
+        run("leakage_high", text + "\n@idd 17 1e-6")
+    with pytest.raises(m.MeasureError):
+        run("leakage_high", text.replace("@pulse 18 2.5e-10 -1 2.1e-09", "@pulse 18 2.5e-10 -1"))
+    with pytest.raises(m.MeasureError):
+        run("leakage_high", text.replace("@idd 18 9e-07", "@idd 18 x"))
+
+
 def mismatch_log(rdl4=52.0e-9, rise4=51.0e-9, q5=1.2, readb5=1.2, cells_after=None, cross=(42.6e-9, 53.1e-9),
                  read_end=(3.0e-9, 3.0e-9, 3.0e-9)):
     """Reads in cycles 3 (sets the pair), 4 (switch, Q falls) and 5 (switch, Q rises); each cycle starts at

@@ -1,0 +1,66 @@
+* leakage_high: standby current of the whole macro with the clock stopped high after a read (R19), run outside CI.
+* Rows 0..14 hold one word and row 15 its inverse (the leakage bench's adverse pattern); row 0 is read, then row 15,
+* whose clock stays high with RE high and WE low (benches/gen_stimulus.py, seq_leakage_high): DONE ends that one
+* READ pulse and holds it ended, and the macro idles 50 us in that state. The mean current into the macro's VDD pin
+* over the idle's last 10 us is printed, every read bitline pair (16 columns and the replica) 1 ns before its end,
+* and READB's 50% falls and rise from the clock's rise (exactly one pulse).
+* No shunt resistors: the transient starts from the zero state (uic), so every figure is the circuit's own current.
+* Raw lines for benches/measure.py leakage_high.
+.include cycle.inc
+.param tidle=50u
+.csparam tper={tper}
+.csparam thi={thi}
+.csparam t0={t0}
+.csparam tidle={tidle}
+.csparam vdd={vdd}
+.csparam v50={vdd/2}
+.include supply.inc
+* breakpoints every 100 ps through power-up and cycles 0..18 up to 1 ns past the last read's 6 ns high phase: the
+* steps there stay at 100 ps or less, as in the 100 ps decks; the idle keeps its 10 ns largest step
+Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+18*tper+thi+1n)/200p)})
+Rbp1 bp1 0 1e9
+.include stim/leakage_high.inc
+.include dut.inc
+.control
+save i(vsrc) v(xdut.readb) v(xdut.xrep.rbl) v(xdut.xrep.rblb)
++ v(xdut.xcol0.rbl) v(xdut.xcol1.rbl) v(xdut.xcol2.rbl) v(xdut.xcol3.rbl) v(xdut.xcol4.rbl) v(xdut.xcol5.rbl)
++ v(xdut.xcol6.rbl) v(xdut.xcol7.rbl) v(xdut.xcol8.rbl) v(xdut.xcol9.rbl) v(xdut.xcol10.rbl) v(xdut.xcol11.rbl)
++ v(xdut.xcol12.rbl) v(xdut.xcol13.rbl) v(xdut.xcol14.rbl) v(xdut.xcol15.rbl)
++ v(xdut.xcol0.rblb) v(xdut.xcol1.rblb) v(xdut.xcol2.rblb) v(xdut.xcol3.rblb) v(xdut.xcol4.rblb) v(xdut.xcol5.rblb)
++ v(xdut.xcol6.rblb) v(xdut.xcol7.rblb) v(xdut.xcol8.rblb) v(xdut.xcol9.rblb) v(xdut.xcol10.rblb) v(xdut.xcol11.rblb)
++ v(xdut.xcol12.rblb) v(xdut.xcol13.rblb) v(xdut.xcol14.rblb) v(xdut.xcol15.rblb)
+* cycle 18 reads row 15 and its clock stays high; the idle ends tidle after its rise (tests/test_measure.py checks
+* the cycle)
+let ta = t0 + 18*tper
+let te = ta + tidle
+tran 100p $&te 0 10n uic
+echo "@vdd $&vdd"
+* the ideal source, rsupply, lsupply and the VDD pin carry one current: the source's, negated
+let idd = -i(vsrc)
+let t1 = te - 10e-6
+let tp = te - 1e-9
+let ia = -1
+meas tran ia avg idd from=$&t1 to=$&te
+echo "@idd 18 $&ia"
+let f1 = -1
+let f2 = -1
+let r1 = -1
+meas tran f1 when v(xdut.readb)=$&v50 fall=1 from=$&ta to=$&te
+meas tran f2 when v(xdut.readb)=$&v50 fall=2 from=$&ta to=$&te
+meas tran r1 when v(xdut.readb)=$&v50 rise=1 from=$&ta to=$&te
+echo "@pulse 18 $&f1 $&f2 $&r1"
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let p1 = -100
+  let p2 = -100
+  meas tran p1 find v(xdut.xcol{$c}.rbl) at=$&tp
+  meas tran p2 find v(xdut.xcol{$c}.rblb) at=$&tp
+  echo "@pair 18 $c $&p1 $&p2"
+end
+let p1 = -100
+let p2 = -100
+meas tran p1 find v(xdut.xrep.rbl) at=$&tp
+meas tran p2 find v(xdut.xrep.rblb) at=$&tp
+echo "@pair 18 16 $&p1 $&p2"
+rusage tranpoints traniter
+.endc
+.end
