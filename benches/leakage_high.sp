@@ -7,6 +7,9 @@
 * No shunt resistors: the transient starts from the zero state (uic), so every figure is the circuit's own current.
 * Raw lines for benches/measure.py leakage_high.
 .include cycle.inc
+* reltol 1e-4: at ff_hot the transient stopped 2.08 ns into the power-up ramp with reltol 1e-3, 'timestep too small'
+* at node vs, under KLU and Sparse alike, as benches/leakage.sp does on this tree (doc/design_notes.md)
+.option reltol=1e-4
 .param tidle=50u
 .csparam tper={tper}
 .csparam thi={thi}
