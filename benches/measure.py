@@ -288,6 +288,24 @@ def leakage_split(split, k, total, name):
     return {LEAKAGE_BLOCKS[b]: v for b, v in got.items()}
 
 
+def idle_record(k, name, idd, pairs, vdd):
+    """The mean idle current after cycle k and the pairs' farthest distance from their rails: '@idd K amps' and the
+    17 '@pair K C rbl rblb' records (columns 0..15, the replica 16) must be there."""
+    if k not in idd:
+        raise MeasureError(f"no @idd record for the {name} idle (cycle {k})")
+    got = [c for (kk, c) in pairs if kk == k]
+    if sorted(got) != list(range(BITS + 1)):
+        raise MeasureError(f"expected {BITS + 1} pair records (16 columns and the replica) after the {name}"
+                           f" idle, got {len(got)}")
+    return idd[k], max(rail_distance(pairs[(k, c)], vdd) for c in got)
+
+
+def stray_records(idd, pairs, cycles):
+    for k in set(idd) | {key[0] for key in pairs}:
+        if k not in cycles:
+            raise MeasureError(f"a record for cycle {k}, which ends no idle period")
+
+
 def bench_leakage(raw, out):
     """Standby current after each idle pattern: the worse of the two is the standby figure, and each pattern's split
     by block. Raw lines: '@idd K amps' (mean over the idle's last 10 us), '@split K B amps' (block B's mean current
@@ -298,27 +316,22 @@ def bench_leakage(raw, out):
     pairs = table(raw, "pair", 2)
     split = table(raw, "split", 2)
     idle = leakage_idle_cycles(stim.SEQUENCES["leakage"]())
-    for k in set(idd) | {key[0] for key in pairs} | {key[0] for key in split}:
+    stray_records(idd, pairs, idle.values())
+    for k in {key[0] for key in split}:
         if k not in idle.values():
             raise MeasureError(f"a record for cycle {k}, which ends no idle period")
     figs, worst_i, worst_d = {}, None, None
     for name, k in idle.items():
-        if k not in idd:
-            raise MeasureError(f"no @idd record for the {name} idle (cycle {k})")
-        got = [c for (kk, c) in pairs if kk == k]
-        if sorted(got) != list(range(BITS + 1)):
-            raise MeasureError(f"expected {BITS + 1} pair records (16 columns and the replica) after the {name}"
-                               f" idle, got {len(got)}")
-        dist = max(rail_distance(pairs[(k, c)], vdd) for c in got)
-        parts = leakage_split(split, k, idd[k], name)
-        figs[f"standby_{name}_ua"] = idd[k] * 1e6
+        i, dist = idle_record(k, name, idd, pairs, vdd)
+        parts = leakage_split(split, k, i, name)
+        figs[f"standby_{name}_ua"] = i * 1e6
         for block, amps in parts.items():
             figs[f"standby_{name}_{block}_ua"] = amps * 1e6
         out.append(f"standby split, {name}: " + ", ".join(f"{b} {a * 1e6:.4f} uA" for b, a in parts.items())
-                   + f"; sum {sum(parts.values()) * 1e6:.4f} uA of {idd[k] * 1e6:.4f} uA")
+                   + f"; sum {sum(parts.values()) * 1e6:.4f} uA of {i * 1e6:.4f} uA")
         figs[f"idle_pair_{name}_mv"] = dist * 1e3
-        if worst_i is None or idd[k] > worst_i[1]:
-            worst_i = (name, idd[k])
+        if worst_i is None or i > worst_i[1]:
+            worst_i = (name, i)
         worst_d = dist if worst_d is None else max(worst_d, dist)
     out.append(f"standby: the worse pattern is {worst_i[0]}")
     return {"standby_ua": worst_i[1] * 1e6, "idle_pair_from_rails_mv": worst_d * 1e3, **figs}
@@ -355,6 +368,31 @@ def bench_segments(raw, out):
         for name, v in segments(*seg[k]).items():
             figs[f"{name}_{tag}_ps"] = v
     return figs
+
+
+def leakage_high_cycle(seq):
+    """The read cycle whose clock stays high: the one before the sequence's only 'high' cycle, which ends it."""
+    ks = [k for k, (op, _, _) in enumerate(seq) if op == "high"]
+    if len(ks) != 1 or ks[0] != len(seq) - 1 or seq[ks[0] - 1][0] != "R":
+        raise MeasureError("the leakage_high sequence must end with one read and a 'high' cycle")
+    return ks[0] - 1
+
+
+def bench_leakage_high(raw, out):
+    """Standby current with the clock stopped high after a read (R19): '@idd K amps', the 17 '@pair K C rbl rblb'
+    and '@pulse K rise1 rise2 fall1' (READ's 50% crossings from the clock's rise, -1 where none) for that read.
+    read_pulse_errors: 1 where READ did not rise exactly once and fall after it (DONE ends the one pulse);
+    read_pulses: its falls."""
+    vdd = one(raw, "vdd")
+    idd, pairs, pulse = table(raw, "idd", 1), table(raw, "pair", 2), table(raw, "pulse", 1)
+    k = leakage_high_cycle(stim.SEQUENCES["leakage_high"]())
+    stray_records(idd, pairs, (k,))
+    i, dist = idle_record(k, "clock-high", idd, pairs, vdd)
+    if k not in pulse or not isinstance(pulse[k], tuple) or len(pulse[k]) != 3:
+        raise MeasureError(f"no @pulse record of 3 values for cycle {k}")
+    n, miss = read_pulse(k, pulse[k], out)
+    return {"standby_high_ua": i * 1e6, "idle_pair_from_rails_mv": dist * 1e3, "read_pulses": n,
+            "read_pulse_errors": int(miss)}
 
 
 MISMATCH_SWITCHES = (4, 5)   # mismatch sequence: R15 sets the pair, R14 switches (Q falls), R15 switches back
@@ -486,6 +524,17 @@ def bench_write(raw, out):
     return {"wwl_to_flip_ns": worst * 1e9}
 
 
+def read_pulse(k, times, out):
+    """READ's rises in a read cycle, from its 50% crossings (rise1, rise2, fall1; -1 where none): the count, and
+    whether it missed (anything but one rise and a fall after it), with a 'miss:' line then."""
+    r1, r2, f1 = times
+    n = int(r1 >= 0) + int(r2 >= 0)
+    miss = n != 1 or f1 < 0 or f1 < r1
+    if miss:
+        out.append(f"miss: cycle {k}: READ rose {n} times" + ("" if f1 >= r1 >= 0 else ", never fell after"))
+    return n, miss
+
+
 def bench_longhigh(raw, out):
     """R4: each read of the longhigh sequence in a 50 us high phase. An error is a read whose READ did not rise
     exactly once and fall after it; READ above 0.1 VDD, DONE below 0.9 VDD, or Q off its rail by more than 10% of
@@ -501,12 +550,9 @@ def bench_longhigh(raw, out):
         for name, tab, size in (("pulse", pulse, 3), ("hold", hold, 4), ("q", q, 1)):
             if k not in tab or len(tab[k] if isinstance(tab[k], tuple) else (tab[k],)) != size:
                 raise MeasureError(f"no @{name} record of {size} values for cycle {k}")
-        r1, r2, f1 = pulse[k]
-        n = int(r1 >= 0) + int(r2 >= 0)
+        n, miss = read_pulse(k, pulse[k], out)
         counts.append(n)
-        if n != 1 or f1 < 0 or f1 < r1:
-            errors += 1
-            out.append(f"miss: cycle {k}: READ rose {n} times" + ("" if f1 >= r1 >= 0 else ", never fell after"))
+        errors += int(miss)
         rdmax, dnmin, qmin, qmax = hold[k]
         want = bit(word, 0) * vdd
         off = max(abs(qmin - want), abs(qmax - want), abs(q[k] - want))
@@ -531,26 +577,40 @@ LOWTIME_HOLD = 1e-9    # the benches' input change after the clock's fall: the l
 def bench_lowtime(raw, out):
     """R4: the mismatch sequence at each low phase (th = 1 ns) and each setup (the longest low phase, later inputs).
     A run passes where, in every read, the replica's RBL is within 10% of VDD, its RBLB and DONE within 10% of 0
-    before the rise; Q is within 10% of its rail 3.5 ns after it; READ is back below 0.1 VDD before the fall; and
-    the other row's read wordline stays under 10% of VDD. min_low_ns: the shortest low phase at which that run and
-    every longer one pass; min_setup_ns likewise for setup = low phase - th. Raw lines: '@run I tlow th' and
-    '@lt I K rbl rblb done q read rwl_other'."""
+    before the rise; Q is within 10% of its rail 3.5 ns after it; READ is back below 0.1 VDD before the fall; the
+    other row's read wordline stays under 10% of VDD; and the replica's reset PMOS is off (its gate RSTRB above
+    0.9 VDD) before the read row's RWL passes 10% of VDD, and stays off until RWL is back under 10%.
+    min_low_ns: the shortest low phase at which that run and every longer one pass; min_setup_ns likewise for
+    setup = low phase - th; reset_clear_ns: the smallest of those two gaps over the passing runs. Raw lines:
+    '@run I tlow th', '@lt I K rbl rblb done q read rwl_other' and '@ov I K rstrb_off rwl_on rwl_off rstrb_on'
+    (times after the clock's rise, -1 where an edge never came)."""
     seq = stim.SEQUENCES["mismatch"]()
     vdd = one(raw, "vdd")
-    runs, rec = table(raw, "run", 1), table(raw, "lt", 2)
+    runs, rec, ov = table(raw, "run", 1), table(raw, "lt", 2), table(raw, "ov", 2)
     reads = expected_reads(seq)
     if not runs:
         raise MeasureError("no @run records")
-    ok, rep = {}, {}
+    ok, rep, clear = {}, {}, {}
     for i, vals in sorted(runs.items()):
         if not isinstance(vals, tuple) or len(vals) != 2:
             raise MeasureError(f"@run {i}: expected a low phase and a hold time")
         tlow, th = vals
-        fails, worst = [], 0.0
+        fails, worst, gap = [], 0.0, None
         for k, (row, word, _) in sorted(reads.items()):
             v = rec.get((i, k))
             if not isinstance(v, tuple) or len(v) != 6:
                 raise MeasureError(f"no @lt record of 6 values for run {i}, cycle {k}")
+            e = ov.get((i, k))
+            if not isinstance(e, tuple) or len(e) != 4:
+                raise MeasureError(f"no @ov record of 4 times for run {i}, cycle {k}")
+            if min(e) < 0:
+                fails.append(f"cycle {k}: an edge of RSTRB or RWL never came")
+            else:
+                rstrb_off, rwl_on, rwl_off, rstrb_on = e
+                g = min(rwl_on - rstrb_off, rstrb_on - rwl_off)
+                gap = g if gap is None else min(gap, g)
+                if g <= 0:
+                    fails.append(f"cycle {k}: reset PMOS on while RWL is up")
             rbl, rblb, done, q, read, other = v
             worst = max(worst, vdd - rbl, rblb, done)
             want = bit(word, 0) * vdd
@@ -559,13 +619,13 @@ def bench_lowtime(raw, out):
                               (read > 0.1 * vdd, "READ not ended"), (other > 0.1 * vdd, f"RWL of the other row rose")):
                 if bad:
                     fails.append(f"cycle {k}: {what}")
-        ok[i], rep[i] = not fails, worst / vdd * 100.0
+        ok[i], rep[i], clear[i] = not fails, worst / vdd * 100.0, gap
         out.append(f"low phase {tlow * 1e9:.2f} ns, inputs {th * 1e9:.2f} ns after the fall (setup"
                    f" {(tlow - th) * 1e9:.2f} ns): {'pass' if not fails else 'FAIL: ' + '; '.join(fails)};"
                    f" replica and DONE within {rep[i]:.3g}% of their rails")
-    for i, k in rec:
+    for i, k in list(rec) + list(ov):
         if i not in runs:
-            raise MeasureError(f"@lt record of run {i}, which has no @run line")
+            raise MeasureError(f"@lt or @ov record of run {i}, which has no @run line")
     longest = max(tl for tl, _ in runs.values())
 
     def shortest(sweep):
@@ -581,8 +641,13 @@ def bench_lowtime(raw, out):
     setup = shortest({tl - th: i for i, (tl, th) in runs.items() if abs(tl - longest) < 1e-12})
     if low is None or setup is None:
         out.append("miss: the longest low phase or the largest setup already fails")
+    lows = [tl for tl, th in runs.values() if abs(th - LOWTIME_HOLD) < 1e-12]
+    if low is not None and lows and low == min(lows):
+        out.append(f"the shortest low phase swept ({low * 1e9:.2f} ns) passes: min_low_ns is an upper bound")
+    passed = [clear[i] for i in runs if ok[i]]
     figs = {"min_low_ns": low * 1e9 if low is not None else MISSING,
-            "min_setup_ns": setup * 1e9 if setup is not None else MISSING}
+            "min_setup_ns": setup * 1e9 if setup is not None else MISSING,
+            "reset_clear_ns": min(passed) * 1e9 if passed else MISSING}
     if low is not None:
         figs["replica_reset_at_min_low_pct"] = rep[{tl: i for i, (tl, th) in runs.items()
                                                     if abs(th - LOWTIME_HOLD) < 1e-12}[low]]
@@ -629,8 +694,8 @@ def bench_colread(raw, out):
 
 
 BENCHES = {"write": bench_write, "macro": bench_macro, "access": bench_access, "bounce": bench_bounce, "energy": bench_energy,
-           "leakage": bench_leakage, "mismatch": bench_mismatch, "longhigh": bench_longhigh,
-           "lowtime": bench_lowtime, "colread": bench_colread,
+           "leakage": bench_leakage, "leakage_high": bench_leakage_high, "mismatch": bench_mismatch,
+           "longhigh": bench_longhigh, "lowtime": bench_lowtime, "colread": bench_colread,
            "segments": bench_segments}
 
 

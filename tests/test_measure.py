@@ -249,6 +249,56 @@ def test_leakage_missing_pattern_pair_or_stray_record_fails():
         run("leakage", text.replace("@idd 19 5e-07", "@idd 19 nan"))
 
 
+def leakage_high_log(i=0.9e-6, low=0.0, pulse=(0.25e-9, -1, 2.1e-9)):
+    """The clock-high idle (cycle 18): column 7's low line sits `low` above VSS; READ's crossings `pulse`."""
+    lines = [f"@vdd {VDD}", f"@idd 18 {i}", "@pulse 18 " + " ".join(str(x) for x in pulse)]
+    lines += [f"@pair 18 {c} {0.0 if c == 16 else VDD} {low if c == 7 else (VDD if c == 16 else 0.0)}"
+              for c in range(17)]
+    return "\n".join(lines)
+
+
+def test_leakage_high_sequence_and_deck_agree():
+    seq = stim.SEQUENCES["leakage_high"]()
+    assert m.leakage_high_cycle(seq) == 18
+    assert seq[18][:2] == ("R", 15) and seq[-1][0] == "high"
+    reads = m.expected_reads(seq)
+    assert reads[18][1] == (~reads[17][1]) & 0xFFFF                 # the held read switches every pair
+    deck = (ROOT / "benches" / "leakage_high.sp").read_text()
+    assert "let ta = t0 + 18*tper" in deck and "@idd 18 " in deck
+    # the clock's last points: cycle 18 rises and never falls; RE and WE never change after cycle 18's inputs
+    clk = stim.clock_points(seq)
+    assert clk.endswith("{t0+18*tper} 0 {t0+18*tper+tedge} {vlogic}")
+    text = stim.stimulus("leakage_high")
+    assert "t0+18*tper+thi" not in text
+
+
+def test_leakage_high_known_answer():
+    figs, notes = run("leakage_high", leakage_high_log(0.9e-6, low=0.003))
+    assert figs["standby_high_ua"] == pytest.approx(0.9)
+    assert figs["idle_pair_from_rails_mv"] == pytest.approx(3.0)       # the replica's pair the other way round: 0
+    assert figs["read_pulses"] == 1 and figs["read_pulse_errors"] == 0 and not notes
+
+
+def test_leakage_high_counts_a_second_pulse_or_one_never_ended():
+    for pulse, n in (((0.25e-9, 30e-6, 2.1e-9), 2), ((0.25e-9, -1, -1), 1), ((-1, -1, -1), 0)):
+        figs, notes = run("leakage_high", leakage_high_log(pulse=pulse))
+        assert figs["read_pulse_errors"] == 1 and figs["read_pulses"] == n
+        assert any(n.startswith("miss: cycle 18") for n in notes)
+
+
+def test_leakage_high_missing_garbled_or_stray_record_fails():
+    text = leakage_high_log()
+    for drop in ("@idd 18 ", "@pair 18 16 ", "@pulse 18 ", "@vdd"):
+        with pytest.raises(m.MeasureError):
+            run("leakage_high", "\n".join(x for x in text.splitlines() if not x.startswith(drop)))
+    with pytest.raises(m.MeasureError):
+        run("leakage_high", text + "\n@idd 17 1e-6")
+    with pytest.raises(m.MeasureError):
+        run("leakage_high", text.replace("@pulse 18 2.5e-10 -1 2.1e-09", "@pulse 18 2.5e-10 -1"))
+    with pytest.raises(m.MeasureError):
+        run("leakage_high", text.replace("@idd 18 9e-07", "@idd 18 x"))
+
+
 def mismatch_log(rdl4=52.0e-9, rise4=51.0e-9, q5=1.2, read5=0.0, cells_after=None, cross=(42.6e-9, 53.1e-9),
                  read_end=(3.0e-9, 3.0e-9, 3.0e-9), skew=None, path=None):
     """Reads in cycles 3 (sets the pair), 4 (switch, Q falls) and 5 (switch, Q rises); each cycle starts at
@@ -496,8 +546,12 @@ def test_longhigh_missing_or_garbled_record_fails():
         run("longhigh", text + "\n@q 3 x")
 
 
-def lowtime_log(runs, bad=(), vdd=1.08):
-    """runs: [(tlow, th)], numbered from 0 in this order; bad: {run: (cycle, field index, value)} spoils one value."""
+OV = (0.2e-9, 0.5e-9, 4.0e-9, 4.6e-9)   # reset PMOS off, RWL up, RWL down, reset PMOS on: clear by 0.3 and 0.6 ns
+
+
+def lowtime_log(runs, bad=(), vdd=1.08, ov=None):
+    """runs: [(tlow, th)], numbered from 0 in this order; bad: {run: (cycle, field index, value)} spoils one value;
+    ov: {(run, cycle): the four @ov times} in place of OV."""
     seq = stim.SEQUENCES["mismatch"]()
     reads = m.expected_reads(seq)
     bad = dict(bad)
@@ -509,6 +563,7 @@ def lowtime_log(runs, bad=(), vdd=1.08):
             if i in bad and bad[i][0] == k:
                 v[bad[i][1]] = bad[i][2]
             lines.append(f"@lt {i} {k} " + " ".join(str(x) for x in v))
+            lines.append(f"@ov {i} {k} " + " ".join(str(x) for x in (ov or {}).get((i, k), OV)))
     return "\n".join(lines)
 
 
@@ -520,7 +575,27 @@ def test_lowtime_known_answer_in_both_orders():
         figs, notes = run("lowtime", lowtime_log(runs))
         assert figs["min_low_ns"] == pytest.approx(1.3)
         assert figs["min_setup_ns"] == pytest.approx(0.1)
-        assert len(notes) == len(runs)
+        assert figs["reset_clear_ns"] == pytest.approx(0.3)
+        assert len(notes) == len(runs) + 1
+        assert any("shortest low phase swept (1.30 ns) passes" in n for n in notes)
+
+
+def test_lowtime_reset_clear_is_the_smaller_gap_of_either_edge_in_either_order():
+    late_off = (0.2e-9, 0.5e-9, 4.0e-9, 4.1e-9)      # the PMOS back on 0.1 ns after RWL fell
+    late_on = (0.45e-9, 0.5e-9, 4.0e-9, 4.6e-9)      # the PMOS off 0.05 ns before RWL rose
+    for runs in (LOWS, LOWS[::-1]):
+        i = runs.index((2e-9, 1e-9))
+        figs, _ = run("lowtime", lowtime_log(runs, ov={(i, 4): late_off}))
+        assert figs["reset_clear_ns"] == pytest.approx(0.1)
+        figs, _ = run("lowtime", lowtime_log(runs, ov={(i, 5): late_on, (i, 3): late_off}))
+        assert figs["reset_clear_ns"] == pytest.approx(0.05)
+        # a crowbar (the PMOS on before RWL fell) or a missing edge fails the run and stops the sweep there
+        for bad, what in (((0.2e-9, 0.5e-9, 4.0e-9, 3.9e-9), "reset PMOS on while RWL is up"),
+                          ((0.2e-9, -1, 4.0e-9, 4.6e-9), "never came")):
+            figs, notes = run("lowtime", lowtime_log(runs, ov={(runs.index((1.6e-9, 1e-9)), 4): bad}))
+            assert figs["min_low_ns"] == pytest.approx(2.0)
+            assert figs["reset_clear_ns"] == pytest.approx(0.3)      # over the passing runs only
+            assert any(what in n for n in notes)
 
 
 def test_lowtime_a_failure_stops_the_sweep_and_each_check_counts():
@@ -543,9 +618,13 @@ def test_lowtime_a_failure_stops_the_sweep_and_each_check_counts():
 
 def test_lowtime_missing_or_garbled_record_fails():
     text = lowtime_log(LOWS)
-    for drop in ("@lt 2 4 ", "@vdd"):
+    for drop in ("@lt 2 4 ", "@ov 2 4 ", "@vdd"):
         with pytest.raises(m.MeasureError):
             run("lowtime", "\n".join(x for x in text.splitlines() if not x.startswith(drop)))
+    with pytest.raises(m.MeasureError):
+        run("lowtime", text + "\n@ov 9 3 1 1 1 1")                         # a run with no @run line
+    with pytest.raises(m.MeasureError):
+        run("lowtime", text.replace("@ov 1 4 2e-10 5e-10 4e-09 4.6e-09", "@ov 1 4 2e-10 5e-10 4e-09"))
     with pytest.raises(m.MeasureError):
         run("lowtime", "\n".join(x for x in text.splitlines() if not x.startswith("@run")))
     with pytest.raises(m.MeasureError):
