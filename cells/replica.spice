@@ -38,8 +38,7 @@ Xpu EN RBL RBLB DOUT DOUTB VDD VSS ccpc
 * No crowbar: the read stacks pull only RBL, and the PMOS is on only while RWL and RDL are low, since RSTR rises at
 * the clock's fall, after DONE has ended READ; at the clock's rise RSTRB rises in the fourth stage from the clock,
 * RWL in the sixth (READB, READ, the read predecode NAND3, the row NOR2 and two inverters): the lowtime bench prints
-* that gap and the one at the
-* clock's fall (reset_clear_ns). Each line has one reset device.
+* that gap and the one at the clock's fall (reset_clear_ns). Each line has one reset device.
 * Junctions: 0.70 um NMOS and 0.50 um PMOS in place of the one 1.0 um NMOS, sized so that the replica reads no
 * slower than before at the five corners (nominal mismatch bench): the designed lag below stays what it was.
 XMri1 RSTRB RSTR VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1  ; off in standby: L 0.20 um, a third of L 0.13's leak
