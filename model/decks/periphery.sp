@@ -15,10 +15,11 @@
 .csparam vsup={vdd}
 .csparam v50={vdd/2}
 .include ../../benches/supply.inc
-* truncation-error tolerance 3 in place of ngspice's 7 for this deck: at 7 (and with Sparse, gear, reltol 5e-4 or
-* xmu 0.3 to 0.4) the run stopped at ss_cold ('timestep too small' at the supply node, at the replica's switch that
-* ends a read) once the decoder's line drivers were switched by RSUPB (doc/design_notes.md)
-.option trtol=3
+* reltol 1e-4 in place of the header's 1e-3 for this deck: at 1e-3 it stopped at ss_cold ('timestep too small' at
+* the supply node, at the replica's switch that ends a read, as the header of the decoder's line drivers draws its
+* charge) with ngspice's truncation tolerance 7 on one set of wire loads and with 3 on the next (doc/design_notes.md);
+* reltol 1e-4 ran both, as it does the column deck
+.option reltol=1e-4
 * breakpoints every 100 ps through the active cycles (power-up and cycles 0..7), as in model/decks/column.sp
 Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+8*tper)/200p)})
 Rbp1 bp1 0 1e9
