@@ -473,3 +473,52 @@ Shown by: the column deck with Sparse at all five corners (by hand, on run G's h
       at each; t_rwl_q_fall within 2% of KLU's at the four corners that had run (0.8576 against 0.8753 ns at
       ff_hot, the largest). The next whole run in .ci/run (README).
 ```
+
+```
+2026-12-25  the replica reset took the whole 3.5 ns low phase at ss, 85 C, 1.08 V (design review R17)
+Seen: make lowtime (doc/runs/lowtime.txt of commit edc54b5, a tree with uncommitted changes): the shortest low
+      phase that reset the replica was 3.5 ns at x_ss_hot, tCKL itself, against 2.4 ns at sf_hot and fs_cold and
+      2.8 ns at ss_cold; RBL was the slow line (0.25 V short of VDD at the rise in the failing runs).
+Cause: one 1.0 um NMOS flipped RBLB against TP2, and RBL came back up through TP1 alone (0.15/0.16 um, fed
+      through TVV), weakest at the slow PMOS, hot, low supply.
+Fix: a 0.50 um PMOS lifts RBL, gated by a local inverter of RSTR (the replica's ports unchanged), and the NMOS on
+      RBLB is 0.70 um: with RBL up TP2 is off, so the NMOS no longer fights it. The two drains (0.70 um N, 0.50 um P)
+      were chosen among 0.5/0.5, 0.7/0.5, 0.7/0.7, 0.8/0.5 and 1.0/0.5 um so that the replica reads no slower than
+      with the 1.0 um NMOS and the read margin stays: nominal mismatch at ss_cold and ff_hot for each (uncommitted
+      tree; 0.5/0.5 cut ff_hot's margin by 14 ps, 1.0/0.5 and 0.8/0.5 made ss_cold's READ end 16 and 6 ps later).
+Shown by: make lowtime on commit 8b9f028 (doc/runs/lowtime.txt): the 3.04 ns low phase (tCKL less 15%) passes
+      at all five corners and five crossings; min_low_ns 1.4 at ss_cold, x_ss_hot and x_ss_cold_bcs, 1.2 at
+      fs_cold, and the sweep's shortest, 1.0, passes at the six others; the reset PMOS is off before RWL rises
+      and back on after it fell by at least 26 ps (reset_clear_ns, ff_hot, 90% and 10% of VDD). The nominal
+      mismatch bench at the five corners (signoff sim signoff/linebuffer.toml mismatch --corner C --samples 0,
+      commit 8b9f028, extracted column): read errors 0, replica within 0.007% of its rails, READ's end 3.5 to
+      11 ps earlier and the read margin 3 to 18 ps smaller than with the 1.0 um NMOS (68e0d27, same runs).
+```
+
+```
+2026-12-25  the low-phase sweep could not decide a figure at ss, 85 C, 1.08 V on commit 68e0d27
+Seen: the lowtime deck with low phases 5, 3.04, 2.6, 2.2, 1.8 and 1.4 ns at x_ss_hot (a copy of benches/lowtime.sp
+      with that list, uncommitted, on 68e0d27): 'READ not ended' in every run, READB 0.818 V 50 ps before the
+      clock's fall, so even the 5 ns low phase failed and min_low_ns was the missing figure.
+Cause: the sweep ran a 5 ns high phase, shorter than the datasheet's 6 ns (benches/cycle.inc), and at that
+      crossing READ ends up to 4.74 ns after the rise; with each Q on the flip-flop's D pin (68e0d27) it no longer
+      ended 50 ps before a 5 ns high phase's end.
+Fix: the sweep runs the datasheet's 6 ns high phase.
+Shown by: make lowtime on commit 8b9f028 (doc/runs/lowtime.txt): every low phase from 5 ns to 1.4 ns passes at
+      x_ss_hot, READB above 0.9 VDD before the fall in each.
+```
+
+```
+2026-12-25  the whole macro stopped in its power-up ramp at ff_hot (leakage benches)
+Seen: make standby-high on commit efb6a25 (benches/leakage_high.sp): 'timestep too small' 2.08 ns into the run,
+      trouble with node vs (the bench supply between rsupply and lsupply), the transient aborted; a copy of that
+      deck with .option sparse stopped at the same instant. Copies of benches/leakage.sp with an 11 us idle
+      (uncommitted, ff_hot) stopped the same way on this branch (2.08 ns) and with the replica of 68e0d27 (2.07 ns).
+Cause: not found. It is in the ramp, where the bitcells snap out of balance, and comes with the replica of
+      68e0d27 too, so not from the reset's devices; the same deck passed in run H, before 68e0d27 put a capacitance
+      in place of each flip-flop on Q.
+Fix: benches/leakage_high.sp runs with reltol 1e-4 (copies of benches/leakage.sp with that option, or with gear,
+      ran on past the ramp for the 200 s they were given). benches/leakage.sp is not changed here.
+Shown by: make standby-high on commit 18fbd79 (doc/runs/standby_high.txt): the run gets through the ramp and
+      the 50 us idle at reltol 1e-4.
+```
