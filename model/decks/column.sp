@@ -24,13 +24,10 @@ Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+11*tper)/200p)})
 Rbp1 bp1 0 1e9
 .include ../../benches/stim/modelcol.inc
 .include ../../benches/onecol.inc
-* Sparse in place of KLU for this deck: with the 0 V ammeter in, KLU stopped it at sf_hot ('timestep too small' at
-* the supply node, 3 ns into cycle 6); Sparse ran it at all five corners (doc/design_notes.md)
-.option sparse
-* reltol 1e-4 in place of the header's 1e-3 for this deck: at 1e-3 (Sparse or KLU, trtol 3) it stopped at ss_cold
-* ('timestep too small' at the supply node as the replica's Schmitt DET stage snaps, 3 ns into cycle 3) once the
-* decoder's line drivers were switched by RSUPB (doc/design_notes.md)
-.option reltol=1e-4
+* The header's KLU and reltol 1e-3: on the drawn column of 3.05 um rows and the decoder's switched line drivers they
+* run this deck at all five corners, where Sparse stopped it at ss_cold and fs_cold and Sparse with reltol 1e-4 at
+* sf_hot ('timestep too small' at the supply node, as the replica's Schmitt DET stage snaps); each earlier circuit
+* needed another of these settings (doc/design_notes.md)
 .control
 save v(vdd) i(vsrc) i(vcolm) v(clk) v(q) v(rwl14) v(rwl15)
 let tstop = t0 + 11*tper + tidle
