@@ -69,7 +69,7 @@ XMn10 READB CLK n10 VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
 XMn11 n10 X n11 VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
 XMn12 n11 ENR VSS VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
 * READ = not READB, driving about 50 fF: a single PMOS lifts it (no stack on the read's start). It is off
-* in standby (clock low): 6.0u at L 0.20u has the drive of 4.1u/0.13u and leaks a quarter as much (ff_hot).
+* in standby (clock low): 10u at L 0.20u has about the drive of 6.8u/0.13u and leaks a quarter as much (ff_hot).
 * NMOS 2.0u: READ's fall ends the read.
 XMp22 READ READB VDD VDD sg13_lv_pmos w=10.0u l=0.20u ng=2 m=1
 XMn22 READ READB VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
