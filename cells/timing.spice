@@ -17,7 +17,7 @@
 *          about 41 fF
 *   WRITEB 16 decoder NOR3 strobe inputs + 15 fF wire, about 50 fF
 *   WRITE  16 wdriver WRITE inputs (5.9 fF each) + 15 fF wire, about 110 fF
-*   RSUPB  the decoder's read-line header gate (60u/0.20u) and footer inverter + wire, about 125 fF
+*   RSUPB  the decoder's read-line header gate (80u/0.20u) and footer inverter + wire, about 125 fF
 *   RSTR   replica reset NMOS (about 1 um) + a NOR2 input, about 5 fF
 *   DET    input here about 4 fF (DET NMOS 1.5u, PMOS 1.0u)
 * Devices: 40 (sg13_lv only).

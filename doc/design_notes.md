@@ -620,3 +620,31 @@ Fix: benches/leakage_high.sp runs with reltol 1e-4 (copies of benches/leakage.sp
 Shown by: make standby-high on commit 18fbd79 (doc/runs/standby_high.txt): the run gets through the ramp and
       the 50 us idle at reltol 1e-4.
 ```
+
+```
+2026-12-25  the lighter read bitline did not fit the 2.59 um row
+Seen: a redraw of the cell with the core's cross-couple made locally, no strap beside or across RBL and RBLB, and the
+      read stacks turned to share their bitline contact on the row-pair boundary found no layout that met the kit's
+      rules at the 2.59 um row pitch (a floorplan study, nothing committed).
+Cause: with RBL and RBLB mirror images and nothing crossing them, the 6T core sits between them and the read stacks
+      outside, vertical, their shared drain on the row boundary; the centre then holds WBL and WBLB, two wordline
+      contacts (a Metal2 landing pad of 0.144 um2 each), four poly nets a half and the two cross-couple tracks.
+Fix: the row pitch taken to 3.05 um (+18% cell area, a 57 um column): RBL's whole load 17.6 fF against 25.9 fF
+      (wiring 8.5 against 15.7 fF, nine drain diffusions a line).
+Shown by: make segments (doc/runs/segments.txt: benches/rblload.py on the extracted column at ss_cold); colread's
+      rwl_to_cross 0.542 ns at ss_cold against 0.821 ns (signoff run signoff/column.toml).
+
+2026-12-25  the model's block decks stopped again on the drawn 3.05 um column
+Seen: signoff sim signoff/linebuffer.toml model --corner ss_cold on commit 7326b34: the periphery deck, at trtol 3,
+      stopped 3 ns into cycle 1 ('timestep too small', node vs); at all five corners (commit 502c8c4) the column
+      deck, Sparse at reltol 1e-4, stopped at sf_hot 3 ns into cycle 3 (node vs), as the replica's DET stage snaps.
+Cause: the same numerical stop as the two notes above, at the Schmitt stage's snap; which setting runs through moves
+      with every change of the circuit around it (the new wire loads here).
+Fix: each deck tried by hand at the corners with the other settings (scratch copies of the assembled decks): the
+      periphery deck at reltol 1e-4 ran at ss_cold where trtol 3 and 7 with reltol 1e-3 had each failed once; the
+      column deck on the header's KLU and reltol 1e-3 ran at all five corners, where Sparse stopped it at ss_cold
+      and fs_cold and Sparse at reltol 1e-4 at sf_hot. The lasting fix is a DET stage without positive feedback
+      (design review R20), which the next stage takes.
+Shown by: signoff sim signoff/linebuffer.toml model --corner tt,ss_cold,ff_hot,fs_cold (commit 502c8c4) and
+      --corner sf_hot,ss_cold (commit b60b4e1): every corner characterised, access_error_pct at most 0.77%.
+```
