@@ -414,6 +414,8 @@ def bench_mismatch(raw, out):
     read_errors counts, per read: Q not within 10% of its rail 3.5 ns after the clock; RDL falling before the
     column's rising line reached 0.9 VDD; READ not back low (not ended by DONE) before the clock's fall.
     read_end_ns: the latest READ end (READ's 50% fall) after the clock's 50% rise, over the reads.
+    read_margin_ns: the least time from the rising line's 0.9 VDD to RDL's 50% fall over the switch reads, and
+    read_margin_pct that time over the switch's own (RWL 50% to the rising line's 0.9 VDD), the least in percent.
     The decoder's path, over the reads: clk_to_read_ps (the clock's 50% rise to READ's 50% rise) and read_to_rwl_ps
     and read_to_rdl_ps (READ's 50% rise to the accessed RWL's and RDL's), the latest of each; rdl_rwl_skew_rise_ps
     and rdl_rwl_skew_fall_ps (RDL's 50% crossing minus RWL's, rising and falling), the largest in magnitude with its
@@ -431,7 +433,7 @@ def bench_mismatch(raw, out):
     readend = table(raw, "readend", 1)  # k -> (clock 50% rise, READ 50% fall after it)
     lines = table(raw, "lines", 1)      # k -> (READ rise, RWL rise, RDL rise, RWL fall, RDL fall), 50% each
     errors = 0
-    margin = None
+    margin = margin_pct = None
     level = None
     read_end = None
     path = {"clk_to_read": [], "read_to_rwl": [], "read_to_rdl": [], "rise": [], "fall": []}
@@ -449,6 +451,12 @@ def bench_mismatch(raw, out):
                 out.append(f"miss: cycle {k}: RDL fell before the rising line reached 0.9 VDD")
             m = (rdlfall[k] - rise90[k]) if rise90[k] >= 0 else -MISSING * 1e-9
             margin = m if margin is None else min(margin, m)
+            # the margin as a share of the switch's own time, RWL 50% to the rising line's 0.9 VDD
+            if k not in rwl:
+                raise MeasureError(f"no @rwl record for cycle {k}")
+            span = rise90[k] - rwl[k]
+            pct = m / span * 100.0 if rise90[k] >= 0 and rwl[k] >= 0 and span > 0 else -MISSING
+            margin_pct = pct if margin_pct is None else min(margin_pct, pct)
             if k not in rlrdl:
                 raise MeasureError(f"no @rlrdl record for cycle {k}")
             level = rlrdl[k] if level is None else min(level, rlrdl[k])
@@ -496,7 +504,8 @@ def bench_mismatch(raw, out):
     if margin is None:
         raise MeasureError("the sequence has no switch read")
     return {"read_errors": errors, "flips": flips, "rwl_to_cross_ns": worst * 1e9,
-            "read_margin_ns": margin * 1e9, "rising_at_rdl_fall_pct": level / vdd * 100.0,
+            "read_margin_ns": margin * 1e9, "read_margin_pct": margin_pct,
+            "rising_at_rdl_fall_pct": level / vdd * 100.0,
             "replica_reset_worst_pct": rep_worst / vdd * 100.0, "read_end_ns": read_end * 1e9,
             "clk_to_read_ps": max(path["clk_to_read"]) * 1e12, "read_to_rwl_ps": max(path["read_to_rwl"]) * 1e12,
             "read_to_rdl_ps": max(path["read_to_rdl"]) * 1e12,

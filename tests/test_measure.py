@@ -721,3 +721,18 @@ def test_segments_missing_swapped_or_absent_edges_fail():
         run("segments", segments_log().splitlines()[0])
     with pytest.raises(m.MeasureError):        # five edges, not six
         run("segments", "@seg 4 1 2 3 4 5\n" + segments_log().splitlines()[1])
+
+
+def test_mismatch_read_margin_pct_known_answer_both_orders_and_missing():
+    # cycle 4: RWL 50% at 44.6 ns, rising line's 0.9 VDD at 51.0, RDL's fall at 52.0: 1.0 ns over 6.4 ns
+    # cycle 5: RWL at 54.6, 0.9 VDD at 57.0, RDL's fall at 58.0: 1.0 ns over 2.4 ns
+    figs, _ = run("mismatch", mismatch_log())
+    assert figs["read_margin_pct"] == pytest.approx(100.0 / 6.4)
+    figs, _ = run("mismatch", mismatch_log(rise4=45.6e-9, rdl4=46.6e-9))    # now cycle 5 is the least
+    assert figs["read_margin_pct"] == pytest.approx(100.0 / 2.4)
+    figs, _ = run("mismatch", mismatch_log(rise4=51.0e-9, rdl4=51.32e-9))   # 0.32 ns over 6.4 ns: 5%
+    assert figs["read_margin_pct"] == pytest.approx(5.0)
+    figs, _ = run("mismatch", mismatch_log(rise4=-1))                        # the line never reached 0.9 VDD
+    assert figs["read_margin_pct"] < -100
+    with pytest.raises(m.MeasureError):
+        run("mismatch", "\n".join(x for x in mismatch_log().splitlines() if not x.startswith("@rwl 4 ")))

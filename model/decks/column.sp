@@ -24,10 +24,11 @@ Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+11*tper)/200p)})
 Rbp1 bp1 0 1e9
 .include ../../benches/stim/modelcol.inc
 .include ../../benches/onecol.inc
-* The header's KLU and reltol 1e-3: on the drawn column of 3.05 um rows and the decoder's switched line drivers they
-* run this deck at all five corners, where Sparse stopped it at ss_cold and fs_cold and Sparse with reltol 1e-4 at
-* sf_hot ('timestep too small' at the supply node, as the replica's Schmitt DET stage snaps); each earlier circuit
-* needed another of these settings (doc/design_notes.md)
+* reltol 1e-4 in place of the header's 1e-3, on the header's KLU: the only setting that ran this deck at all five
+* corners and, at ss_cold, with the planted fault rwl_driver_long_channel in the decoder ('timestep too small' at the
+* supply node as the replica's Schmitt DET stage snaps: KLU at 1e-3 stopped the faulty deck, Sparse stopped the
+* design at ss_cold and fs_cold, and Sparse at 1e-4 at sf_hot; doc/design_notes.md)
+.option reltol=1e-4
 .control
 save v(vdd) i(vsrc) i(vcolm) v(clk) v(q) v(rwl14) v(rwl15)
 let tstop = t0 + 11*tper + tidle
