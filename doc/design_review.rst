@@ -3,7 +3,7 @@ Design review of solidread-linebuffer
 
 The plan was reviewed twice before the circuits were built and once more after the first cut. The first review
 raised eight findings (R1 to R8); a second review of the plan added the cases S1 onwards; the review of the first
-cut added R9 to R15. For each, this table names the test or run that shows it mended, with its figure and the run
+cut added R9 to R15, and the third review (the specification built) R16 to R24. For each, this table names the test or run that shows it mended, with its figure and the run
 that made it, or what is still open. Unless a row says otherwise the figures come from run H of README.md
 (``.ci/run`` on a clean clone of commit 47862d0, which runs ``signoff run`` on ``signoff/linebuffer.toml`` and
 ``signoff/column.toml``), where every bench simulates the drawn column's extraction with the replica and the
@@ -27,7 +27,9 @@ transistor figures. Rows still open are in ``signoff/pending``. The minor notes 
        (``rising_at_rdl_fall_pct``) and the margin from the rising line's 0.9 VDD to RDL's fall
        (``read_margin_ns``); a read whose RDL falls first is a read error. The planted fault
        (tests/faults/det_falling_line.patch: DET fed from the falling line through an inverter) is aimed at the
-       project's own row ``read_margin_nominal`` (nominal ``mismatch`` at fs_cold, at least 0 ns).
+       project's own row ``read_margin_nominal``: nominal ``mismatch`` at fs_cold, at least 0 ns, until run J; since
+       then ``read_margin_pct`` at ff_hot, at least 20% (the architecture's margin budget), since on the lighter
+       read bitline the fault left the margin in ns positive (doc/design_notes.md).
      - 250 runs (50 samples at each corner): no read error; the rising line at RDL's fall at least 97.38% of VDD
        (ff_hot), margin at least 0.661 ns (ff_hot; 0.901 at tt, 1.075 at fs_cold, 1.179 at sf_hot, 1.46 at
        ss_cold); ``read_margin_nominal`` 1.360 ns at fs_cold; the planted fault is caught: ``read_margin_nominal`` fails with it in run F's faults check (on a patched copy by hand, at fs_cold before the column was drawn: -3.37 ns).
@@ -148,6 +150,68 @@ transistor figures. Rows still open are in ``signoff/pending``. The minor notes 
        column too.
      - Caught in run F (the faults check of ``signoff/column.toml``, which ends SIGNOFF PASS); rules.py on the drawn
        column: LU.b farthest point 1.985 um (limit 20 um); no wide metal line to measure.
+   * - R16
+     - The bounce attempts ran on scratch decks.
+     - The read made faster first (the lighter read bitline drawn on 3.05 um rows, the NAND3-NOR2 decoder), then
+       three attempts on that drawn design with the real ``bounce`` bench, each a committed record with its patch,
+       its commands, the figures at ss_cold and fs_cold and the segment table at 1.08 and 0.96 V
+       (doc/attempts/bounce_growth_1.md to _3.md).
+     - ``bounce_read`` met at every corner in run K (no read error; the bounced worst 2.767 ns at ss_cold).
+       ``bounce_growth`` still missed: @@GROWTH@@; the attempts gave 45.03%, 45.11% and 45.64% at ss_cold. Pending,
+       with its three records; only the specification's owner can name them as ``out_of_reach``.
+   * - R17
+     - The minimum low phase had no margin at ss, 85 C, 1.08 V.
+     - The replica's reset pulls both lines: a 0.50 um PMOS lifts RBL (its gate from an inverter of RSTR inside the
+       replica) and a 0.70 um NMOS pulls RBLB, so the pull-ups no longer fight the reset; the reset PMOS is on only
+       while RWL is down, which ``lowtime`` prints (``reset_clear_ns``). ``make lowtime`` sweeps the low phase down
+       from 5 ns through 3.04 ns (tCKL less 15%) at the five corners and five crossings, on a committed tree.
+     - @@LOWTIME@@
+   * - R18
+     - Line drivers sized for the estimated loads; RDL against RWL unmeasured.
+     - The RWL and RDL drivers sized for the drawn loads (about 74 and 129 fF): line PMOS 20u/0.13u behind a header
+       switched by the clock; ``mismatch`` prints RDL's 50% crossing less RWL's at both edges in every run
+       (``rdl_rwl_skew_rise_ps``, ``rdl_rwl_skew_fall_ps``) and the decoder's path (``clk_to_read_ps``,
+       ``read_to_rwl_ps``).
+     - Run K, 50 samples at each corner: RDL leads RWL at both edges, by 33 to 88 ps on the rise and 26 to 143 ps on
+       the fall. READ to the far RWL at most 378 ps at ss_cold, against the 250 ps budget: missed (four stages of 80
+       to 100 ps after READ, doc/design_notes.md).
+   * - R19
+     - Standby had 2% margin; the clock stopped high was never run.
+     - ``leakage`` in CI on both idle patterns with its split by block (a top with a supply pin a block, five bench
+       ammeters that must sum to the total); the clock stopped high after a read run once outside CI
+       (``make standby-high``, doc/runs/standby_high.txt); the datasheet names each state.
+     - Run K: 1.112 uA (adverse) and 1.052 uA (checkerboard) with the clock stopped low, against 1.14 uA; split after
+       the adverse pattern: columns 0.741, replica 0.059, decoder 0.146, write drivers 0.102, timing 0.065 uA.
+       @@STANDBYHIGH@@
+   * - R20
+     - A DET stage without positive feedback brings R1 back.
+     - Not taken: DET stays the Schmitt stage (its rising trip near 0.75 VDD). A new stage, its trip sweep and the
+       margin at 20% of the switch time with mismatch belong to the next stage, with the drawn replica. The margin is
+       printed now as ``read_margin_pct``, and R1's own row holds it to 20% at ff_hot, nominal.
+     - Run K: ``read_margin_nominal`` @@KMARGINPCT@@% at ff_hot; the 50-sample margins at least 0.892 ns (ff_hot).
+   * - R21
+     - TP2 at L 0.13 um fails the fight.
+     - The lever is dropped: TP1 and TP2 stay equal at 0.15/0.16 um (cells/ccpc.sch, unchanged, and the drawing).
+     - ``mismatch`` at sf_hot in run K: no read error in 50 samples, RWL to the crossing at most 0.536 ns.
+   * - R22
+     - Standby over its limit once the drivers grow.
+     - The read and write lines' line PMOS and their NOR2 pull-ups hang from a header (80u/0.20u), the first
+       inverters' NMOS from a footer (16u/0.13u), both on only while the clock is high, so in standby the 33 line
+       drivers leak through two off switches; each lever's leakage and delay in doc/design_notes.md.
+     - The decoder 0.146 uA at ff_hot in run K's split (1.112 uA in all). The cost: the switches are charged every
+       cycle, and the hold read went from 1.063 to 1.593 pJ at tt (the stretch ratio 0.634).
+   * - R23
+     - Two bounce budgets.
+     - One budget: unbounced at most 2.1 ns at ss_cold, the attempts aimed at 2.835 ns bounced (35%), each split by
+       the segments' measured sensitivity (doc/runs/segments.txt), 3.2 ns the floor for ``bounce_read``.
+     - Run K: unbounced 1.912 ns and bounced 2.767 ns at ss_cold (both inside their budgets); the growth 44.7%,
+       since every segment slows by 21 to 59% at 0.96 V.
+   * - R24
+     - The named CI levers do not reach 180 core-minutes.
+     - Taken here: ``read_access`` from the ``bounce`` bench's run without bounce (the ``access`` bench gone), and each
+       Q loaded by the flip-flop's D-pin capacitance and 10 fF (``make qload``: clock to Q within 0.34% at tt and
+       ss_cold). The DET stage, the mismatch deck's idle cycle and the two-core run belong to the next stage.
+     - Run K: @@KCM@@ core-minutes (@@KWALL@@ min on 8 cores); ``ci_budget`` stays pending.
 
 Minor notes
 -----------

@@ -648,3 +648,22 @@ Fix: each deck tried by hand at the corners with the other settings (scratch cop
 Shown by: signoff sim signoff/linebuffer.toml model --corner tt,ss_cold,ff_hot,fs_cold (commit 502c8c4) and
       --corner sf_hot,ss_cold (commit b60b4e1): every corner characterised, access_error_pct at most 0.77%.
 ```
+
+```
+2026-12-25  the planted R1 fault was no longer caught, nor the decoder fault's run finished
+Seen: .ci/run on a clean clone of commit 1bc3fff (run J): the faults check failed. With DET fed from the replica's
+      falling line (tests/faults/det_falling_line.patch) the nominal mismatch bench's read margin at fs_cold was
+      +0.195 ns, so read_margin_nominal (at least 0 ns) still passed; on a patched copy it stayed positive at every
+      corner, 0.005 ns at ff_hot. With the read wordline driver's PMOS at L 2.5 um the model's column deck stopped
+      at ss_cold ('timestep too small', node vs), and a crash is no catch.
+Cause: the lighter read bitline: the data column's rising line now passes 0.9 VDD as early as the replica's
+      falling edge ends READ, so the margin in ns no longer turns negative; the column deck's numerical stop
+      (the notes above) moves with the circuit, a faulty one too.
+Fix: R1's own row holds the architecture's margin budget instead of 0 ns: read_margin_pct (RDL's fall after the
+      rising line's 0.9 VDD over the switch's time from RWL 50%) at least 20%, at ff_hot, where the nominal margin
+      is least (benches/measure.py, tested in tests/test_measure.py); the column deck at reltol 1e-4 on KLU.
+Shown by: signoff run signoff/linebuffer.toml --only faults on commit 23a70ab: with the DET fault the margin is
+      0.54% at ff_hot (111.9% without), with the decoder fault the model's clock to Q at ss_cold is 3.532 ns
+      (1.922 ns without), each row going from pass to fail; the column deck ran at all five corners and with the
+      fault (scratch copies of its assembled decks, 8,420 to 8,863 time points).
+```
