@@ -6,28 +6,23 @@ has no bitline precharge: each column's cross-coupled PMOS pull-ups, fed by a vi
 enabled, regenerate a differential read bitline pair that a decoupled 10T cell's NMOS read stack starts
 ("High Performance Memory Read Using Cross-Coupled Pull-up Circuitry", Blomster and Delgado-Frias, sections II
 and III). A replica column, reset to the opposite state every cycle so that each access is a full switch, ends
-the self-timed read. Everything is transistor level, designed here on the kit under `PDK_ROOT`.
-
-Status: the whole circuit in transistors with the column drawn in Magic Tcl, DRC-clean, matched by LVS and
-simulated from its extraction in every bench; mismatch at all five corners; a real-number SystemVerilog model
-characterised from block runs at every corner and held against the whole macro's transistors; a datasheet
-(`doc/datasheet.md`). Every unmet figure is listed in `signoff/pending`. `signoff run signoff/column.toml` ends
-`SIGNOFF PASS`; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN`: not signed off (see the results).
+the self-timed read. Everything is transistor level, designed here on the kit under `PDK_ROOT`. The sign-off is the
+machine's `signoff` command: only its last line `SIGNOFF PASS` is signed off.
 
 ## Block diagram
 
 ```
- CLK RE WE ──►┌───────────────────────────────┐ READB, WRITE, WRITEB, RSTR
+ CLK RE WE ──►┌───────────────────────────────┐ READ, RSUPB, WRITE, WRITEB, RSTR
               │ timing: clock buffer,         ├──────────────────────────┐
               │ READ = CLK·RE·/WE·/DONE,      │◄── DET ───────────┐      │
               │ WRITE = CLK·WE, RSTR = /CLK,  │                   │      │
               │ DONE latch: set DET, clr RSTR │                   │      │
               └───────────────────────────────┘                   │      │
  A[3:0] ──►┌────────────────────────┐ RWL[15:0], WWL[15:0], RDL   │      │
-           │ decoder: NAND2 predec, ├──────┬─────── … ───────┬────┤      │
-           │ NOR3 + 2 inv per line; │  ┌───┴───┐        ┌────┴────┴─┐    │
-           │ RDL: same path, no     │  │column0│  …x16  │ replica   │    │
-           │ address (read enable)  │  │16 cell│        │ 17th col, │    │
+           │ decoder: NAND2 predec; ├──────┬─────── … ───────┬────┤      │
+           │ NAND3(A1A0, READ), NOR2│  ┌───┴───┐        ┌────┴────┴─┐    │
+           │ + 2 inv per read line; │  │column0│  …x16  │ replica   │    │
+           │ RDL: same, no address  │  │16 cell│        │ 17th col, │    │
            └────────────────────────┘  │+ ccpc │        │ far end   │    │
                                        └─┬───┬─┘        └───────────┘    │
                                    Q[i]◄─┘   │ WBL/WBLB                  │
@@ -36,48 +31,136 @@ characterised from block runs at every corner and held against the whole macro's
                                        └────────────┘
 ```
 
+## Results
+
+Run **K** is `.ci/run` on a clean clone of commit `@@KCOMMIT@@`, with an empty HOME and shared/ beside it, on
+2026-12-26: it exited 0 after @@KWALL@@ minutes on 8 cores; `signoff run signoff/linebuffer.toml` ends
+`SIGNOFF OPEN` (everything that failed is in `signoff/pending`; both planted circuit faults caught) and
+`signoff run signoff/column.toml` ends `SIGNOFF PASS` (the layout fault caught); the simulations took
+@@KCM@@ core-minutes in all (`scripts/bench_times.py`, printed by CI). Every bench of `linebuffer.toml` simulates the
+drawn column's extraction, with the replica, the decoder, the write drivers and the timing block as schematics
+('extracted column' below; signoff's own `values.csv` calls such a run 'schematic', since the replica's bitcells
+are). The table is typed out by `scripts/results_table.py` from run K's `values.csv` (each cell the worst over the
+corner's samples; '-' where the specification sets no run at that corner). `read_access` is the worst switch of the
+`bounce` bench's run without bounce, which runs the access pattern itself (the `access` bench is gone).
+`model_agreement` compares the model with the whole macro's transistors (extracted column). Not met: `bounce_growth`
+at ss_cold and fs_cold, and the stretch row `hold_energy_ratio`.
+
+@@KTABLE@@
+
+The project's own rows, run K: `read_margin_nominal` (linebuffer.toml; RDL's fall after the column's rising line
+passes 0.9 VDD, as a share of the switch's own time from RWL 50%, nominal `mismatch` at ff_hot, at least 20%, the
+architecture's margin budget) @@KMARGINPCT@@%; `model_read_access` (linebuffer.toml; the model's clock to Q at
+ss_cold, at most 3.5 ns) @@KMODELRA@@ ns; `rwl_to_cross` (column.toml; the extracted column alone, at most 1.5 ns)
+@@KCOLREAD@@. The planted faults in run K: `det_from_falling_line` takes `read_margin_pct` at ff_hot to
+@@KDETF@@%, `rwl_driver_long_channel` takes the model's clock to Q at ss_cold to @@KRWLF@@ ns (the faults check
+passed, 2 of 2); the layout fault (the unit cell without its ties) fails the kit's DRC (LU.a, LU.b).
+
+The cold-corner read, where the time goes (`make segments`, doc/runs/segments.txt; one loaded column, nominal, on a
+static supply at ss and -40 C, ps; Q falls on the pull-up-driven rising line, the slow direction):
+
+| segment | stage 3 design, 1.08 V | this design, 1.08 V | this design, 0.96 V | growth at 0.96 V |
+|---|---|---|---|---|
+| CLK 50% to READ 50% | 203 | 182 | 220 | +21% |
+| READ to the far RWL 50% | 424 | 370 | 525 | +42% |
+| RWL 50% to the pair's crossing | 896 | 548 | 873 | +59% |
+| crossing to Q 50% | 1151 | 819 | 1235 | +51% |
+| clock to Q | 2674 | 1919 | 2853 | +49% |
+
+RBL's whole load at ss_cold (benches/rblload.py on the extracted column, an AC deck of the extracted devices at the
+line's mid level): 17.60 fF against 25.92 fF in the stage 3 drawing (wiring 8.53 against 15.74 fF, read-stack drains
+6.82 against 7.93 fF, the ccpc's devices 0.66 fF, the output inverter's gates 1.59 fF); RBLB 17.47 fF (0.69% apart).
+The decoder's read path, READ folded into a NAND3 of the A1A0 pair and a NOR2 a row (no PMOS stack over two high
+between the clock and RWL), reaches the far RWL 370 ps after READ at ss_cold against a 250 ps budget: the four
+stages after READ take 80 to 100 ps each; what it gained came from RWL's sharper edge, which shortened the fight.
+
+Other figures of run K, read from each bench's post log:
+- bounce, the step down at the clock edge the worst case at every corner: clock to Q bounced @@KBOUNCED@@; no read
+  error at any corner (the 3.5 ns sample), the bounced worst at ss_cold 2.767 ns against the 3.2 ns floor; the
+  access pattern's pairs within 3.72 mV of their rails before each measured switch (ff_hot, R5).
+- mismatch, 50 samples at each corner at the 3.5 ns low phase: read margin (RDL's fall after the rising line's
+  0.9 VDD) at least 0.892 ns (ff_hot), rising line at RDL's fall at least 98.61% of VDD, replica lines within 0.006%
+  of their reset rails before every rise, READ's end 3.64 to 4.08 ns after the clock at ss_cold and 1.82 to 1.98 ns
+  at ff_hot; RDL against RWL at the far column (R18): RDL leads at both edges, by 33 to 88 ps on the rise and 26 to
+  143 ps on the fall over the five corners.
+- macro: no bit error at any corner; the unselected write wordlines peak at 161 mV (ff_hot), the same row's write
+  wordline while its read wordline rises (R3, below the access device's threshold; 21.9 mV on the stage 3 cell).
+- energy at tt: switch read 2.512 pJ (2.292 pJ in the high phase, 0.219 pJ in the low phase), hold read 1.593 pJ:
+  the read line drivers' supply switches (R22) are charged every cycle, which costs the hold read about 0.5 pJ.
+- leakage at ff_hot (clock stopped low): 1.112 uA after the adverse pattern and 1.052 uA after the checkerboard,
+  against the 1.14 uA budget; by block after the adverse pattern: columns 0.741, replica 0.059, decoder 0.146, write
+  drivers 0.102, timing 0.065 uA (the five supply ammeters sum to the total); idle pairs within 2.54 mV of the rails.
+- write: 0.096 ns (ff_hot) to 0.219 ns (ss_cold).
+
+Runs outside CI on this design, each a make target whose record is committed in doc/runs/:
+- `make lowtime` (R17): @@LOWTIME@@
+- `make crossings`: write and nominal mismatch at five crossings of the ranges, every row met (doc/runs/crossings.txt).
+- `make standby-high` (R19): @@STANDBYHIGH@@
+- `make segments`: the table above; `make qload`: clock to Q with the kit flip-flop on each Q against the
+  capacitance that stands in for it, within 0.34% at tt and ss_cold (doc/runs/qload.txt, on the stage 3 design;
+  the loads are the same).
+- The bounce_growth attempts: doc/attempts/bounce_growth_1.md to _3.md (the read strobe and the line drivers'
+  header at L 0.13 um; output inverters N 1.5 um; both with the output PMOS at 0.45 um): each made the read faster
+  at both supplies and the growth no smaller (45.0 to 45.6% at ss_cold).
+
+## Status
+
+The whole circuit in transistors with the column drawn in Magic Tcl (on 3.05 um rows, with a read bitline 32% lighter
+than the first drawing's), DRC-clean, matched by LVS and simulated from its extraction in every bench; mismatch at
+all five corners; a real-number SystemVerilog model characterised from block runs at every corner and held against
+the whole macro's transistors; a datasheet (`doc/datasheet.md`). `signoff run signoff/column.toml` ends
+`SIGNOFF PASS`; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN`: not signed off, since `bounce_growth` is
+missed at ss_cold and fs_cold (three recorded attempts, `doc/attempts/`). Every unmet figure is listed in
+`signoff/pending`. The replica column is still a schematic (with the drawn column's wiring typed in); drawing it,
+and bringing the sign-off run to about 180 core-minutes, are the next stage.
+
+## Blocks
+
 | block | file | what it is |
 |---|---|---|
 | `bitcell` | `cells/bitcell.sch` (xschem leaf) | 10T: 6T core written through WBL/WBLB only; QB-gated read stack on RBL, Q-gated on RBLB |
 | `ccpc` | `cells/ccpc.sch` (xschem leaf) | INV_R, TVV, cross-coupled TP1/TP2, keeper (long PMOS, NMOS cross pair with footer), output inverters |
 | `column` | `cells/column.spice`, drawn by `layout/column.tcl` | 16 `bitcell` + `ccpc`; every bench simulates its extraction |
-| `decoder` | `cells/decoder.spice` | NAND2 predecode, NOR3 + two inverters per line; RDL: the same path without address |
+| `decoder` | `cells/decoder.spice` | NAND2 predecode; read lines: NAND3 of the A1A0 pair and READ, then a NOR2 and two inverters a row, the line drivers behind a header and footer switched by the clock (RSUPB); write lines: NOR3 + two inverters; RDL: the read path without address |
 | `wdriver` | `cells/wdriver.spice` | two tri-state inverters on WBL/WBLB, enabled by WRITE |
-| `replica` | `cells/replica.spice` | 16 fixed-0 cells, ccpc enabled by RDL or RSTR, reset NMOS, designed lag, Schmitt DET stage |
-| `timing` | `cells/timing.spice` | clock buffer, READB, WRITE/WRITEB, RSTR, DONE latch |
-| `linebuffer` | `cells/linebuffer.spice`, typed out by `cells/gen_linebuffer.py` | the top, with the wire loads that lie outside the drawn columns |
+| `replica` | `cells/replica.spice` | 16 fixed-0 cells, ccpc enabled by RDL or RSTR, reset on both lines (NMOS on RBLB, PMOS on RBL), designed lag, Schmitt DET stage |
+| `timing` | `cells/timing.spice` | clock buffer, READ (active high, no PMOS stack on the clock's path), RSUPB, WRITE/WRITEB, RSTR, DONE latch |
+| `linebuffer` | `cells/linebuffer.spice`, typed out by `cells/gen_linebuffer.py` | the top, with the wire loads that lie outside the drawn columns; `cells/linebuffer_split.spice`, typed by the same script, is the same top with a supply pin a block, for the leakage bench's split |
 
 Ports of the top: `CLK RE WE A0..A3 D0..D15 Q0..Q15 VDD VSS`, as in the plan. Inputs are held still through
 the high phase and change a hold time after the clock's fall (1 ns in the benches); RE and WE high together is a
-write. Every bench runs the macro at its shortest period, 9.5 ns: a 6 ns high phase (READ ends at most
-4.73 ns after the clock's rise at ss_cold over 50 mismatch samples, and 4.74 ns at ss, 85 C, 1.08 V) and a
-3.5 ns low phase (the replica resets within 10% of its rails in 2.8 ns at ss_cold and 3.5 ns at ss, 85 C, 1.08 V:
-`make lowtime` and `make crossings`, doc/runs/); inputs change 1 ns after the clock's fall and need at most 0.2 ns
-of setup. `benches/cycle.inc` holds these times.
+write. Every bench runs the macro at its shortest period, 9.5 ns: a 6 ns high phase (READ ends at most 4.08 ns
+after the clock's rise at ss_cold over 50 mismatch samples, run K) and a 3.5 ns low phase (the replica resets within
+10% of its rails in @@LOWMAX@@ ns at the slowest corner or crossing, `make lowtime`, doc/runs/lowtime.txt); inputs
+change 1 ns after the clock's fall. `benches/cycle.inc` holds these times.
 
 ## The drawn column
 
 `layout/column.tcl` (`make layout`, Magic in batch) draws the 10T cell once, places sixteen as a unit array with
 rows mirrored in pairs (a substrate tie and an n-well tie in every row pair), draws the `ccpc` with its output
-inverters below row 0, wires them (bitlines on Metal2, wordlines on Metal3 strapped to the gates) and labels every
-port on metal; RBL and RBLB are mirror images. It writes `build/layout/`, never the repository.
-`doc/column_layout.png` (`make plot`) shows it.
+inverters below row 0, wires them and labels every port on metal. In the cell the 6T core sits between the read
+bitlines and is cross-coupled locally on two poly tracks, so nothing crosses RBL or RBLB; the read stacks run
+vertically on the cell's side edges, their bitline drains shared by two mirrored rows on the row-pair boundary (nine
+drain diffusions a line); the wordlines are Metal3, strapped on the column's axis away from the read bitlines, which
+are Metal2 mirror images on the edges. A 1.20 um band above the `ccpc` takes each read bitline from its edge track to
+the `ccpc`'s pull-ups. It writes `build/layout/`, never the repository. `doc/column_layout.png` (`make plot`) shows it.
 
 ![the drawn column](doc/column_layout.png)
 
-Measured from the drawing (`signoff run signoff/column.toml`, runs F and H below, and `signoff extract`): cell pitch
-5.10 um by 2.59 um (the estimate was 3.0 by 2.4 um), column 5.10 um by 48.56 um on pitch, drawn extent 5.50 um by
-48.92 um, `column.area_um2` 269.06 um2; extracted wiring (capacitance only, every coupling counted as to ground)
-RBL 15.74 fF and RBLB 15.72 fF (0.2% apart), WBL 9.61 fF, WBLB 9.74 fF, a column's segment of RWL 1.94 fF, of WWL
-3.28 fF and of RDL 3.76 fF, and 2.72 fF on the ccpc's INV_R output (RDLB) besides the TVV and footer gates.
-`signoff/column.toml` judges the drawing: zero errors in the kit's KLayout DRC deck, an LVS match (173 devices,
-38 ports), the extraction, and one row on the extracted column alone (`colread`: RWL 50% to the pair's crossing,
-both switch directions, at most 1.5 ns at every corner).
+Measured from the drawing (`signoff run signoff/column.toml` in run K, `signoff extract` and `make segments`): cell
+pitch 5.10 um by 3.05 um (the first drawing's 2.59 um row did not fit a read bitline with nothing beside it:
+doc/design_notes.md), column 5.10 um by 57.12 um on pitch, drawn extent 5.50 um by 57.31 um, `column.area_um2`
+315.2 um2; extracted wiring (capacitance only, every coupling counted as to ground) RBL 8.53 fF and RBLB 8.41 fF
+(15.74 and 15.72 fF in the first drawing), WBL 12.58 fF, WBLB 12.87 fF, a column's segment of RWL 2.23 fF, of WWL
+1.67 fF and of RDL 3.76 fF. RBL's whole load, with its drains, the ccpc's devices and the output inverter's gates,
+is 17.60 fF against 25.92 fF (benches/rblload.py). `signoff/column.toml` judges the drawing: zero errors in the
+kit's KLayout DRC deck, an LVS match (173 devices, 38 ports), the extraction, and one row on the extracted column
+alone (`colread`: RWL 50% to the pair's crossing, both switch directions, at most 1.5 ns at every corner).
 
 The project's own script `layout/rules.py` (`make rules`, in CI) measures two kit rules on the column's GDS:
 the farthest point of an N+ area outside NWell from a substrate tie (LU.b) is 1.985 um (limit 20 um); no
 line on Metal1 is wider than 0.3 um and none on Metal2 to Metal5 wider than 0.39 um, and there is no TopMetal2,
-so the wide-metal spacing rules have nothing to measure on this column (the logs of runs F and H).
+so the wide-metal spacing rules have nothing to measure on this column (run K's log).
 
 ## The model
 
@@ -112,72 +195,9 @@ hand-typed parameter file: the checkerboard, its inverse and random words at ran
 every Q against a reference memory and its timing against the parameters, the energy sum, no X on Q after the
 first read, and each flagged case planted once. `make model-records` (`model/records.py`) writes the records too
 long for CI from the model, with the parameters of a sign-off run: every address pair and data pattern, a sensor
-line with long idle, and the 64-row option's estimate (`doc/runs/model_records.txt`).
-
-## Results
-
-Run **H** is `.ci/run` on a clean clone of commit `47862d0`, with an empty HOME, on 2026-12-25: it exited 0 after
-48 minutes on 8 cores; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN` (everything that failed is in
-`signoff/pending`; both planted circuit faults caught) and `signoff run signoff/column.toml` ends `SIGNOFF PASS`
-(the layout fault caught); the simulations took 306 core-minutes in all (`scripts/bench_times.py`, printed by CI).
-Every bench of `linebuffer.toml` simulates the drawn column's extraction, with the replica, the decoder, the write
-drivers and the timing block as schematics ('extracted column' below; signoff's own `values.csv` calls such a run
-'schematic', since the replica's bitcells are). The table is typed out by `scripts/results_table.py` from run H's
-`values.csv` (each cell the worst over the corner's samples; '-' where the specification sets no run at that
-corner). `model_agreement` compares the model with the whole macro's transistors (extracted column). Not met:
-`bounce_growth` at ss_cold and fs_cold, `bounce_read` at ss_cold, the stretch rows `hold_energy_ratio` and
-`read_access_slow`. Every transistor figure of run H equals run F's (commit 0c30f0c) to the digits shown: the
-circuits did not change between them; `leakage` now runs on the 9.5 ns cycle, and its figure is unchanged. Run
-**I**, `.ci/run` on a clean clone of commit `7b39aaf` (after one refactor of the model bench's replay, and the
-documents), exited 0 after 43 minutes with the same verdicts and every figure of `values.csv` and of the model bench
-equal to run H's; its simulations took 270 core-minutes, with the same time points as run H's 306.
-
-| row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | from | run |
-|---|---|---|---|---|---|---|---|---|
-| function_tt | <= 0 bits | 0 | - | - | - | - | extracted column | H |
-| function | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | H |
-| read_access | <= 3.5 ns | 1.618 | 2.645 | 1.165 | 2.121 | 2.054 | extracted column | H |
-| write_time | <= 1.5 ns | 0.2011 | 0.3244 | 0.1361 | 0.2751 | 0.2456 | extracted column | H |
-| mismatch_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | H |
-| mismatch_flips | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | H |
-| mismatch_delay | <= 1.5 ns | 0.6082 | 1.032 | 0.4538 | 0.8672 | 0.7366 | extracted column | H |
-| bounce_read | <= 0 bits | 0 | 48 | 0 | 0 | 0 | extracted column | H |
-| bounce_growth | <= 35 % | 26.44 | 51.95 | 15.26 | 33.48 | 41.18 | extracted column | H |
-| read_energy | <= 3 pJ | 2.364 | - | - | - | - | extracted column | H |
-| standby_leakage | <= 1.2 uA | - | - | 1.176 | - | - | extracted column | H |
-| model_agreement | <= 10 % | 0.8466 | 0.6157 | 1.905 | 0.8582 | 0.8518 | model against extracted column | H |
-| hold_energy_ratio | <= 0.3 (stretch) | 0.4496 | - | - | - | - | extracted column | H |
-| read_access_slow | <= 2.5 ns (stretch) | - | 2.645 | - | - | - | extracted column | H |
-
-The project's own rows, run H: `read_margin_nominal` (linebuffer.toml; RDL's fall after the rising line's
-0.9 VDD, nominal `mismatch` at fs_cold, at least 0 ns) 1.360 ns; `model_read_access` (linebuffer.toml; the model's
-clock to Q at ss_cold, at most 3.5 ns) 2.654 ns; `rwl_to_cross` (column.toml; the extracted column alone, at most
-1.5 ns) 0.494 ns (tt), 0.821 (ss_cold), 0.375 (ff_hot), 0.707 (sf_hot), 0.599 (fs_cold).
-
-The model bench, run H (model against the whole macro's transistors on the `access` sequence; clock 50% to Q 50%,
-worst switch read, ns, Q rising / falling): tt 0.851 / 1.632 against 0.844 / 1.618; ss_cold 1.389 / 2.654 against
-1.381 / 2.645; ff_hot 0.626 / 1.162 against 0.614 / 1.166; sf_hot 1.121 / 2.139 against 1.116 / 2.121; fs_cold
-1.070 / 2.037 against 1.062 / 2.055. The model's switch read at tt 2.424 pJ and hold read 1.147 pJ (the `energy`
-bench on the transistors: 2.364 and 1.063 pJ); its standby at ff_hot 0.963 uA (the `leakage` bench: 1.176 uA after
-the adverse pattern; the model's idle current comes from 20 us idles of the block decks, with no data pattern). The
-planted faults in run H: `det_from_falling_line` fails `read_margin_nominal`, `rwl_driver_long_channel` fails
-`model_read_access` (the faults check passed, 2 of 2).
-
-Other figures of run H, read from each bench's post log: mismatch, 50 samples at each corner at the 3.5 ns
-low phase: read margin (RDL's fall after the rising line's 0.9 VDD) at least 0.661 ns (ff_hot), rising line at
-RDL's fall at least 97.38% of VDD, replica lines within 2.32% of their reset rails before every rise (ss_cold),
-READ's end 4.11 to 4.73 ns after the clock at ss_cold and 2.06 to 2.28 ns at ff_hot. macro: unselected write
-wordlines at most 21.9 mV (ff_hot). access: pairs within 4.9 mV of the rails before each measured switch (ff_hot).
-bounce, worst case at every corner the step down at the clock edge: ss_cold 4.016 ns against 2.643 ns unbounced,
-fs_cold 2.893 against 2.049 ns; the 48 read errors at ss_cold are the bits whose Q falls in the down-stepped
-switch reads, still above 10% of VDD at the 3.5 ns sample. energy at tt: switch read 2.364 pJ (2.161 pJ in the
-high phase, 0.203 pJ in the low phase), hold read 1.063 pJ. leakage at ff_hot: 1.176 uA after the adverse
-pattern, 1.116 uA after the checkerboard, idle pairs within 2.54 and 1.70 mV of the rails. write: 0.136 ns
-(ff_hot) to 0.324 ns (ss_cold). The crossings outside CI (doc/runs/crossings.txt, commit 0c30f0c): every row met at
-ss at -40 C and 1.32 V, ss at 85 C and 1.08 V, ff at 85 C and 1.08 V, and with the passives' corners swapped. The
-model's long records (doc/runs/model_records.txt, `make model-records` on run H's parameters): every address pair
-and data pattern read right in the model, and the worst read at each corner equals the model bench's clock to Q
-(the model has no term for the address).
+line with long idle, and the 64-row option's estimate (`doc/runs/model_records.txt`). That record is from run H, on
+the stage 3 design (its parameters and its 64-row decode allowance, the NOR3 path); it was not made again on this
+design.
 
 ## Benches
 
@@ -186,28 +206,32 @@ Plain ngspice decks in `benches/`, one a figure group of the lock. VDD comes fro
 zero state, where every source is at 0 V, and ngspice integrates with the trapezoidal rule and KLU (gear stopped
 runs where the replica's Schmitt stage snaps: `doc/design_notes.md`); clock, address, data and enables come from
 100 ps PWL sources through kit `sg13g2_buf_2` cells on the bench supply `vlogic`, changing 1 ns after the clock's
-fall; each Q drives a kit `sg13g2_dfrbpq_1` D pin and 10 fF. The clock period is 9.5 ns with a 6 ns high phase
-(`benches/cycle.inc`). Each deck prints raw lines (`@tag ...`) that `benches/measure.py` turns into the figures,
-and its time points and iterations (`rusage`), which CI sums (`scripts/bench_times.py`).
+fall; each Q drives 11.83 fF, the kit `sg13g2_dfrbpq_1` D pin's capacitance (1.83 fF, the top of its
+fall_capacitance_range in sg13g2_stdcell_fast_1p32V_m40C.lib) and 10 fF of wire (`benches/dut.inc`; `make qload`
+compares it with the flip-flop itself). The clock period is 9.5 ns with a 6 ns high phase (`benches/cycle.inc`).
+Each deck prints raw lines (`@tag ...`) that `benches/measure.py` turns into the figures, and its time points and
+iterations (`rusage`), which CI sums (`scripts/bench_times.py`).
 
 | bench | runs | figures (and the review runs it shows) |
 |---|---|---|
 | `macro` | whole macro: checkerboard into all 16 rows (row 15 last), read all (row 0 first), then the inverse | `bit_errors` (Q sampled 3.5 ns after each rise, within 10% of its rail); `wwl_peak_v` (R3) |
-| `access` | whole macro: rows 15 and 14 opposite; read 15, 15, 14, 14, 15 | `clk_to_q_ns`, worst of both switch directions over 16 bits; `pair_from_rails_mv` (R5) |
 | `write` | one column through its wdriver, WWL from the decoder's line driver, equal loads for the rest | `wwl_to_flip_ns`, worst of 0 over 1 and 1 over 0 |
-| `mismatch` | timing, decoder lines, replica and one column with mismatch in every device, both switch directions, at the 3.5 ns minimum low phase | `read_errors`, `flips`, `rwl_to_cross_ns`; `read_margin_ns`, `rising_at_rdl_fall_pct` (R1), `replica_reset_worst_pct` (R4), `read_end_ns` (R12) |
-| `bounce` | the access pattern unbounced, then six cases of a 120 mV step (clock edge, RWL 50%, mid-fight; down and up), two switch reads each | `read_errors`, `growth_pct` (R6) |
+| `mismatch` | timing, decoder lines, replica and one column with mismatch in every device, both switch directions, at the 3.5 ns minimum low phase | `read_errors`, `flips`, `rwl_to_cross_ns`; `read_margin_ns`, `read_margin_pct`, `rising_at_rdl_fall_pct` (R1), `replica_reset_worst_pct` (R4), `read_end_ns` (R12); the decoder's path `clk_to_read_ps`, `read_to_rwl_ps`, `read_to_rdl_ps` and RDL against RWL `rdl_rwl_skew_rise_ps`, `rdl_rwl_skew_fall_ps` (R18) |
+| `bounce` | the access pattern unbounced (rows 15 and 14 opposite; read 15, 15, 14, 14, 15: each switch after a hold read), then six cases of a 120 mV step (clock edge, RWL 50%, mid-fight; down and up), two switch reads each | `clk_to_q_ns` (read_access: the worst switch over 16 bits, both directions), `pair_from_rails_mv` (R5); `read_errors`, `growth_pct`, `bounced_clk_to_q_ns` (R6, R23) |
 | `energy` | whole macro, whole cycles: 8 checkerboard switch reads, then 8 hold reads at stride 2 | `switch_read_pj`, `hold_to_switch`; high- and low-phase parts (R7) |
-| `leakage` | whole macro after writes and reads, clock stopped, 50 us idle, mean current over the last 10 us, for the checkerboard and for the adverse pattern (R2) | `standby_ua` (the worse); `idle_pair_from_rails_mv` (R2) |
-| `model` | a command bench (`model/bench.py`): the block decks `model/decks/periphery.sp` and `column.sp`, the model on the `access` sequence in Icarus, `access.sp` on the whole macro | `access_error_pct`; the model's `model_clk_to_q_ns` (each direction too), `model_switch_read_pj`, `model_hold_read_pj`, `model_write_pj`, `model_standby_ua`, its parameters `param_*` (R14) |
+| `leakage` | whole macro after writes and reads, clock stopped low, 50 us idle, mean current over the last 10 us, for the checkerboard and for the adverse pattern (R2), each block on its own supply ammeter (`cells/linebuffer_split.spice`) | `standby_ua` (the worse); the split by block (R19, R22); `idle_pair_from_rails_mv` (R2) |
+| `model` | a command bench (`model/bench.py`): the block decks `model/decks/periphery.sp` and `column.sp`, the model on the access sequence in Icarus, `benches/access.sp` (the access pattern, with `benches/access.inc`) on the whole macro | `access_error_pct`; the model's `model_clk_to_q_ns` (each direction too), `model_switch_read_pj`, `model_hold_read_pj`, `model_write_pj`, `model_standby_ua`, its parameters `param_*` (R14) |
 | `colread` (column.toml) | the extracted column alone, kit-buffered RWL and RDL, write 15 and 14, read 15, 14, 15 | `rwl_to_cross_ns`, worse of both switch directions |
 
 Runs outside CI, each a make target whose record is committed in `doc/runs/`: `make longhigh` (R4: one READ pulse
-in a 50 us high phase at ff_hot), `make lowtime` (R4: the shortest low phase and the input setup at sf_hot, ss_cold
-and fs_cold), `make crossings` (each block's shortest bench at the specification's crossings), `make model-records`
-(the model's long records). `make plots` draws the datasheet's plots: `benches/wave.sp` (the mismatch sequence on
-one loaded extracted column, nominal, at tt; no row names it) through `doc/plots/wave.py`, and a sign-off run's
-figures through `doc/plots/corners.py`.
+in a 50 us high phase at ff_hot), `make lowtime` (R4, R17: the shortest low phase and the input setup at the five
+corners and five crossings), `make crossings` (each block's shortest bench at the specification's crossings),
+`make standby-high` (R19: standby with the clock stopped high after a read, `benches/leakage_high.sp`),
+`make segments` (the read cut into segments at 1.08 and 0.96 V, `benches/segments.sp`, and RBL's load by part,
+`benches/rblload.py`), `make qload` (the load on Q: `benches/access_ff.sp` against `benches/access.sp`),
+`make model-records` (the model's long records). `make plots` draws the datasheet's plots: `benches/wave.sp` (the
+mismatch sequence on one loaded extracted column, nominal, at tt; no row names it) through `doc/plots/wave.py`, and
+a sign-off run's figures through `doc/plots/corners.py`.
 
 ## Set-up and use
 
