@@ -157,7 +157,7 @@ transistor figures. Rows still open are in ``signoff/pending``. The minor notes 
        its commands, the figures at ss_cold and fs_cold and the segment table at 1.08 and 0.96 V
        (doc/attempts/bounce_growth_1.md to _3.md).
      - ``bounce_read`` met at every corner in run K (no read error; the bounced worst 2.767 ns at ss_cold).
-       ``bounce_growth`` still missed: @@GROWTH@@; the attempts gave 45.03%, 45.11% and 45.64% at ss_cold. Pending,
+       ``bounce_growth`` still missed: 22.04% (tt), 44.70% (ss_cold), 11.93% (ff_hot), 28.53% (sf_hot), 35.17% (fs_cold); the attempts gave 45.03%, 45.11% and 45.64% at ss_cold. Pending,
        with its three records; only the specification's owner can name them as ``out_of_reach``.
    * - R17
      - The minimum low phase had no margin at ss, 85 C, 1.08 V.
@@ -165,7 +165,9 @@ transistor figures. Rows still open are in ``signoff/pending``. The minor notes 
        replica) and a 0.70 um NMOS pulls RBLB, so the pull-ups no longer fight the reset; the reset PMOS is on only
        while RWL is down, which ``lowtime`` prints (``reset_clear_ns``). ``make lowtime`` sweeps the low phase down
        from 5 ns through 3.04 ns (tCKL less 15%) at the five corners and five crossings, on a committed tree.
-     - @@LOWTIME@@
+     - The replica resets within 10% of its rails with a low phase of 1.2 ns at most at every corner and crossing
+       (1.0 ns, the sweep's end, at seven of the ten) against tCKL 3.5 ns, so 3.04 ns passes everywhere; the reset
+       PMOS's gap to RWL at least 38 ps (ff_hot); ``make lowtime`` and ``make crossings`` on commit 23a70ab.
    * - R18
      - Line drivers sized for the estimated loads; RDL against RWL unmeasured.
      - The RWL and RDL drivers sized for the drawn loads (about 74 and 129 fF): line PMOS 20u/0.13u behind a header
@@ -182,13 +184,15 @@ transistor figures. Rows still open are in ``signoff/pending``. The minor notes 
        (``make standby-high``, doc/runs/standby_high.txt); the datasheet names each state.
      - Run K: 1.112 uA (adverse) and 1.052 uA (checkerboard) with the clock stopped low, against 1.14 uA; split after
        the adverse pattern: columns 0.741, replica 0.059, decoder 0.146, write drivers 0.102, timing 0.065 uA.
-       @@STANDBYHIGH@@
+       With the clock stopped high after a read: 2.566 uA (doc/runs/standby_high.txt, commit 23a70ab), since the
+       line drivers' supply switches stay on while the clock is high; the datasheet names both states, and the
+       project's own pending row ``standby_clock_high`` keeps it.
    * - R20
      - A DET stage without positive feedback brings R1 back.
      - Not taken: DET stays the Schmitt stage (its rising trip near 0.75 VDD). A new stage, its trip sweep and the
        margin at 20% of the switch time with mismatch belong to the next stage, with the drawn replica. The margin is
        printed now as ``read_margin_pct``, and R1's own row holds it to 20% at ff_hot, nominal.
-     - Run K: ``read_margin_nominal`` @@KMARGINPCT@@% at ff_hot; the 50-sample margins at least 0.892 ns (ff_hot).
+     - Run K: ``read_margin_nominal`` 111.9% at ff_hot; the 50-sample margins at least 0.892 ns (ff_hot).
    * - R21
      - TP2 at L 0.13 um fails the fight.
      - The lever is dropped: TP1 and TP2 stay equal at 0.15/0.16 um (cells/ccpc.sch, unchanged, and the drawing).
@@ -211,7 +215,7 @@ transistor figures. Rows still open are in ``signoff/pending``. The minor notes 
      - Taken here: ``read_access`` from the ``bounce`` bench's run without bounce (the ``access`` bench gone), and each
        Q loaded by the flip-flop's D-pin capacitance and 10 fF (``make qload``: clock to Q within 0.34% at tt and
        ss_cold). The DET stage, the mismatch deck's idle cycle and the two-core run belong to the next stage.
-     - Run K: @@KCM@@ core-minutes (@@KWALL@@ min on 8 cores); ``ci_budget`` stays pending.
+     - Run K: 266 core-minutes (47 min on 8 cores); ``ci_budget`` stays pending.
 
 Minor notes
 -----------

@@ -33,11 +33,11 @@ machine's `signoff` command: only its last line `SIGNOFF PASS` is signed off.
 
 ## Results
 
-Run **K** is `.ci/run` on a clean clone of commit `@@KCOMMIT@@`, with an empty HOME and shared/ beside it, on
-2026-12-26: it exited 0 after @@KWALL@@ minutes on 8 cores; `signoff run signoff/linebuffer.toml` ends
+Run **K** is `.ci/run` on a clean clone of commit `4b0373a`, with an empty HOME and shared/ beside it, on
+2026-12-26: it exited 0 after 47 minutes on 8 cores; `signoff run signoff/linebuffer.toml` ends
 `SIGNOFF OPEN` (everything that failed is in `signoff/pending`; both planted circuit faults caught) and
 `signoff run signoff/column.toml` ends `SIGNOFF PASS` (the layout fault caught); the simulations took
-@@KCM@@ core-minutes in all (`scripts/bench_times.py`, printed by CI). Every bench of `linebuffer.toml` simulates the
+266 core-minutes in all (`scripts/bench_times.py`, printed by CI). Every bench of `linebuffer.toml` simulates the
 drawn column's extraction, with the replica, the decoder, the write drivers and the timing block as schematics
 ('extracted column' below; signoff's own `values.csv` calls such a run 'schematic', since the replica's bitcells
 are). The table is typed out by `scripts/results_table.py` from run K's `values.csv` (each cell the worst over the
@@ -46,14 +46,29 @@ corner's samples; '-' where the specification sets no run at that corner). `read
 `model_agreement` compares the model with the whole macro's transistors (extracted column). Not met: `bounce_growth`
 at ss_cold and fs_cold, and the stretch row `hold_energy_ratio`.
 
-@@KTABLE@@
+| row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | from | run |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | <= 0 bits | 0 | - | - | - | - | extracted column | K |
+| function | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | K |
+| read_access | <= 3.5 ns | 1.179 | 1.912 | 0.8473 | 1.526 | 1.504 | extracted column | K |
+| write_time | <= 1.5 ns | 0.1394 | 0.2188 | 0.0964 | 0.1912 | 0.1687 | extracted column | K |
+| mismatch_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | K |
+| mismatch_flips | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | K |
+| mismatch_delay | <= 1.5 ns | 0.3646 | 0.6335 | 0.2685 | 0.5358 | 0.4464 | extracted column | K |
+| bounce_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | K |
+| bounce_growth | <= 35 % | 22.04 | 44.7 | 11.93 | 28.53 | 35.17 | extracted column | K |
+| read_energy | <= 3 pJ | 2.512 | - | - | - | - | extracted column | K |
+| standby_leakage | <= 1.2 uA | - | - | 1.112 | - | - | extracted column | K |
+| model_agreement | <= 10 % | 0.3221 | 0.3451 | 0.7711 | 0.3432 | 0.2328 | extracted column | K |
+| hold_energy_ratio | <= 0.3 (stretch) | 0.6343 | - | - | - | - | extracted column | K |
+| read_access_slow | <= 2.5 ns (stretch) | - | 1.912 | - | - | - | extracted column | K |
 
 The project's own rows, run K: `read_margin_nominal` (linebuffer.toml; RDL's fall after the column's rising line
 passes 0.9 VDD, as a share of the switch's own time from RWL 50%, nominal `mismatch` at ff_hot, at least 20%, the
-architecture's margin budget) @@KMARGINPCT@@%; `model_read_access` (linebuffer.toml; the model's clock to Q at
-ss_cold, at most 3.5 ns) @@KMODELRA@@ ns; `rwl_to_cross` (column.toml; the extracted column alone, at most 1.5 ns)
-@@KCOLREAD@@. The planted faults in run K: `det_from_falling_line` takes `read_margin_pct` at ff_hot to
-@@KDETF@@%, `rwl_driver_long_channel` takes the model's clock to Q at ss_cold to @@KRWLF@@ ns (the faults check
+architecture's margin budget) 111.9%; `model_read_access` (linebuffer.toml; the model's clock to Q at
+ss_cold, at most 3.5 ns) 1.919 ns; `rwl_to_cross` (column.toml; the extracted column alone, at most 1.5 ns)
+0.329 ns (tt), 0.542 (ss_cold), 0.250 (ff_hot), 0.474 (sf_hot), 0.396 (fs_cold). The planted faults in run K: `det_from_falling_line` takes `read_margin_pct` at ff_hot to
+0.536222%, `rwl_driver_long_channel` takes the model's clock to Q at ss_cold to 3.532 ns (the faults check
 passed, 2 of 2); the layout fault (the unit cell without its ties) fails the kit's DRC (LU.a, LU.b).
 
 The cold-corner read, where the time goes (`make segments`, doc/runs/segments.txt; one loaded column, nominal, on a
@@ -75,7 +90,7 @@ between the clock and RWL), reaches the far RWL 370 ps after READ at ss_cold aga
 stages after READ take 80 to 100 ps each; what it gained came from RWL's sharper edge, which shortened the fight.
 
 Other figures of run K, read from each bench's post log:
-- bounce, the step down at the clock edge the worst case at every corner: clock to Q bounced @@KBOUNCED@@; no read
+- bounce, the step down at the clock edge the worst case at every corner: clock to Q bounced 1.439 ns (tt), 2.767 (ss_cold), 0.948 (ff_hot), 1.961 (sf_hot), 2.032 (fs_cold); no read
   error at any corner (the 3.5 ns sample), the bounced worst at ss_cold 2.767 ns against the 3.2 ns floor; the
   access pattern's pairs within 3.72 mV of their rails before each measured switch (ff_hot, R5).
 - mismatch, 50 samples at each corner at the 3.5 ns low phase: read margin (RDL's fall after the rising line's
@@ -93,9 +108,9 @@ Other figures of run K, read from each bench's post log:
 - write: 0.096 ns (ff_hot) to 0.219 ns (ss_cold).
 
 Runs outside CI on this design, each a make target whose record is committed in doc/runs/:
-- `make lowtime` (R17): @@LOWTIME@@
+- `make lowtime` (R17): the replica resets within 10% of its rails before the rise with a low phase of 1.2 ns at ss_cold, at ss, 85 C, 1.08 V and with ss_cold's best-case passives, and of 1.0 ns (the sweep's shortest) at the other three corners and three crossings, against tCKL 3.5 ns (the 3.04 ns of 15% margin passes everywhere); the reset PMOS is off at least 38 ps before the read row's RWL rises and comes on after it falls (`reset_clear_ns`, ff_hot); the input setup needed is at most 0 ns (doc/runs/lowtime.txt, commit 23a70ab).
 - `make crossings`: write and nominal mismatch at five crossings of the ranges, every row met (doc/runs/crossings.txt).
-- `make standby-high` (R19): @@STANDBYHIGH@@
+- `make standby-high` (R19): 2.566 uA at ff_hot with the clock stopped high after a read, one READ pulse, the pairs within 2.92 mV of their rails (doc/runs/standby_high.txt, commit 23a70ab): the read line drivers' supply switches stay on while the clock is high, so stop the clock low for standby (1.112 uA); the project's own pending row `standby_clock_high` keeps it.
 - `make segments`: the table above; `make qload`: clock to Q with the kit flip-flop on each Q against the
   capacitance that stands in for it, within 0.34% at tt and ss_cold (doc/runs/qload.txt, on the stage 3 design;
   the loads are the same).
@@ -131,7 +146,7 @@ Ports of the top: `CLK RE WE A0..A3 D0..D15 Q0..Q15 VDD VSS`, as in the plan. In
 the high phase and change a hold time after the clock's fall (1 ns in the benches); RE and WE high together is a
 write. Every bench runs the macro at its shortest period, 9.5 ns: a 6 ns high phase (READ ends at most 4.08 ns
 after the clock's rise at ss_cold over 50 mismatch samples, run K) and a 3.5 ns low phase (the replica resets within
-10% of its rails in @@LOWMAX@@ ns at the slowest corner or crossing, `make lowtime`, doc/runs/lowtime.txt); inputs
+10% of its rails in 1.2 ns at the slowest corner or crossing, `make lowtime`, doc/runs/lowtime.txt); inputs
 change 1 ns after the clock's fall. `benches/cycle.inc` holds these times.
 
 ## The drawn column

@@ -10,7 +10,7 @@ Area             : column 315.2 um2 as drawn (5.50 x 57.31 um); the whole macro 
 ```
 
 Every figure below names the run that made it and its source. Run **K** is `.ci/run` on a clean clone of commit
-`@@KCOMMIT@@` (2026-12-26), which runs `signoff run signoff/linebuffer.toml` (ends `SIGNOFF OPEN`) and
+`4b0373a` (2026-12-26), which runs `signoff run signoff/linebuffer.toml` (ends `SIGNOFF OPEN`) and
 `signoff run signoff/column.toml` (ends `SIGNOFF PASS`); its figures are typed from its `values.csv` and its
 benches' logs, as README.md gives them. "Extracted column" means the drawn column's Magic extraction (capacitance
 only) simulated with the replica, decoder, write drivers and timing block as schematics with wire loads from the
@@ -105,7 +105,7 @@ stay held by their keepers; this is the design's logic, not a measured figure.
 The clock stopped high was run once at ff_hot for 50 us on the stage 3 design (`make longhigh`,
 doc/runs/longhigh.txt, commit 1e2e584, extracted column): one READ pulse in the high phase, DONE above 99.99% of VDD,
 Q within 0.02 mV of its rail; it was not run again on this design. Standby with the clock stopped high after a read
-(RE high, WE low; `make standby-high`, doc/runs/standby_high.txt): @@STANDBYHIGH@@ Standby with the clock stopped
+(RE high, WE low; `make standby-high`, doc/runs/standby_high.txt): 2.566 uA at ff_hot, one READ pulse, the pairs within 2.92 mV of their rails (commit 23a70ab): the read line drivers' supply switches stay on while the clock is high, so their line PMOS leak; stop the clock low for standby (the project's own pending row `standby_clock_high`). Standby with the clock stopped
 low, the datasheet's standby figure, is below.
 
 ## Timing
@@ -135,8 +135,8 @@ the signal.
 |---|---|---|---|
 | clock period, minimum | tCYC | 9.5 ns | tCKH + tCKL; every bench runs at it (benches/cycle.inc), run K |
 | clock high time, minimum | tCKH | 6 ns | READ ends (READ's 50% fall) at most 4.08 ns after the clock's rise at ss_cold over 50 mismatch samples (run K); shorter high times were not run |
-| clock low time, minimum | tCKL | 3.5 ns | the replica back within 10% of its reset rails: @@LOWTIMEDS@@ (`make lowtime`, doc/runs/lowtime.txt, extracted column); in run K every mismatch run at the 3.5 ns low phase had the replica within 0.006% of its rails before each rise |
-| input setup to the clock's rise | tSU | 0.2 ns | least setup that still read right: @@SETUPDS@@ from a sweep of the inputs' time at a 5 ns low phase (`make lowtime`); the benches give 2.4 ns |
+| clock low time, minimum | tCKL | 3.5 ns | the replica back within 10% of its reset rails: 1.2 ns at ss_cold, at ss, 85 C, 1.08 V and with ss_cold's best-case passives, 1.0 ns or less (the sweep's end) at the other corners and crossings, commit 23a70ab (`make lowtime`, doc/runs/lowtime.txt, extracted column); in run K every mismatch run at the 3.5 ns low phase had the replica within 0.006% of its rails before each rise |
+| input setup to the clock's rise | tSU | 0.2 ns | least setup that still read right: -0.2 ns (ss_cold) to 0 ns (ff_hot), commit 23a70ab, from a sweep of the inputs' time at a 5 ns low phase (`make lowtime`); the benches give 2.4 ns |
 | input hold after the clock's fall | tH | 1 ns | the benches' setting (inputs change 1 ns after the fall in every bench, run K); the least hold was not measured. No input may change while the clock is high. |
 | clock to Q, worst switch read | tCQ | 3.5 ns max | at each corner in the table below (run K, extracted column) |
 
@@ -183,15 +183,65 @@ Outside CI, the crossings of these ranges were run once on the shortest benches 
 Each cell is the worst over the corner's runs (mismatch: over its 50 samples). '-' where the specification sets no
 run at that corner.
 
-@@FIGTABLE@@
+| figure | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | source | run |
+|---|---|---|---|---|---|---|---|---|
+| clock to Q, worst switch read, whole macro (read_access), ns | <= 3.5 | 1.179 | 1.912 | 0.8473 | 1.526 | 1.504 | extracted column | K |
+| clock to Q, slow corner (read_access_slow, stretch), ns | <= 2.5 | - | 1.912 (met) | - | - | - | extracted column | K |
+| clock to Q under a 120 mV step down at the clock edge (bounce), ns |  | 1.439 | 2.767 | 0.948 | 1.961 | 2.032 | extracted column | K |
+| clock to Q, model, ns (model_clk_to_q_ns) |  | 1.176 | 1.919 | 0.848 | 1.523 | 1.507 | model | K |
+| clock to Q rising, model, ns (model_clk_to_q_rise_ns) |  | 0.675 | 1.101 | 0.489 | 0.871 | 0.866 | model | K |
+| clock to Q rising, whole macro, ns (the model bench's transistor run) |  | 0.6765 | 1.097 | 0.4928 | 0.874 | 0.865 | extracted column | K |
+| clock to Q falling, model, ns (model_clk_to_q_fall_ns) |  | 1.176 | 1.919 | 0.848 | 1.523 | 1.507 | model | K |
+| clock to Q falling, whole macro, ns (the model bench's transistor run) |  | 1.18 | 1.912 | 0.8473 | 1.526 | 1.504 | extracted column | K |
+| model against transistors, read access (model_agreement), % | <= 10 | 0.3221 | 0.3451 | 0.7711 | 0.3432 | 0.2328 | model and extracted column | K |
+| model's clock to Q at ss_cold (model_read_access, the project's own row), ns | <= 3.5 | - | 1.919 | - | - | - | model | K |
+| write, WWL 50% to cell crossing (write_time), ns | <= 1.5 | 0.1394 | 0.2188 | 0.0964 | 0.1912 | 0.1687 | extracted column | K |
+| bits read wrong, checkerboard and inverse (function), bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | K |
+| unselected write wordline, highest (macro), mV |  | 136.1 | 126.0 | 161.5 | 135.6 | 118.9 | extracted column | K |
+| read pair from its rails before a switch (bounce's access pattern), mV |  | 0.19 | 0 | 3.72 | 0.57 | 0 | extracted column | K |
+| switch read energy (read_energy), pJ | <= 3 | 2.512 | - | - | - | - | extracted column | K |
+| hold read over switch read (hold_energy_ratio, stretch) | <= 0.30 | 0.6343 (missed) | - | - | - | - | extracted column | K |
+| switch read energy, model, pJ (model_switch_read_pj) |  | 2.577 | 2.006 | 3.403 | 2.128 | 2.022 | model | K |
+| hold read energy, model, pJ (model_hold_read_pj) |  | 1.671 | 1.28 | 2.198 | 1.36 | 1.316 | model | K |
+| write energy, 16 bitline pairs toggled, model, pJ (model_write_pj) |  | 2.009 | 1.543 | 2.576 | 1.64 | 1.581 | model | K |
+| standby current, clock stopped low (standby_leakage), uA | <= 1.2 | - | - | 1.112 | - | - | extracted column | K |
+| standby current, model, uA (model_standby_ua) |  | 0.02162 | 0.001589 | 0.8984 | 0.1528 | 0.008182 | model | K |
+| mismatch: wrong data out (mismatch_read), bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | K |
+| mismatch: stored bits changed (mismatch_flips), bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | K |
+| mismatch: RWL 50% to read pair crossing (mismatch_delay), ns | <= 1.5 | 0.3646 | 0.6335 | 0.2685 | 0.5358 | 0.4464 | extracted column | K |
+| mismatch: read margin, RDL's fall after the rising line's 0.9 VDD, least, ns |  | 1.215 | 1.811 | 0.892 | 1.559 | 1.421 | extracted column | K |
+| mismatch: read margin over the switch's time, least, % |  | 97.6 | 100.9 | 94.5 | 100.6 | 96.1 | extracted column | K |
+| mismatch: RDL 50% less RWL 50% at the far column, rise / fall, ps (R18) |  | -44..-55 / -49..-81 | -70..-88 / -92..-143 | -33..-42 / -26..-49 | -57..-72 / -54..-94 | -58..-71 / -76..-120 | extracted column | K |
+| bounce: bits read wrong (bounce_read), bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | K |
+| bounce: growth of clock to Q (bounce_growth), % | <= 35 | 22.04 | 44.7 (missed) | 11.93 | 28.53 | 35.17 (missed) | extracted column | K |
+| read margin, nominal, over the switch's time (read_margin_nominal, the project's own row), % | >= 20 | - | - | 111.9 | - | - | extracted column | K |
+| RWL 50% to read pair crossing, column alone (rwl_to_cross, signoff/column.toml), ns | <= 1.5 | 0.329 | 0.542 | 0.250 | 0.474 | 0.396 | extracted column | K |
 
 The model's parameters at each corner, as run K's model bench wrote them (build/signoff/linebuffer/spec/model/
 CORNER/model.params, from the block decks model/decks/periphery.sp and column.sp, the column extracted). The last
 four are the datasheet's cycle, written beside them for the model's checks.
 
-@@PARAMTABLE@@
+| parameter | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| vdd_v | 1.2 | 1.08 | 1.32 | 1.08 | 1.08 |
+| t_cycle_ns | 9.5 | 9.5 | 9.5 | 9.5 | 9.5 |
+| t_clk_rwl_ns | 0.3513 | 0.5477 | 0.2594 | 0.4363 | 0.4514 |
+| t_rwl_q_rise_ns | 0.3234 | 0.553 | 0.2291 | 0.4347 | 0.4143 |
+| t_rwl_q_fall_ns | 0.8249 | 1.372 | 0.5883 | 1.087 | 1.056 |
+| t_rwl_q_hold_ns | 0 | 0 | 0 | 0 | 0 |
+| e_switch_rise_pj | 0.06719 | 0.05352 | 0.08873 | 0.05657 | 0.05232 |
+| e_switch_fall_pj | 0.04617 | 0.03723 | 0.06185 | 0.03942 | 0.03587 |
+| e_read_periphery_pj | 1.671 | 1.28 | 2.198 | 1.36 | 1.316 |
+| e_write_bit_pj | 0.04738 | 0.03696 | 0.0575 | 0.03858 | 0.03741 |
+| e_write_periphery_pj | 1.251 | 0.9517 | 1.656 | 1.023 | 0.9829 |
+| e_nop_pj | 0.3969 | 0.2975 | 0.557 | 0.3306 | 0.3069 |
+| p_leak_uw | 0.02594 | 0.001716 | 1.186 | 0.165 | 0.008837 |
+| t_high_min_ns | 6 | 6 | 6 | 6 | 6 |
+| t_low_min_ns | 3.5 | 3.5 | 3.5 | 3.5 | 3.5 |
+| t_setup_ns | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+| t_hold_ns | 1 | 1 | 1 | 1 | 1 |
 
-@@MODELNOTE@@
+The model's switch read at ff_hot (3.40 pJ) is above the 3 pJ that the specification sets at tt only. Its standby current is 0.898 uA at ff_hot against the transistors' 1.112 uA (`leakage`, after the adverse pattern, a 50 us idle): the model's idle current comes from 20 us idles of the two block decks and has no data pattern, so the transistor figure is the standby figure of this datasheet.
 
 ![the figures at each corner](corners.png)
 
@@ -209,7 +259,7 @@ reads, the supply energy from the ideal source's own current):
 |---|---|---|
 | switch read | 2.512 pJ | 2.292 pJ in the high phase, 0.219 pJ in the low phase (the replica's reset among it); limit 3 pJ |
 | hold read | 1.593 pJ | 0.634 of the switch read (stretch row 0.30: missed); about 0.5 pJ of it charges the read line drivers' switched supply, which cuts their leakage in standby (design review R22) |
-| write | @@MWRITE@@ pJ (model) | all 16 write bitline pairs toggled; @@MWRITEPER@@ pJ with none (`e_write_periphery`), @@MWRITEBIT@@ pJ a toggled pair (`e_write_bit`): the model, run K; no transistor bench measures a write's energy |
+| write | 2.009 pJ (model) | all 16 write bitline pairs toggled; 1.251 pJ with none (`e_write_periphery`), 0.0474 pJ a toggled pair (`e_write_bit`): the model, run K; no transistor bench measures a write's energy |
 
 In the kit macros' unit a switch read every cycle is 2.512 uW/MHz, 0.264 mW at the 9.5 ns period (arithmetic from
 run K's figure).
@@ -228,8 +278,8 @@ read pairs within 2.54 and 1.70 mV of their rails. Limit 1.2 uA, budget 1.14 uA.
 | timing | 0.065 | 0.065 |
 | whole macro | 1.112 | 1.052 |
 
-With the clock stopped high after a read: @@STANDBYHIGH@@ Other corners, from the model only (`model_standby_ua`,
-run K): @@MSTANDBY@@.
+With the clock stopped high after a read: 2.566 uA at ff_hot, one READ pulse, the pairs within 2.92 mV of their rails (commit 23a70ab): the read line drivers' supply switches stay on while the clock is high, so their line PMOS leak; stop the clock low for standby (the project's own pending row `standby_clock_high`). Other corners, from the model only (`model_standby_ua`,
+run K): 0.02162 uA (tt), 0.001589 uA (ss_cold), 0.8984 uA (ff_hot), 0.1528 uA (sf_hot), 0.008182 uA (fs_cold).
 
 ## Mismatch and supply bounce
 
@@ -288,7 +338,7 @@ column's GDS).
 | column layout | `layout/column.tcl` (Magic, `make layout`) | the drawn column; its extraction is what every bench simulates |
 | real-number model | `model/linebuffer.sv` | the macro's pins at logic speed: each read's Q edges at t_clk_rwl + t_rwl_q of the bit's direction (no edge on a hold bit), energy per access by switching bits, toggled write bitlines and the periphery, leakage while the clock is stopped; a parameter file per corner (`+params=PATH`, written by `model/characterise.py`); RE = WE = 1 is a write with a warning; an X on a pin, an input moving inside the high phase or its setup and hold, and a short high or low phase are flagged as `linebuffer: VIOLATION` and make what they spoil X |
 
-The model agrees with the whole macro's transistors within @@MAGREE@@% on the read access at every corner (run K, the
+The model agrees with the whole macro's transistors within 0.77% on the read access at every corner (run K, the
 `model_agreement` row). Its testbench (`make model-test`) checks it against a reference memory with a fixed seed.
 
 ## Records from the model
@@ -305,6 +355,6 @@ From signoff/pending (run K):
 - `bounce_growth`: 44.70% at ss_cold and 35.17% at fs_cold against 35%, the step down at the clock edge; three
   recorded attempts on this design made the read faster and never the growth smaller (doc/attempts/).
 - Stretch row, printed and gating nothing: `hold_energy_ratio` 0.634 against 0.30.
-- `ci_budget`: run K's simulations took @@KCM@@ core-minutes, above the 180 that let CI finish on a two-core machine.
+- `ci_budget`: run K's simulations took 266 core-minutes, above the 180 that let CI finish on a two-core machine.
 - Not measured anywhere: the input pins' capacitance, the least input hold time, a clock high time under 6 ns, a
   write's energy on transistors (the model's only), the layout of anything but the column.
