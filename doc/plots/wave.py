@@ -93,7 +93,7 @@ def plot(wave, src, run, png):
     a.set_ylabel("V")
     a.legend(loc="upper right", fontsize=7, ncol=2, frameon=False)
     a = axes[2]
-    a.plot(t, wave["q"], color="black", lw=1.2, label="Q (into a kit flip-flop and 10 fF)")
+    a.plot(t, wave["q"], color="black", lw=1.2, label="Q (into the kit flip-flop D pin's 1.83 fF and 10 fF)")
     a.set_ylabel("V")
     a.set_xlabel("time, ns")
     a.legend(loc="upper right", fontsize=7, frameon=False)

@@ -67,9 +67,9 @@ The project's own rows, run K: `read_margin_nominal` (linebuffer.toml; RDL's fal
 passes 0.9 VDD, as a share of the switch's own time from RWL 50%, nominal `mismatch` at ff_hot, at least 20%, the
 architecture's margin budget) 111.9%; `model_read_access` (linebuffer.toml; the model's clock to Q at
 ss_cold, at most 3.5 ns) 1.919 ns; `rwl_to_cross` (column.toml; the extracted column alone, at most 1.5 ns)
-0.329 ns (tt), 0.542 (ss_cold), 0.250 (ff_hot), 0.474 (sf_hot), 0.396 (fs_cold). The planted faults in run K: `det_from_falling_line` takes `read_margin_pct` at ff_hot to
-0.536222%, `rwl_driver_long_channel` takes the model's clock to Q at ss_cold to 3.532 ns (the faults check
-passed, 2 of 2); the layout fault (the unit cell without its ties) fails the kit's DRC (LU.a, LU.b).
+0.329 ns (tt), 0.542 (ss_cold), 0.250 (ff_hot), 0.474 (sf_hot), 0.396 (fs_cold). The planted faults in run K:
+`det_from_falling_line` takes `read_margin_pct` at ff_hot to 0.54%, `rwl_driver_long_channel` takes the model's
+clock to Q at ss_cold to 3.532 ns (the faults check passed, 2 of 2); the layout fault (the unit cell without its ties) fails the kit's DRC (LU.a, LU.b).
 
 The cold-corner read, where the time goes (`make segments`, doc/runs/segments.txt; one loaded column, nominal, on a
 static supply at ss and -40 C, ps; Q falls on the pull-up-driven rising line, the slow direction):

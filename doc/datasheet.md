@@ -149,7 +149,7 @@ The model's access times (`model_clk_to_q_ns`, and Q rising and falling apart: `
 The switch read at tt, nominal (no mismatch), from `benches/wave.sp` (`make plots`): one loaded column with the
 timing block, the decoder's lines for rows 14 and 15, the replica and a write driver (benches/onecol.inc), the column
 extracted. Row 15 holds 1 and row 14 holds 0; cycle 3 reads row 15, cycle 4 row 14 (Q falls: RBLB rises), cycle 5
-row 15 (Q rises: RBL rises). The picture is from `make plots` on commit @@WAVECOMMIT@@ (`signoff sim
+row 15 (Q rises: RBL rises). The picture is from `make plots` on commit 36458c1 (`signoff sim
 signoff/linebuffer.toml wave --corner tt`); the datasheet's clock-to-Q figures are the whole macro's (`bounce`'s run
 without bounce, below).
 
