@@ -44,7 +44,11 @@ are). The table is typed out by `scripts/results_table.py` from run K's `values.
 corner's samples; '-' where the specification sets no run at that corner). `read_access` is the worst switch of the
 `bounce` bench's run without bounce, which runs the access pattern itself (the `access` bench is gone).
 `model_agreement` compares the model with the whole macro's transistors (extracted column). Not met: `bounce_growth`
-at ss_cold and fs_cold, and the stretch row `hold_energy_ratio`.
+at ss_cold and fs_cold, and the stretch row `hold_energy_ratio`. Run **J**, `.ci/run` on a clean clone of commit
+`1bc3fff` (the same circuits; R1's own row still at least 0 ns at fs_cold and the model's column deck at reltol 1e-3),
+exited 1: its faults check failed, the R1 fault no longer caught on the lighter bitline and the decoder fault's
+column deck stopped (doc/design_notes.md); the commits after it mend both, and every transistor figure of run J's
+`values.csv` equals run K's (its simulations took 251 core-minutes, 41 min).
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | from | run |
 |---|---|---|---|---|---|---|---|---|
