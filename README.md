@@ -47,8 +47,8 @@ corner's samples; '-' where the specification sets no run at that corner). `read
 at ss_cold and fs_cold, and the stretch row `hold_energy_ratio`. Run **J**, `.ci/run` on a clean clone of commit
 `1bc3fff` (the same circuits; R1's own row still at least 0 ns at fs_cold and the model's column deck at reltol 1e-3),
 exited 1: its faults check failed, the R1 fault no longer caught on the lighter bitline and the decoder fault's
-column deck stopped (doc/design_notes.md); the commits after it mend both, and every transistor figure of run J's
-`values.csv` equals run K's (its simulations took 251 core-minutes, 41 min).
+column deck stopped (doc/design_notes.md); the commits after it mend both, and every figure of the table but
+`model_agreement` is run J's too, to the digits shown (its simulations took 251 core-minutes, 41 min).
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | from | run |
 |---|---|---|---|---|---|---|---|---|
@@ -214,8 +214,8 @@ hand-typed parameter file: the checkerboard, its inverse and random words at ran
 every Q against a reference memory and its timing against the parameters, the energy sum, no X on Q after the
 first read, and each flagged case planted once. `make model-records` (`model/records.py`) writes the records too
 long for CI from the model, with the parameters of a sign-off run: every address pair and data pattern, a sensor
-line with long idle, and the 64-row option's estimate (`doc/runs/model_records.txt`). That record is from run H, on
-the stage 3 design (its parameters and its 64-row decode allowance, the NOR3 path); it was not made again on this
+line with long idle, and the 64-row option's estimate (`doc/runs/model_records.txt`). That record is from run H (`.ci/run`
+on a clean clone of commit 47862d0), on the stage 3 design (its parameters and its 64-row decode allowance, the NOR3 path); it was not made again on this
 design.
 
 ## Benches

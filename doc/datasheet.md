@@ -344,7 +344,7 @@ The model agrees with the whole macro's transistors within 0.77% on the read acc
 ## Records from the model
 
 Records too long for CI come from the model (`make model-records`, doc/runs/model_records.txt); the committed record
-was made on commit 07462fc with run H's parameters, on the stage 3 design (its read access 2.654 ns at ss_cold), and
+was made on commit 07462fc with the parameters of run H (`.ci/run` on a clean clone of commit 47862d0), on the stage 3 design (its read access 2.654 ns at ss_cold), and
 was not made again on this design; every figure there is the model's, and no transistor run is made: every address
 pair and data pattern read right; a line of the image sensor's energy (49.6 pJ a line at tt for a 10 us line time on
 that design); the 64-row option's estimate (4.82 ns at ss_cold on the stage 3 decoder's terms).
