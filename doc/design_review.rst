@@ -8,7 +8,9 @@ that made it, or what is still open. Unless a row says otherwise the figures com
 (``.ci/run`` on a clean clone of commit 47862d0, which runs ``signoff run`` on ``signoff/linebuffer.toml`` and
 ``signoff/column.toml``), where every bench simulates the drawn column's extraction with the replica and the
 periphery as schematics; run F (commit 0c30f0c), which the rows written before the model name, gave the same
-transistor figures. Rows still open are in ``signoff/pending``. The minor notes of the review follow the table.
+transistor figures. Rows R16 to R24 name run K of README.md (``.ci/run`` on a clean clone of commit 4b0373a,
+on the drawn 3.05 um column, the NAND3-NOR2 decoder and the replica's reset on both lines) or their own records.
+Rows still open are in ``signoff/pending``. The minor notes of the review follow the table.
 
 .. list-table::
    :header-rows: 1
