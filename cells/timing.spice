@@ -13,7 +13,7 @@
 * delays (X falls, READB rises through X's own PMOS, READ falls).
 * Loads assumed (outside):
 *   CLK    from a kit sg13g2_buf_2; input here about 15 fF (the READB NAND3, the CLKB and RSUPB inverters)
-*   READ   5 decoder NAND3 READ inputs (4 read predecoders and RDL's: NMOS 3.0u, PMOS 1.2u) + 8.8 fF wire,
+*   READ   5 decoder NAND3 READ inputs (4 read predecoders and RDL's: NMOS 4.5u, PMOS 2.0u) + 10.4 fF wire,
 *          about 41 fF
 *   WRITEB 16 decoder NOR3 strobe inputs + 15 fF wire, about 50 fF
 *   WRITE  16 wdriver WRITE inputs (5.9 fF each) + 15 fF wire, about 110 fF
@@ -30,7 +30,7 @@ XMp1 CLKB CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 XMn1 CLKB CLK VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
 * RSUPB = not CLK: turns the decoder's read-line supply switches on for the clock's high phase, one stage
 * after the clock, well before the first read-line stage that draws from them (READ, then the NAND3). It
-* drives the header's gate (60u/0.20u) and the footer's inverter, about 125 fF: NMOS 4.0u for its fall;
+* drives the header's gate (80u/0.20u) and the footer's inverter, about 125 fF: NMOS 5.0u for its fall;
 * PMOS 1.5u (its rise, after the clock's fall, only turns the switches off).
 XMp23 RSUPB CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 XMn23 RSUPB CLK VSS VSS sg13_lv_nmos w=5.0u l=0.13u ng=1 m=1
@@ -59,7 +59,7 @@ XMn9 DONE X VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 
 * READB = NAND3(CLK, ENR, X): CLK, the late input, nearest the output; ENR and X settle high before the
 * clock's rise, so the nodes below it are already at VSS and READB falls in one stage from the pin.
-* NMOS 3.0u each: pulls READB (the READ inverter, about 15 fF) down fast. X PMOS 1.5u: READB's rise
+* NMOS 3.6u each: pulls READB (the READ inverter, about 15 fF) down fast. X PMOS 1.5u: READB's rise
 * after DET (the read's end) is the fast edge; CLK PMOS 1.0u (the read's end by the clock falling);
 * ENR PMOS small (it only moves between cycles).
 XMp10 READB CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
