@@ -36,22 +36,7 @@ Vam1 VDD VDDREP 0
 Vam2 VDD VDDDEC 0
 Vam3 VDD VDDWD 0
 Vam4 VDD VDDTIM 0
-Cq0 Q0 0 11.83f
-Cq1 Q1 0 11.83f
-Cq2 Q2 0 11.83f
-Cq3 Q3 0 11.83f
-Cq4 Q4 0 11.83f
-Cq5 Q5 0 11.83f
-Cq6 Q6 0 11.83f
-Cq7 Q7 0 11.83f
-Cq8 Q8 0 11.83f
-Cq9 Q9 0 11.83f
-Cq10 Q10 0 11.83f
-Cq11 Q11 0 11.83f
-Cq12 Q12 0 11.83f
-Cq13 Q13 0 11.83f
-Cq14 Q14 0 11.83f
-Cq15 Q15 0 11.83f
+.include qload.inc
 .control
 save i(vsrc) i(vam0) i(vam1) i(vam2) i(vam3) i(vam4) v(xdut.xrep.rbl) v(xdut.xrep.rblb)
 + v(xdut.xcol0.rbl) v(xdut.xcol1.rbl) v(xdut.xcol2.rbl) v(xdut.xcol3.rbl) v(xdut.xcol4.rbl) v(xdut.xcol5.rbl)
