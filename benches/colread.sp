@@ -5,7 +5,7 @@
 * macro's lines only, its own extracted gates and wire, each driven by an sg13g2_buf_1, the kit's smallest: still
 * four (P) to eight (N) times a 17th of the decoder's line driver (P 4.6 / N 1.6 um), so these edges are sharper
 * than the macro's and the figure leaves the line's own slew to the whole-macro benches. WBL/WBLB and WWL14/15 write
-* through sg13g2_buf_2; the other wordlines are held low. DOUT drives the kit flip-flop D pin's capacitance and 10 fF (dut.inc).
+* through sg13g2_buf_2; the other wordlines are held low. DOUT drives the kit flip-flop D pin's capacitance and 10 fF (qload.inc).
 * Sequence: write row 15 = 1 (RBL follows Q: high) and row 14 = 0; read 15 (sets the pair), read 14 (switch: RBL
 * falls), read 15 (switch back: RBL rises); RWL and RDL rise and fall together, 3 ns high.
 * Raw lines for benches/measure.py colread: '@vdd V'; for read K = 1, 2, 3: '@rwl K t' (RWL 50% rise) and
@@ -37,7 +37,7 @@ Xb_rwl14 RWL14 s_rwl14 VLOGIC 0 sg13g2_buf_1
 Vs_rdl s_rdl 0 pwl(0 0 11n 0 {11n+tedge} {vlogic} 14n {vlogic} {14n+tedge} 0 16n 0 {16n+tedge} {vlogic}
 + 19n {vlogic} {19n+tedge} 0 21n 0 {21n+tedge} {vlogic} 24n {vlogic} {24n+tedge} 0)
 Xb_rdl RDL s_rdl VLOGIC 0 sg13g2_buf_1
-* DOUT: the kit flip-flop's D pin (1.83 fF, as in benches/dut.inc) and 10 fF of wire
+* DOUT: the kit flip-flop's D pin (1.83 fF, as in benches/qload.inc) and 10 fF of wire
 Cq DOUT 0 11.83f
 .control
 save v(rwl14) v(rwl15) v(rdl) v(xcol.rbl) v(xcol.rblb) v(dout)

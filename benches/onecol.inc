@@ -25,7 +25,7 @@ Xd READ RDL VR VN VDD 0 decoder_dline
 Xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWL14 WWL15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL14 RWL15 WBL WBLB RDL Q VDD 0 column
 Xrep 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL14 RWL15 RDL RSTR DET VDD 0 replica
 Xwd D0 WRITE WBL WBLB VDD 0 wdriver
-* Q: the kit flip-flop's D pin (1.83 fF, as in benches/dut.inc) and 10 fF of wire
+* Q: the kit flip-flop's D pin (1.83 fF, as in benches/qload.inc) and 10 fF of wire
 Cq Q 0 11.83f
 * the other 15 columns on the accessed lines: read ports 30 x 0.60 um, access devices 30 x 0.40 um,
 * ccpc enables 15 x (INV_R 0.60/0.30 um and keeper gate 0.15/2.0 um)
