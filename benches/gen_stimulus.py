@@ -31,9 +31,9 @@ def checkerboard(row, inverse=False):
 
 
 def seq_macro():
-    """Checkerboard into all rows (row 15 last), read all (row 0 first), then the inverse, written and read."""
-    seq = [("N", 0, 0)]
-    seq += [("W", r, checkerboard(r)) for r in range(ROWS)]
+    """Checkerboard into all rows (row 15 last), read all (row 0 first), then the inverse, written and read. The first
+    write comes in the first cycle: the power-up's flat stretch before it resets the replica, as a low phase does."""
+    seq = [("W", r, checkerboard(r)) for r in range(ROWS)]
     seq += [("R", r, 0) for r in range(ROWS)]
     seq += [("W", r, checkerboard(r, True)) for r in range(ROWS)]
     seq += [("R", r, 0) for r in range(ROWS)]
@@ -86,10 +86,17 @@ def seq_leakage_high():
 
 
 def seq_mismatch():
-    """One column (bit 0): row 15 holds 1, row 14 holds 0; read 15 (sets the pair), 14 (switch, Q falls),
-    15 (switch, Q rises)."""
-    return [("N", 0, 0), ("W", 15, checkerboard(15)), ("W", 14, checkerboard(14)),
+    """One column (bit 0): row 15 gets 1 and row 14 gets 0 in the first two cycles, then read 15 (sets the pair),
+    14 (switch, Q falls), 15 (switch, Q rises). No idle cycle: the power-up's flat stretch before the first rise
+    already resets the replica, and each of the 250 samples would pay for one (doc/design_notes.md)."""
+    return [("W", 15, checkerboard(15)), ("W", 14, checkerboard(14)),
             ("R", 15, 0), ("R", 14, 0), ("R", 15, 0)]
+
+
+def seq_onecol():
+    """The one-column sequence of the records outside CI (lowtime, segments, wave): an idle cycle, then the mismatch
+    bench's writes and reads (row 15 holds 1, row 14 holds 0; read 15, 14, 15)."""
+    return [("N", 0, 0)] + seq_mismatch()
 
 
 BOUNCE_CASES = [(pos, pol) for pos in (1, 2, 3) for pol in (-1, 1)]   # step at clock, RWL 50%, mid-fight
@@ -98,9 +105,10 @@ BOUNCE_CASES = [(pos, pol) for pos in (1, 2, 3) for pol in (-1, 1)]   # step at 
 def seq_bounce():
     """The access pattern on rows 15 and 14, which hold opposite words (R5): write both, read 15, 15 (the hold read
     leaves every pair at full rails), 14 (a switch: the bits where row 15 holds 1 fall), 14 (hold), 15 (a switch:
-    they rise back); then two switch reads for each bounce case, 14 and 15. The unbounced run ends after the access
-    pattern (BOUNCE_ACCESS_SWITCHES are its measured switches, read_access's figure); case c (from 1) switches in
-    cycles 6 + 2c and 7 + 2c, each read leaving the pairs at full rails, held by the keepers."""
+    they rise back); then two switch reads for each bounce case, 14 and 15. The access pattern runs unbounced
+    (BOUNCE_ACCESS_SWITCHES are its measured switches, read_access's figure); case c (from 1) switches in cycles
+    6 + 2c and 7 + 2c, each read leaving the pairs at full rails, held by the keepers. The steps are added to VDD's
+    source by benches/bounce.sp once the access pattern has placed them (see bounce_supply)."""
     seq = [("N", 0, 0), ("W", 15, checkerboard(15)), ("W", 14, checkerboard(14)),
            ("R", 15, 0), ("R", 15, 0), ("R", 14, 0), ("R", 14, 0), ("R", 15, 0)]
     for _ in BOUNCE_CASES:
@@ -109,7 +117,6 @@ def seq_bounce():
 
 
 BOUNCE_ACCESS_SWITCHES = (5, 7)   # the unbounced access pattern's switches: Q falls in 5, rises in 7
-BOUNCE_UNBOUNCED_CYCLES = 8       # the unbounced run's length, in cycles
 
 
 def bounce_switch_cycles(case):
@@ -136,19 +143,19 @@ def supply():
             "Vlogic VLOGIC 0 pwl(" + " ".join(ramp_points("vlogic")) + ")\n")
 
 
+BOUNCE_SEED_CYCLE = 8   # the first case's cycle: VDD's source keeps a flat corner at its start (bounce_supply)
+
+
 def bounce_supply():
-    """The supply source of the bounce bench: the benches' power-up ramp, then in each case's two switch reads a step of
-    pol * bounce_v * bon with bounce_edge edges, starting at the offset of its position (parameters o<pos>f for the
-    falling-Q switch, o<pos>r for the rising one, taken from the unbounced run) and ending at the clock's fall."""
-    pts = ramp_points("vdd")
-    for case, (pos, pol) in enumerate(BOUNCE_CASES, 1):
-        for k, off in zip(bounce_switch_cycles(case), (f"o{pos}f", f"o{pos}r")):
-            ta = f"t0+{k}*tper"
-            lvl = f"vdd+({pol})*bounce_v*bon"
-            pts += [f"{{{ta}+{off}}} {{vdd}}", f"{{{ta}+{off}+bounce_edge}} {{{lvl}}}",
-                    f"{{{ta}+thi}} {{{lvl}}}", f"{{{ta}+thi+bounce_edge}} {{vdd}}"]
-    return ("Vsrc vsrc 0 pwl(" + " ".join(pts) + ")\n"
-            "Vlogic VLOGIC 0 pwl(" + " ".join(ramp_points("vlogic")) + ")")
+    """The bounce bench's supplies: the benches' ramps, and on VDD's source one flat corner more at the start of the
+    first case's cycle. benches/bounce.sp stops the run before that corner and gives the source its steps from the
+    unbounced part; ngspice sets a source's next breakpoint when it reaches the one pending, so the corner that is
+    pending at the stop hands the steps' corners their breakpoints (doc/design_notes.md)."""
+    pts = ramp_points("vdd") + [f"{{t0+{BOUNCE_SEED_CYCLE}*tper}} {{vdd}}"]
+    return ("* the bench supplies, ramped at power-up from 0 V, the zero state the transient starts from (see ramp_points),\n"
+            "* VDD's with the flat corner that benches/bounce.sp's steps start from (see bounce_supply)\n"
+            "Vsrc vsrc 0 pwl(" + " ".join(pts) + ")\n"
+            "Vlogic VLOGIC 0 pwl(" + " ".join(ramp_points("vlogic")) + ")\n")
 
 
 def seq_write():
@@ -183,7 +190,7 @@ def seq_modelper():
 
 SEQUENCES = {"bounce": seq_bounce, "write": seq_write, "macro": seq_macro, "access": seq_access, "energy": seq_energy, "leakage": seq_leakage,
              "leakage_high": seq_leakage_high,
-             "mismatch": seq_mismatch, "longhigh": seq_longhigh, "modelcol": seq_modelcol, "modelper": seq_modelper}
+             "mismatch": seq_mismatch, "onecol": seq_onecol, "longhigh": seq_longhigh, "modelcol": seq_modelcol, "modelper": seq_modelper}
 
 
 def levels(seq):
@@ -245,7 +252,8 @@ def clock_points(seq):
 
 
 # pins each bench drives: the one-column benches leave out the address and data pins they don't use
-PINS = {"write": ["RE", "WE", "A0", "D0"], "mismatch": ["RE", "WE", "A0", "D0"], "longhigh": ["RE", "WE", "A0", "D0"],
+PINS = {"write": ["RE", "WE", "A0", "D0"], "mismatch": ["RE", "WE", "A0", "D0"], "onecol": ["RE", "WE", "A0", "D0"],
+        "longhigh": ["RE", "WE", "A0", "D0"],
         "modelcol": ["RE", "WE", "A0", "D0"], "modelper": ["RE", "WE", "A0", "A1", "A2", "A3"]}
 
 
@@ -268,11 +276,7 @@ def stimulus(name):
         vals = [p[pin] for p in lv]
         lines.append(f"Vs_{pin.lower()} s_{pin.lower()} 0 pwl({pwl_points(vals, change)})")
         lines.append(f"Xb_{pin.lower()} {pin} s_{pin.lower()} VLOGIC 0 sg13g2_buf_2")
-    if name == "bounce":
-        lines.append("* the bench supplies, VDD's source with its bounce steps (see bounce_supply)")
-        lines.append(bounce_supply())
-    else:
-        lines.append(supply().rstrip("\n"))
+    lines.append((bounce_supply() if name == "bounce" else supply()).rstrip("\n"))
     return "\n".join(lines) + "\n"
 
 

@@ -18,7 +18,8 @@
 .include supply.inc
 * breakpoints every 100 ps through both active stretches (power-up and cycles 0..18; cycles 20..28): the
 * steps there stay at 100 ps or less, as in the 100 ps decks, where the bitcells snap out of balance at power-up
-* and the replica's Schmitt stage snaps in each read; the idles keep their 10 ns largest step
+* and the replica's Schmitt stage snaps in each read; the idles take a 200 ns largest step (10 ns cost twice
+* the whole run's time and gave the same standby current: doc/design_notes.md)
 Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+19*tper)/200p)})
 Rbp1 bp1 0 1e9
 Vbp2 bp2 0 pulse(0 1 {t0+19*tper+tidle} 100p 100p 0 200p {floor(10*tper/200p)})
@@ -48,7 +49,7 @@ save i(vsrc) i(vam0) i(vam1) i(vam2) i(vam3) i(vam4) v(xdut.xrep.rbl) v(xdut.xre
 * the sequence's idle cycle (19, checkerboard) and stop cycle (29, adverse); each idle ends tidle after the cycle's
 * own clock time, the clock having fallen tper + tidle before that end (tests/test_measure.py checks these cycles)
 let tstop = t0 + 29*tper + thi + 2*tidle
-tran 100p $&tstop 0 10n uic
+tran 100p $&tstop 0 200n uic
 echo "@vdd $&vdd"
 * the ideal source, rsupply, lsupply and the VDD pin carry one current: the source's, negated
 let idd = -i(vsrc)

@@ -12,7 +12,7 @@
 .param thi=6n tlow=5n tper={thi+tlow} th=1n tedge=100p t0=6n tsample=3.5n
 .csparam vdd={vdd}
 .include supply.inc
-.include stim/mismatch.inc
+.include stim/onecol.inc
 .include onecol.inc
 .control
 save v(q) v(read) v(rwl14) v(rwl15) v(xrep.rbl) v(xrep.rblb) v(xrep.rstrb) v(xtim.done)

@@ -204,30 +204,75 @@ def pair_distance_mv(pairs, cycles, vdd):
     return max(dist) * 1e3
 
 
+def read_ends(seq, clk, ends, cycles, out=None):
+    """R35: the read's end against the clock's fall, over the reads in `cycles`. clk: {k: the clock's 50% rise};
+    ends: {k: (1 where the deck took row 14 as the read row, else 0; the clock's 50% fall; READ's, the read row's
+    RWL's and RDL's 50% falls after the rise, -1 where none)}. Returns the latest READ end after the rise and the
+    least slack from the later of the RWL and RDL falls to the clock's fall (negative: the read outlasted the high
+    phase). A line that never fell gives a failing figure and a miss line; a missing record, a deck's row that is
+    not the sequence's, or no clock fall fails."""
+    reads = expected_reads(seq)
+    latest = slack = None
+    for k in cycles:
+        if k not in reads or k not in clk or k not in ends:
+            raise MeasureError(f"no read, clock or @bend record for cycle {k}")
+        rec = ends[k]
+        if not isinstance(rec, tuple) or len(rec) != 5:
+            raise MeasureError(f"@bend {k}: expected the row flag and four times")
+        r14, tcf, tre, tw, tdf = rec
+        row = reads[k][0]
+        if row not in (14, 15) or (row == 14) != (r14 == 1) or r14 not in (0, 1):
+            raise MeasureError(f"cycle {k} reads row {row}, but the deck probed RWL{14 if r14 == 1 else 15}")
+        if tcf < 0:
+            raise MeasureError(f"no clock fall in cycle {k}")
+        end = tre - clk[k] if tre >= 0 else MISSING * 1e-9
+        gap = tcf - max(tw, tdf) if tw >= 0 and tdf >= 0 else -MISSING * 1e-9
+        if out is not None and (tre < 0 or tw < 0 or tdf < 0):
+            out.append(f"miss: cycle {k}: READ, RWL{row} or RDL did not fall before the next rise")
+        latest = end if latest is None else max(latest, end)
+        slack = gap if slack is None else min(slack, gap)
+    if latest is None:
+        raise MeasureError("no read to measure the read's end on")
+    return latest, slack
+
+
 def bench_bounce(raw, out):
-    """The unbounced run (prefix 'u': the access pattern, whose switches in BOUNCE_ACCESS_SWITCHES give read_access's
-    clk_to_q_ns, each after a hold read) and the bounced run (prefix 'b'), where case c steps the supply in its two
-    switch reads; growth is each case's worst switch over the unbounced worst."""
+    """The unbounced part (prefix 'u': the access pattern, whose switches in BOUNCE_ACCESS_SWITCHES give read_access's
+    clk_to_q_ns, each after a hold read) and every read from cycle 3 on (prefix 'b'), where case c steps the supply
+    in its two switch reads; growth is each case's worst switch over the unbounced worst. R35: read_end_ns and
+    bounced_read_end_ns, READ's latest end after the clock's rise without and with the steps; line_fall_slack_ns,
+    the least time from the read row's RWL and RDL fall to the clock's fall over every read."""
     seq = stim.SEQUENCES["bounce"]()
     vdd = one(raw, "vdd")
     base, per = switch_times(seq, table(raw, "uclk", 1), table(raw, "uqx", 2), stim.BOUNCE_ACCESS_SWITCHES)
     pairs = pair_distance_mv(table(raw, "upair", 2), stim.BOUNCE_ACCESS_SWITCHES, vdd)
     clk, cross = table(raw, "bclk", 1), table(raw, "bqx", 2)
+    ends = table(raw, "bend", 1)
+    access = [k for k in range(stim.BOUNCE_ACCESS_SWITCHES[-1] + 1) if k in expected_reads(seq)]
+    end_u, slack_u = read_ends(seq, clk, ends, access, out=out)
+    out.append(f"bounce unbounced: READ ends {end_u * 1e9:.3f} ns after the clock's rise at the latest; RWL and RDL"
+               f" fall {slack_u * 1e9:.3f} ns before the clock's fall at the least")
     worst_growth, worst_bounced = None, None
+    end_b = slack_b = None
     for case, (pos, pol) in enumerate(stim.BOUNCE_CASES, 1):
         t, _ = switch_times(seq, clk, cross, stim.bounce_switch_cycles(case), out=out)
         growth = (t - base) / base * 100.0
         where = {1: "clock edge", 2: "RWL 50%", 3: "mid-fight"}[pos]
+        end, slack = read_ends(seq, clk, ends, stim.bounce_switch_cycles(case), out=out)
         out.append(f"bounce case {case} ({where}, {'down' if pol < 0 else 'up'}): clock to Q {t * 1e9:.3f} ns,"
-                   f" growth {growth:.1f}%")
+                   f" growth {growth:.1f}%; READ ends {end * 1e9:.3f} ns after the clock's rise, RWL and RDL fall"
+                   f" {slack * 1e9:.3f} ns before the clock's fall")
         if worst_growth is None or growth > worst_growth:
             worst_growth, worst_bounced = growth, t
+        end_b = end if end_b is None else max(end_b, end)
+        slack_b = slack if slack_b is None else min(slack_b, slack)
     errors = count_bit_errors(seq, table(raw, "bq", 2), vdd, out=out, rails=table(raw, "bv", 1))
     figs = {"clk_to_q_ns": base * 1e9}
     for k in stim.BOUNCE_ACCESS_SWITCHES:
         figs[f"clk_to_q_c{k}_ns"] = per[k] * 1e9
     figs.update({"pair_from_rails_mv": pairs, "read_errors": errors, "growth_pct": worst_growth,
-                 "bounced_clk_to_q_ns": worst_bounced * 1e9})
+                 "bounced_clk_to_q_ns": worst_bounced * 1e9, "read_end_ns": end_u * 1e9,
+                 "bounced_read_end_ns": end_b * 1e9, "line_fall_slack_ns": min(slack_u, slack_b) * 1e9})
     return figs
 
 
@@ -395,7 +440,7 @@ def bench_leakage_high(raw, out):
             "read_pulse_errors": int(miss)}
 
 
-MISMATCH_SWITCHES = (4, 5)   # mismatch sequence: R15 sets the pair, R14 switches (Q falls), R15 switches back
+MISMATCH_SWITCHES = (3, 4)   # mismatch sequence: R15 sets the pair, R14 switches (Q falls), R15 switches back
 
 
 def worst_signed(values):
@@ -593,7 +638,7 @@ def bench_lowtime(raw, out):
     setup = low phase - th; reset_clear_ns: the smallest of those two gaps over the passing runs. Raw lines:
     '@run I tlow th', '@lt I K rbl rblb done q read rwl_other' and '@ov I K rstrb_off rwl_on rwl_off rstrb_on'
     (times after the clock's rise, -1 where an edge never came)."""
-    seq = stim.SEQUENCES["mismatch"]()
+    seq = stim.SEQUENCES["onecol"]()
     vdd = one(raw, "vdd")
     runs, rec, ov = table(raw, "run", 1), table(raw, "lt", 2), table(raw, "ov", 2)
     reads = expected_reads(seq)

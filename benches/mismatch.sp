@@ -1,6 +1,7 @@
 * mismatch: the switch read of one loaded column, both directions, with mismatch in every device.
 * benches/onecol.inc: timing, the decoder's lines for rows 14 and 15, the replica and one column with a wdriver.
-* Row 15 holds 1 and row 14 holds 0: read 15 (sets the pair), 14 (switch, Q falls), 15 (switch, Q rises).
+* Row 15 gets 1 and row 14 gets 0 in cycles 0 and 1: read 15 (sets the pair), 14 (switch, Q falls), 15 (switch, Q
+* rises) in cycles 2, 3 and 4. The run ends 1 ns after the last clock's fall: no figure needs the last low phase.
 * The other 15 columns are stood in for on the accessed lines by equal gate loads; wire loads as in the top.
 * Raw lines for benches/measure.py mismatch: Q 3.5 ns after each rise; RWL 50%, bitline crossing, RDL 50% fall,
 * the rising line's 0.9 VDD time and its level at RDL's fall; READ just before each fall, and the clock's 50% rise
@@ -23,11 +24,11 @@
 save v(clk) v(q) v(read) v(rdl) v(rwl14) v(rwl15) v(xcol.rbl) v(xcol.rblb) v(xrep.rbl) v(xrep.rblb) v(xtim.done)
 + v(xcol.xc0.q) v(xcol.xc1.q) v(xcol.xc2.q) v(xcol.xc3.q) v(xcol.xc4.q) v(xcol.xc5.q) v(xcol.xc6.q) v(xcol.xc7.q)
 + v(xcol.xc8.q) v(xcol.xc9.q) v(xcol.xc10.q) v(xcol.xc11.q) v(xcol.xc12.q) v(xcol.xc13.q) v(xcol.xc14.q) v(xcol.xc15.q)
-let tstop = t0 + ncycles*tper
+let tstop = t0 + (ncycles - 1)*tper + thi + 1e-9
 tran 100p $&tstop uic
 echo "@vdd $&vdd"
-* reads in cycles 3 (row 15), 4 (row 14, Q falls: RBLB rises) and 5 (row 15, Q rises: RBL rises)
-foreach k 3 4 5
+* reads in cycles 2 (row 15), 3 (row 14, Q falls: RBLB rises) and 4 (row 15, Q rises: RBL rises)
+foreach k 2 3 4
   let ta = t0 + $k*tper
   let ts = ta + tsample
   let tf = ta + thi - 50e-12
@@ -36,7 +37,7 @@ foreach k 3 4 5
   meas tran vq find v(q) at=$&ts
   echo "@q $k $&vq"
   let trw = -1
-  if $k = 4
+  if $k = 3
     meas tran trw when v(rwl14)=$&v50 rise=1 from=$&ta
   else
     meas tran trw when v(rwl15)=$&v50 rise=1 from=$&ta
@@ -50,7 +51,7 @@ foreach k 3 4 5
   echo "@rdlfall $k $&tdf"
   let t90 = -1
   let vrl = -100
-  if $k = 4
+  if $k = 3
     meas tran t90 when v(xcol.rblb)=$&v90 rise=1 from=$&ta
     meas tran vrl find v(xcol.rblb) at=$&tdf
   else
@@ -76,7 +77,7 @@ foreach k 3 4 5
   let tw2 = -1
   let td2 = -1
   meas tran tr0 when v(read)=$&v50 rise=1 from=$&tc0
-  if $k = 4
+  if $k = 3
     meas tran tw1 when v(rwl14)=$&v50 rise=1 from=$&tc0
     meas tran tw2 when v(rwl14)=$&v50 fall=1 from=$&tc0
   else
@@ -94,7 +95,7 @@ foreach k 3 4 5
   meas tran r3 find v(xtim.done) at=$&tr
   echo "@rep $k $&r1 $&r2 $&r3"
 end
-let tb = t0 + 3*tper - 50e-12
+let tb = t0 + 2*tper - 50e-12
 let te = tstop - 50e-12
 * every cell's Q typed out by name: signoff rewrites a probe of a drawn cell's inner net only where the name is
 * written out in full (xcol.xc3.q becomes xcol.xc3_q on the extracted column)

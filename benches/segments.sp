@@ -9,7 +9,7 @@
 .csparam t0={t0}
 .csparam v50={vdd/2}
 .include supply.inc
-.include stim/mismatch.inc
+.include stim/onecol.inc
 .include onecol.inc
 .control
 save v(clk) v(read) v(rwl14) v(rwl15) v(rdl) v(xcol.rbl) v(xcol.rblb) v(q)

@@ -10,7 +10,7 @@
 .csparam vdd={vdd}
 .csparam v50={vdd/2}
 .include supply.inc
-.include stim/mismatch.inc
+.include stim/onecol.inc
 .include onecol.inc
 .control
 save v(clk) v(rwl14) v(rwl15) v(rdl) v(xcol.rbl) v(xcol.rblb) v(q) v(read)

@@ -49,7 +49,7 @@ def test_macro_clean_and_one_error():
 
 
 def test_macro_sample_off_rail_by_more_than_10_percent_is_an_error():
-    text = macro_log().replace("@q 17 0 0.0", "@q 17 0 0.13")   # row 0 bit 0 is 0; 0.13 V > 0.12 V
+    text = macro_log().replace("@q 16 0 0.0", "@q 16 0 0.13")   # row 0 bit 0 is 0; 0.13 V > 0.12 V
     figs, _ = run("macro", text)
     assert figs["bit_errors"] == 1
 
@@ -301,11 +301,12 @@ def test_leakage_high_missing_garbled_or_stray_record_fails():
 
 def mismatch_log(rdl4=52.0e-9, rise4=51.0e-9, q5=1.2, read5=0.0, cells_after=None, cross=(42.6e-9, 53.1e-9),
                  read_end=(3.0e-9, 3.0e-9, 3.0e-9), skew=None, path=None):
-    """Reads in cycles 3 (sets the pair), 4 (switch, Q falls) and 5 (switch, Q rises); each cycle starts at
-    4 ns + k * 10 ns, its clock crosses 50% 0.1 ns later and its RWL rises 0.6 ns later; READ falls
-    read_end[k - 3] after the clock (negative: never). READ rises 0.2 ns after the clock; RDL rises 20 ps after RWL
-    and falls 10 ps before it, but where skew = {k: (rise, fall)} gives the offsets (s); path = {k: (clk to READ,
-    READ to RWL)} (s) moves READ's and RWL's rises."""
+    """Reads in cycles 2 (sets the pair), 3 (switch, Q falls) and 4 (switch, Q rises) of the mismatch sequence,
+    written to the log under those numbers; below (and in the arguments' keys) they are counted k = 3, 4, 5, one
+    more, as the times are: each cycle starts at 4 ns + k * 10 ns, its clock crosses 50% 0.1 ns later and its RWL
+    rises 0.6 ns later; READ falls read_end[k - 3] after the clock (negative: never). READ rises 0.2 ns after the
+    clock; RDL rises 20 ps after RWL and falls 10 ps before it, but where skew = {k: (rise, fall)} gives the offsets
+    (s); path = {k: (clk to READ, READ to RWL)} (s) moves READ's and RWL's rises."""
     lines = [f"@vdd {VDD}"]
     q = {3: 1.2, 4: 0.0, 5: q5}
     for k in (3, 4, 5):
@@ -313,21 +314,21 @@ def mismatch_log(rdl4=52.0e-9, rise4=51.0e-9, q5=1.2, read5=0.0, cells_after=Non
         tck = ta + 0.1e-9
         c2r, r2w = (path or {}).get(k, (0.2e-9, 0.3e-9))
         trd, trw = tck + c2r, tck + c2r + r2w
-        lines.append(f"@q {k} {q[k]}")
-        lines.append(f"@rwl {k} {trw}")
-        lines.append(f"@rdlfall {k} {rdl4 if k == 4 else ta + 4e-9}")
-        lines.append(f"@rise90 {k} {rise4 if k == 4 else ta + 3e-9}")
-        lines.append(f"@rlrdl {k} 1.18")
-        lines.append(f"@read {k} {read5 if k == 5 else 0.0}")
-        lines.append(f"@rep {k} 1.19 0.01 0.0")
+        lines.append(f"@q {k - 1} {q[k]}")
+        lines.append(f"@rwl {k - 1} {trw}")
+        lines.append(f"@rdlfall {k - 1} {rdl4 if k == 4 else ta + 4e-9}")
+        lines.append(f"@rise90 {k - 1} {rise4 if k == 4 else ta + 3e-9}")
+        lines.append(f"@rlrdl {k - 1} 1.18")
+        lines.append(f"@read {k - 1} {read5 if k == 5 else 0.0}")
+        lines.append(f"@rep {k - 1} 1.19 0.01 0.0")
         end = read_end[k - 3]
-        lines.append(f"@readend {k} {tck} {tck + end if end >= 0 else -1}")
+        lines.append(f"@readend {k - 1} {tck} {tck + end if end >= 0 else -1}")
         sr, sf = (skew or {}).get(k, (20e-12, -10e-12))
         twf = ta + 4.2e-9
-        lines.append(f"@lines {k} {trd} {trw} {trw + sr} {twf} {twf + sf}")
-    lines.append("@cross 3 -1")
-    lines.append(f"@cross 4 {cross[0]}")
-    lines.append(f"@cross 5 {cross[1]}")
+        lines.append(f"@lines {k - 1} {trd} {trw} {trw + sr} {twf} {twf + sf}")
+    lines.append("@cross 2 -1")
+    lines.append(f"@cross 3 {cross[0]}")
+    lines.append(f"@cross 4 {cross[1]}")
     for r in range(16):
         before = 1.2 if r % 2 else 0.0
         after = before if not cells_after or r not in cells_after else 1.2 - before
@@ -354,7 +355,7 @@ def test_mismatch_read_end_is_the_latest_in_any_order_and_a_missing_end_fails():
     assert figs["read_end_ns"] == pytest.approx(3.2)
     figs, _ = run("mismatch", mismatch_log(read_end=(2.5e-9, -1, 3.2e-9)))   # READ never ended
     assert figs["read_end_ns"] >= 1000
-    text = "\n".join(x for x in mismatch_log().splitlines() if not x.startswith("@readend 4 "))
+    text = "\n".join(x for x in mismatch_log().splitlines() if not x.startswith("@readend 3 "))
     with pytest.raises(m.MeasureError):
         run("mismatch", text)
 
@@ -388,14 +389,14 @@ def test_mismatch_skew_worst_in_magnitude_with_its_sign_both_orders():
 def test_mismatch_missing_or_garbled_lines_record_fails():
     text = mismatch_log()
     with pytest.raises(m.MeasureError):
-        run("mismatch", "\n".join(x for x in text.splitlines() if not x.startswith("@lines 5 ")))
-    short = "\n".join(" ".join(x.split()[:-1]) if x.startswith("@lines 4 ") else x for x in text.splitlines())
+        run("mismatch", "\n".join(x for x in text.splitlines() if not x.startswith("@lines 4 ")))
+    short = "\n".join(" ".join(x.split()[:-1]) if x.startswith("@lines 3 ") else x for x in text.splitlines())
     with pytest.raises(m.MeasureError):
         run("mismatch", short)
     with pytest.raises(m.MeasureError):
-        run("mismatch", text.replace("@lines 3 ", "@lines 3 x "))
+        run("mismatch", text.replace("@lines 2 ", "@lines 2 x "))
     # an edge that never crossed 50% gives failing figures, not a skew of a few ps
-    never = "\n".join(x.rsplit(" ", 1)[0] + " -1" if x.startswith("@lines 4 ") else x for x in text.splitlines())
+    never = "\n".join(x.rsplit(" ", 1)[0] + " -1" if x.startswith("@lines 3 ") else x for x in text.splitlines())
     figs, notes = run("mismatch", never)
     assert figs["rdl_rwl_skew_fall_ps"] >= 1e3 and figs["read_to_rwl_ps"] >= 1e3
     assert any("no 50% crossing" in n for n in notes)
@@ -414,9 +415,11 @@ def test_mismatch_counts_each_kind_of_error():
     assert figs["rwl_to_cross_ns"] >= 1000
 
 
-def bounce_log(slow=None, unbounced=(1.0e-9, 0.9e-9), pair_low=0.001):
+def bounce_log(slow=None, unbounced=(1.0e-9, 0.9e-9), pair_low=0.001, ends=None):
     """Clock edges every 10 ns; the unbounced switches (cycles 5 and 7) take `unbounced` on bit 2 and 0.5 ns on the
-    rest, with every pair `pair_low` V from its rails; case c's two switches take slow.get(c, 1.05 ns) on bit 2."""
+    rest, with every pair `pair_low` V from its rails; case c's two switches take slow.get(c, 1.05 ns) on bit 2.
+    Every read's clock falls 6 ns after its rise; READ falls 2.0 ns after the rise, the read row's RWL 2.5 ns and RDL
+    2.45 ns, but where ends = {k: (READ, RWL, RDL)} gives them (s after the rise; -1: never)."""
     slow = {3: 1.3e-9, 4: 1.1e-9} if slow is None else slow
     seq = stim.SEQUENCES["bounce"]()
     reads = m.expected_reads(seq)
@@ -433,6 +436,9 @@ def bounce_log(slow=None, unbounced=(1.0e-9, 0.9e-9), pair_low=0.001):
         rail = VDD + 0.12 if k % 4 == 3 else VDD          # some samples under a step up: Q follows VDD
         lines.append(f"@bclk {k} {base}")
         lines.append(f"@bv {k} {rail}")
+        tre, tw, td = (ends or {}).get(k, (2.0e-9, 2.5e-9, 2.45e-9))
+        at = [base + x if x >= 0 else -1 for x in (tre, tw, td)]
+        lines.append(f"@bend {k} {int(reads[k][0] == 14)} {base + 6e-9} {at[0]} {at[1]} {at[2]}")
         for b in range(16):
             if k >= 8:
                 lines.append(f"@bqx {k} {b} {base + (t if b == 2 else 0.5e-9)}")
@@ -473,6 +479,44 @@ def test_bounce_worst_of_both_orders():
     figs, _ = run("bounce", bounce_log(slow={3: 1.1e-9, 4: 1.3e-9})[0])
     assert figs["growth_pct"] == pytest.approx(30.0) and figs["bounced_clk_to_q_ns"] == pytest.approx(1.3)
     assert run("bounce", bounce_log(pair_low=0.004)[0])[0]["pair_from_rails_mv"] == pytest.approx(4.0)
+
+
+def test_bounce_read_end_known_answer():
+    figs, notes = run("bounce", bounce_log()[0])
+    assert figs["read_end_ns"] == pytest.approx(2.0) and figs["bounced_read_end_ns"] == pytest.approx(2.0)
+    assert figs["line_fall_slack_ns"] == pytest.approx(3.5)           # the clock falls at 6 ns, RWL at 2.5
+    assert sum("RWL and RDL fall 3.500 ns before the clock's fall" in n for n in notes) == 7
+    # an unbounced read's READ end counts in read_end_ns only
+    figs, _ = run("bounce", bounce_log(ends={5: (2.6e-9, 2.5e-9, 2.45e-9)})[0])
+    assert figs["read_end_ns"] == pytest.approx(2.6) and figs["bounced_read_end_ns"] == pytest.approx(2.0)
+
+
+def test_bounce_read_end_worst_of_both_orders_and_the_later_line():
+    # the later READ end and the smaller slack, whichever case's cycle holds them
+    for a, b in ((9, 11), (11, 9)):
+        figs, _ = run("bounce", bounce_log(ends={a: (3.1e-9, 5.2e-9, 5.0e-9), b: (2.9e-9, 5.9e-9, 5.6e-9)})[0])
+        assert figs["bounced_read_end_ns"] == pytest.approx(3.1)
+        assert figs["line_fall_slack_ns"] == pytest.approx(0.1)
+    # RDL falling after RWL sets the slack; a fall after the clock's is negative
+    figs, _ = run("bounce", bounce_log(ends={12: (4.0e-9, 5.0e-9, 5.5e-9)})[0])
+    assert figs["line_fall_slack_ns"] == pytest.approx(0.5)
+    figs, _ = run("bounce", bounce_log(ends={12: (4.0e-9, 6.3e-9, 6.2e-9)})[0])
+    assert figs["line_fall_slack_ns"] == pytest.approx(-0.3)
+
+
+def test_bounce_read_end_missing_garbled_or_never_fails():
+    text, lines = bounce_log()
+    with pytest.raises(m.MeasureError):
+        run("bounce", "\n".join(x for x in lines if not x.startswith("@bend 10 ")))
+    with pytest.raises(m.MeasureError):
+        run("bounce", "\n".join(x.rsplit(" ", 1)[0] if x.startswith("@bend 4 ") else x for x in lines))
+    with pytest.raises(m.MeasureError):
+        run("bounce", text.replace("@bend 6 ", "@bend 6 x "))
+    with pytest.raises(m.MeasureError):        # the deck probed the other row's RWL
+        run("bounce", text.replace("@bend 9 0 ", "@bend 9 1 "))
+    figs, notes = run("bounce", bounce_log(ends={13: (-1, -1, -1)})[0])
+    assert figs["bounced_read_end_ns"] >= 1e3 and figs["line_fall_slack_ns"] <= -1e3
+    assert any(n.startswith("miss: cycle 13") for n in notes)
 
 
 def test_bounce_missing_pair_or_unbounced_edge_fails():
@@ -552,7 +596,7 @@ OV = (0.2e-9, 0.5e-9, 4.0e-9, 4.6e-9)   # reset PMOS off, RWL up, RWL down, rese
 def lowtime_log(runs, bad=(), vdd=1.08, ov=None):
     """runs: [(tlow, th)], numbered from 0 in this order; bad: {run: (cycle, field index, value)} spoils one value;
     ov: {(run, cycle): the four @ov times} in place of OV."""
-    seq = stim.SEQUENCES["mismatch"]()
+    seq = stim.SEQUENCES["onecol"]()
     reads = m.expected_reads(seq)
     bad = dict(bad)
     lines = [f"@vdd {vdd}"]
@@ -735,4 +779,4 @@ def test_mismatch_read_margin_pct_known_answer_both_orders_and_missing():
     figs, _ = run("mismatch", mismatch_log(rise4=-1))                        # the line never reached 0.9 VDD
     assert figs["read_margin_pct"] < -100
     with pytest.raises(m.MeasureError):
-        run("mismatch", "\n".join(x for x in mismatch_log().splitlines() if not x.startswith("@rwl 4 ")))
+        run("mismatch", "\n".join(x for x in mismatch_log().splitlines() if not x.startswith("@rwl 3 ")))

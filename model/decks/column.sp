@@ -19,7 +19,7 @@
 .csparam v50={vdd/2}
 .include ../../benches/supply.inc
 * breakpoints every 100 ps through the active cycles (power-up and cycles 0..10), where the bitcells snap at
-* power-up and the replica's Schmitt stage in each read; the idle keeps a 10 ns largest step (as benches/leakage.sp)
+* power-up and the replica's Schmitt stage in each read; the idle takes a 200 ns largest step (as benches/leakage.sp)
 Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+11*tper)/200p)})
 Rbp1 bp1 0 1e9
 .include ../../benches/stim/modelcol.inc
@@ -32,7 +32,7 @@ Rbp1 bp1 0 1e9
 .control
 save v(vdd) i(vsrc) i(vcolm) v(clk) v(q) v(rwl14) v(rwl15)
 let tstop = t0 + 11*tper + tidle
-tran 100p $&tstop 0 10n uic
+tran 100p $&tstop 0 200n uic
 echo "@vdd $&vsup"
 * the ideal source, rsupply, lsupply and the VDD pin carry one current: the source's, negated
 let pw = -v(vdd)*i(vsrc)

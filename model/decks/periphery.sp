@@ -118,7 +118,7 @@ Cw_rstr RSTR 0 17.34f
 .control
 save v(vdd) i(vsrc) v(clk) v(rwl0) v(rwl14) v(rwl15)
 let tstop = t0 + 8*tper + tidle
-tran 100p $&tstop 0 10n uic
+tran 100p $&tstop 0 200n uic
 echo "@vdd $&vsup"
 * the ideal source, rsupply, lsupply and the VDD pin carry one current: the source's, negated
 let pw = -v(vdd)*i(vsrc)

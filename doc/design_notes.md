@@ -667,3 +667,24 @@ Shown by: signoff run signoff/linebuffer.toml --only faults on commit 23a70ab: w
       (1.922 ns without), each row going from pass to fail; the column deck ran at all five corners and with the
       fault (scratch copies of its assembled decks, 8,420 to 8,863 time points).
 ```
+
+```
+2026-12-26  a DET stage without positive feedback, for a 1 ns largest step (design review R20)
+Seen: with the Schmitt DET stage a 1 ns largest step ('tran 100p tstop 0 1n') stopped 8 of 20 mismatch runs
+      (five corners, 4 samples each: 'timestep too small', node vs, 1.8 to 2.8 ns after a read's clock), and the
+      whole-macro energy bench at ss_cold (56.77 ns, 3.27 ns after a read's clock). Scratch copies of the decks
+      through signoff sim, not committed.
+Tried: an inverter whose NMOS source sits on a diode-connected NMOS (PMOS 1.0, NMOS 0.50, diode 0.30 um), no
+      feedback: DC rising trip 0.65 to 0.77 VDD over the five corners and the crossings at 1.08 V, 85 C and
+      1.32 V, -40 C (a scratch DC sweep; the Schmitt stage 0.66 to 0.73 VDD on the same sweep). In the mismatch
+      bench with the 1 ns step, 6 of 20 runs still stopped, now where the DONE latch flips on a slow DET: DETB
+      falls only to the diode's level (0.42 V at tt), so DET crossed late and slowly, READ ended 6.29 to 6.43 ns
+      after the clock at ss_cold and fs_cold (after the clock's fall: 3 read errors at each) and the read margin
+      was 226 to 349%. Also tried with the Schmitt stage: its three inner nets at 2, 2 and 5 fF (3 of 20 stopped,
+      two of them nominal runs in the power-up, where the bitcells snap out of balance); trap's xmu at 0.4 (12 of
+      20 stopped).
+Cause: every snap in the deck (the Schmitt stage, the DONE latch, the bitcells at power-up) that starts after a
+      quiet stretch meets a step grown towards 1 ns, and trapezoidal integration does not get through it; a DET
+      stage without feedback removes only one of them, and its degraded low level slows DET into the latch.
+Kept: the Schmitt stage and ngspice's 100 ps largest step (R20's fallback), with the drawn replica's node
+      capacitances once it is drawn. The sign-off run's time comes down by other levers (the next note).
