@@ -1,5 +1,6 @@
 # solidread-linebuffer build.
-#   make            netlist the xschem leaf cells, draw the column (Magic) and check the generated top netlist is current
+#   make            netlist the xschem leaf cells, draw the column and the replica (Magic) and check the generated top
+#                   netlist is current
 #   make test       the project's own tests (measurement scripts, generated files current)
 #   make macro      the main job: the whole macro at the typical corner, printing its results
 #   make signoff    signoff run on every configuration in signoff/
@@ -54,22 +55,40 @@ signoff: cells top layout
 	@for c in signoff/*.toml; do case $$c in *.limits.toml|*/corners.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-# the project's own measure of LU.b and the wide-metal spacing on the drawn column (exit 1 on a figure not met)
+# the project's own measure of LU.b and the wide-metal spacing on the drawn column and replica (exit 1 on a figure
+# not met)
 .PHONY: rules
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/column.gds column
+	$(PYTHON) layout/rules.py build/layout/replica.gds replica
 
-# the drawn column: layout/column.tcl writes build/layout/{bitcell,ccpc,column}.mag and column.gds (Magic's log beside)
+# the drawn column: layout/column.tcl writes build/layout/{bitcell,ccpc,column}.mag and column.gds (Magic's log beside);
+# then the drawn replica: layout/replica.tcl writes build/layout/{fixcell,repccpc,repband,replica}.mag and replica.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout plot
 layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl </dev/null >build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@for f in column.mag ccpc.mag bitcell.mag column.gds; do test -s build/layout/$$f || { echo "magic wrote no build/layout/$$f (build/layout.log)"; exit 1; }; done
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/replica.tcl </dev/null >build/layout_replica.log 2>&1 || { cat build/layout_replica.log; exit 1; }
+	@for f in replica.mag repband.mag repccpc.mag fixcell.mag replica.gds; do test -s build/layout/$$f || { echo "magic wrote no build/layout/$$f (build/layout_replica.log)"; exit 1; }; done
 
-# the layout picture for the docs, from the GDS
+# the layout pictures for the docs, from the GDS
 plot: layout
 	$(PYTHON) layout/plot.py build/layout/column.gds doc/column_layout.png
+	$(PYTHON) layout/plot.py build/layout/replica.gds doc/replica_layout.png replica
+
+# R26: the last data column with the replica abutted at its right edge (layout/colrep.tcl), matched by LVS against
+# cells/colrep.spice; the record doc/runs/pair_lvs.txt (run it on a committed tree)
+.PHONY: pair-lvs
+pair-lvs: cells layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/colrep.tcl </dev/null >build/layout_colrep.log 2>&1 || { cat build/layout_colrep.log; exit 1; }
+	@test -s build/layout/colrep.mag || { echo "magic wrote no build/layout/colrep.mag (build/layout_colrep.log)"; exit 1; }
+	@mkdir -p doc/runs
+	@{ echo "# make pair-lvs: signoff extract signoff/extra/pair.toml colrep"; \
+	  echo "# run $$(date -u '+%Y-%m-%d %H:%M UTC') on commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells layout signoff 2>/dev/null || echo ', with uncommitted changes in cells, layout or signoff'); the column and the replica drawn by layout/column.tcl and layout/replica.tcl, abutted by layout/colrep.tcl"; \
+	  signoff extract signoff/extra/pair.toml colrep 2>&1; echo "exit status $$?"; } > doc/runs/pair_lvs.txt; cat doc/runs/pair_lvs.txt
+	@grep -q '^exit status 0$$' doc/runs/pair_lvs.txt
 
 # the datasheet's plots (doc/datasheet.md): the switch read's waveforms from the wave bench at tt (one loaded column,
 # extracted, no mismatch), and the corner plot from a sign-off run's values.csv. WAVE_RUN and VALUES_RUN name the

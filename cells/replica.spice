@@ -5,6 +5,9 @@
 * one full switch through the real far-end wordline. DET watches the rising, pull-up-driven line RBLB through an inverter
 * Schmitt stage that trips near 0.75 VDD; a designed lag (extra junction load on RBLB) keeps the replica behind the slowest
 * data column, whose rising line must pass 0.9 VDD before RDL falls.
+* Devices only: drawn by layout/replica.tcl (make layout), which carries the real wiring; a bench that simulates
+* the replica with its layout gets RBL's, RBLB's and the DET stage's wire loads from that drawing's extraction
+* (signoff/replica.toml).
 * Ports: RWL0..15 RDL RSTR DET VDD VSS.
 .subckt replica RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + RDL RSTR DET VDD VSS
@@ -45,7 +48,8 @@ XMri1 RSTRB RSTR VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1  ; off in standby
 XMri2 RSTRB RSTR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  ; local inverter for the PMOS gate, ports unchanged
 XMrst RBLB RSTR VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
 XMrsp RBL RSTRB VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1   ; lifts RBL itself (R17)
-* designed lag: drain junction load on the rising line, as 8 more cells' read devices (8 x 0.6 um)
+* designed lag: drain junction load on the rising line, as 8 more cells' read devices (8 x 0.6 um); drawn as WLAG
+* in layout/replica.tcl, whose value must stay this width
 XMlag RBLB VSS VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=1 m=1
 * DET: a Schmitt stage on RBLB whose rising threshold is near 0.75 VDD (0.69 to 0.71 VDD over the five corners,
 * DC sweep); a plain inverter can't trip that high at 1.08 V, where its PMOS would be below threshold.
@@ -59,20 +63,4 @@ XMs6 SN DETB VDD VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 * second stage restores the edge and drives the DONE latch's NOR input and its wire
 XMd3 DET DETB VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 XMd4 DET DETB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-* estimated wire loads of the DET stage's own nets (local Metal1 at 0.2 fF/um: about 2.5 um to each stack node,
-* 5 um on DETB, which reaches four gates); without them ngspice could not follow the stage's snap
-* (doc/design_notes.md, 2026-12-25)
-Cw_sp SP VSS 0.5f
-Cw_sn SN VSS 0.5f
-Cw_detb DETB VSS 1f
-* wire loads of a data column's read bitline, never lighter: RBL 8.53 fF and RBLB 8.41 fF in the drawn column's
-* extraction (build/extracted/column.spice, every coupling counted as to ground), the larger typed in on both lines.
-* The replica's cells are the schematic bitcell, whose drains take the kit's pre-layout junctions (one 0.204 um2 drain
-* a device), where the drawn column shares each drain between two mirrored rows: at ss_cold the replica's stack
-* drains load each line 7.93 fF against the data column's 6.82 fF (benches/rblload.py, make segments), so the replica's
-* rising line lags a data column's by that 1.1 fF, the reset NMOS's junction and the designed lag above
-Cw_rbl_far RBL VSS 4.27f
-Cw_rbl_near RBL VSS 4.27f
-Cw_rblb_far RBLB VSS 4.27f
-Cw_rblb_near RBLB VSS 4.27f
 .ends replica

@@ -340,8 +340,8 @@ proc draw_ccpc {name tied} {
     R via3 2.45 -6.83 2.65 -6.63
     R m4 2.45 [expr {$tied ? -7.12 : -6.92}] 2.65 [expr {-$CY}]
     if {$tied} {
-        # tied: the VSS strap at x 1.30 on down from row 0 to the band below the ccpc, the VDD strap to its bottom edge
-        R m4 1.20 -7.12 1.40 [expr {-$CY}]
+        # tied: the VSS strap at x 3.80 on down from row 0 to the band below the ccpc, the VDD strap to its bottom edge
+        R m4 3.70 -7.12 3.90 [expr {-$CY}]
     } else {
         # DOUT to the bottom edge
         R m2 4.19 -7.12 4.39 -3.52
