@@ -17,8 +17,9 @@ source [file join $root layout cells.tcl]
 drc off
 
 # The designed lag XMlag: an NMOS whose drain junction loads the rising line RBLB, gate and source at VSS. Its width
-# in um; cells/replica.spice's XMlag must have the same (LVS compares them). Drawn as NF fingers with horizontal
-# gates, each with its own drain row (D S D ...), so the drain junction stays that of one finger of the whole width.
+# in um, from 0.30 (one contact's landing) to about 6; 0 draws none. cells/replica.spice's XMlag must have the same
+# width (LVS compares them; with 0, no XMlag). Drawn as fingers of at most 2.5 um with horizontal gates, rows D | S | D
+# from the top, so up to two fingers each has a drain row of its own: the drain junction of one finger of the width.
 set WLAG 4.8
 
 draw_bitcell fixcell 1
@@ -137,6 +138,7 @@ R m2 3.61 -2.81 3.99 -2.43
 R via2 3.70 -2.72 3.90 -2.52
 R m3 3.61 -2.81 3.99 -2.43
 R via3 3.70 -2.72 3.90 -2.52
+R m4 3.70 -2.81 3.90 0
 # RSTR: the NOR2's gate and the inverter's, to the left edge and down it to the bottom
 R m2 0.20 -2.33 3.025 -2.03
 
@@ -240,59 +242,63 @@ R m4 2.45 -5.79 2.65 0
 
 # ---- row C, the lag (WLAG at the top): NF fingers of width WF with horizontal gates, rows D | S | D ... from y -6.30,
 # joined at the left by a poly spine tied to the source (VSS); drains to RBLB on Metal2 at the right
-set NF [expr {int(ceil($WLAG/2.5 - 1e-9))}]
-set WF [expr {round($WLAG/$NF/0.005)*0.005}]
-set XL 2.25
-set XR [expr {$XL+$WF}]
-set NC [expr {int(($WF-0.30)/0.34 + 1e-9) + 1}]
-set X0 [expr {round(($XL+0.07+($WF-0.30-($NC-1)*0.34)/2)/0.005)*0.005}]
-set y -6.30
-set rows {}
-for {set r 0} {$r <= $NF} {incr r} {
-    set h [expr {$r == 0 || $r == $NF ? 0.34 : 0.38}]
-    set yc [expr {$r == 0 ? $y-0.15 : ($r == $NF ? $y-$h+0.15 : $y-$h/2)}]
-    lappend rows [list [expr {$r % 2 ? "S" : "D"}] $yc]
-    if {$r < $NF} { R poly [expr {$XL-0.48}] [expr {$y-$h-0.13}] [expr {$XR+0.18}] [expr {$y-$h}] }
-    set y [expr {$y-$h-0.13}]
-}
-set YB [expr {$y+0.13}]
-R ndiff $XL $YB $XR -6.30
-set ytop -6.30
-foreach row $rows {
-    lassign $row t yc
-    for {set i 0} {$i < $NC} {incr i} {
-        set x [expr {$X0+$i*0.34}]
-        R ndc $x [expr {$yc-0.08}] [expr {$x+0.16}] [expr {$yc+0.08}]
+if {$WLAG > 0} {
+    set NF [expr {int(ceil($WLAG/2.5 - 1e-9))}]
+    set WF [expr {round($WLAG/$NF/0.005)*0.005}]
+    set XL 2.25
+    set XR [expr {$XL+$WF}]
+    set NC [expr {int(($WF-0.30)/0.34 + 1e-9) + 1}]
+    set X0 [expr {round(($XL+0.07+($WF-0.30-($NC-1)*0.34)/2)/0.005)*0.005}]
+    set y -6.30
+    set rows {}
+    for {set r 0} {$r <= $NF} {incr r} {
+        set h [expr {$r == 0 || $r == $NF ? 0.34 : 0.38}]
+        set yc [expr {$r == 0 ? $y-0.15 : ($r == $NF ? $y-$h+0.15 : $y-$h/2)}]
+        lappend rows [list [expr {$r % 2 ? "S" : "D"}] $yc]
+        if {$r < $NF} { R poly [expr {$XL-0.48}] [expr {$y-$h-0.13}] [expr {$XR+0.18}] [expr {$y-$h}] }
+        set y [expr {$y-$h-0.13}]
     }
-    if {$t eq "D"} {
-        R m1 $XL [expr {$yc-0.11}] 4.97 [expr {$yc+0.11}]
-        R via1 4.72 [expr {$yc-0.10}] 4.92 [expr {$yc+0.10}]
-        set ybot $yc
-    } else {
-        R m1 [expr {$XL-0.46}] [expr {$yc-0.11}] [expr {max($XR, 4.05)}] [expr {$yc+0.11}]
-        R pc [expr {$XL-0.41}] [expr {$yc-0.08}] [expr {$XL-0.25}] [expr {$yc+0.08}]
-        set ys $yc
+    set YB [expr {$y+0.13}]
+    R ndiff $XL $YB $XR -6.30
+    foreach row $rows {
+        lassign $row t yc
+        for {set i 0} {$i < $NC} {incr i} {
+            set x [expr {$X0+$i*0.34}]
+            R ndc $x [expr {$yc-0.08}] [expr {$x+0.16}] [expr {$yc+0.08}]
+        }
+        if {$t eq "D"} {
+            R m1 $XL [expr {$yc-0.11}] 4.97 [expr {$yc+0.11}]
+            R via1 4.72 [expr {$yc-0.10}] 4.92 [expr {$yc+0.10}]
+            set ybot $yc
+        } else {
+            R m1 [expr {$XL-0.46}] [expr {$yc-0.11}] [expr {max($XR, 4.05)}] [expr {$yc+0.11}]
+            R pc [expr {$XL-0.41}] [expr {$yc-0.08}] [expr {$XL-0.25}] [expr {$yc+0.08}]
+            set ys $yc
+        }
     }
+    # the spine, over every gate and each source row's contact; the source rows joined over it
+    set ysl [lindex $rows end 1]
+    if {[lindex $rows end 0] eq "D"} { set ysl [lindex $rows end-1 1] }
+    R poly [expr {$XL-0.48}] [expr {min($ysl-0.15, $YB+0.34)}] [expr {$XL-0.18}] [expr {-6.30-0.34}]
+    R m1 [expr {$XL-0.46}] [expr {$ysl-0.11}] [expr {$XL-0.20}] [expr {[lindex $rows 1 1]+0.11}]
+    # drains: Metal2 down the right end, up to RBLB's Metal3, which comes on down the right edge from the DET stage
+    set yd [lindex $rows 0 1]
+    R m2 4.72 [expr {min($ybot-0.15, $yd-0.57)}] 4.92 [expr {$yd+0.15}]
+    R via2 4.72 [expr {$yd-0.10}] 4.92 [expr {$yd+0.10}]
+    R m3 4.80 [expr {$yd-0.15}] 5.00 -3.94
+    R m3 4.70 [expr {$yd-0.15}] 5.00 [expr {$yd+0.15}]
+    # VSS: the first source row to the Metal4 strap at x 3.80
+    set ys [lindex $rows 1 1]
+    R via1 3.70 [expr {$ys-0.10}] 3.90 [expr {$ys+0.10}]
+    R m2 3.61 [expr {$ys-0.19}] 3.99 [expr {$ys+0.19}]
+    R via2 3.70 [expr {$ys-0.10}] 3.90 [expr {$ys+0.10}]
+    R m3 3.61 [expr {$ys-0.19}] 3.99 [expr {$ys+0.19}]
+    R via3 3.70 [expr {$ys-0.10}] 3.90 [expr {$ys+0.10}]
+    R m4 3.70 [expr {$ys-0.19}] 3.90 0
+} else {
+    set YB -6.30
 }
-# the spine, over every gate and each source row's contact; the source rows joined over it
-set ysl [lindex $rows end 1]
-if {[lindex $rows end 0] eq "D"} { set ysl [lindex $rows end-1 1] }
-R poly [expr {$XL-0.48}] [expr {min($ysl-0.15, $YB+0.34)}] [expr {$XL-0.18}] [expr {-6.30-0.34}]
-R m1 [expr {$XL-0.46}] [expr {$ysl-0.11}] [expr {$XL-0.20}] [expr {[lindex $rows 1 1]+0.11}]
-# drains: Metal2 down the right end, up to RBLB's Metal3, which comes on down the right edge from the DET stage
-set yd [lindex $rows 0 1]
-R m2 4.72 [expr {$ybot-0.15}] 4.92 [expr {$yd+0.15}]
-R via2 4.72 [expr {$yd-0.10}] 4.92 [expr {$yd+0.10}]
-R m3 4.80 [expr {$yd-0.15}] 5.00 -3.94
-R m3 4.70 [expr {$yd-0.15}] 5.00 [expr {$yd+0.15}]
-# VSS: the first source row to the Metal4 strap at x 3.80
-set ys [lindex $rows 1 1]
-R via1 3.70 [expr {$ys-0.10}] 3.90 [expr {$ys+0.10}]
-R m2 3.61 [expr {$ys-0.19}] 3.99 [expr {$ys+0.19}]
-R via2 3.70 [expr {$ys-0.10}] 3.90 [expr {$ys+0.10}]
-R m3 3.61 [expr {$ys-0.19}] 3.99 [expr {$ys+0.19}]
-R via3 3.70 [expr {$ys-0.10}] 3.90 [expr {$ys+0.10}]
-R m4 3.70 [expr {$ys-0.19}] 3.90 0
+
 # RBLB: from the ccpc's right edge track onto Metal3, down the right edge to the DET stage and the reset NMOS
 R m2 4.61 -0.10 4.81 0
 R via2 4.61 -0.05 4.81 0.15
