@@ -87,7 +87,10 @@ pair-lvs: cells layout
 	@mkdir -p doc/runs
 	@{ echo "# make pair-lvs: signoff extract signoff/extra/pair.toml colrep"; \
 	  echo "# run $$(date -u '+%Y-%m-%d %H:%M UTC') on commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells layout signoff 2>/dev/null || echo ', with uncommitted changes in cells, layout or signoff'); the column and the replica drawn by layout/column.tcl and layout/replica.tcl, abutted by layout/colrep.tcl"; \
-	  signoff extract signoff/extra/pair.toml colrep 2>&1; echo "exit status $$?"; } > doc/runs/pair_lvs.txt; cat doc/runs/pair_lvs.txt
+	  signoff extract signoff/extra/pair.toml colrep 2>&1; echo "exit status $$?"; \
+	  echo "== build/extracted/colrep.spice: $$(grep -c '^X' build/extracted/colrep.spice) devices; its ports:"; \
+	  sed -n '/^\.subckt colrep/,/^[^+.]/p' build/extracted/colrep.spice | grep -v '^X'; } > doc/runs/pair_lvs.txt; \
+	  cat doc/runs/pair_lvs.txt
 	@grep -q '^exit status 0$$' doc/runs/pair_lvs.txt
 
 # the datasheet's plots (doc/datasheet.md): the switch read's waveforms from the wave bench at tt (one loaded column,
