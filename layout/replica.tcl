@@ -19,7 +19,8 @@ drc off
 # The designed lag XMlag: an NMOS whose drain junction loads the rising line RBLB, gate and source at VSS. Its width
 # in um, from 0.30 (one contact's landing) to about 6; 0 draws none. cells/replica.spice's XMlag must have the same
 # width (LVS compares them; with 0, no XMlag). Drawn as fingers of at most 2.5 um with horizontal gates, rows D | S | D
-# from the top, so up to two fingers each has a drain row of its own: the drain junction of one finger of the width.
+# from the top: with one or two fingers each has a drain row of its own, so the drain junction is that of a single
+# finger of the whole width, as the schematic's (ng = 1).
 set WLAG 4.8
 
 draw_bitcell fixcell 1
@@ -304,8 +305,8 @@ R m2 4.61 -0.10 4.81 0
 R via2 4.61 -0.05 4.81 0.15
 R m3 4.61 -0.10 5.00 0.20
 R m3 4.80 -3.94 5.00 0.20
-# the band's bottom edge: RSTR and DET leave on Metal2
-set YE [expr {round(($YB-0.18)/0.05)*0.05 - 0.05}]
+# the band's bottom edge, 0.23 um below the lag, on a 0.05 um grid: RSTR and DET leave on Metal2
+set YE [expr {round(($YB-0.23)/0.05)*0.05}]
 R m2 0.20 $YE 0.40 -2.03
 R m2 0.675 $YE 0.875 -4.67
 
