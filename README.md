@@ -181,6 +181,31 @@ the farthest point of an N+ area outside NWell from a substrate tie (LU.b) is 1.
 line on Metal1 is wider than 0.3 um and none on Metal2 to Metal5 wider than 0.39 um, and there is no TopMetal2,
 so the wide-metal spacing rules have nothing to measure on this column (run K's log).
 
+The replica column is drawn the same way, from the same cells (`layout/replica.tcl`, run by `make layout` after the
+column; `layout/cells.tcl` draws the cell and the `ccpc` for both scripts, and for the replica only what its circuit
+changes): the write wordline ends in a pad on the cell's axis, tied to the VDD strap, WBL and WBLB are tied to their
+rails, the `ccpc`'s enable EN runs on a track of its own off both edges, and RDL comes in at the left edge on the
+column's track and runs down that edge to the OR2; only the read wordlines reach the edge where the last data column
+abuts (design review R26). Below the `ccpc` a 7.85 um band holds in three rows the OR2 (NOR2 and inverter) with the
+reset PMOS and the RSTRB inverter, the DET stage (a group of its own) with the reset NMOS, and the designed lag
+(`WLAG`, 4.8 um as two 2.4 um fingers, each with its own drain row; drawn clean from 0.30 to 6 um). Measured by
+`signoff run signoff/replica.toml` on commit ede0e5b (`SIGNOFF PASS`): 5.10 um by 65.16 um on pitch, drawn extent
+5.50 by 65.16 um, `replica.area_um2` 358.4 um2; zero errors in the kit's DRC deck, an LVS match against the
+device-only `cells/replica.spice` (R27), and extracted wiring (each net's capacitors summed from
+build/extracted/replica.spice, every coupling counted as to ground) RBL 9.63 fF and RBLB 12.52 fF against the data
+column's 8.53 and 8.41 (both lines go on down the edges past the `ccpc`, RBLB on to the DET stage and the lag), and
+SP 0.54, SN 0.62 and DETB 1.19 fF where 0.5, 0.5 and 1 fF had been typed. Its row `rwl_to_det` (`repread`: the
+extracted replica alone, three reads, RWL 50% to DET 50%, the worst) is 1.801 ns (tt), 2.731 (ss_cold), 1.344
+(ff_hot), 2.267 (sf_hot) and 2.183 (fs_cold) against 3.2 ns, the ss_cold figure plus 15% as a guard on the drawing;
+the layout fault (the lag's drains on RBL) fails LVS. LU.b is 4.861 um (`make rules`). The last data column with
+the replica abutted matches its schematic (`make pair-lvs`, doc/runs/pair_lvs.txt: 372 devices, 40 ports); in a
+scratch copy with the replica's write wordline drawn edge to edge, R26's failing case, the replica's own LVS still
+matched and the pair's failed with WWL0 to WWL15 shorted. `doc/replica_layout.png` (`make plot`) shows it. The
+macro's configuration does not list the replica's layout yet, so until it does `signoff/linebuffer.toml` simulates
+the device-only schematic replica, without the wire loads that were typed in it.
+
+![the drawn replica](doc/replica_layout.png)
+
 ## The model
 
 `model/linebuffer.sv` is a real-number SystemVerilog model with the macro's pins (`CLK RE WE A[3:0] D[15:0]

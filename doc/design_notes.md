@@ -667,3 +667,44 @@ Shown by: signoff run signoff/linebuffer.toml --only faults on commit 23a70ab: w
       (1.922 ns without), each row going from pass to fail; the column deck ran at all five corners and with the
       fault (scratch copies of its assembled decks, 8,420 to 8,863 time points).
 ```
+
+```
+2026-12-26  the replica's NOR2 drawn with its series PMOS in the other order
+Seen: signoff extract signoff/replica.toml replica on the first drawing of the replica: 'devices wired differently':
+      in the layout the PMOS gated by RSTR sat at VDD and the one gated by RDL at OE, where cells/replica.spice has
+      XMo1 (RDL) at VDD and XMo2 (RSTR) at OE.
+Cause: the NOR2's two gate columns were laid out RSTR first from its VDD contact; netgen matches a series stack
+      in its order, as the circuit sees it (the device next to VDD is the one whose drain is the inner node ON1).
+Fix: the two columns exchanged in layout/replica.tcl: RDL next to VDD, contacted between the P and N rows from the
+      left edge's Metal3; RSTR next to OE, contacted below the N row on RSTR's Metal2. The schematic is unchanged.
+Shown by: signoff extract signoff/replica.toml replica: the replica matches its schematic.
+```
+
+```
+2026-12-26  the first drawing of the replica's band broke the kit's DRC in seven rules
+Seen: signoff run signoff/replica.toml --only drc: Gat.d six times (gate poly 0.04 um from active: the NOR2's two
+      0.15 um NMOS, the DET stage's XMs5, and the reset PMOS beside the RSTRB inverter's L 0.20 um gate); M1.d at
+      eleven contact and via pads; Gat.b between the lag's poly spine and its second finger; V1.c, V1.c1, V2.c1 and
+      M3.c1 at four vias. Once those were mended: M1.a and M1.b where two probe labels' Metal1 sat 0.03 um off their
+      wires, and M2.b at 0.205 um between the corner of EN's Metal2 jog and RBLB's Via2.
+Cause: a 0.15 um device with 0.30 um contact landings, drawn at the 0.11 um contact-to-gate space, leaves its gate's
+      poly 0.04 um beside the landings where the gate runs past the narrow channel (the cell's PMOS row keeps them
+      0.07 um apart, its contacts 0.14 um from the gate); pads drawn as the contact or via alone, under the 0.09 um2
+      Metal1 area; the spine drawn down to the source row only, short of the last gate; vias drawn flush with the end
+      of their strap; the labels and EN's jog left where the wires were before a column moved.
+Fix: landings 0.07 um from narrow gates (the NOR2 and the DET stage's chain 0.06 um longer), the RSTRB inverter's
+      gate 0.03 um over; every pad at least 0.09 um2; the spine over every gate; 0.05 um of metal beyond each of those
+      vias; the labels on their wires' new x and EN's jog 0.05 um lower.
+Shown by: signoff run signoff/replica.toml --only drc: no error in the kit's deck; the whole run on commit ede0e5b
+      ends SIGNOFF PASS.
+```
+
+```
+2026-12-26  the lag drawn with one finger left its drain strap under Metal2's minimum area
+Seen: the replica drawn with WLAG at 0.3, 0.5, 1.2 and 2.5 um (scratch copies, each with cells/replica.spice's
+      XMlag set to the same width): M2.d, a 0.20 x 0.50 um strap, 0.10 um2 against 0.144.
+Cause: the drains' Metal2 strap ran from the first drain row to the last, the same row when there is one finger.
+Fix: the strap at least 0.72 um long whatever the number of fingers.
+Shown by: the same copies at WLAG 0 (no XMlag), 0.3, 0.5, 1.2, 2.5, 3.0, 4.8, 5.0 and 6.0 um: no error in the kit's
+      DRC deck and an LVS match at each.
+```
