@@ -202,7 +202,9 @@ the replica abutted matches its schematic (`make pair-lvs`, doc/runs/pair_lvs.tx
 scratch copy with the replica's write wordline drawn edge to edge, R26's failing case, the replica's own LVS still
 matched and the pair's failed with WWL0 to WWL15 shorted. `doc/replica_layout.png` (`make plot`) shows it. The
 macro's configuration does not list the replica's layout yet, so until it does `signoff/linebuffer.toml` simulates
-the device-only schematic replica, without the wire loads that were typed in it.
+the device-only schematic replica, without the wire loads that were typed in it: the nominal `mismatch` run then
+gives `read_margin_pct` 71.48% at ff_hot (111.9% in run K) and 83.50% at ss_cold, no read error
+(`signoff sim signoff/linebuffer.toml mismatch --corner ff_hot,ss_cold --samples 0` on commit 877998c).
 
 ![the drawn replica](doc/replica_layout.png)
 
