@@ -7,10 +7,9 @@ the replica, the decoder, 16 write drivers and the timing block, with the wire l
     python3 cells/gen_linebuffer.py --check cells/linebuffer.spice          # exit 1 if the file differs
     python3 cells/gen_linebuffer.py --split --check cells/linebuffer_split.spice
 
-The columns are drawn (layout/column.tcl) and simulated from their extraction, which holds each column's own
-segment of every wordline and of RDL. What lies outside them is lumped here, one capacitor a net: the replica's
-segment of each read line (the replica is a schematic column of the same pitch, so it gets the drawn column's
-extracted segment), and the periphery's strobe wires at 0.2 fF per um of Metal2 over the drawn pitches.
+The columns and the replica are drawn (layout/column.tcl, layout/replica.tcl) and simulated from their extraction,
+which holds each one's own segment of every read wordline and of RDL. What lies outside them is lumped here, one
+capacitor a net: the periphery's strobe wires at 0.2 fF per um of Metal2 over the drawn pitches.
 
 --split types out linebuffer_split, the same netlist with each block on its own supply pin (the sixteen columns,
 the replica, the decoder, the write drivers, the timing block), for the leakage bench's ammeters; the product top
@@ -20,12 +19,8 @@ import sys
 
 ROWS, BITS = 16, 16
 FF_PER_UM = 0.2
-COL_PITCH_UM = 5.10     # the drawn column's pitch (layout/column.tcl, W)
-ROW_PITCH_UM = 3.05     # the drawn row pitch (layout/column.tcl, H)
-# one column's segment of a read wordline and of RDL: each net's whole capacitance in the drawn column's
-# extraction (build/extracted/column.spice, every coupling counted as to ground), typed in
-RWL_SEGMENT_FF = 2.23
-RDL_SEGMENT_FF = 3.76
+COL_PITCH_UM = 5.10     # the drawn column's pitch (layout/cells.tcl, W)
+ROW_PITCH_UM = 3.05     # the drawn row pitch (layout/cells.tcl, H)
 
 
 def wire_ff(length_um):
@@ -56,8 +51,8 @@ def netlist(split=False):
     else:
         out.append("* Ports: CLK RE WE A0..A3 D0..D15 Q0..Q15 VDD VSS.")
     out += [
-        "* Wire loads outside the drawn columns: the replica's read-line segments (as extracted from the drawn column)",
-        "* and the strobes at 0.2 fF/um over the drawn pitches (5.10 um column, 3.05 um row), one lumped C a net.",
+        "* Wire loads outside the drawn columns and replica: the strobes at 0.2 fF/um over the drawn pitches",
+        "* (5.10 um column, 3.05 um row), one lumped C a net.",
         ".include column.spice",
         ".include replica.spice",
         ".include decoder.spice",
@@ -77,13 +72,9 @@ def netlist(split=False):
     out.append(f"Xrep {rwl} RDL RSTR DET {vdd['rep']} VSS replica")
     for b in bits:
         out.append(f"Xwd{b} D{b} WRITE WBL{b} WBLB{b} {vdd['wd']} VSS wdriver")
-    out.append("* wire loads outside the drawn columns")
+    out.append("* wire loads outside the drawn columns and replica")
     read_span = (BITS + 1) * COL_PITCH_UM      # DET and RSTR run from the replica, at the far end, to the timing block
     write_span = BITS * COL_PITCH_UM           # WRITE along the 16 write drivers
-    # the read lines' segment over the replica; the write wordlines end at the last data column
-    for r in rows:
-        out.append(f"Cw_rwl{r} RWL{r} VSS {RWL_SEGMENT_FF:.2f}f")
-    out.append(f"Cw_rdl RDL VSS {RDL_SEGMENT_FF:.2f}f")
     # READ reaches the decoder's five NAND3s and RSUPB its read-line switches, each taken at most the decoder's
     # height (17 row pitches); WRITEB runs down the 16 NOR3 rows; WRITE along the 16 write drivers;
     # DET and RSTR between the replica, at the far end, and the timing block beside the decoder.

@@ -52,7 +52,13 @@ proc draw_bitcell {name tied} {
     S ndiff 0.30 0.73 0.97 1.25
     S ndc 0.37 -0.08 0.53 0.08
     S m1 0.24 -0.15 0.56 0.15
-    S via1 0.35 -0.10 0.55 0.10
+    if {$tied} {
+        # tied: RBLB's stack (gated by Q, held at 0) never conducts; its drains get no Via1 and RBLB no Metal2 over the
+        # rows, so the replica's rising line carries only the ccpc, the DET stage, its reset and the designed lag
+        R via1 0.35 -0.10 0.55 0.10
+    } else {
+        S via1 0.35 -0.10 0.55 0.10
+    }
     # read wordline: one poly line across the cell gates both stacks, strapped on the axis to Metal3
     R poly 0 0.22 $W 0.35
     R poly 2.40 0.22 2.70 0.57
@@ -122,7 +128,7 @@ proc draw_bitcell {name tied} {
     S m1 1.89 0.96 2.13 1.34
     S via1 1.91 1.05 2.11 1.25
     # bitlines on Metal2: RBL over its stack's drains, WBL beside the axis; nothing else within 0.56 um of RBL on Metal2
-    S m2 0.35 -0.15 0.55 $H
+    if {$tied} { R m2 0.35 -0.15 0.55 $H } else { S m2 0.35 -0.15 0.55 $H }
     S m2 1.91 0 2.11 $H
     if {$tied} {
         # tied: WBL held at VSS and WBLB at VDD, each by a Via1 to its rail (WBL's Metal2 reaches past the VSS edge
@@ -144,7 +150,7 @@ proc draw_bitcell {name tied} {
     L QB m1 3.60 1.50
     if {!$tied} { L WBL m2 2.01 1.60 1 }
     L RBL m2 0.45 1.60 1
-    L RBLB m2 4.65 1.60 1
+    if {!$tied} { L RBLB m2 4.65 1.60 1 }
     if {!$tied} {
         L WBLB m2 3.09 1.60 1
         L WWL m3 0.30 1.04 1
@@ -360,7 +366,7 @@ proc draw_ccpc {name tied} {
     # the band, in the column's own coordinates: RBL down its edge track, then in to its ccpc track on Metal2; WBL
     # under RBL on Metal1 (the one crossing), down the outer edge and into its ccpc track below RBL's turn
     set OY 0
-    S m2 0.35 -1.02 0.55 0
+    if {$tied} { R m2 0.35 -1.02 0.55 0 } else { S m2 0.35 -1.02 0.55 0 }
     S m2 0.35 -1.02 2.24 -0.82
     S m2 2.04 $CY 2.24 -0.82
     if {$tied} {

@@ -21,7 +21,7 @@ drc off
 # width (LVS compares them; with 0, no XMlag). Drawn as fingers of at most 2.5 um with horizontal gates, rows D | S | D
 # from the top: with one or two fingers each has a drain row of its own, so the drain junction is that of a single
 # finger of the whole width, as the schematic's (ng = 1).
-set WLAG 4.8
+set WLAG 0.6
 
 draw_bitcell fixcell 1
 draw_ccpc repccpc 1

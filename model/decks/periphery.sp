@@ -32,39 +32,39 @@ Xdec A0 A1 A2 A3 READ RSUPB WRITEB RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RDL VDD 0 decoder
 Xrep RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RDL RSTR DET VDD 0 replica
 * the 16 data columns on each read wordline: 32 read-port gates 0.60u/0.13u (19.2u); wire: the drawn column's
-* extracted segment (2.23 fF) times 17, the 16 columns' and the replica's (cells/gen_linebuffer.py, RWL_SEGMENT_FF)
+* extracted segment (2.23 fF) times 16 (the replica's own segment is in its extraction)
 XLr0 0 RWL0 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl0 RWL0 0 37.91f
+Cw_rwl0 RWL0 0 35.68f
 XLr1 0 RWL1 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl1 RWL1 0 37.91f
+Cw_rwl1 RWL1 0 35.68f
 XLr2 0 RWL2 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl2 RWL2 0 37.91f
+Cw_rwl2 RWL2 0 35.68f
 XLr3 0 RWL3 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl3 RWL3 0 37.91f
+Cw_rwl3 RWL3 0 35.68f
 XLr4 0 RWL4 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl4 RWL4 0 37.91f
+Cw_rwl4 RWL4 0 35.68f
 XLr5 0 RWL5 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl5 RWL5 0 37.91f
+Cw_rwl5 RWL5 0 35.68f
 XLr6 0 RWL6 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl6 RWL6 0 37.91f
+Cw_rwl6 RWL6 0 35.68f
 XLr7 0 RWL7 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl7 RWL7 0 37.91f
+Cw_rwl7 RWL7 0 35.68f
 XLr8 0 RWL8 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl8 RWL8 0 37.91f
+Cw_rwl8 RWL8 0 35.68f
 XLr9 0 RWL9 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl9 RWL9 0 37.91f
+Cw_rwl9 RWL9 0 35.68f
 XLr10 0 RWL10 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl10 RWL10 0 37.91f
+Cw_rwl10 RWL10 0 35.68f
 XLr11 0 RWL11 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl11 RWL11 0 37.91f
+Cw_rwl11 RWL11 0 35.68f
 XLr12 0 RWL12 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl12 RWL12 0 37.91f
+Cw_rwl12 RWL12 0 35.68f
 XLr13 0 RWL13 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl13 RWL13 0 37.91f
+Cw_rwl13 RWL13 0 35.68f
 XLr14 0 RWL14 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl14 RWL14 0 37.91f
+Cw_rwl14 RWL14 0 35.68f
 XLr15 0 RWL15 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=1 m=1
-Cw_rwl15 RWL15 0 37.91f
+Cw_rwl15 RWL15 0 35.68f
 * the 16 data columns on each write wordline: 32 access gates 0.40u/0.13u (12.8u); wire: the drawn column's
 * extracted segment (1.67 fF) times 16 (the write wordlines end at the last data column)
 XLw0 0 WWL0 0 0 sg13_lv_nmos w=12.8u l=0.13u ng=1 m=1
@@ -100,11 +100,11 @@ Cw_wwl14 WWL14 0 26.72f
 XLw15 0 WWL15 0 0 sg13_lv_nmos w=12.8u l=0.13u ng=1 m=1
 Cw_wwl15 WWL15 0 26.72f
 * the 16 ccpc enables on RDL: INV_R 0.60u/0.13u PMOS and 0.30u NMOS, keeper gate 0.15u/2.0u, each; wire: the
-* drawn column's extracted segment (3.76 fF) times 17
+* drawn column's extracted segment (3.76 fF) times 16 (the replica's own stub is in its extraction)
 XLdp VDD RDL VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=1 m=1
 XLdn 0 RDL 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=1 m=1
 XLdk VDD RDL VDD VDD sg13_lv_pmos w=2.4u l=2.0u ng=1 m=1
-Cw_rdl RDL 0 63.92f
+Cw_rdl RDL 0 60.16f
 * the 16 write drivers' WRITE inputs: an inverter (0.40u PMOS, 1.2u NMOS) and two 1.0u enable NMOS each
 XLwp VDD WRITE VDD VDD sg13_lv_pmos w=6.4u l=0.13u ng=1 m=1
 XLwn 0 WRITE 0 0 sg13_lv_nmos w=51.2u l=0.13u ng=1 m=1

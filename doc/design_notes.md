@@ -730,3 +730,27 @@ Cause: every snap in the deck (the Schmitt stage, the DONE latch, the bitcells a
 Kept: the Schmitt stage and ngspice's 100 ps largest step (R20's fallback), with the drawn replica's node
       capacitances once it is drawn. The sign-off run's time comes down by other levers (the next note).
 ```
+
+```
+2026-12-26  the sign-off run over two hours on two cores (design review R10, R24)
+Seen: a clean-clone CI of commit cc97dc8 took 238 core-minutes of simulation (macro 90, mismatch 61 over 251 runs,
+      bounce 44, model 22, leakage 13, energy 6); on two cores that is past CI's 120 minutes.
+Levers taken, each measured in time points ('rusage tranpoints traniter'), no row measuring less:
+  mismatch: the leading idle cycle dropped (the power-up's flat stretch already resets the replica before the first
+      write) and the run ends 1 ns after the last clock's fall (no figure reads the last low phase; the cells are
+      still read for flips after RWL has closed): 1,856 to 1,596 time points at tt, nominal, every figure within
+      3 ps. The records outside CI (lowtime, segments, wave) keep the old sequence as 'onecol'.
+  bounce: one run in place of two. It stops in cycle 7's low phase, places the six cases' steps from the access
+      pattern's switches and gives VDD's source its steps with ngspice's alter, then resumes: the bounced run no
+      longer simulates the access pattern's 8 cycles again (28 to 20 cycles a corner, 4,871 to 5,159 time points).
+      A source altered in a stopped run got no breakpoints at its new corners until a corner of its own, pending at
+      the stop, was kept at cycle 8's start (benches/gen_stimulus.py, bounce_supply): without it the growth moved by
+      up to 0.3 points (tt 21.74%); with it tt, ss_cold and fs_cold give run K's figures to the digits the README
+      shows (22.01, 44.70, 35.18%; bounced 1.439, 2.767, 2.032 ns).
+  leakage: the two 50 us idles at a 200 ns largest step in place of 10 ns, the active stretches still held to
+      100 ps by their breakpoints: 14,565 to 5,074 time points at ff_hot, standby 1.1123 uA both ways, the idle
+      pairs 2.54 and 2.53 mV from their rails.
+  model: the block decks' 20 us idles at a 200 ns largest step likewise (the periphery deck 6,131 and the column
+      deck 8,605 time points at tt before); the macro bench without its leading idle cycle (65 to 64 cycles).
+Not taken: a 1 ns largest step (the note before); the access sequence's two idle cycles in the model bench
+      (about 3 core-minutes, against every model test and record that counts its cycles).
