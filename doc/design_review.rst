@@ -218,6 +218,53 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
        Q loaded by the flip-flop's D-pin capacitance and 10 fF (``make qload``: clock to Q within 0.34% at tt and
        ss_cold). The DET stage, the mismatch deck's idle cycle and the two-core run belong to the next stage.
      - Run K: 266 core-minutes (47 min on 8 cores); ``ci_budget`` stays pending.
+   * - R25
+     - Standby with the clock stopped high fails in the deselected state.
+     - Not done here: the read and write line drivers' switches are still on for the whole high phase (RSUPB = not
+       CLK). It belongs to the next stage, with the periphery drawn.
+     - open: 2.566 uA with the clock stopped high after a read (``make standby-high``, commit 23a70ab); the project's
+       own pending row ``standby_clock_high``.
+   * - R26
+     - A replica drawn from the column's cell shorts the array when abutted.
+     - The replica's cell and ``ccpc`` drawn without the write wordline and EN at its edges (``layout/cells.tcl``
+       with tied = 1: the write wordline a pad on the VDD strap, EN on a track off both edges); RDL comes in at the
+       left edge on the column's track and goes to the OR2 alone; only the read wordlines reach the edge.
+       ``layout/colrep.tcl`` abuts the last data column and the replica, and ``make pair-lvs`` matches the pair
+       against ``cells/colrep.spice``.
+     - doc/runs/pair_lvs.txt, commit 0bb224c: a match, 371 devices, 40 ports. In a scratch copy with the write
+       wordline drawn edge to edge the replica's own LVS still matched and the pair's failed (WWL0 to WWL15 shorted).
+       The assembled macro's LVS: the next stage.
+   * - R27
+     - The whole macro's LVS fails on typed wires.
+     - The replica's part: ``cells/replica.spice`` holds devices only (its seven typed capacitors gone), matched by
+       ``signoff/replica.toml``'s LVS; every deck simulates the drawn replica's extraction, and the top,
+       ``benches/onecol.inc`` and the model's periphery deck no longer type its segments. The decoder's four typed
+       wires and the top's strobe wires stay until those blocks are drawn (the next stage).
+     - ``signoff run signoff/replica.toml`` on commit 0bb224c: SIGNOFF PASS (DRC, LVS, extraction, ``rwl_to_det`` at
+       every corner, the layout fault caught).
+   * - R28
+     - The planted circuit faults stop being caught once their blocks are drawn.
+     - ``tests/faults/det_falling_line.patch`` plants R1's fault in the schematic and in ``layout/replica.tcl`` in one
+       patch (the DET stage's input on the ``ccpc``'s DOUTB, the inverse of the falling line RBL, in place of RBLB;
+       the drawing's input route on Metal4), with ``build = "make layout"``, so the copy's extraction carries it.
+       ``rwl_driver_long.patch`` stays on the schematic decoder until the decoder is drawn.
+     - «R28»
+   * - R29
+     - The decks built from the decoder's pieces never see the drawn decoder.
+     - Not done here: the decoder is not drawn yet (the next stage).
+     - open.
+   * - R30 to R34
+     - The plan for 64 rows (CI share, energy, the bounced read's slack, stacking banks, candidate A).
+     - Not done here: the 64-row configuration is a later stage.
+     - open.
+   * - R35
+     - Under the step at ss_cold the read outlasts the 6 ns high phase.
+     - ``bounce`` prints, in every read, READ's end and the read row's RWL and RDL falls against the clock's fall
+       (``read_end_ns``, ``bounced_read_end_ns``, ``line_fall_slack_ns``, tested in tests/test_measure.py). The lag is
+       set again on the drawn replica: its RBLB carries no cell (their RBLB-side stacks never conduct) and a 0.6 um
+       lag, so the read margin with mismatch came down from about 95% to «R35margin» (doc/design_notes.md). The
+       datasheet's tCKH comes from READ's end under the step at ss_cold with mismatch's spread added.
+     - «R35»
 
 Minor notes
 -----------

@@ -7,9 +7,10 @@ values.csv is the one signoff leaves (row, where, value, unit, netlist); the lim
 signoff/linebuffer.limits.toml. Each cell is the row's worst value at that corner over its samples: the largest
 for a row with a max, the smallest for a row with a min. A row with no value at a corner shows '-'; a row with no
 value at all shows 'not measured'. RUN names the run that made the figures. 'from' says what the row's bench
-simulated: 'extracted column' where every run of that bench beside values.csv (spec/BENCH/*/cells.spice) holds
-the column as Magic extracted it, else the netlist column of values.csv ('schematic'); signoff's netlist column
-says 'schematic' whenever a listed cell in the deck is a schematic, as the replica's bitcells are by design.
+simulated: 'extracted column and replica' where every run of that bench beside values.csv (spec/BENCH/*/cells.spice)
+holds both as Magic extracted them, 'extracted column' where every run holds the column's extraction only, else
+the netlist column of values.csv ('schematic'); signoff's netlist column says 'schematic' whenever a listed cell in
+the deck is a schematic, as the leaf cells under the drawn blocks are.
 Exit 1 on a missing or garbled file.
 """
 import csv
@@ -33,16 +34,22 @@ def worst(values, row):
 
 
 EXTRACTED = "* column, extracted by Magic"
+EXTRACTED_REPLICA = "* replica, extracted by Magic"
 
 
 def source(values_path, bench, netlists):
-    """'extracted column' if every run of the bench beside values.csv simulated the extracted column, 'mixed' if
-    some did, else the netlists that values.csv names."""
+    """'extracted column and replica' if every run of the bench beside values.csv simulated both drawn blocks'
+    extractions, 'extracted column' if every run simulated the column's (and not every run the replica's), 'mixed'
+    if some runs did, else the netlists that values.csv names."""
     runs = sorted(Path(values_path).parent.glob(f"{bench}/*/cells.spice"))
-    hits = [EXTRACTED in r.read_text(errors="replace").splitlines()[:5] for r in runs]
-    if runs and all(hits):
+    lines = [set(r.read_text(errors="replace").splitlines()) for r in runs]
+    col = [EXTRACTED in x for x in lines]
+    rep = [EXTRACTED_REPLICA in x for x in lines]
+    if runs and all(col) and all(rep):
+        return "extracted column and replica"
+    if runs and all(col):
         return "extracted column"
-    if any(hits):
+    if any(col):
         return "mixed"
     return ", ".join(sorted(netlists))
 

@@ -29,11 +29,15 @@ def test_known_answer_and_worst_of_samples_in_both_orders():
 
 def test_source_is_the_extracted_column_only_where_every_run_of_the_bench_had_it(tmp_path):
     values = tmp_path / "values.csv"
-    values.write_text((CASES / "values_known.csv").read_text())
+    values.write_text((CASES / "values_known.csv").read_text()
+                      + "write_time,tt,0.14,ns,schematic\nread_energy,tt,2.5,pJ,schematic\n")
     extracted = "* The cells of bench bounce\n* column, extracted by Magic\n.subckt column A B\n"
+    both = extracted + ".ends\n* replica, extracted by Magic\n.subckt replica A B\n"
     schematic = "* The cells of bench macro\n.subckt column A B\n"
     for bench, corner, text in (("bounce", "tt", extracted), ("bounce", "ss_cold", extracted),
-                                ("macro", "tt", extracted), ("macro", "ss_cold", schematic)):
+                                ("macro", "tt", extracted), ("macro", "ss_cold", schematic),
+                                ("write", "tt", both), ("write", "ss_cold", both),
+                                ("energy", "tt", both), ("energy", "ss_cold", extracted)):
         (tmp_path / bench / corner).mkdir(parents=True)
         (tmp_path / bench / corner / "cells.spice").write_text(text)
     res = subprocess.run([sys.executable, SCRIPT, str(values), "run X"], capture_output=True, text=True)
@@ -41,6 +45,9 @@ def test_source_is_the_extracted_column_only_where_every_run_of_the_bench_had_it
     assert line(res.stdout, "read_access").endswith("| extracted column | run X |")
     assert line(res.stdout, "function").endswith("| mixed | run X |")
     assert line(res.stdout, "mismatch_delay").endswith("| schematic | run X |")   # no runs of mismatch here
+    # the replica's extraction too, in every run, or in only some of them
+    assert line(res.stdout, "write_time").endswith("| extracted column and replica | run X |")
+    assert line(res.stdout, "read_energy").endswith("| extracted column | run X |")
 
 
 def test_missing_and_garbled_files_fail():

@@ -186,25 +186,25 @@ column; `layout/cells.tcl` draws the cell and the `ccpc` for both scripts, and f
 changes): the write wordline ends in a pad on the cell's axis, tied to the VDD strap, WBL and WBLB are tied to their
 rails, the `ccpc`'s enable EN runs on a track of its own off both edges, and RDL comes in at the left edge on the
 column's track and runs down that edge to the OR2; only the read wordlines reach the edge where the last data column
-abuts (design review R26). Below the `ccpc` a 7.85 um band holds in three rows the OR2 (NOR2 and inverter) with the
-reset PMOS and the RSTRB inverter, the DET stage (a group of its own) with the reset NMOS, and the designed lag
-(`WLAG`, 4.8 um as two 2.4 um fingers, each with its own drain row; drawn clean from 0.30 to 6 um). Measured by
-`signoff run signoff/replica.toml` on commit ede0e5b (`SIGNOFF PASS`): 5.10 um by 65.16 um on pitch, drawn extent
-5.50 by 65.16 um, `replica.area_um2` 358.4 um2; zero errors in the kit's DRC deck, an LVS match against the
-device-only `cells/replica.spice` (R27), and extracted wiring (each net's capacitors summed from
-build/extracted/replica.spice, every coupling counted as to ground) RBL 9.63 fF and RBLB 12.52 fF against the data
-column's 8.53 and 8.41 (both lines go on down the edges past the `ccpc`, RBLB on to the DET stage and the lag), and
-SP 0.54, SN 0.62 and DETB 1.19 fF where 0.5, 0.5 and 1 fF had been typed. Its row `rwl_to_det` (`repread`: the
-extracted replica alone, three reads, RWL 50% to DET 50%, the worst) is 1.801 ns (tt), 2.731 (ss_cold), 1.344
-(ff_hot), 2.267 (sf_hot) and 2.183 (fs_cold) against 3.2 ns, the ss_cold figure plus 15% as a guard on the drawing;
-the layout fault (the lag's drains on RBL) fails LVS. LU.b is 4.861 um (`make rules`). The last data column with
-the replica abutted matches its schematic (`make pair-lvs`, doc/runs/pair_lvs.txt: 372 devices, 40 ports); in a
-scratch copy with the replica's write wordline drawn edge to edge, R26's failing case, the replica's own LVS still
-matched and the pair's failed with WWL0 to WWL15 shorted. `doc/replica_layout.png` (`make plot`) shows it. The
-macro's configuration does not list the replica's layout yet, so until it does `signoff/linebuffer.toml` simulates
-the device-only schematic replica, without the wire loads that were typed in it: the nominal `mismatch` run then
-gives `read_margin_pct` 71.48% at ff_hot (111.9% in run K) and 83.50% at ss_cold, no read error
-(`signoff sim signoff/linebuffer.toml mismatch --corner ff_hot,ss_cold --samples 0` on commit 877998c).
+abuts (design review R26). RBL, the line the replica's fight is on, runs over the sixteen rows as a data column's
+does; RBLB does not: the cells' RBLB-side stacks are gated by Q, held at 0, and never conduct, so their drains stay
+off it, and the replica regenerates sooner than a data column (R35, doc/design_notes.md). Below the `ccpc` a 7.85 um
+band holds in three rows the OR2 (NOR2 and inverter) with the reset PMOS and the RSTRB inverter, the DET stage (a
+group of its own) with the reset NMOS, and the designed lag (`WLAG`, 0.6 um, one cell's read device; drawn clean from
+0.30 to 6 um). Measured by `signoff run signoff/replica.toml` on commit 0bb224c (`SIGNOFF PASS`): 5.10 um by 65.16 um
+on pitch, drawn extent 5.50 by 65.16 um, `replica.area_um2` 355.6 um2; zero errors in the kit's DRC deck, an LVS
+match against the device-only `cells/replica.spice` (R27), and extracted wiring (each net's capacitors summed from
+build/extracted/replica.spice, every coupling counted as to ground) RBL 9.63 fF and RBLB 6.80 fF against the data
+column's 8.53 and 8.41 (both lines go on down the edges past the `ccpc` to the band), and SP 0.54, SN 0.62 and DETB
+1.19 fF where 0.5, 0.5 and 1 fF had been typed. Its row `rwl_to_det` (`repread`: the extracted replica alone, three
+reads, RWL 50% to DET 50%, the worst) is 1.126 ns (tt), 1.731 (ss_cold), 0.863 (ff_hot), 1.430 (sf_hot) and 1.355
+(fs_cold) against 2.0 ns, the ss_cold figure plus 15% as a guard on the drawing; the layout fault (the lag's drains
+on RBL) fails LVS. LU.b is 4.345 um (`make rules`). The last data column with the replica abutted matches its
+schematic (`make pair-lvs`, doc/runs/pair_lvs.txt, commit 0bb224c: 371 devices, 40 ports); in a scratch copy with
+the replica's write wordline drawn edge to edge, R26's failing case, the replica's own LVS still matched and the
+pair's failed with WWL0 to WWL15 shorted. Every deck of `signoff/linebuffer.toml` simulates the extracted replica,
+and the top, `benches/onecol.inc` and the model's periphery deck no longer type its wordline and RDL segments.
+`doc/replica_layout.png` (`make plot`) shows it.
 
 ![the drawn replica](doc/replica_layout.png)
 

@@ -754,3 +754,29 @@ Levers taken, each measured in time points ('rusage tranpoints traniter'), no ro
       deck 8,605 time points at tt before); the macro bench without its leading idle cycle (65 to 64 cycles).
 Not taken: a 1 ns largest step (the note before); the access sequence's two idle cycles in the model bench
       (about 3 core-minutes, against every model test and record that counts its cycles).
+
+```
+2026-12-26  the drawn replica lagged twice as long as the read needs (design review R35)
+Seen: with the replica drawn from the column's cell (RBLB over the sixteen rows with its stacks' drains, then down
+      past the ccpc to the band: 12.52 fF of wiring) and the 4.8 um lag, the nominal mismatch bench gave a read
+      margin of 70% (ff_hot) to 93% (ss_cold) (signoff sim ... mismatch --samples 0, scratch run); on the schematic
+      replica with its typed loads it had been 111 to 130%, and under the 120 mV step at ss_cold READ fell 5.50 ns
+      and RWL and RDL 6.27 ns after the clock's rise, after the clock's fall at 6.00 ns (bounce, nominal, the
+      printouts of benches/bounce.sp on commit 569b27a's deck).
+Cause: the margin is the replica's regeneration plus the gates from DET to RDL's fall (three in the timing block,
+      four in the decoder) less the slowest column's rise to 0.9 VDD; with RBLB as heavy as a data column's rising
+      line, the gates alone are 0.5 to 1 switch time. A lag device can only add to it: with no lag at all, on the
+      schematic, the margin was still 99 to 115%.
+Fix: RBLB off the cells: their RBLB-side stacks are gated by Q, held at 0, and never conduct, so the drawing gives
+      their drains no Via1 and RBLB no Metal2 over the rows (layout/cells.tcl, tied; cells/replica.spice names the
+      nine floating drains NCD0..8). RBLB's wiring 12.52 to 6.80 fF; RBL, the line the fight is on, is left as a
+      data column's. The lag then trims the margin: nominal at ff_hot 48.9% with none, 55.4% at 0.6 um, 55.9% at
+      1.0, 59.5% at 2.0, 69.9% at 4.8 um (the five corners each, scratch copies with the layout and XMlag changed
+      together). Kept: 0.6 um, one cell's read device, which keeps a designed lag (and its layout fault) while
+      staying near the floor that RBLB's route from the ccpc to the band sets.
+Shown by: mismatch at the five corners, 50 samples each, on the extracted column and replica: no read error, the
+      margin at least 43.5% (ff_hot) to 54.6% (ss_cold), READ's end at most 3.11 ns after the clock at ss_cold (a
+      scratch run whose onecol still typed the replica's read-line segments; CI's run is in README.md).
+Open: the margin's floor is RBLB's 7 um route down the edge past the ccpc; on Metal4, or with the DET stage at the
+      ccpc, it would come nearer the 20% budget.
+```
