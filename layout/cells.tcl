@@ -40,6 +40,23 @@ proc T {name l x1 y1 x2 y2 {port 0}} {
 }
 set CY -1.20 ;# the ccpc band: the ccpc's devices are drawn from y -7.12 to 0 and moved down by CY
 
+# ---------------------------------------------------------------- the array: the ccpc below row 0, rows mirrored in pairs
+# places the ccpc at the origin and sixteen cells above it, odd rows flipped so that neighbours share a rail, named
+# PREFIX0..15 (the schematic's instance names) and xpu
+proc place_array {cell ccpc prefix} {
+    global H
+    getcell $ccpc child 0 0 parent 0 0
+    identify xpu
+    for {set r 0} {$r < 16} {incr r} {
+        if {$r % 2 == 0} {
+            getcell $cell child 0 0 parent 0 [expr {$r*$H}]um
+        } else {
+            getcell $cell v child 0 0 parent 0 [expr {($r+1)*$H}]um
+        }
+        identify $prefix$r
+    }
+}
+
 # ---------------------------------------------------------------- bitcell (row 0 orientation: read drains below)
 proc draw_bitcell {name tied} {
     global W H

@@ -15,16 +15,7 @@ draw_ccpc ccpc 0
 
 # ---------------------------------------------------------------- column: ccpc below row 0, rows mirrored in pairs
 load column
-getcell ccpc child 0 0 parent 0 0
-identify xpu
-for {set r 0} {$r < 16} {incr r} {
-    if {$r % 2 == 0} {
-        getcell bitcell child 0 0 parent 0 [expr {$r*$H}]um
-    } else {
-        getcell bitcell v child 0 0 parent 0 [expr {($r+1)*$H}]um
-    }
-    identify xc$r
-}
+place_array bitcell ccpc xc
 # ports on metal in the top cell, in the schematic's order; wordlines also labelled at the right edge
 set n 1
 foreach {pre yc} {WWL 1.04 RWL 0.50} {

@@ -312,16 +312,7 @@ R m2 0.675 $YE 0.875 -4.67
 
 # ---------------------------------------------------------------- replica: ccpc below row 0, rows mirrored in pairs
 load replica
-getcell repccpc child 0 0 parent 0 0
-identify xpu
-for {set r 0} {$r < 16} {incr r} {
-    if {$r % 2 == 0} {
-        getcell fixcell child 0 0 parent 0 [expr {$r*$H}]um
-    } else {
-        getcell fixcell v child 0 0 parent 0 [expr {($r+1)*$H}]um
-    }
-    identify xr$r
-}
+place_array fixcell repccpc xr
 getcell repband child 0 0 parent 0 ${BY}um
 identify xband
 # ports on metal in the top cell, in the schematic's order: the read wordlines at the left edge, where the last data

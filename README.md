@@ -124,14 +124,15 @@ Runs outside CI on this design, each a make target whose record is committed in 
 
 ## Status
 
-The whole circuit in transistors with the column drawn in Magic Tcl (on 3.05 um rows, with a read bitline 32% lighter
-than the first drawing's), DRC-clean, matched by LVS and simulated from its extraction in every bench; mismatch at
-all five corners; a real-number SystemVerilog model characterised from block runs at every corner and held against
-the whole macro's transistors; a datasheet (`doc/datasheet.md`). `signoff run signoff/column.toml` ends
-`SIGNOFF PASS`; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN`: not signed off, since `bounce_growth` is
-missed at ss_cold and fs_cold (three recorded attempts, `doc/attempts/`). Every unmet figure is listed in
-`signoff/pending`. The replica column is still a schematic (with the drawn column's wiring typed in); drawing it,
-and bringing the sign-off run to about 180 core-minutes, are the next stage.
+The whole circuit in transistors with the column and the replica column drawn in Magic Tcl (on 3.05 um rows, from one
+cell), DRC-clean, matched by LVS and simulated from their extractions in every bench; mismatch at all five corners; a
+real-number SystemVerilog model characterised from block runs at every corner and held against the whole macro's
+transistors; a datasheet (`doc/datasheet.md`). `signoff run signoff/column.toml` and `signoff run
+signoff/replica.toml` end `SIGNOFF PASS`; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN`: not signed off,
+since `bounce_growth` is missed at ss_cold and fs_cold (out of reach for this read path, three recorded attempts in
+`doc/attempts/`, named in the lock). Every unmet figure is listed in `signoff/pending`. The decoder, the write
+drivers and the timing block are still schematics, with their wire loads typed in; drawing them, the macro
+assembled by abutment, and 64 rows are the next stages.
 
 ## Blocks
 
@@ -139,12 +140,12 @@ and bringing the sign-off run to about 180 core-minutes, are the next stage.
 |---|---|---|
 | `bitcell` | `cells/bitcell.sch` (xschem leaf) | 10T: 6T core written through WBL/WBLB only; QB-gated read stack on RBL, Q-gated on RBLB |
 | `ccpc` | `cells/ccpc.sch` (xschem leaf) | INV_R, TVV, cross-coupled TP1/TP2, keeper (long PMOS, NMOS cross pair with footer), output inverters |
-| `column` | `cells/column.spice`, drawn by `layout/column.tcl` | 16 `bitcell` + `ccpc`; every bench simulates its extraction |
+| `column` | `cells/column.spice`, drawn by `layout/column.tcl` (cells in `layout/cells.tcl`) | 16 `bitcell` + `ccpc`; every bench simulates its extraction |
 | `decoder` | `cells/decoder.spice` | NAND2 predecode; read lines: NAND3 of the A1A0 pair and READ, then a NOR2 and two inverters a row, the line drivers behind a header and footer switched by the clock (RSUPB); write lines: NOR3 + two inverters; RDL: the read path without address |
 | `wdriver` | `cells/wdriver.spice` | two tri-state inverters on WBL/WBLB, enabled by WRITE |
-| `replica` | `cells/replica.spice` | 16 fixed-0 cells, ccpc enabled by RDL or RSTR, reset on both lines (NMOS on RBLB, PMOS on RBL), designed lag, Schmitt DET stage |
+| `replica` | `cells/replica.spice`, drawn by `layout/replica.tcl` | 16 fixed-0 cells (RBLB off their stacks), ccpc enabled by RDL or RSTR, reset on both lines (NMOS on RBLB, PMOS on RBL), a 0.6 um designed lag, Schmitt DET stage; every bench simulates its extraction |
 | `timing` | `cells/timing.spice` | clock buffer, READ (active high, no PMOS stack on the clock's path), RSUPB, WRITE/WRITEB, RSTR, DONE latch |
-| `linebuffer` | `cells/linebuffer.spice`, typed out by `cells/gen_linebuffer.py` | the top, with the wire loads that lie outside the drawn columns; `cells/linebuffer_split.spice`, typed by the same script, is the same top with a supply pin a block, for the leakage bench's split |
+| `linebuffer` | `cells/linebuffer.spice`, typed out by `cells/gen_linebuffer.py` | the top, with the strobes' wire loads, which lie outside the drawn columns and replica; `cells/linebuffer_split.spice`, typed by the same script, is the same top with a supply pin a block, for the leakage bench's split |
 
 Ports of the top: `CLK RE WE A0..A3 D0..D15 Q0..Q15 VDD VSS`, as in the plan. Inputs are held still through
 the high phase and change a hold time after the clock's fall (1 ns in the benches); RE and WE high together is a
@@ -263,11 +264,12 @@ iterations (`rusage`), which CI sums (`scripts/bench_times.py`).
 | `macro` | whole macro: checkerboard into all 16 rows (row 15 last), read all (row 0 first), then the inverse | `bit_errors` (Q sampled 3.5 ns after each rise, within 10% of its rail); `wwl_peak_v` (R3) |
 | `write` | one column through its wdriver, WWL from the decoder's line driver, equal loads for the rest | `wwl_to_flip_ns`, worst of 0 over 1 and 1 over 0 |
 | `mismatch` | timing, decoder lines, replica and one column with mismatch in every device, both switch directions, at the 3.5 ns minimum low phase | `read_errors`, `flips`, `rwl_to_cross_ns`; `read_margin_ns`, `read_margin_pct`, `rising_at_rdl_fall_pct` (R1), `replica_reset_worst_pct` (R4), `read_end_ns` (R12); the decoder's path `clk_to_read_ps`, `read_to_rwl_ps`, `read_to_rdl_ps` and RDL against RWL `rdl_rwl_skew_rise_ps`, `rdl_rwl_skew_fall_ps` (R18) |
-| `bounce` | the access pattern unbounced (rows 15 and 14 opposite; read 15, 15, 14, 14, 15: each switch after a hold read), then six cases of a 120 mV step (clock edge, RWL 50%, mid-fight; down and up), two switch reads each | `clk_to_q_ns` (read_access: the worst switch over 16 bits, both directions), `pair_from_rails_mv` (R5); `read_errors`, `growth_pct`, `bounced_clk_to_q_ns` (R6, R23) |
+| `bounce` | in one run: the access pattern unbounced (rows 15 and 14 opposite; read 15, 15, 14, 14, 15: each switch after a hold read), a stop in its last low phase that places the steps from its switches, then six cases of a 120 mV step (clock edge, RWL 50%, mid-fight; down and up), two switch reads each | `clk_to_q_ns` (read_access: the worst switch over 16 bits, both directions), `pair_from_rails_mv` (R5); `read_errors`, `growth_pct`, `bounced_clk_to_q_ns` (R6, R23); READ's end and the read row's RWL and RDL falls against the clock's fall in every read: `read_end_ns`, `bounced_read_end_ns`, `line_fall_slack_ns` (R35) |
 | `energy` | whole macro, whole cycles: 8 checkerboard switch reads, then 8 hold reads at stride 2 | `switch_read_pj`, `hold_to_switch`; high- and low-phase parts (R7) |
 | `leakage` | whole macro after writes and reads, clock stopped low, 50 us idle, mean current over the last 10 us, for the checkerboard and for the adverse pattern (R2), each block on its own supply ammeter (`cells/linebuffer_split.spice`) | `standby_ua` (the worse); the split by block (R19, R22); `idle_pair_from_rails_mv` (R2) |
 | `model` | a command bench (`model/bench.py`): the block decks `model/decks/periphery.sp` and `column.sp`, the model on the access sequence in Icarus, `benches/access.sp` (the access pattern, with `benches/access.inc`) on the whole macro | `access_error_pct`; the model's `model_clk_to_q_ns` (each direction too), `model_switch_read_pj`, `model_hold_read_pj`, `model_write_pj`, `model_standby_ua`, its parameters `param_*` (R14) |
 | `colread` (column.toml) | the extracted column alone, kit-buffered RWL and RDL, write 15 and 14, read 15, 14, 15 | `rwl_to_cross_ns`, worse of both switch directions |
+| `repread` (replica.toml) | the extracted replica alone, kit-buffered RWL, RDL and RSTR, DET into the DONE latch's NOR2 input and its wire, three reads with a reset before each | `rwl_to_det_ns`, RWL 50% to DET 50%, the worst |
 
 Runs outside CI, each a make target whose record is committed in `doc/runs/`: `make longhigh` (R4: one READ pulse
 in a 50 us high phase at ff_hot), `make lowtime` (R4, R17: the shortest low phase and the input setup at the five
@@ -300,14 +302,16 @@ configuration in `signoff/`, prints each bench's run times with their sum in cor
 ## Files
 
 - `cells/`: the circuits (xschem leaf cells and hand-written SPICE subcircuits; the top is generated).
-- `layout/`: `column.tcl` (the drawn column), `plot.py` (its picture), `rules.py` (LU.b and the wide-metal spacing).
+- `layout/`: `cells.tcl` (the cell and the `ccpc`, for both drawn columns), `column.tcl` (the drawn column),
+  `replica.tcl` (the drawn replica), `colrep.tcl` (the two abutted, for their LVS), `plot.py` (their pictures),
+  `rules.py` (LU.b and the wide-metal spacing).
 - `benches/`: plain ngspice decks, one a figure group of the lock; `benches/stim/*.inc` are typed out by
   `benches/gen_stimulus.py`; `benches/measure.py` turns each deck's raw lines into its figures.
 - `model/`: the real-number model (`linebuffer.sv`), its testbenches (`tb_linebuffer.sv`, `replay_tb.sv`), the
   characterisation (`characterise.py`, `decks/`), the model bench (`bench.py`) and the long records (`records.py`).
-- `signoff/`: `linebuffer.toml` (the macro's configuration) and `column.toml` (the drawn column's), the locked
-  `linebuffer.limits.toml` and `corners.toml` (copies, unchanged), `extra/` (configurations of the runs outside
-  CI), and `pending`.
+- `signoff/`: `linebuffer.toml` (the macro's configuration), `column.toml` and `replica.toml` (the drawn columns'),
+  the locked `linebuffer.limits.toml` and `corners.toml` (copies, unchanged), `extra/` (configurations of the runs
+  outside CI, and `pair.toml` for the abutted pair's LVS), and `pending`.
 - `doc/datasheet.md`: the datasheet, with `doc/plots/` (the scripts of its plots) and the plots themselves.
 - `doc/design_review.rst`: the review findings and how each is shown mended; `doc/design_notes.md`: each design
   failure met, with its cause and fix; `doc/runs/`: the records of the runs outside CI.

@@ -304,38 +304,55 @@ doc/attempts/). At ss, -40 C every segment of the read slows by 21 to 59% betwee
 
 ## Physical layout
 
-Only the column is drawn (`layout/column.tcl`, Magic; `make layout`): sixteen 10T cells as a unit array with rows
-mirrored in pairs and a substrate tie and an n-well tie in every row pair, and the column pull-up circuit with its
-output inverters below row 0. The 6T core sits between the read bitlines, cross-coupled locally on poly; the read
-stacks run vertically on the cell's edges, their bitline drains shared by two mirrored rows; bitlines on Metal2,
-wordlines on Metal3 strapped on the column's axis; every port labelled on metal. Run K (`signoff run
+The column and the replica column are drawn (`layout/column.tcl`, `layout/replica.tcl`, Magic, `make layout`; both
+from the cell and the column pull-up circuit that `layout/cells.tcl` draws). The column: sixteen 10T cells as a unit
+array with rows mirrored in pairs and a substrate tie and an n-well tie in every row pair, and the column pull-up
+circuit with its output inverters below row 0. The 6T core sits between the read bitlines, cross-coupled locally on
+poly; the read stacks run vertically on the cell's edges, their bitline drains shared by two mirrored rows; bitlines
+on Metal2, wordlines on Metal3 strapped on the column's axis; every port labelled on metal. Run K (`signoff run
 signoff/column.toml`): zero errors in the kit's KLayout DRC deck, an LVS match (173 devices, 38 ports).
 `layout/rules.py` on the column's GDS (run K): the farthest point of an N+ area outside NWell from a substrate tie
 1.985 um (LU.b, limit 20 um); no line wide enough for the wide-metal spacing rules.
+
+The replica, at the far end of the read wordlines: sixteen cells of the same drawing with their write port tied (the
+write wordline a pad on the VDD strap, WBL on VSS, WBLB on VDD) and their RBLB-side stacks' drains left off RBLB, the
+pull-up circuit enabled by EN on a track of its own, and below it a band with the OR2, the reset devices, the DET
+stage and a 0.6 um lag; only the read wordlines reach the edge that the last data column abuts, and RDL comes in on
+its own track to the OR2 alone. `signoff run signoff/replica.toml` on commit 0bb224c: `SIGNOFF PASS`, zero DRC
+errors, an LVS match, the row `rwl_to_det` met at every corner; the last data column with the replica abutted
+matches its schematic (`make pair-lvs`, doc/runs/pair_lvs.txt: 371 devices, 40 ports); LU.b 4.345 um.
 
 | figure | value | source |
 |---|---|---|
 | cell pitch | 5.10 x 3.05 um | drawn |
 | column on pitch | 5.10 x 57.12 um | drawn |
 | column, drawn extent | 5.50 x 57.31 um, 315.2 um2 (`column.area_um2`) | drawn, run K |
-| 16 data columns on pitch | 81.6 x 57.12 um = 4,661 um2 | arithmetic from the pitch; not drawn |
-| replica, decoder, timing block, write drivers | not drawn | schematics with wire loads from the drawing |
+| replica on pitch | 5.10 x 65.16 um (the column's 57.12 and a 7.85 um band) | drawn |
+| replica, drawn extent | 5.50 x 65.16 um, 355.6 um2 (`replica.area_um2`) | drawn, commit 0bb224c |
+| 16 data columns and the replica on pitch | 86.7 um wide; 4,661 um2 for the 16 columns | arithmetic from the pitch; not drawn as one |
+| decoder, timing block, write drivers | not drawn | schematics with wire loads from the drawing |
 | RBL, RBLB wiring | 8.53, 8.41 fF | extracted (capacitance only, all coupling to ground) |
 | RBL, RBLB whole load | 17.60, 17.47 fF | the extraction's wiring and devices, ss_cold (benches/rblload.py, doc/runs/segments.txt) |
 | WBL, WBLB wiring | 12.58, 12.87 fF | extracted |
 | a column's segment of RWL, WWL, RDL | 2.23, 1.67, 3.76 fF | extracted |
+| replica's RBL, RBLB wiring | 9.63, 6.80 fF | extracted, commit 0bb224c |
+| replica, `rwl_to_det` (RWL 50% to DET 50%, alone) | 1.126 (tt), 1.731 (ss_cold), 0.863 (ff_hot), 1.430 (sf_hot), 1.355 (fs_cold) ns, budget 2.0 ns | extracted, commit 0bb224c |
 
 ![the drawn column](column_layout.png)
 
 The whole column and, beside it, the column pull-up circuit with rows 0 and 1 magnified (`make plot`, from the
 column's GDS).
 
+![the drawn replica](replica_layout.png)
+
+The whole replica and, beside it, its pull-up circuit and band magnified (`make plot`, from the replica's GDS).
+
 ## Views
 
 | view | file | what it holds |
 |---|---|---|
 | transistor netlist | `cells/linebuffer.spice` (top, typed out by `cells/gen_linebuffer.py`) and the blocks it includes | every device; wire loads outside the drawn columns |
-| column layout | `layout/column.tcl` (Magic, `make layout`) | the drawn column; its extraction is what every bench simulates |
+| column and replica layout | `layout/column.tcl`, `layout/replica.tcl` (Magic, `make layout`) | the drawn column and replica; their extractions are what every bench simulates |
 | real-number model | `model/linebuffer.sv` | the macro's pins at logic speed: each read's Q edges at t_clk_rwl + t_rwl_q of the bit's direction (no edge on a hold bit), energy per access by switching bits, toggled write bitlines and the periphery, leakage while the clock is stopped; a parameter file per corner (`+params=PATH`, written by `model/characterise.py`); RE = WE = 1 is a write with a warning; an X on a pin, an input moving inside the high phase or its setup and hold, and a short high or low phase are flagged as `linebuffer: VIOLATION` and make what they spoil X |
 
 The model agrees with the whole macro's transistors within 0.77% on the read access at every corner (run K, the
