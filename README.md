@@ -33,47 +33,56 @@ machine's `signoff` command: only its last line `SIGNOFF PASS` is signed off.
 
 ## Results
 
-Run **K** is `.ci/run` on a clean clone of commit `4b0373a`, with an empty HOME and shared/ beside it, on
-2026-12-26: it exited 0 after 47 minutes on 8 cores; `signoff run signoff/linebuffer.toml` ends
-`SIGNOFF OPEN` (everything that failed is in `signoff/pending`; both planted circuit faults caught) and
-`signoff run signoff/column.toml` ends `SIGNOFF PASS` (the layout fault caught); the simulations took
-266 core-minutes in all (`scripts/bench_times.py`, printed by CI). Every bench of `linebuffer.toml` simulates the
-drawn column's extraction, with the replica, the decoder, the write drivers and the timing block as schematics
-('extracted column' below; signoff's own `values.csv` calls such a run 'schematic', since the replica's bitcells
-are). The table is typed out by `scripts/results_table.py` from run K's `values.csv` (each cell the worst over the
-corner's samples; '-' where the specification sets no run at that corner). `read_access` is the worst switch of the
-`bounce` bench's run without bounce, which runs the access pattern itself (the `access` bench is gone).
-`model_agreement` compares the model with the whole macro's transistors (extracted column). Not met: `bounce_growth`
-at ss_cold and fs_cold, and the stretch row `hold_energy_ratio`. Run **J**, `.ci/run` on a clean clone of commit
-`1bc3fff` (the same circuits; R1's own row still at least 0 ns at fs_cold and the model's column deck at reltol 1e-3),
-exited 1: its faults check failed, the R1 fault no longer caught on the lighter bitline and the decoder fault's
-column deck stopped (doc/design_notes.md); the commits after it mend both, and every figure of the table but
-`model_agreement` is run J's too, to the digits shown (its simulations took 251 core-minutes, 41 min).
+Run **L** is `.ci/run` on a clean clone of commit `8e5cb17`, with an empty HOME and shared/ beside it, on
+2026-12-26: it exited 0 after 41.5 minutes on 8 cores (a `make lowtime` sweep ran beside it for its first 29 minutes);
+`signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN` (everything that failed is in `signoff/pending`; both
+planted circuit faults caught), `signoff run signoff/column.toml` and `signoff run signoff/replica.toml` end
+`SIGNOFF PASS` (each layout fault caught). Run **M** is the same on a clean clone of commit `de8eb93` (the same
+circuits and benches; the array's placement in one Tcl procedure, with the same drawing) held to two cores
+(`taskset -c 0,1 bash .ci/run`): RUN_M_SUMMARY. Every bench of `linebuffer.toml` simulates the drawn column's and the
+drawn replica's extractions, with the decoder, the write drivers and the timing block as schematics ('extracted
+column and replica' below; signoff's own `values.csv` calls such a run 'schematic', since the leaf cells under the
+drawn blocks are listed as schematics). The table is typed out by `scripts/results_table.py` from run L's
+`values.csv` (each cell the worst over the corner's samples; '-' where the specification sets no run at that
+corner). `read_access` is the worst switch of the `bounce` bench's access pattern, run without bounce.
+`model_agreement` compares the model with the whole macro's transistors. Not met: `bounce_growth` at ss_cold (out of
+reach for this read path: three recorded attempts, named in the lock), and the stretch row `hold_energy_ratio`.
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | from | run |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | <= 0 bits | 0 | - | - | - | - | extracted column | K |
-| function | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | K |
-| read_access | <= 3.5 ns | 1.179 | 1.912 | 0.8473 | 1.526 | 1.504 | extracted column | K |
-| write_time | <= 1.5 ns | 0.1394 | 0.2188 | 0.0964 | 0.1912 | 0.1687 | extracted column | K |
-| mismatch_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | K |
-| mismatch_flips | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | K |
-| mismatch_delay | <= 1.5 ns | 0.3646 | 0.6335 | 0.2685 | 0.5358 | 0.4464 | extracted column | K |
-| bounce_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column | K |
-| bounce_growth | <= 35 % | 22.04 | 44.7 | 11.93 | 28.53 | 35.17 | extracted column | K |
-| read_energy | <= 3 pJ | 2.512 | - | - | - | - | extracted column | K |
-| standby_leakage | <= 1.2 uA | - | - | 1.112 | - | - | extracted column | K |
-| model_agreement | <= 10 % | 0.3221 | 0.3451 | 0.7711 | 0.3432 | 0.2328 | extracted column | K |
-| hold_energy_ratio | <= 0.3 (stretch) | 0.6343 | - | - | - | - | extracted column | K |
-| read_access_slow | <= 2.5 ns (stretch) | - | 1.912 | - | - | - | extracted column | K |
+| function_tt | <= 0 bits | 0 | - | - | - | - | extracted column and replica | L |
+| function | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column and replica | L |
+| read_access | <= 3.5 ns | 1.176 | 1.91 | 0.8488 | 1.525 | 1.505 | extracted column and replica | L |
+| write_time | <= 1.5 ns | 0.1396 | 0.2186 | 0.0959 | 0.1907 | 0.1684 | extracted column and replica | L |
+| mismatch_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column and replica | L |
+| mismatch_flips | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column and replica | L |
+| mismatch_delay | <= 1.5 ns | 0.3637 | 0.6337 | 0.2681 | 0.5355 | 0.4461 | extracted column and replica | L |
+| bounce_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column and replica | L |
+| bounce_growth | <= 35 % | 22.2 | 44.74 | 11.69 | 28.63 | 34.96 | extracted column and replica | L |
+| read_energy | <= 3 pJ | 2.474 | - | - | - | - | extracted column and replica | L |
+| standby_leakage | <= 1.2 uA | - | - | 1.112 | - | - | extracted column and replica | L |
+| model_agreement | <= 10 % | 0.2221 | 0.3089 | 0.8533 | 0.4007 | 0.2127 | extracted column and replica | L |
+| hold_energy_ratio | <= 0.3 (stretch) | 0.6295 | - | - | - | - | extracted column and replica | L |
+| read_access_slow | <= 2.5 ns (stretch) | - | 1.91 | - | - | - | extracted column and replica | L |
 
-The project's own rows, run K: `read_margin_nominal` (linebuffer.toml; RDL's fall after the column's rising line
+The project's own rows, run L: `read_margin_nominal` (linebuffer.toml; RDL's fall after the column's rising line
 passes 0.9 VDD, as a share of the switch's own time from RWL 50%, nominal `mismatch` at ff_hot, at least 20%, the
-architecture's margin budget) 111.9%; `model_read_access` (linebuffer.toml; the model's clock to Q at
-ss_cold, at most 3.5 ns) 1.919 ns; `rwl_to_cross` (column.toml; the extracted column alone, at most 1.5 ns)
-0.329 ns (tt), 0.542 (ss_cold), 0.250 (ff_hot), 0.474 (sf_hot), 0.396 (fs_cold). The planted faults in run K:
-`det_from_falling_line` takes `read_margin_pct` at ff_hot to 0.54%, `rwl_driver_long_channel` takes the model's
-clock to Q at ss_cold to 3.532 ns (the faults check passed, 2 of 2); the layout fault (the unit cell without its ties) fails the kit's DRC (LU.a, LU.b).
+architecture's margin budget) 55.46%; `model_read_access` (linebuffer.toml; the model's clock to Q at ss_cold, at
+most 3.5 ns) 1.916 ns; `rwl_to_cross` (column.toml; the extracted column alone, at most 1.5 ns) 0.329 ns (tt), 0.542
+(ss_cold), 0.250 (ff_hot), 0.474 (sf_hot), 0.396 (fs_cold); `rwl_to_det` (replica.toml; the extracted replica alone,
+RWL 50% to DET 50%, at most 2.0 ns) 1.126 ns (tt), 1.731 (ss_cold), 0.863 (ff_hot), 1.430 (sf_hot), 1.355 (fs_cold).
+The planted faults in run L: `det_from_falling_line`, planted in the replica's schematic and drawing, takes
+`read_margin_pct` at ff_hot to 2.85%; `rwl_driver_long_channel` takes the model's clock to Q at ss_cold to 3.518 ns,
+caught by 18 ps; the column's layout fault (the unit cell without its ties) fails the kit's DRC (LU.a), the
+replica's (the lag's drains on RBL) fails LVS.
+
+The sign-off run's simulation time (`scripts/bench_times.py`, CI's own lines): run L summed 271 core-minutes of
+per-run wall time on a machine loaded past its 8 cores (the lowtime sweep beside it), with CI's processes using 217
+core-minutes of CPU in all; RUN_M_TIMES. Time points by bench in run L, which compare runs where seconds don't: macro
+72,288 (64 cycles at five corners, 226 a cycle), mismatch 376,479 over 251 runs (1,500 a run), bounce 24,738 (20
+cycles at five corners, in one run each), model 64,018, leakage 5,291, energy 5,276, write 6,873, colread 13,042,
+repread 4,035. The levers and what each saved are in doc/design_notes.md ('the sign-off run over two hours on two
+cores').
 
 The cold-corner read, where the time goes (`make segments`, doc/runs/segments.txt; one loaded column, nominal, on a
 static supply at ss and -40 C, ps; Q falls on the pull-up-driven rising line, the slow direction):
@@ -93,18 +102,23 @@ The decoder's read path, READ folded into a NAND3 of the A1A0 pair and a NOR2 a 
 between the clock and RWL), reaches the far RWL 370 ps after READ at ss_cold against a 250 ps budget: the four
 stages after READ take 80 to 100 ps each; what it gained came from RWL's sharper edge, which shortened the fight.
 
-Other figures of run K, read from each bench's post log:
-- bounce, the step down at the clock edge the worst case at every corner: clock to Q bounced 1.439 ns (tt), 2.767 (ss_cold), 0.948 (ff_hot), 1.961 (sf_hot), 2.032 (fs_cold); no read
-  error at any corner (the 3.5 ns sample), the bounced worst at ss_cold 2.767 ns against the 3.2 ns floor; the
-  access pattern's pairs within 3.72 mV of their rails before each measured switch (ff_hot, R5).
+Other figures of run L, read from each bench's post log:
+- bounce, the step down at the clock edge the worst case at every corner: clock to Q bounced 1.437 ns (tt), 2.765
+  (ss_cold), 0.948 (ff_hot), 1.961 (sf_hot), 2.031 (fs_cold); no read error at any corner (the 3.5 ns sample); the
+  access pattern's pairs within 3.59 mV of their rails before each measured switch (ff_hot, R5). The read's end
+  (R35): READ falls at most 2.95 ns after the clock's rise at ss_cold without the step and 4.51 ns with it, and the
+  read row's RWL and RDL fall at least 0.63 ns before the clock's fall (ss_cold, under the step; 2.06 to 4.09 ns at
+  the other corners); on the stage-4 replica the same case had READ at 5.50 ns and RWL and RDL 0.27 ns after the
+  clock's fall.
 - mismatch, 50 samples at each corner at the 3.5 ns low phase: read margin (RDL's fall after the rising line's
-  0.9 VDD) at least 0.892 ns (ff_hot), rising line at RDL's fall at least 98.61% of VDD, replica lines within 0.006%
-  of their reset rails before every rise, READ's end 3.64 to 4.08 ns after the clock at ss_cold and 1.82 to 1.98 ns
-  at ff_hot; RDL against RWL at the far column (R18): RDL leads at both edges, by 33 to 88 ps on the rise and 26 to
-  143 ps on the fall over the five corners.
-- macro: no bit error at any corner; the unselected write wordlines peak at 161 mV (ff_hot), the same row's write
-  wordline while its read wordline rises (R3, below the access device's threshold; 21.9 mV on the stage 3 cell).
-- energy at tt: switch read 2.512 pJ (2.292 pJ in the high phase, 0.219 pJ in the low phase), hold read 1.593 pJ:
+  0.9 VDD, over the switch's time from RWL 50%) at least 43.6% (ff_hot), 46.7% (fs_cold), 47.0% (tt), 49.4% (sf_hot)
+  and 54.7% (ss_cold), at least 0.418 ns; rising line at RDL's fall at least 97.85% of VDD; the replica's lines and
+  DONE within 0.007% of their reset rails before every rise; READ's end 2.88 to 3.12 ns after the clock at ss_cold
+  and 1.35 to 1.43 ns at ff_hot; RDL against RWL at the far column (R18): RDL leads at both edges, by 33 to 88 ps on
+  the rise and 28 to 140 ps on the fall over the five corners.
+- macro: no bit error at any corner; the unselected write wordlines peak at 163 mV (ff_hot), the same row's write
+  wordline while its read wordline rises (R3, below the access device's threshold).
+- energy at tt: switch read 2.474 pJ (2.252 pJ in the high phase, 0.222 pJ in the low phase), hold read 1.558 pJ:
   the read line drivers' supply switches (R22) are charged every cycle, which costs the hold read about 0.5 pJ.
 - leakage at ff_hot (clock stopped low): 1.112 uA after the adverse pattern and 1.052 uA after the checkerboard,
   against the 1.14 uA budget; by block after the adverse pattern: columns 0.741, replica 0.059, decoder 0.146, write
@@ -112,8 +126,13 @@ Other figures of run K, read from each bench's post log:
 - write: 0.096 ns (ff_hot) to 0.219 ns (ss_cold).
 
 Runs outside CI on this design, each a make target whose record is committed in doc/runs/:
-- `make lowtime` (R17): the replica resets within 10% of its rails before the rise with a low phase of 1.2 ns at ss_cold, at ss, 85 C, 1.08 V and with ss_cold's best-case passives, and of 1.0 ns (the sweep's shortest) at the other three corners and three crossings, against tCKL 3.5 ns (the 3.04 ns of 15% margin passes everywhere); the reset PMOS is off at least 38 ps before the read row's RWL rises and comes on after it falls (`reset_clear_ns`, ff_hot); the input setup needed is at most 0 ns (doc/runs/lowtime.txt, commit 23a70ab).
-- `make crossings`: write and nominal mismatch at five crossings of the ranges, every row met (doc/runs/crossings.txt).
+- `make lowtime` (R17, R35): the replica resets within 10% of its rails before the rise with a low phase of 1.2 ns
+  at ss_cold, at ss, 85 C, 1.08 V and with ss_cold's best-case passives, and of 1.0 ns (the sweep's shortest) at the
+  other three corners and three crossings, against tCKL 3.5 ns (the 3.04 ns of 15% margin passes everywhere); the
+  reset PMOS is off at least 25 ps before the read row's RWL rises and comes on after it falls (`reset_clear_ns`);
+  the input setup needed is at most 0 ns (doc/runs/lowtime.txt, commit ee821c2, the drawn replica).
+- `make crossings`: write and nominal mismatch at five crossings of the ranges, every row met, the nominal read
+  margin 55.5 to 80.1% (doc/runs/crossings.txt, commit de8eb93, the drawn replica).
 - `make standby-high` (R19): 2.566 uA at ff_hot with the clock stopped high after a read, one READ pulse, the pairs within 2.92 mV of their rails (doc/runs/standby_high.txt, commit 23a70ab): the read line drivers' supply switches stay on while the clock is high, so stop the clock low for standby (1.112 uA); the project's own pending row `standby_clock_high` keeps it.
 - `make segments`: the table above; `make qload`: clock to Q with the kit flip-flop on each Q against the
   capacitance that stands in for it, within 0.34% at tt and ss_cold (doc/runs/qload.txt, on the stage 3 design;
