@@ -3,13 +3,16 @@ Design review of solidread-linebuffer
 
 The plan was reviewed twice before the circuits were built and once more after the first cut. The first review
 raised eight findings (R1 to R8); a second review of the plan added the cases S1 onwards; the review of the first
-cut added R9 to R15, and the third review (the specification built) R16 to R24. For each, this table names the test or run that shows it mended, with its figure and the run
+cut added R9 to R15, the third review (the specification built) R16 to R24, and the fourth (the specification met,
+the plan for the whole macro drawn and for 64 rows) R25 to R35. For each, this table names the test or run that shows it mended, with its figure and the run
 that made it, or what is still open. Unless a row says otherwise the figures come from run H of README.md
 (``.ci/run`` on a clean clone of commit 47862d0, which runs ``signoff run`` on ``signoff/linebuffer.toml`` and
 ``signoff/column.toml``), where every bench simulates the drawn column's extraction with the replica and the
 periphery as schematics; run F (commit 0c30f0c), which the rows written before the model name, gave the same
 transistor figures. Rows R16 to R24 name run K of README.md (``.ci/run`` on a clean clone of commit 4b0373a,
-on the drawn 3.05 um column, the NAND3-NOR2 decoder and the replica's reset on both lines) or their own records.
+on the drawn 3.05 um column, the NAND3-NOR2 decoder and the replica's reset on both lines) or their own records;
+rows R20, R24 and R25 to R35 name run L (``.ci/run`` on a clean clone of commit 8e5cb17, the replica drawn too) and
+run M (the same held to two cores) or their own records.
 Rows still open are in ``signoff/pending``. The minor notes of the review follow the table.
 
 .. list-table::
@@ -191,10 +194,13 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
        project's own pending row ``standby_clock_high`` keeps it.
    * - R20
      - A DET stage without positive feedback brings R1 back.
-     - Not taken: DET stays the Schmitt stage (its rising trip near 0.75 VDD). A new stage, its trip sweep and the
-       margin at 20% of the switch time with mismatch belong to the next stage, with the drawn replica. The margin is
-       printed now as ``read_margin_pct``, and R1's own row holds it to 20% at ff_hot, nominal.
-     - Run K: ``read_margin_nominal`` 111.9% at ff_hot; the 50-sample margins at least 0.892 ns (ff_hot).
+     - Tried and not taken: an inverter on a diode-lifted source trips at 0.65 to 0.77 VDD at every corner and
+       crossing (a scratch DC sweep), but its low level stays a threshold above VSS, DET rose late and READ ended after
+       the clock's fall at ss_cold and fs_cold; and a 1 ns largest step still stopped runs at the DONE latch and at
+       the bitcells' power-up (doc/design_notes.md). DET stays the Schmitt stage, now with the drawn replica's node
+       capacitances (SP 0.54, SN 0.62, DETB 1.19 fF extracted); the read margin with mismatch is printed at every
+       corner and R1's own row holds it to 20% at ff_hot, nominal.
+     - Run L: ``read_margin_nominal`` 55.46% at ff_hot; with mismatch at least 43.6% (ff_hot) to 54.7% (ss_cold).
    * - R21
      - TP2 at L 0.13 um fails the fight.
      - The lever is dropped: TP1 and TP2 stay equal at 0.15/0.16 um (cells/ccpc.sch, unchanged, and the drawing).
@@ -214,10 +220,13 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
        since every segment slows by 21 to 59% at 0.96 V.
    * - R24
      - The named CI levers do not reach 180 core-minutes.
-     - Taken here: ``read_access`` from the ``bounce`` bench's run without bounce (the ``access`` bench gone), and each
-       Q loaded by the flip-flop's D-pin capacitance and 10 fF (``make qload``: clock to Q within 0.34% at tt and
-       ss_cold). The DET stage, the mismatch deck's idle cycle and the two-core run belong to the next stage.
-     - Run K: 266 core-minutes (47 min on 8 cores); ``ci_budget`` stays pending.
+     - Taken before: ``read_access`` from the ``bounce`` bench's run without bounce (the ``access`` bench gone), and
+       each Q loaded by the flip-flop's D-pin capacitance and 10 fF. Taken here (each measured in time points,
+       doc/design_notes.md): the mismatch deck without its leading idle cycle and last low phase, ``bounce`` in one
+       run (the bounced part no longer repeats the access pattern), the macro without its idle cycle, and the
+       leakage bench's and the model decks' idles at a 200 ns largest step. The DET stage without feedback was not
+       taken (R20).
+     - «R24»
    * - R25
      - Standby with the clock stopped high fails in the deselected state.
      - Not done here: the read and write line drivers' switches are still on for the whole high phase (RSUPB = not
@@ -248,7 +257,9 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
        patch (the DET stage's input on the ``ccpc``'s DOUTB, the inverse of the falling line RBL, in place of RBLB;
        the drawing's input route on Metal4), with ``build = "make layout"``, so the copy's extraction carries it.
        ``rwl_driver_long.patch`` stays on the schematic decoder until the decoder is drawn.
-     - «R28»
+     - Run L: with the fault ``read_margin_pct`` at ff_hot is 2.85% (55.46% without), so ``read_margin_nominal``
+       fails and the faults check passes; the patched copy's drawing and schematic still match (``signoff extract``
+       on a patched copy, DRC clean).
    * - R29
      - The decks built from the decoder's pieces never see the drawn decoder.
      - Not done here: the decoder is not drawn yet (the next stage).
@@ -262,9 +273,14 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
      - ``bounce`` prints, in every read, READ's end and the read row's RWL and RDL falls against the clock's fall
        (``read_end_ns``, ``bounced_read_end_ns``, ``line_fall_slack_ns``, tested in tests/test_measure.py). The lag is
        set again on the drawn replica: its RBLB carries no cell (their RBLB-side stacks never conduct) and a 0.6 um
-       lag, so the read margin with mismatch came down from about 95% to «R35margin» (doc/design_notes.md). The
+       lag, so the read margin with mismatch came down from about 95% to 43.6% at its least (doc/design_notes.md). The
        datasheet's tCKH comes from READ's end under the step at ss_cold with mismatch's spread added.
-     - «R35»
+     - Run L, ss_cold, the step down at the clock edge: READ ends 4.51 ns after the clock's rise and RWL and RDL fall
+       0.63 ns before its fall (on the stage-4 replica: READ 5.50 ns, RWL and RDL 0.27 ns after the fall); with
+       mismatch's 0.24 ns spread of READ's end (2.88 to 3.12 ns at ss_cold, 50 samples) 0.39 ns is left of the
+       6 ns high phase. The read margin with mismatch at least 43.6% (ff_hot) to 54.7% (ss_cold): above the 20%
+       budget by the floor that RBLB's route sets, 48.9% nominal at ff_hot with no lag at all. ``make lowtime`` on
+       commit ee821c2: the replica resets in 1.2 ns at most at every corner and crossing (tCKL 3.5 ns).
 
 Minor notes
 -----------
