@@ -243,9 +243,9 @@ A hold bit's Q makes no edge. RE and WE high together is a write (a warning line
 between its setup before the rise and its hold after the fall, or a high or low phase shorter than the
 datasheet's is flagged (`linebuffer: VIOLATION ...`) and makes what it may have spoilt X. The parameters are read
 from a file (`+params=PATH`), one set a corner, written by `model/characterise.py` from two block decks run through
-the corner's header and netlist: `model/decks/periphery.sp` (timing, the whole decoder and the replica, the 16
-columns stood in for by their gate and wire loads: t_clk_rwl, the periphery's whole-cycle energies and idle
-current) and `model/decks/column.sp` (one loaded extracted column on `benches/onecol.inc`, the column and its write
+the corner's header and netlist: `model/decks/periphery.sp` (timing, the whole decoder and the extracted replica,
+the 16 columns stood in for by their gate and wire loads: t_clk_rwl, the periphery's whole-cycle energies and idle
+current) and `model/decks/column.sp` (one loaded extracted column and the extracted replica on `benches/onecol.inc`, the column and its write
 driver on their own supply branch: RWL to Q for a switch each way, Q's excursion in a hold read, the column's
 whole-cycle energies and idle current).
 
