@@ -226,7 +226,10 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
        run (the bounced part no longer repeats the access pattern), the macro without its idle cycle, and the
        leakage bench's and the model decks' idles at a 200 ns largest step. The DET stage without feedback was not
        taken (R20).
-     - «R24»
+     - Run M (``.ci/run`` on a clean clone of commit de8eb93, held to two cores): exit 0 in 96.9 minutes, 180
+       core-minutes by CI's own line (macro 76.2, mismatch 44.3, bounce 25.7, model 19.3); ``ci_budget`` leaves the
+       pending list. Run L, the same circuits on 8 cores with a sweep beside it, summed 271 core-minutes of per-run
+       wall time over the same time points.
    * - R25
      - Standby with the clock stopped high fails in the deselected state.
      - Not done here: the read and write line drivers' switches are still on for the whole high phase (RSUPB = not

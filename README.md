@@ -39,7 +39,8 @@ Run **L** is `.ci/run` on a clean clone of commit `8e5cb17`, with an empty HOME 
 planted circuit faults caught), `signoff run signoff/column.toml` and `signoff run signoff/replica.toml` end
 `SIGNOFF PASS` (each layout fault caught). Run **M** is the same on a clean clone of commit `de8eb93` (the same
 circuits and benches; the array's placement in one Tcl procedure, with the same drawing) held to two cores
-(`taskset -c 0,1 bash .ci/run`): RUN_M_SUMMARY. Every bench of `linebuffer.toml` simulates the drawn column's and the
+(`taskset -c 0,1 bash .ci/run`): it exited 0 after 96.9 minutes (5,812 s) with the same figures, its `values.csv`
+the same as run L's line for line, and every planted fault caught. Every bench of `linebuffer.toml` simulates the drawn column's and the
 drawn replica's extractions, with the decoder, the write drivers and the timing block as schematics ('extracted
 column and replica' below; signoff's own `values.csv` calls such a run 'schematic', since the leaf cells under the
 drawn blocks are listed as schematics). The table is typed out by `scripts/results_table.py` from run L's
@@ -78,7 +79,9 @@ replica's (the lag's drains on RBL) fails LVS.
 
 The sign-off run's simulation time (`scripts/bench_times.py`, CI's own lines): run L summed 271 core-minutes of
 per-run wall time on a machine loaded past its 8 cores (the lowtime sweep beside it), with CI's processes using 217
-core-minutes of CPU in all; RUN_M_TIMES. Time points by bench in run L, which compare runs where seconds don't: macro
+core-minutes of CPU in all; run M, held to two cores, summed 180 core-minutes (macro 76.2, mismatch 44.3, bounce
+25.7, model 19.3, leakage 6.4, energy 6.1, write, colread and repread 1.8), against the 238 that a clean-clone run of
+commit cc97dc8, the stage-4 design on 8 cores, printed (its logs were not read here). Time points by bench in run L, which compare runs where seconds don't: macro
 72,288 (64 cycles at five corners, 226 a cycle), mismatch 376,479 over 251 runs (1,500 a run), bounce 24,738 (20
 cycles at five corners, in one run each), model 64,018, leakage 5,291, energy 5,276, write 6,873, colread 13,042,
 repread 4,035. The levers and what each saved are in doc/design_notes.md ('the sign-off run over two hours on two

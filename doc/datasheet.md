@@ -383,6 +383,7 @@ From signoff/pending (run L):
   reach for this read path: three recorded attempts on the stage-4 design made the read faster and never the growth
   smaller (doc/attempts/), named in the lock.
 - Stretch row, printed and gating nothing: `hold_energy_ratio` 0.630 against 0.30.
-- `ci_budget`: CI_BUDGET_TEXT.
+- No longer pending: `ci_budget`. Run M, `.ci/run` on a clean clone of commit de8eb93 held to two cores, took 96.9
+  minutes, its simulations 180 core-minutes by CI's own line (README.md).
 - Not measured anywhere: the input pins' capacitance, the least input hold time, a clock high time under 6 ns, a
   write's energy on transistors (the model's only), the layout of anything but the column and the replica.

@@ -733,8 +733,9 @@ Kept: the Schmitt stage and ngspice's 100 ps largest step (R20's fallback), with
 
 ```
 2026-12-26  the sign-off run over two hours on two cores (design review R10, R24)
-Seen: a clean-clone CI of commit cc97dc8 took 238 core-minutes of simulation (macro 90, mismatch 61 over 251 runs,
-      bounce 44, model 22, leakage 13, energy 6); on two cores that is past CI's 120 minutes.
+Seen: a clean-clone CI of commit cc97dc8 printed 238 core-minutes of simulation (macro 90, mismatch 61 over 251
+      runs, bounce 44, model 22, leakage 13, energy 6; as that run reported, its logs not read here); on two cores
+      that is past CI's 120 minutes.
 Levers taken, each measured in time points ('rusage tranpoints traniter'), no row measuring less:
   mismatch: the leading idle cycle dropped (the power-up's flat stretch already resets the replica before the first
       write) and the run ends 1 ns after the last clock's fall (no figure reads the last low phase; the cells are
@@ -754,6 +755,9 @@ Levers taken, each measured in time points ('rusage tranpoints traniter'), no ro
       deck 8,605 time points at tt before); the macro bench without its leading idle cycle (65 to 64 cycles).
 Not taken: a 1 ns largest step (the note before); the access sequence's two idle cycles in the model bench
       (about 3 core-minutes, against every model test and record that counts its cycles).
+Shown by: run M of README.md, .ci/run on a clean clone of commit de8eb93 held to two cores (taskset -c 0,1):
+      exit 0 in 96.9 minutes, 180 core-minutes by CI's own line (macro 76.2, mismatch 44.3, bounce 25.7, model
+      19.3, leakage 6.4, energy 6.1, the rest 1.8), the drawn replica's runs included; every figure as run L's.
 
 ```
 2026-12-26  the drawn replica lagged twice as long as the read needs (design review R35)
@@ -776,7 +780,8 @@ Fix: RBLB off the cells: their RBLB-side stacks are gated by Q, held at 0, and n
       staying near the floor that RBLB's route from the ccpc to the band sets.
 Shown by: mismatch at the five corners, 50 samples each, on the extracted column and replica: no read error, the
       margin at least 43.5% (ff_hot) to 54.6% (ss_cold), READ's end at most 3.11 ns after the clock at ss_cold (a
-      scratch run whose onecol still typed the replica's read-line segments; CI's run is in README.md).
+      scratch run whose onecol still typed the replica's read-line segments). Run L of README.md, on the committed
+      design: at least 43.6% (ff_hot) to 54.7% (ss_cold), no read error, READ's end 2.88 to 3.12 ns at ss_cold.
 Open: the margin's floor is RBLB's 7 um route down the edge past the ccpc; on Metal4, or with the DET stage at the
       ccpc, it would come nearer the 20% budget.
 ```
