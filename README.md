@@ -81,14 +81,16 @@ The sign-off run's simulation time (`scripts/bench_times.py`, CI's own lines): r
 per-run wall time on a machine loaded past its 8 cores (the lowtime sweep beside it), with CI's processes using 217
 core-minutes of CPU in all; run M, held to two cores, summed 180 core-minutes (macro 76.2, mismatch 44.3, bounce
 25.7, model 19.3, leakage 6.4, energy 6.1, write, colread and repread 1.8), against the 238 that a clean-clone run of
-commit cc97dc8, the stage-4 design on 8 cores, printed (its logs were not read here). Time points by bench in run L, which compare runs where seconds don't: macro
-72,288 (64 cycles at five corners, 226 a cycle), mismatch 376,479 over 251 runs (1,500 a run), bounce 24,738 (20
+commit cc97dc8, the stage-4 design on 8 cores, printed (its logs were not read here). Time points by bench in run L,
+which compare runs where seconds don't: macro 72,288 (64 cycles at five corners, 226 a cycle), mismatch 376,479 over 251 runs (1,500 a run), bounce 24,738 (20
 cycles at five corners, in one run each), model 64,018, leakage 5,291, energy 5,276, write 6,873, colread 13,042,
 repread 4,035. The levers and what each saved are in doc/design_notes.md ('the sign-off run over two hours on two
 cores').
 
-The cold-corner read, where the time goes (`make segments`, doc/runs/segments.txt; one loaded column, nominal, on a
-static supply at ss and -40 C, ps; Q falls on the pull-up-driven rising line, the slow direction):
+The cold-corner read, where the time goes (`make segments`, doc/runs/segments.txt, commit 1bc3fff, the stage-4 design
+with the schematic replica; one loaded column, nominal, on a static supply at ss and -40 C, ps; Q falls on the
+pull-up-driven rising line, the slow direction; the segments up to Q do not pass through the replica, and run L's
+clock to Q at ss_cold, 1.910 ns, is within 2 ps of run K's):
 
 | segment | stage 3 design, 1.08 V | this design, 1.08 V | this design, 0.96 V | growth at 0.96 V |
 |---|---|---|---|---|
