@@ -87,7 +87,7 @@ cycles at five corners, in one run each), model 64,018, leakage 5,291, energy 5,
 repread 4,035. The levers and what each saved are in doc/design_notes.md ('the sign-off run over two hours on two
 cores').
 
-The cold-corner read, where the time goes (`make segments`, doc/runs/segments.txt, commit 1bc3fff, the stage-4 design
+The cold-corner read, where the time goes (`make segments`, doc/runs/segments.txt, commit 502c8c4, the stage-4 design
 with the schematic replica; one loaded column, nominal, on a static supply at ss and -40 C, ps; Q falls on the
 pull-up-driven rising line, the slow direction; the segments up to Q do not pass through the replica, and run L's
 clock to Q at ss_cold, 1.910 ns, is within 2 ps of run K's):
