@@ -18,8 +18,8 @@
 .include supply.inc
 * breakpoints every 100 ps through both active stretches (power-up and cycles 0..18; cycles 20..28): the
 * steps there stay at 100 ps or less, as in the 100 ps decks, where the bitcells snap out of balance at power-up
-* and the replica's Schmitt stage snaps in each read; the idles take a 200 ns largest step (10 ns cost twice
-* the whole run's time and gave the same standby current: doc/design_notes.md)
+* and the replica's Schmitt stage snaps in each read; the idles take a 200 ns largest step (10 ns took 14,565 time
+* points against 5,074 at ff_hot and gave the same standby current: doc/design_notes.md)
 Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+19*tper)/200p)})
 Rbp1 bp1 0 1e9
 Vbp2 bp2 0 pulse(0 1 {t0+19*tper+tidle} 100p 100p 0 200p {floor(10*tper/200p)})
