@@ -211,3 +211,11 @@ segments: cells top layout
 	    done; done | sed 's/,$$//') - build/segments:segments:ss_cold build/segments:segments:x_ss_cold_096; \
 	  echo "compare exit status $$?"; } > $(SEGMENTS_RECORD); cat $(SEGMENTS_RECORD)
 	@! grep -q '^exit status [^0]' $(SEGMENTS_RECORD) && grep -q '^compare exit status 0$$' $(SEGMENTS_RECORD)
+
+# the write driver and the timing block, drawn: layout/wdriver.tcl writes build/layout/wdriver.mag and wdriver.gds,
+# layout/timing.tcl build/layout/timing.mag and timing.gds (Magic's logs in build/)
+.PHONY: layout-wdtim
+layout-wdtim:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wdriver.tcl </dev/null >build/layout_wdriver.log 2>&1 || { cat build/layout_wdriver.log; exit 1; }
+	@for f in wdriver.mag wdriver.gds; do test -s build/layout/$$f || { echo "magic wrote no build/layout/$$f (build/layout_wdriver.log)"; exit 1; }; done

@@ -23,13 +23,14 @@ XMn2 DB D VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 * 4.6u it leaks 70% of 3.0u/0.15u (ff_hot) with 1.2x its drive, which keeps the write within 3% at
 * the slow corners (3.8u: 7% at fs_cold). NMOS stack 1.0u enable (on WRITE directly, kept small for
 * the WRITE pin) + 1.4u data, strong enough to pull the line down against the cell's 0.15u pull-up.
-XMp3 pa DB VDD VDD sg13_lv_pmos w=2.6u l=0.13u ng=1 m=1
-XMp4 WBL WRB pa VDD sg13_lv_pmos w=4.6u l=0.20u ng=1 m=1
+* Drawn (layout/wdriver.tcl) with the PMOS of each stack in 2 fingers, data 2 x 1.3u and enable 2 x 2.3u: ng=2.
+XMp3 pa DB VDD VDD sg13_lv_pmos w=2.6u l=0.13u ng=2 m=1
+XMp4 WBL WRB pa VDD sg13_lv_pmos w=4.6u l=0.20u ng=2 m=1
 XMn4 WBL WRITE na VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XMn3 na DB VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
 * WBLB = not D, the same sizes
-XMp5 pb D VDD VDD sg13_lv_pmos w=2.6u l=0.13u ng=1 m=1
-XMp6 WBLB WRB pb VDD sg13_lv_pmos w=4.6u l=0.20u ng=1 m=1
+XMp5 pb D VDD VDD sg13_lv_pmos w=2.6u l=0.13u ng=2 m=1
+XMp6 WBLB WRB pb VDD sg13_lv_pmos w=4.6u l=0.20u ng=2 m=1
 XMn6 WBLB WRITE nb VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XMn5 nb D VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
 .ends wdriver
