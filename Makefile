@@ -125,16 +125,21 @@ longhigh: cells top
 	  echo "exit status $$?"; $(call POSTLOGS,build/longhigh); } > doc/runs/longhigh.txt; cat doc/runs/longhigh.txt
 	@grep -q '^exit status 0$$' doc/runs/longhigh.txt && grep -q '^long_high_errors = 0$$' doc/runs/longhigh.txt
 
-# R19: the standby current with the clock stopped high after a read (RE high, WE low) at ff_hot
-# (benches/leakage_high.sp), against the leakage bench's clock stopped low
+# R19, R25: the standby current in four end states at ff_hot (benches/standby_STATE.sp): the clock stopped high after
+# a read, after a deselected cycle and after a write, and stopped low after a read; each against 1.14 uA; the four
+# runs side by side, one core each
+STANDBY_STATES := read desel write low
 .PHONY: standby-high
 standby-high: cells top layout
 	@mkdir -p doc/runs
-	@{ echo "# make standby-high: signoff sim signoff/extra/standby.toml leakage_high --corner ff_hot"; $(RUNHDR); \
-	  signoff sim signoff/extra/standby.toml leakage_high --corner ff_hot -j 1 --out build/standby-high 2>&1; \
-	  echo "exit status $$?"; $(call POSTLOGS,build/standby-high); } > doc/runs/standby_high.txt; \
+	@{ echo "# make standby-high: signoff sim signoff/extra/standby.toml standby_STATE --corner ff_hot, STATE in $(STANDBY_STATES)"; \
+	  $(RUNHDR); mkdir -p build; for s in $(STANDBY_STATES); do \
+	    { signoff sim signoff/extra/standby.toml standby_$$s --corner ff_hot -j 1 --out build/standby-$$s 2>&1; \
+	      echo "exit status $$?"; } > build/standby-$$s.log & done; wait; \
+	  for s in $(STANDBY_STATES); do cat build/standby-$$s.log; done; \
+	  for s in $(STANDBY_STATES); do $(call POSTLOGS,build/standby-$$s); done; } > doc/runs/standby_high.txt; \
 	  cat doc/runs/standby_high.txt
-	@grep -q '^exit status 0$$' doc/runs/standby_high.txt && grep -q '^read_pulse_errors = 0$$' doc/runs/standby_high.txt
+	@! grep -q '^exit status [^0]' doc/runs/standby_high.txt && test $$(grep -c '^read_pulse_errors = 0$$' doc/runs/standby_high.txt) = 4
 
 # R4, R17: the shortest low phase and the input setup at the five corners and every crossing, nominal
 # (benches/lowtime.sp); fails where the 3.5 ns tCKL less 15% (3.04 ns) does not reset the replica

@@ -75,13 +75,20 @@ def seq_leakage():
     return seq
 
 
-def seq_leakage_high():
-    """The clock stopped high after a read (R19, benches/leakage_high.sp): rows 0..14 hold one word and row 15 its
-    inverse (the leakage sequence's adverse pattern), row 0 read, then row 15 read and the clock left high from that
-    read's rise, RE high and WE low held: one READ pulse, then the idle."""
+STANDBY_STATES = ("read", "desel", "write", "low")
+
+
+def seq_standby(state):
+    """The standby states (R19, R25; benches/standby_STATE.sp): rows 0..14 hold one word and row 15 its inverse (the
+    leakage sequence's adverse pattern), row 0 read, then row 15 read. Then the state: 'read' leaves the clock high
+    from that read's rise, RE high and WE low held (one READ pulse); 'desel' clocks one cycle with RE and WE low and
+    leaves the clock high; 'write' writes row 15 its word again and leaves the clock high, WE held; 'low' stops the
+    clock low after the read."""
     seq = [("N", 0, 0)]
     seq += [("W", r, checkerboard(0 if r < ROWS - 1 else ROWS - 1)) for r in range(ROWS)]
-    seq += [("R", 0, 0), ("R", 15, 0), ("high", 15, 0)]
+    seq += [("R", 0, 0), ("R", 15, 0)]
+    seq += {"read": [("high", 15, 0)], "desel": [("N", 0, 0), ("high", 0, 0)],
+            "write": [("W", 15, checkerboard(ROWS - 1)), ("high", 15, 0)], "low": [("stop", 0, 0)]}[state]
     return seq
 
 
@@ -189,7 +196,7 @@ def seq_modelper():
 
 
 SEQUENCES = {"bounce": seq_bounce, "write": seq_write, "macro": seq_macro, "access": seq_access, "energy": seq_energy, "leakage": seq_leakage,
-             "leakage_high": seq_leakage_high,
+             **{f"standby_{st}": (lambda st=st: seq_standby(st)) for st in STANDBY_STATES},
              "mismatch": seq_mismatch, "onecol": seq_onecol, "longhigh": seq_longhigh, "modelcol": seq_modelcol, "modelper": seq_modelper}
 
 

@@ -11,6 +11,7 @@ bench's stimulus sequence (benches/gen_stimulus.py), and prints the figures as '
 A raw line that is missing, garbled or not a number stops it with exit 1: a figure it can't decide is never
 printed. A read that should switch a bit and doesn't gives a failing figure with a line saying which bit.
 """
+import functools
 import math
 import os
 import sys
@@ -415,28 +416,36 @@ def bench_segments(raw, out):
     return figs
 
 
-def leakage_high_cycle(seq):
-    """The read cycle whose clock stays high: the one before the sequence's only 'high' cycle, which ends it."""
-    ks = [k for k, (op, _, _) in enumerate(seq) if op == "high"]
-    if len(ks) != 1 or ks[0] != len(seq) - 1 or seq[ks[0] - 1][0] != "R":
-        raise MeasureError("the leakage_high sequence must end with one read and a 'high' cycle")
+def standby_cycle(seq):
+    """The cycle whose end state the standby idle holds: the last clocked one, before the sequence's one 'high' or
+    'stop' cycle, which ends it."""
+    ks = [k for k, (op, _, _) in enumerate(seq) if op in ("high", "stop")]
+    if len(ks) != 1 or ks[0] != len(seq) - 1 or seq[ks[0] - 1][0] not in "RWN":
+        raise MeasureError("a standby sequence must end with one clocked cycle and a 'high' or 'stop' cycle")
     return ks[0] - 1
 
 
-def bench_leakage_high(raw, out):
-    """Standby current with the clock stopped high after a read (R19): '@idd K amps', the 17 '@pair K C rbl rblb'
-    and '@pulse K rise1 rise2 fall1' (READ's 50% crossings from the clock's rise, -1 where none) for that read.
-    read_pulse_errors: 1 where READ did not rise exactly once and fall after it (DONE ends the one pulse);
-    read_pulses: its falls."""
+def bench_standby(state, raw, out):
+    """Standby current in one end state (R19, R25): '@idd K amps', the 17 '@pair K C rbl rblb' and '@pulse K rise1
+    rise2 fall1' (READ's 50% crossings from cycle K's clock rise, -1 where none), K the state's cycle.
+    read_pulse_errors: 1 where a read's READ did not rise exactly once and fall after it (DONE ends the one pulse),
+    or where READ rose at all after a cycle that reads nothing; read_pulses: its rises."""
     vdd = one(raw, "vdd")
     idd, pairs, pulse = table(raw, "idd", 1), table(raw, "pair", 2), table(raw, "pulse", 1)
-    k = leakage_high_cycle(stim.SEQUENCES["leakage_high"]())
+    seq = stim.SEQUENCES[f"standby_{state}"]()
+    k = standby_cycle(seq)
     stray_records(idd, pairs, (k,))
-    i, dist = idle_record(k, "clock-high", idd, pairs, vdd)
+    i, dist = idle_record(k, f"standby {state}", idd, pairs, vdd)
     if k not in pulse or not isinstance(pulse[k], tuple) or len(pulse[k]) != 3:
         raise MeasureError(f"no @pulse record of 3 values for cycle {k}")
-    n, miss = read_pulse(k, pulse[k], out)
-    return {"standby_high_ua": i * 1e6, "idle_pair_from_rails_mv": dist * 1e3, "read_pulses": n,
+    if seq[k][0] == "R":
+        n, miss = read_pulse(k, pulse[k], out)
+    else:
+        n = int(pulse[k][0] >= 0) + int(pulse[k][1] >= 0)
+        miss = n > 0
+        if miss:
+            out.append(f"miss: cycle {k}: READ rose {n} times in a cycle that reads nothing")
+    return {"standby_ua": i * 1e6, "idle_pair_from_rails_mv": dist * 1e3, "read_pulses": n,
             "read_pulse_errors": int(miss)}
 
 
@@ -748,7 +757,8 @@ def bench_colread(raw, out):
 
 
 BENCHES = {"write": bench_write, "macro": bench_macro, "access": bench_access, "bounce": bench_bounce, "energy": bench_energy,
-           "leakage": bench_leakage, "leakage_high": bench_leakage_high, "mismatch": bench_mismatch,
+           "leakage": bench_leakage, "mismatch": bench_mismatch,
+           **{f"standby_{st}": functools.partial(bench_standby, st) for st in stim.STANDBY_STATES},
            "longhigh": bench_longhigh, "lowtime": bench_lowtime, "colread": bench_colread,
            "segments": bench_segments}
 

@@ -3,7 +3,9 @@
 *   READ   = CLK and RE and not WE and not DONE         a write (WE) wins over a read
 *   WRITE  = CLK and WE,  WRITEB = not WRITE
 *   RSTR   = not CLK                                     resets the replica and clears DONE
-*   RSUPB  = not CLK                                     the decoder's read-line supply switches, on while CLK is high
+*   RSUPB  = not (CLK and (RE and not DONE, or WE))      the decoder's line drivers' supply switches: on while an
+*                                                        access needs them, off once a read is DONE, through a
+*                                                        deselected cycle and while the clock is low (R25)
 *   DONE   : set by DET rising, cleared by RSTR, RSTR dominant; static, so it holds through a
 *            clock stopped high (one read pulse a cycle).
 * READ is active high and the clock reaches it in two stages with no PMOS stack at all:
@@ -12,7 +14,7 @@
 * DET) is DONE's complement and goes straight into the READB NAND3, so DET ends the read in three gate
 * delays (X falls, READB rises through X's own PMOS, READ falls).
 * Loads assumed (outside):
-*   CLK    from a kit sg13g2_buf_2; input here about 15 fF (the READB NAND3, the CLKB and RSUPB inverters)
+*   CLK    from a kit sg13g2_buf_2; input here about 20 fF (the READB NAND3, the CLKB inverter and the RSUPB NAND2)
 *   READ   5 decoder NAND3 READ inputs (4 read predecoders and RDL's: NMOS 4.5u, PMOS 2.0u) + 10.4 fF wire,
 *          about 41 fF
 *   WRITEB 16 decoder NOR3 strobe inputs + 15 fF wire, about 50 fF
@@ -20,20 +22,42 @@
 *   RSUPB  the decoder's read-line header gate (80u/0.20u) and footer inverter + wire, about 125 fF
 *   RSTR   replica reset NMOS (about 1 um) + a NOR2 input, about 5 fF
 *   DET    input here about 4 fF (DET NMOS 1.5u, PMOS 1.0u)
-* Devices: 40 (sg13_lv only).
+* Devices: 54 (sg13_lv only).
 .subckt timing CLK RE WE DET READ RSUPB WRITE WRITEB RSTR VDD VSS
 * clock buffer of the write strobes and RSTR: CLKB, then CLKW (the read takes CLK straight into its NAND3, and
-* RSUPB has its own inverter).
+* RSUPB has its own NAND2).
 *   CLKB drives only the CLKW inverter (3 fF): small, NMOS-heavy as before
 *   CLKW drives the WRITEB and WRITE NAND2s and the RSTR inverter (about 12 fF)
 XMp1 CLKB CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 XMn1 CLKB CLK VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
-* RSUPB = not CLK: turns the decoder's read-line supply switches on for the clock's high phase, one stage
-* after the clock, well before the first read-line stage that draws from them (READ, then the NAND3). It
-* drives the header's gate (80u/0.20u) and the footer's inverter, about 125 fF: NMOS 5.0u for its fall;
-* PMOS 1.5u (its rise, after the clock's fall, only turns the switches off).
+* RSUPB = NAND2(CLK, ACC), ACC = RE and X, or WE (X = not DONE): turns the decoder's line drivers' supply switches on
+* for an access's high phase, one stage after the clock as before (ACC settles before the clock rises: RE and WE
+* are set up, and X rises in the low phase when RSTR clears DONE), well before the first read-line stage that draws
+* from them (READ, then the NAND3). ACC falls when DET sets DONE (X falls): the switches turn off after the read,
+* while RWL and RDL are already falling through their line NMOS, which hang from VSS. With the clock stopped high
+* after a read or a deselected cycle they stay off (design review R25); after a write they stay on (WE).
+* (RE and not WE and not DONE, or WE) is (RE and X, or WE): a write needs the switches either way.
+* RSUPB drives the header's gate (80u/0.20u) and the footer's inverter, about 125 fF.
+* CLK's NMOS is the new device off in standby (clock low, ACC high after a read or write): 10u at L 0.20u has
+* about the drive of the 5.0u/0.13u inverter's NMOS in a two-high stack and leaks about half of it (ff_hot).
+* ACC's NMOS 10u, CLK nearest the output so its rise finds the stack node at VSS; PMOS 1.5u each (their rise,
+* after the clock's fall or DONE, only turns the switches off).
 XMp23 RSUPB CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-XMn23 RSUPB CLK VSS VSS sg13_lv_nmos w=5.0u l=0.13u ng=1 m=1
+XMp24 RSUPB ACC VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMn23 RSUPB CLK n23 VSS sg13_lv_nmos w=10.0u l=0.20u ng=2 m=1
+XMn24 n23 ACC VSS VSS sg13_lv_nmos w=10.0u l=0.13u ng=2 m=1
+* ACC = NAND2(AXB, WEB), AXB = NAND2(RE, X), WEB = not WE: static through the cycle but for DONE; minimum devices
+* (ACC drives 11.5 fF of gate), PMOS at L 0.20u where they sit off in standby
+XMp25 AXB RE VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
+XMp26 AXB X VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
+XMn25 AXB RE n25 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMn26 n25 X VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMp27 WEB WE VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
+XMn27 WEB WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMp28 ACC AXB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+XMp29 ACC WEB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+XMn28 ACC AXB n28 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+XMn29 n28 WEB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XMp19 CLKW CLKB VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1
 XMn19 CLKW CLKB VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 

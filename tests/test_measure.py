@@ -249,54 +249,73 @@ def test_leakage_missing_pattern_pair_or_stray_record_fails():
         run("leakage", text.replace("@idd 19 5e-07", "@idd 19 nan"))
 
 
-def leakage_high_log(i=0.9e-6, low=0.0, pulse=(0.25e-9, -1, 2.1e-9)):
-    """The clock-high idle (cycle 18): column 7's low line sits `low` above VSS; READ's crossings `pulse`."""
-    lines = [f"@vdd {VDD}", f"@idd 18 {i}", "@pulse 18 " + " ".join(str(x) for x in pulse)]
-    lines += [f"@pair 18 {c} {0.0 if c == 16 else VDD} {low if c == 7 else (VDD if c == 16 else 0.0)}"
+def standby_log(k=18, i=0.9e-6, low=0.0, pulse=(0.25e-9, -1, 2.1e-9)):
+    """A standby idle at cycle k: column 7's low line sits `low` above VSS; READ's crossings `pulse`."""
+    lines = [f"@vdd {VDD}", f"@idd {k} {i}", f"@pulse {k} " + " ".join(str(x) for x in pulse)]
+    lines += [f"@pair {k} {c} {0.0 if c == 16 else VDD} {low if c == 7 else (VDD if c == 16 else 0.0)}"
               for c in range(17)]
     return "\n".join(lines)
 
 
-def test_leakage_high_sequence_and_deck_agree():
-    seq = stim.SEQUENCES["leakage_high"]()
-    assert m.leakage_high_cycle(seq) == 18
-    assert seq[18][:2] == ("R", 15) and seq[-1][0] == "high"
-    reads = m.expected_reads(seq)
-    assert reads[18][1] == (~reads[17][1]) & 0xFFFF                 # the held read switches every pair
-    deck = (ROOT / "benches" / "leakage_high.sp").read_text()
-    assert "let ta = t0 + 18*tper" in deck and "@idd 18 " in deck
-    # the clock's last points: cycle 18 rises and never falls; RE and WE never change after cycle 18's inputs
-    clk = stim.clock_points(seq)
-    assert clk.endswith("{t0+18*tper} 0 {t0+18*tper+tedge} {vlogic}")
-    text = stim.stimulus("leakage_high")
-    assert "t0+18*tper+thi" not in text
+STANDBY_CYCLES = {"read": (18, "R"), "desel": (19, "N"), "write": (19, "W"), "low": (18, "R")}
 
 
-def test_leakage_high_known_answer():
-    figs, notes = run("leakage_high", leakage_high_log(0.9e-6, low=0.003))
-    assert figs["standby_high_ua"] == pytest.approx(0.9)
+def test_standby_sequences_and_decks_agree():
+    for state, (k, op) in STANDBY_CYCLES.items():
+        seq = stim.SEQUENCES[f"standby_{state}"]()
+        assert m.standby_cycle(seq) == k and seq[k][0] == op
+        assert seq[18][:2] == ("R", 15)
+        reads = m.expected_reads(seq)
+        assert reads[18][1] == (~reads[17][1]) & 0xFFFF             # the read of row 15 switches every pair
+        deck = (ROOT / "benches" / f"standby_{state}.sp").read_text()
+        assert f".param kst={k}\n" in deck and f".include stim/standby_{state}.inc" in deck
+        clk = stim.clock_points(seq)
+        text = stim.stimulus(f"standby_{state}")
+        if state == "low":
+            # cycle 18 rises and falls, and the clock stays low after it
+            assert clk.endswith("{t0+18*tper+thi} {vlogic} {t0+18*tper+thi+tedge} 0")
+        else:
+            # cycle k rises and never falls; no input changes after cycle k's inputs
+            assert clk.endswith(f"{{t0+{k}*tper}} 0 {{t0+{k}*tper+tedge}} {{vlogic}}")
+            assert f"t0+{k}*tper+thi" not in text
+    body = (ROOT / "benches" / "standby_high.inc").read_text()
+    assert "let ta = t0 + kst*tper" in body and "@idd $&kst " in body
+
+
+def test_standby_known_answer():
+    figs, notes = run("standby_read", standby_log(18, 0.9e-6, low=0.003))
+    assert figs["standby_ua"] == pytest.approx(0.9)
     assert figs["idle_pair_from_rails_mv"] == pytest.approx(3.0)       # the replica's pair the other way round: 0
     assert figs["read_pulses"] == 1 and figs["read_pulse_errors"] == 0 and not notes
+    figs, notes = run("standby_desel", standby_log(19, 2.5e-6, pulse=(-1, -1, -1)))
+    assert figs["standby_ua"] == pytest.approx(2.5) and figs["read_pulses"] == 0
+    assert figs["read_pulse_errors"] == 0 and not notes
 
 
-def test_leakage_high_counts_a_second_pulse_or_one_never_ended():
+def test_standby_counts_a_second_pulse_one_never_ended_or_one_in_a_cycle_without_a_read():
     for pulse, n in (((0.25e-9, 30e-6, 2.1e-9), 2), ((0.25e-9, -1, -1), 1), ((-1, -1, -1), 0)):
-        figs, notes = run("leakage_high", leakage_high_log(pulse=pulse))
+        figs, notes = run("standby_read", standby_log(pulse=pulse))
         assert figs["read_pulse_errors"] == 1 and figs["read_pulses"] == n
         assert any(n.startswith("miss: cycle 18") for n in notes)
+    for state in ("desel", "write"):
+        figs, notes = run(f"standby_{state}", standby_log(19, pulse=(0.25e-9, -1, 2.1e-9)))
+        assert figs["read_pulse_errors"] == 1 and figs["read_pulses"] == 1
+        assert any(n.startswith("miss: cycle 19") for n in notes)
 
 
-def test_leakage_high_missing_garbled_or_stray_record_fails():
-    text = leakage_high_log()
+def test_standby_missing_garbled_stray_or_other_cycle_record_fails():
+    text = standby_log()
     for drop in ("@idd 18 ", "@pair 18 16 ", "@pulse 18 ", "@vdd"):
         with pytest.raises(m.MeasureError):
-            run("leakage_high", "\n".join(x for x in text.splitlines() if not x.startswith(drop)))
+            run("standby_read", "\n".join(x for x in text.splitlines() if not x.startswith(drop)))
     with pytest.raises(m.MeasureError):
-        run("leakage_high", text + "\n@idd 17 1e-6")
+        run("standby_read", text + "\n@idd 17 1e-6")
     with pytest.raises(m.MeasureError):
-        run("leakage_high", text.replace("@pulse 18 2.5e-10 -1 2.1e-09", "@pulse 18 2.5e-10 -1"))
+        run("standby_read", text.replace("@pulse 18 2.5e-10 -1 2.1e-09", "@pulse 18 2.5e-10 -1"))
     with pytest.raises(m.MeasureError):
-        run("leakage_high", text.replace("@idd 18 9e-07", "@idd 18 x"))
+        run("standby_read", text.replace("@idd 18 9e-07", "@idd 18 x"))
+    with pytest.raises(m.MeasureError):
+        run("standby_desel", text)                                    # cycle 18's records, where 19 is the state's
 
 
 def mismatch_log(rdl4=52.0e-9, rise4=51.0e-9, q5=1.2, read5=0.0, cells_after=None, cross=(42.6e-9, 53.1e-9),

@@ -1,11 +1,13 @@
-* leakage_high: standby current of the whole macro with the clock stopped high after a read (R19), run outside CI.
-* Rows 0..14 hold one word and row 15 its inverse (the leakage bench's adverse pattern); row 0 is read, then row 15,
-* whose clock stays high with RE high and WE low (benches/gen_stimulus.py, seq_leakage_high): DONE ends that one
-* READ pulse and holds it ended, and the macro idles 50 us in that state. The mean current into the macro's VDD pin
-* over the idle's last 10 us is printed, every read bitline pair (16 columns and the replica) 1 ns before its end,
-* and READ's 50% rises and fall from the clock's rise (exactly one pulse).
+* standby_high: the body of the standby decks (benches/standby_read.sp, standby_desel.sp, standby_write.sp,
+* standby_low.sp), run outside CI by `make standby-high` (design review R19, R25). Rows 0..14 hold one word and
+* row 15 its inverse (the leakage bench's adverse pattern); row 0 is read, then row 15; the deck's sequence
+* (benches/gen_stimulus.py, seq_standby) ends in its state at cycle kst, a deck parameter: the clock stopped high
+* after the read of row 15, after a cycle with RE and WE low, or after a write of row 15, or stopped low after the
+* read. The macro idles 50 us in that state. The mean current into the macro's VDD pin over the idle's last 10 us is
+* printed, every read bitline pair (16 columns and the replica) 1 ns before its end, and READ's 50% rises and fall
+* from cycle kst's clock rise (one pulse in a read, none else).
 * No shunt resistors: the transient starts from the zero state (uic), so every figure is the circuit's own current.
-* Raw lines for benches/measure.py leakage_high.
+* Raw lines for benches/measure.py standby_STATE.
 .include cycle.inc
 * reltol 1e-4: at ff_hot the transient stopped 2.08 ns into the power-up ramp with reltol 1e-3, 'timestep too small'
 * at node vs, under KLU and Sparse alike, as benches/leakage.sp does on this tree (doc/design_notes.md)
@@ -15,14 +17,14 @@
 .csparam thi={thi}
 .csparam t0={t0}
 .csparam tidle={tidle}
+.csparam kst={kst}
 .csparam vdd={vdd}
 .csparam v50={vdd/2}
 .include supply.inc
-* breakpoints every 100 ps through power-up and cycles 0..18 up to 1 ns past the last read's 6 ns high phase: the
+* breakpoints every 100 ps through power-up and cycles 0..kst up to 1 ns past cycle kst's 6 ns high phase: the
 * steps there stay at 100 ps or less, as in the 100 ps decks; the idle keeps its 10 ns largest step
-Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+18*tper+thi+1n)/200p)})
+Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+kst*tper+thi+1n)/200p)})
 Rbp1 bp1 0 1e9
-.include stim/leakage_high.inc
 .include dut.inc
 .control
 save i(vsrc) v(xdut.read) v(xdut.xrep.rbl) v(xdut.xrep.rblb)
@@ -32,9 +34,8 @@ save i(vsrc) v(xdut.read) v(xdut.xrep.rbl) v(xdut.xrep.rblb)
 + v(xdut.xcol0.rblb) v(xdut.xcol1.rblb) v(xdut.xcol2.rblb) v(xdut.xcol3.rblb) v(xdut.xcol4.rblb) v(xdut.xcol5.rblb)
 + v(xdut.xcol6.rblb) v(xdut.xcol7.rblb) v(xdut.xcol8.rblb) v(xdut.xcol9.rblb) v(xdut.xcol10.rblb) v(xdut.xcol11.rblb)
 + v(xdut.xcol12.rblb) v(xdut.xcol13.rblb) v(xdut.xcol14.rblb) v(xdut.xcol15.rblb)
-* cycle 18 reads row 15 and its clock stays high; the idle ends tidle after its rise (tests/test_measure.py checks
-* the cycle)
-let ta = t0 + 18*tper
+* the idle ends tidle after cycle kst's rise (tests/test_measure.py checks the cycle against the sequence)
+let ta = t0 + kst*tper
 let te = ta + tidle
 tran 100p $&te 0 10n uic
 echo "@vdd $&vdd"
@@ -44,26 +45,25 @@ let t1 = te - 10e-6
 let tp = te - 1e-9
 let ia = -1
 meas tran ia avg idd from=$&t1 to=$&te
-echo "@idd 18 $&ia"
+echo "@idd $&kst $&ia"
 let r1 = -1
 let r2 = -1
 let f1 = -1
 meas tran r1 when v(xdut.read)=$&v50 rise=1 from=$&ta to=$&te
 meas tran r2 when v(xdut.read)=$&v50 rise=2 from=$&ta to=$&te
 meas tran f1 when v(xdut.read)=$&v50 fall=1 from=$&ta to=$&te
-echo "@pulse 18 $&r1 $&r2 $&f1"
+echo "@pulse $&kst $&r1 $&r2 $&f1"
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let p1 = -100
   let p2 = -100
   meas tran p1 find v(xdut.xcol{$c}.rbl) at=$&tp
   meas tran p2 find v(xdut.xcol{$c}.rblb) at=$&tp
-  echo "@pair 18 $c $&p1 $&p2"
+  echo "@pair $&kst $c $&p1 $&p2"
 end
 let p1 = -100
 let p2 = -100
 meas tran p1 find v(xdut.xrep.rbl) at=$&tp
 meas tran p2 find v(xdut.xrep.rblb) at=$&tp
-echo "@pair 18 16 $&p1 $&p2"
+echo "@pair $&kst 16 $&p1 $&p2"
 rusage tranpoints traniter
 .endc
-.end
