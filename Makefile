@@ -25,9 +25,8 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # the top is typed out by a short script committed beside its output; fail if they differ
-top: cells/linebuffer.spice cells/linebuffer_split.spice
-	$(PYTHON) cells/gen_linebuffer.py --check cells/linebuffer.spice
-	$(PYTHON) cells/gen_linebuffer.py --split --check cells/linebuffer_split.spice
+top: cells/linebuffer.spice cells/linebuffer_wired.spice cells/linebuffer_split.spice benches/onecol_wires.inc
+	$(PYTHON) cells/gen_linebuffer.py --check
 
 # the tests' two dependencies (pytest; the klayout module for layout/rules.py), installed where they are missing
 deps:

@@ -1,6 +1,6 @@
 * dut: the whole macro with the bench's loads, included by the whole-macro benches (a regular listing).
 * Each Q drives 11.83 fF, the kit flip-flop's D pin and 10 fF of wire (benches/qload.inc).
-.include ../cells/linebuffer.spice
+.include ../cells/linebuffer_wired.spice
 Xdut CLK RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 linebuffer
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 linebuffer_wired
 .include qload.inc

@@ -1,9 +1,9 @@
 * dut_ff: the whole macro with each Q driving a kit sg13g2_dfrbpq_1 D pin (on the logic supply, clock held low) and
 * 10 fF of wire: the load that benches/dut.inc stands in for by a capacitance, kept for the comparison run
 * benches/access_ff.sp (make qload, doc/runs/qload.txt). A regular listing.
-.include ../cells/linebuffer.spice
+.include ../cells/linebuffer_wired.spice
 Xdut CLK RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 linebuffer
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 linebuffer_wired
 Xff0 ffq0 0 Q0 VLOGIC VLOGIC 0 sg13g2_dfrbpq_1
 Cq0 Q0 0 10f
 Xff1 ffq1 0 Q1 VLOGIC VLOGIC 0 sg13g2_dfrbpq_1

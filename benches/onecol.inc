@@ -56,20 +56,5 @@ XLvn VDD 0 VN 0 sg13_lv_nmos w=58.8u l=0.13u ng=1 m=1
 * the other 15 write drivers' WRITE inputs: an inverter (0.40/1.2 um) and two 1.0 um enable NMOS each
 XLwp VDD WRITE VDD VDD sg13_lv_pmos w=6.0u l=0.13u ng=1 m=1
 XLwn 0 WRITE 0 0 sg13_lv_nmos w=48u l=0.13u ng=1 m=1
-* wire loads: the simulated column's and the replica's own segments come from their extractions; the other 15
-* columns' segments of RWL, RDL and WWL (15 x 2.23, 3.76 and 1.67 fF) are each net's whole capacitance in the drawn
-* column's extraction (build/extracted/column.spice), typed in; the strobes as in the top (cells/gen_linebuffer.py)
-Cw_rwl14 RWL14 0 33.45f
-Cw_rwl15 RWL15 0 33.45f
-Cw_wwl14 WWL14 0 25.1f
-Cw_wwl15 WWL15 0 25.1f
-Cw_rdl RDL 0 56.4f
-Cw_read READ 0 10.37f
-Cw_rsupb RSUPB 0 10.37f
-* the read predecode lines' wire, as in cells/decoder.spice
-Cw_rp2 RP2 0 9.76f
-Cw_rp3 RP3 0 9.76f
-Cw_writeb WRITEB 0 9.76f
-Cw_write WRITE 0 16.32f
-Cw_det DET 0 17.34f
-Cw_rstr RSTR 0 17.34f
+* wire loads, typed by cells/gen_linebuffer.py from the drawn column's extraction and the drawn pitches
+.include onecol_wires.inc

@@ -1,5 +1,7 @@
-* decoder: row decoder and wordline drivers of solidread-linebuffer, 16 rows.
-* Hand-written. Static CMOS: local address inverters and two NAND2 predecoders (A1A0 and A3A2, active-low
+* decoder: the slices of the row decoder and wordline drivers of solidread-linebuffer, 16 rows.
+* Hand-written. The decoder's top, which places them (decoder), is typed by cells/gen_linebuffer.py into
+* cells/linebuffer.spice, and with its read predecode lines' wire into cells/linebuffer_wired.spice.
+* Static CMOS: local address inverters and two NAND2 predecoders (A1A0 and A3A2, active-low
 * one-of-four). Row i = A3A2A1A0 in binary.
 * Read path, no PMOS stack over two high: READ (active high, from the timing block) is folded into the A1A0
 * predecode: four NAND3(A1x, A0x, READ) give the read predecode lines RPk, low while READ is high and A1A0 = k;
@@ -20,7 +22,7 @@
 * k+12 lie every fourth row, so each read predecode line runs the decoder's height), about 30 fF with the NAND3's
 * own drains; READ: 5 NAND3 inputs (NMOS 4.5u, PMOS 2.0u), about 45 fF with its wire (the timing block's load);
 * VR and VN: the 33 line drivers' switched rails.
-* Devices: 8 + 32 + 24 + 4 + 16 x 8 + 16 x 10 + 14 = 370 (sg13_lv only), and the read predecode lines' wire.
+* Devices in the top: 8 + 32 + 24 + 4 + 16 x 8 + 16 x 10 + 14 = 370 (sg13_lv only).
 
 * Predecode NAND2: drives 8 inputs (Hh: 4 read NOR2 and 4 write NOR3; Lk: 4 write NOR3) and the wire along 16
 * rows, about 25 fF. Settles during address setup, so 1.0u/1.0u is ample.
@@ -127,71 +129,3 @@ XMn3 y x VN VSS sg13_lv_nmos w=4.0u l=0.13u ng=1 m=1      ; y's fall starts RDL
 XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=4 m=1    ; as RWL's: RDL's lighter front stages already lead
 XMn4 WL y VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 m=1    ; RDL's fall at the read's end
 .ends decoder_dline
-
-.subckt decoder A0 A1 A2 A3 READ RSUPB WRITEB
-+ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RDL VDD VSS
-* address complements
-Xi0 A0 A0B VDD VSS decoder_ainv
-Xi1 A1 A1B VDD VSS decoder_ainv
-Xi2 A2 A2B VDD VSS decoder_ainv
-Xi3 A3 A3B VDD VSS decoder_ainv
-* predecode, active low: Lk low when A1A0 = k, Hk low when A3A2 = k
-Xl0 A1B A0B L0 VDD VSS decoder_nand2
-Xl1 A1B A0 L1 VDD VSS decoder_nand2
-Xl2 A1 A0B L2 VDD VSS decoder_nand2
-Xl3 A1 A0 L3 VDD VSS decoder_nand2
-Xh0 A3B A2B H0 VDD VSS decoder_nand2
-Xh1 A3B A2 H1 VDD VSS decoder_nand2
-Xh2 A3 A2B H2 VDD VSS decoder_nand2
-Xh3 A3 A2 H3 VDD VSS decoder_nand2
-* read predecode, active low: RPk low while READ is high and A1A0 = k
-Xp0 A1B A0B READ RP0 VDD VN VSS decoder_nand3
-Xp1 A1B A0 READ RP1 VDD VN VSS decoder_nand3
-Xp2 A1 A0B READ RP2 VDD VN VSS decoder_nand3
-Xp3 A1 A0 READ RP3 VDD VN VSS decoder_nand3
-* their wire down the 16 rows, 0.2 fF/um over 16 row pitches of 3.05 um (as the strobes in cells/gen_linebuffer.py)
-Cw_rp0 RP0 VSS 9.76f
-Cw_rp1 RP1 VSS 9.76f
-Cw_rp2 RP2 VSS 9.76f
-Cw_rp3 RP3 VSS 9.76f
-* the read lines' header
-Xhd RSUPB VR VN VDD VSS decoder_rhead
-* read wordlines: row 4h+k on Hh and RPk
-Xr0 H0 RP0 RWL0 VR VN VDD VSS decoder_rline
-Xr1 H0 RP1 RWL1 VR VN VDD VSS decoder_rline
-Xr2 H0 RP2 RWL2 VR VN VDD VSS decoder_rline
-Xr3 H0 RP3 RWL3 VR VN VDD VSS decoder_rline
-Xr4 H1 RP0 RWL4 VR VN VDD VSS decoder_rline
-Xr5 H1 RP1 RWL5 VR VN VDD VSS decoder_rline
-Xr6 H1 RP2 RWL6 VR VN VDD VSS decoder_rline
-Xr7 H1 RP3 RWL7 VR VN VDD VSS decoder_rline
-Xr8 H2 RP0 RWL8 VR VN VDD VSS decoder_rline
-Xr9 H2 RP1 RWL9 VR VN VDD VSS decoder_rline
-Xr10 H2 RP2 RWL10 VR VN VDD VSS decoder_rline
-Xr11 H2 RP3 RWL11 VR VN VDD VSS decoder_rline
-Xr12 H3 RP0 RWL12 VR VN VDD VSS decoder_rline
-Xr13 H3 RP1 RWL13 VR VN VDD VSS decoder_rline
-Xr14 H3 RP2 RWL14 VR VN VDD VSS decoder_rline
-Xr15 H3 RP3 RWL15 VR VN VDD VSS decoder_rline
-* write wordlines
-Xw0 H0 L0 WRITEB WWL0 VR VN VDD VSS decoder_wline
-Xw1 H0 L1 WRITEB WWL1 VR VN VDD VSS decoder_wline
-Xw2 H0 L2 WRITEB WWL2 VR VN VDD VSS decoder_wline
-Xw3 H0 L3 WRITEB WWL3 VR VN VDD VSS decoder_wline
-Xw4 H1 L0 WRITEB WWL4 VR VN VDD VSS decoder_wline
-Xw5 H1 L1 WRITEB WWL5 VR VN VDD VSS decoder_wline
-Xw6 H1 L2 WRITEB WWL6 VR VN VDD VSS decoder_wline
-Xw7 H1 L3 WRITEB WWL7 VR VN VDD VSS decoder_wline
-Xw8 H2 L0 WRITEB WWL8 VR VN VDD VSS decoder_wline
-Xw9 H2 L1 WRITEB WWL9 VR VN VDD VSS decoder_wline
-Xw10 H2 L2 WRITEB WWL10 VR VN VDD VSS decoder_wline
-Xw11 H2 L3 WRITEB WWL11 VR VN VDD VSS decoder_wline
-Xw12 H3 L0 WRITEB WWL12 VR VN VDD VSS decoder_wline
-Xw13 H3 L1 WRITEB WWL13 VR VN VDD VSS decoder_wline
-Xw14 H3 L2 WRITEB WWL14 VR VN VDD VSS decoder_wline
-Xw15 H3 L3 WRITEB WWL15 VR VN VDD VSS decoder_wline
-* read line without address
-Xd READ RDL VR VN VDD VSS decoder_dline
-.ends decoder
