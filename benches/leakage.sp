@@ -47,7 +47,7 @@ save i(vsrc) i(vam0) i(vam1) i(vam2) i(vam3) i(vam4) v(xdut.xrep.rbl) v(xdut.xre
 + v(xdut.xcol6.rblb) v(xdut.xcol7.rblb) v(xdut.xcol8.rblb) v(xdut.xcol9.rblb) v(xdut.xcol10.rblb) v(xdut.xcol11.rblb)
 + v(xdut.xcol12.rblb) v(xdut.xcol13.rblb) v(xdut.xcol14.rblb) v(xdut.xcol15.rblb)
 * the sequence's idle cycle (19, checkerboard) and stop cycle (29, adverse); each idle ends tidle after the cycle's
-* own clock time, the clock having fallen tper + tidle before that end (tests/test_measure.py checks these cycles)
+* own clock time, the clock having fallen tper + tidle before that end (tests/test_measure_leakage.py checks these cycles)
 let tstop = t0 + 29*tper + thi + 2*tidle
 tran 100p $&tstop 0 200n uic
 echo "@vdd $&vdd"

@@ -34,7 +34,7 @@ save i(vsrc) v(xdut.read) v(xdut.xrep.rbl) v(xdut.xrep.rblb)
 + v(xdut.xcol0.rblb) v(xdut.xcol1.rblb) v(xdut.xcol2.rblb) v(xdut.xcol3.rblb) v(xdut.xcol4.rblb) v(xdut.xcol5.rblb)
 + v(xdut.xcol6.rblb) v(xdut.xcol7.rblb) v(xdut.xcol8.rblb) v(xdut.xcol9.rblb) v(xdut.xcol10.rblb) v(xdut.xcol11.rblb)
 + v(xdut.xcol12.rblb) v(xdut.xcol13.rblb) v(xdut.xcol14.rblb) v(xdut.xcol15.rblb)
-* the idle ends tidle after cycle kst's rise (tests/test_measure.py checks the cycle against the sequence)
+* the idle ends tidle after cycle kst's rise (tests/test_measure_leakage.py checks the cycle against the sequence)
 let ta = t0 + kst*tper
 let te = ta + tidle
 tran 100p $&te 0 10n uic

@@ -71,7 +71,7 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
      - ``access`` reads A, A, B, B, A on the farthest rows (15 and 14) and takes the worst of both switch reads
        over all 16 bits; it prints each pair's distance from the rails at the start of each measured switch
        (``pair_from_rails_mv``). The worst-picking code is tested with unequal values in both orders
-       (tests/test_measure.py).
+       (tests/test_measure_macro.py).
      - Worst of both switches: 1.618 ns (tt), 2.645 (ss_cold), 1.165 (ff_hot), 2.121 (sf_hot), 2.054 (fs_cold);
        pairs within 4.9 mV of the rails before each measured switch (ff_hot).
    * - R6
@@ -99,7 +99,7 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
      - No figure checked when the replica closes the read; the keeper hid an early close; a dead replica passed.
      - ``mismatch`` counts a read error when Q is not within 10% of its rail 3.5 ns after the clock, when RDL falls
        before the column's rising line reaches 0.9 VDD, or when READB is not back high (DONE has not ended READ)
-       just before the clock's fall (benches/measure.py, tested in tests/test_measure.py).
+       just before the clock's fall (benches/measure_onecol.py, tested in tests/test_measure_onecol.py).
      - No read error in the 250 runs of run F. In the run before it (commit f7bb077, 5 ns high phase) one sample at
        ss_cold ended READ too near the clock's fall and was counted: the high phase is now 6 ns
        (doc/design_notes.md).
@@ -274,7 +274,7 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
    * - R35
      - Under the step at ss_cold the read outlasts the 6 ns high phase.
      - ``bounce`` prints, in every read, READ's end and the read row's RWL and RDL falls against the clock's fall
-       (``read_end_ns``, ``bounced_read_end_ns``, ``line_fall_slack_ns``, tested in tests/test_measure.py). The lag is
+       (``read_end_ns``, ``bounced_read_end_ns``, ``line_fall_slack_ns``, tested in tests/test_measure_macro.py). The lag is
        set again on the drawn replica: its RBLB carries no cell (their RBLB-side stacks never conduct) and a 0.6 um
        lag, so the read margin with mismatch came down from about 95% to 43.6% at its least (doc/design_notes.md). The
        datasheet's tCKH comes from READ's end under the step at ss_cold with mismatch's spread added.

@@ -27,7 +27,8 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import characterise as ch  # noqa: E402
 import gen_stimulus as stim  # noqa: E402
-from measure import ACCESS_SWITCHES, MISSING, MeasureError, bit, expected_reads, one, parse, table  # noqa: E402
+from measure_common import MISSING, MeasureError, bit, expected_reads, one, parse, table  # noqa: E402
+from measure_macro import ACCESS_SWITCHES  # noqa: E402
 
 SEQ = "access"
 SWITCH_READ, HOLD_READ, WRITE = 6, 5, 3    # access sequence: R14 after R15 (all 16 bits switch), R15 again, W14 after W15

@@ -35,7 +35,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import gen_stimulus as stim  # noqa: E402
-from measure import MeasureError, one, parse, table  # noqa: E402
+from measure_common import MeasureError, one, parse, table  # noqa: E402
 
 COLUMNS = 16
 SETUP_NS = 0.2          # the shortest input setup that passed at every corner of `make lowtime` (doc/runs/lowtime.txt)

@@ -39,7 +39,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import characterise as ch  # noqa: E402
 import bench  # noqa: E402
 from bench import read_params  # noqa: E402
-from measure import MeasureError, one, parse, table  # noqa: E402
+from measure_common import MeasureError, one, parse, table  # noqa: E402
 
 ROWS, BITS = 16, 16
 SEED = 20261225                      # the random words' seed, fixed

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import bench  # noqa: E402
 import characterise as ch  # noqa: E402
 import gen_stimulus as stim  # noqa: E402
-from measure import MeasureError, one, parse  # noqa: E402
+from measure_common import MeasureError, one, parse  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CYCLE = {"tper": 9.5e-9, "thi": 6e-9, "th": 1e-9, "t0": 6e-9}

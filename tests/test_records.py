@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import records as rec  # noqa: E402
-from measure import MeasureError, parse  # noqa: E402
+from measure_common import MeasureError, parse  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "records"
 FAULTS = ROOT / "tests" / "faults"

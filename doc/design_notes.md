@@ -48,7 +48,7 @@ Shown by: signoff sim signoff/linebuffer.toml write --corner tt, before and afte
 Seen: a test of the energy sequence counted 17 switch reads and 15 hold reads.
 Cause: hold reads at stride 2 from row 0 after row 15: rows 15 and 0 hold opposite checkerboard words.
 Fix: hold reads on the odd rows, the same word as the last switch read's row.
-Shown by: tests/test_measure.py::test_energy_sequence_has_8_switch_and_8_hold_reads (the sequence was shortened
+Shown by: tests/test_measure_macro.py::test_energy_sequence_has_8_switch_and_8_hold_reads (the sequence was shortened
       later to 8 switch and 8 hold reads on rows 0..3).
 ```
 
@@ -132,7 +132,7 @@ Seen: bounce at tt: 48 read errors, every one a 1 read as 1.32 V; ngspice measur
 Cause: a step up raises VDD, and Q with it, to 1.32 V, judged against the nominal 1.2 V; and a Q crossing was
       asked for in every read, where a hold read has none.
 Fix: each Q judged against VDD sampled at the same moment; crossings measured in the switch reads only.
-Shown by: tests/test_measure.py::test_bounce_growth_known_answer; the bounce bench in CI.
+Shown by: tests/test_measure_macro.py::test_bounce_growth_known_answer; the bounce bench in CI.
 ```
 
 ```
@@ -661,7 +661,7 @@ Cause: the lighter read bitline: the data column's rising line now passes 0.9 VD
       (the notes above) moves with the circuit, a faulty one too.
 Fix: R1's own row holds the architecture's margin budget instead of 0 ns: read_margin_pct (RDL's fall after the
       rising line's 0.9 VDD over the switch's time from RWL 50%) at least 20%, at ff_hot, where the nominal margin
-      is least (benches/measure.py, tested in tests/test_measure.py); the column deck at reltol 1e-4 on KLU.
+      is least (benches/measure_onecol.py, tested in tests/test_measure_onecol.py); the column deck at reltol 1e-4 on KLU.
 Shown by: signoff run signoff/linebuffer.toml --only faults on commit 23a70ab: with the DET fault the margin is
       0.54% at ff_hot (111.9% without), with the decoder fault the model's clock to Q at ss_cold is 3.532 ns
       (1.922 ns without), each row going from pass to fail; the column deck ran at all five corners and with the
