@@ -223,3 +223,5 @@ layout-wdtim:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wdriver.tcl </dev/null >build/layout_wdriver.log 2>&1 || { cat build/layout_wdriver.log; exit 1; }
 	@for f in wdriver.mag wdriver.gds; do test -s build/layout/$$f || { echo "magic wrote no build/layout/$$f (build/layout_wdriver.log)"; exit 1; }; done
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/timing.tcl </dev/null >build/layout_timing.log 2>&1 || { cat build/layout_timing.log; exit 1; }
+	@for f in timing.mag timing.gds; do test -s build/layout/$$f || { echo "magic wrote no build/layout/$$f (build/layout_timing.log)"; exit 1; }; done

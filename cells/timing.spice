@@ -46,8 +46,9 @@ XMn1 CLKB CLK VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
 * each (their rise, after the clock's fall or DONE, only turns the switches off).
 XMp23 RSUPB CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 XMp24 RSUPB ACC VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-XMn23 RSUPB CLK n23 VSS sg13_lv_nmos w=6.0u l=0.13u ng=2 m=1
-XMn24 n23 ACC VSS VSS sg13_lv_nmos w=10.0u l=0.20u ng=2 m=1
+* Drawn (layout/timing.tcl): the NMOS stack in 5 fingers each, CLK's 1.2u and ACC's 2.0u, interleaved: ng=5.
+XMn23 RSUPB CLK n23 VSS sg13_lv_nmos w=6.0u l=0.13u ng=5 m=1
+XMn24 n23 ACC VSS VSS sg13_lv_nmos w=10.0u l=0.20u ng=5 m=1
 * ACC = NAND2(AXB, WEB), AXB = NAND2(RE, X), WEB = not WE: static through the cycle but for DONE; minimum devices
 * (ACC drives 11.5 fF of gate), PMOS at L 0.20u where they sit off in standby
 XMp25 AXB RE VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
@@ -91,14 +92,16 @@ XMn9 DONE X VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMp10 READB CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XMp11 READB ENR VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
 XMp12 READB X VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-XMn10 READB CLK n10 VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
-XMn11 n10 X n11 VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
-XMn12 n11 ENR VSS VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
+* Drawn as 2 fingers of 1.8u each, the stack folded about its VSS contact: ng=2.
+XMn10 READB CLK n10 VSS sg13_lv_nmos w=3.6u l=0.13u ng=2 m=1
+XMn11 n10 X n11 VSS sg13_lv_nmos w=3.6u l=0.13u ng=2 m=1
+XMn12 n11 ENR VSS VSS sg13_lv_nmos w=3.6u l=0.13u ng=2 m=1
 * READ = not READB, driving about 50 fF: a single PMOS lifts it (no stack on the read's start). It is off
 * in standby (clock low): 10u at L 0.20u has about the drive of 6.8u/0.13u and leaks a quarter as much (ff_hot).
 * NMOS 2.0u: READ's fall ends the read.
-XMp22 READ READB VDD VDD sg13_lv_pmos w=10.0u l=0.20u ng=2 m=1
-XMn22 READ READB VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
+* Drawn as 5 fingers of 2.0u (PMOS, ng=5) and 2 of 1.0u (NMOS, ng=2).
+XMp22 READ READB VDD VDD sg13_lv_pmos w=10.0u l=0.20u ng=5 m=1
+XMn22 READ READB VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 m=1
 
 * WRITEB = NAND2(CLKW, WE) driving about 50 fF; falling edge (write start) is the sized one
 XMp13 WRITEB CLKW VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
