@@ -46,8 +46,8 @@ XMn1 CLKB CLK VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
 * each (their rise, after the clock's fall or DONE, only turns the switches off).
 XMp23 RSUPB CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 XMp24 RSUPB ACC VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-* Drawn (layout/timing.tcl): the NMOS stack in 5 fingers each, CLK's 1.2u and ACC's 2.0u, interleaved: ng=5.
-XMn23 RSUPB CLK n23 VSS sg13_lv_nmos w=6.0u l=0.13u ng=5 m=1
+* Drawn (layout/timing.tcl): the NMOS stack's CLK device in 3 fingers and ACC's in 5, all 2.0u: ng=3 and ng=5.
+XMn23 RSUPB CLK n23 VSS sg13_lv_nmos w=6.0u l=0.13u ng=3 m=1
 XMn24 n23 ACC VSS VSS sg13_lv_nmos w=10.0u l=0.20u ng=5 m=1
 * ACC = NAND2(AXB, WEB), AXB = NAND2(RE, X), WEB = not WE: static through the cycle but for DONE; minimum devices
 * (ACC drives 11.5 fF of gate), PMOS at L 0.20u where they sit off in standby

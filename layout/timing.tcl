@@ -51,8 +51,21 @@ proc sig {net} { expr {$net ne "" && $net ne "-" && $net ne "VSS" && $net ne "VD
 # region's centre and nets in REGS; returns the right edge
 proc gate {name x slots} {
     global yN yP COLS REGS
-    # x positions and widths
     set n [llength $slots]
+    # each column's gate contact moves 0.09 um away from a drain strap beside it (not where straps are on both sides)
+    set isig {}
+    for {set i 0} {$i < $n} {incr i} {
+        set s [lindex $slots $i]
+        lappend isig [expr {[lindex $s 0] eq "R" && ([sig [lindex $s 1]] || [sig [lindex $s 2]])}]
+    }
+    set shift {}
+    for {set i 0} {$i < $n} {incr i} {
+        if {[lindex [lindex $slots $i] 0] ne "G"} { lappend shift 0; continue }
+        set l [expr {$i > 0 && [lindex $isig [expr {$i-1}]]}]
+        set r [expr {$i < $n-1 && [lindex $isig [expr {$i+1}]]}]
+        lappend shift [expr {$l && !$r ? 0.09 : (!$l && $r ? -0.09 : 0)}]
+    }
+    # x positions and widths
     set xs {}
     for {set i 0} {$i < $n} {incr i} {
         set s [lindex $slots $i]
@@ -61,9 +74,16 @@ proc gate {name x slots} {
             set w [expr {max($Ln, $Lp)}]
         } else {
             lassign $s - nn pn
-            # signal drains 0.68 (their straps clear the neighbours' gate contacts), others 0.38, and 0.45 where a
-            # contact lands beside a 0.15 um device
-            set w [expr {([sig $nn] || [sig $pn]) ? 0.68 : 0.38}]
+            set sl [expr {$i > 0 ? [lindex $shift [expr {$i-1}]] : 0}]
+            set sr [expr {$i < $n-1 ? [lindex $shift [expr {$i+1}]] : 0}]
+            if {[lindex $isig $i]} {
+                # a drain strap: 0.40 um from each neighbour's gate contact, 0.50 wide where both moved away
+                set w [expr {($i > 0 && $sl == 0) || ($i < $n-1 && $sr == 0) ? 0.68 : 0.50}]
+            } else {
+                # between two gate contacts: 0.38, 0.46 where one moved in, 0.54 where both did
+                set w [expr {0.38 + ($sl > 0 ? 0.08 : 0) + ($sr < 0 ? 0.08 : 0)}]
+            }
+            # and 0.45 where a contact lands beside a 0.15 um device
             foreach k [list [expr {$i-1}] [expr {$i+1}]] {
                 if {$k < 0 || $k >= $n} continue
                 set o [lindex $slots $k]
@@ -164,7 +184,7 @@ proc gate {name x slots} {
         if {[lindex $s 0] ne "G"} continue
         lassign [lindex $xs $i] x1 x2
         lassign $s - net Ln wn Lp wp
-        set COLS($name.$i) [list [expr {$x1 + min($Ln,$Lp)/2.0}] $net]
+        set COLS($name.$i) [list [expr {$x1 + min($Ln,$Lp)/2.0 + [lindex $shift $i]}] $net]
         set Lg [expr {min($Ln, $Lp)}]
         # through the channel at the narrower length
         set ylo [expr {$wn > 0 ? $yN - 0.18 : 2.90}]
@@ -183,20 +203,21 @@ proc drow {row a b h} {
 # ---------------------------------------------------------------- the gates
 set G(A) {{R REB REB} {G RE 0.13 0.15 0.13 0.30} {R VSS VDD} {G WE 0.13 0.15 0.20 0.30} {R WEB WEB}}
 set G(B) {{R VSS VDD} {G WE 0.13 0.15 0.13 0.60} {R ENR -} {G REB 0.13 0.15 0.13 0.60} {R VSS ENR}}
-set G(C) {{R AXB VDD} {G RE 0.13 0.30 0.20 0.30} {R - AXB} {G X 0.13 0.30 0.20 0.30} {R VSS VDD}}
-set G(D) {{R ACC VDD} {G AXB 0.13 0.60 0.13 1.0} {R - ACC} {G WEB 0.13 0.60 0.13 1.0} {R VSS VDD}}
-set G(E) {{R RSUPB RSUPB} {G CLK 0.13 1.2 0.13 1.5} {R i:n23 VDD} {G ACC 0.20 2.0 0.13 1.5} {R VSS RSUPB}
-          {G ACC 0.20 2.0 0.13 0} {R i:n23 ""} {G CLK 0.13 1.2 0.13 0} {R RSUPB ""}
-          {G CLK 0.13 1.2 0.13 0} {R i:n23 ""} {G ACC 0.20 2.0 0.13 0} {R VSS ""}
-          {G ACC 0.20 2.0 0.13 0} {R i:n23 ""} {G CLK 0.13 1.2 0.13 0} {R RSUPB ""}
-          {G CLK 0.13 1.2 0.13 0} {R i:n23 ""} {G ACC 0.20 2.0 0.13 0} {R VSS ""}}
+# AXB and ACC share a VSS/VDD region (ACC drawn mirrored: WEB at the rails, AXB at the output)
+set G(C) {{R AXB VDD} {G RE 0.13 0.30 0.20 0.30} {R - AXB} {G X 0.13 0.30 0.20 0.30} {R VSS VDD}
+          {G WEB 0.13 0.60 0.13 1.0} {R - ACC} {G AXB 0.13 0.60 0.13 1.0} {R ACC VDD}}
+# RSUPB's stack: CLK's NMOS in 3 fingers, ACC's in 5, all 2.0 um; the PMOS on the CLK and ACC columns that meet
+set G(E) {{R RSUPB ""} {G CLK 0.13 2.0 0.13 0} {R i:n23 ""} {G CLK 0.13 2.0 0.13 0} {R RSUPB RSUPB}
+          {G CLK 0.13 2.0 0.13 1.5} {R i:n23 VDD} {G ACC 0.20 2.0 0.13 1.5} {R VSS RSUPB}
+          {G ACC 0.20 2.0 0.13 0} {R i:n23 ""} {G ACC 0.20 2.0 0.13 0} {R VSS ""}
+          {G ACC 0.20 2.0 0.13 0} {R i:n23 ""} {G ACC 0.20 2.0 0.13 0} {R VSS ""}}
 set G(F) {{R READB READB} {G CLK 0.13 1.8 0.13 1.0} {R i:n10 VDD} {G X 0.13 1.8 0.13 1.5} {R i:n11 READB}
           {G ENR 0.13 1.8 0.13 0.4} {R VSS VDD} {G ENR 0.13 1.8 0.13 0} {R i:n11 ""} {G X 0.13 1.8 0.13 0}
           {R i:n10 ""} {G CLK 0.13 1.8 0.13 0} {R READB ""}}
+# READ and DONE share a VSS/VDD region
 set G(G) {{R READ READ} {G READB 0.13 1.0 0.20 2.0} {R VSS VDD} {G READB 0.13 1.0 0.20 2.0} {R READ READ}
           {G READB 0.13 0 0.20 2.0} {R "" VDD} {G READB 0.13 0 0.20 2.0} {R "" READ} {G READB 0.13 0 0.20 2.0}
-          {R "" VDD}}
-set G(H) {{R VSS VDD} {G RSTR 0.13 0.30 0.13 0.80} {R DONE -} {G X 0.13 0.30 0.13 0.80} {R VSS DONE}}
+          {R VSS VDD} {G RSTR 0.13 0.30 0.13 0.80} {R DONE -} {G X 0.13 0.30 0.13 0.80} {R VSS DONE}}
 set G(I) {{R VSS VDD} {G DONE 0.13 0.30 0.13 1.0} {R X -} {G DET 0.13 1.5 0.13 1.0} {R VSS X}}
 set G(J) {{R CLKW CLKW} {G CLKB 0.13 1.0 0.13 2.0} {R VSS VDD} {G CLK 0.13 0.70 0.13 0.50} {R CLKB CLKB}}
 set G(K) {{R VSS VDD} {G CLKW 0.13 0.60 0.13 1.2} {R RSTR RSTR}}
@@ -207,11 +228,11 @@ set G(N) {{R WRITE WRITE} {G WRN 0.13 1.8 0.15 2.2} {R VSS VDD} {G WRN 0.13 1.8 
           {G WRN 0.13 0 0.15 2.2} {R "" VDD} {G WRN 0.13 0 0.15 2.2} {R "" WRITE}}
 
 set x 0.45
-foreach g {A B C D E F G H I J K L M N} {
+foreach g {A B C E F G I J K L M N} {
     set X0($g) $x
     set x [gate $g $x $G($g)]
     set X1($g) $x
-    set x [expr {$x + 0.30}]
+    set x [expr {$x + 0.22}]
 }
 set WT [expr {round(($x + 0.15)*100)/100.0}]
 
@@ -296,27 +317,27 @@ proc inner {y gis} {
 
 # channel track T1
 net 1 {{s A.0} {p B.3}}
-net 1 {{s C.0} {s C.2} {p D.1}}
-set xCLK1 [net 1 {{p E.1} {p E.7} {p E.9} {p E.15} {p E.17} {p F.1} {p F.11}}]
-net 1 {{s H.2} {s H.4} {p I.1}}
+net 1 {{s C.0} {s C.2} {p C.7}}
+set xCLK1 [net 1 {{p E.1} {p E.3} {p E.5} {p F.1} {p F.11}}]
+net 1 {{s G.12} {s G.14} {p I.1}}
 net 1 {{s J.4} {p J.1}}
 set xWRITEB [net 1 {{s L.0} {s L.4} {s L.8}}]
 net 1 {{s M.0} {s M.2} {p N.1} {p N.3} {p N.5} {p N.7}}
 # T2
-net 2 {{s A.4} {p D.3}}
-set xRSUPB [lindex $REGS(E.8) 0]
-net 2 {{s E.0} {s E.4} {s E.8} {s E.16}}
+net 2 {{s A.4} {p C.5}}
+set xRSUPB [lindex $REGS(E.4) 0]
+net 2 {{s E.0} {s E.4} {s E.8}}
 set xXF [net 2 {{p F.3} {p F.9}}]
 set xREAD [lindex $REGS(G.4) 0]
 net 2 {{s G.0} {s G.4} {s G.8}}
-set xXH [net 2 {{p H.3} {s I.2} {s I.4}}]
+set xXH [net 2 {{p G.13} {s I.2} {s I.4}}]
 net 2 {{s J.0} {p K.1} {p L.1} {p L.7} {p M.1}}
 net 2 {{s N.0} {s N.4} {s N.8}}
 m2t 2 [lindex $REGS(N.8) 0] [expr {$WT-0.15}]
 # T3
 set xWEA [net 3 {{p A.3} {p B.1}}]
 set xREC [net 3 {{p C.1}}]
-net 3 {{s D.0} {s D.2} {p E.3} {p E.5} {p E.11} {p E.13} {p E.19}}
+net 3 {{s C.8} {s C.6} {p E.7} {p E.9} {p E.11} {p E.13} {p E.15}}
 net 3 {{s F.0} {s F.4} {s F.12} {p G.1} {p G.3} {p G.5} {p G.7} {p G.9}}
 set xDET [net 3 {{p I.3}}]
 set xCLKJ [net 3 {{p J.3}}]
@@ -326,10 +347,10 @@ set xREA [net 4 {{p A.1}}]
 set xENRB [net 4 {{s B.2} {s B.4}}]
 set xXC [net 4 {{p C.3}}]
 set xENRF [net 4 {{p F.5} {p F.7}}]
-set xRSTR [net 4 {{p H.1} {s K.2}}]
+set xRSTR [net 4 {{p G.11} {s K.2}}]
 m2t 4 $xRSTR [expr {$WT-0.15}]
 # the stacks' inner nodes
-inner 1.30 {E.2 E.6 E.10 E.14 E.18}
+inner 1.30 {E.2 E.6 E.10 E.14}
 inner 1.30 {F.2 F.10}
 inner 1.75 {F.4 F.8}
 inner 1.30 {L.2 L.6}
