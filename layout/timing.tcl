@@ -33,7 +33,7 @@ set yN 0.80
 set yP 6.70
 set TOP 7.65
 array set TY {1 3.05 2 3.46 3 3.87 4 4.28}
-array set M4Y {RE 4.90 DET 4.90 WE 5.35 CLK 5.80 X 6.25 ENR 6.70}
+array set M4Y {RE 4.90 DET 4.90 WE 5.35 CLK 5.80 X 6.25 RSTR 6.25 ENR 6.70}
 
 # a column of contacts (type t) centred at x, from y ya up to y yb, 0.34 um pitch
 proc C {t xc ya yb} {
@@ -234,13 +234,14 @@ foreach g {A B C E F G I J K L M N} {
     set X1($g) $x
     set x [expr {$x + 0.22}]
 }
-set WT [expr {round(($x + 0.15)*100)/100.0}]
+# the right margin holds the WRITE and VDD connections to the first write driver
+set WT [expr {round(($x + 0.60)*100)/100.0}]
 
 # ---------------------------------------------------------------- rails, ties, n-well
 R m1 0 0 $WT 0.40
 R psd 0.30 0.05 [expr {$WT-0.30}] 0.35
 for {set xc 0.60} {$xc < $WT-0.45} {set xc [expr {$xc + 1.0}]} { R psc [expr {$xc-0.08}] 0.12 [expr {$xc+0.08}] 0.28 }
-R m1 0 7.05 $WT 7.45
+R m1 0 7.05 [expr {$WT-0.30}] 7.45
 R nsd 0.30 7.10 [expr {$WT-0.30}] 7.40
 for {set xc 0.60} {$xc < $WT-0.45} {set xc [expr {$xc + 1.0}]} { R nsc [expr {$xc-0.08}] 7.17 [expr {$xc+0.08}] 7.33 }
 R nwell 0 3.70 $WT $TOP
@@ -333,7 +334,6 @@ net 2 {{s G.0} {s G.4} {s G.8}}
 set xXH [net 2 {{p G.13} {s I.2} {s I.4}}]
 net 2 {{s J.0} {p K.1} {p L.1} {p L.7} {p M.1}}
 net 2 {{s N.0} {s N.4} {s N.8}}
-m2t 2 [lindex $REGS(N.8) 0] [expr {$WT-0.15}]
 # T3
 set xWEA [net 3 {{p A.3} {p B.1}}]
 set xREC [net 3 {{p C.1}}]
@@ -348,7 +348,7 @@ set xENRB [net 4 {{s B.2} {s B.4}}]
 set xXC [net 4 {{p C.3}}]
 set xENRF [net 4 {{p F.5} {p F.7}}]
 set xRSTR [net 4 {{p G.11} {s K.2}}]
-m2t 4 $xRSTR [expr {$WT-0.15}]
+set xRSTRK [lindex $REGS(K.2) 0]
 # the stacks' inner nodes
 inner 1.30 {E.2 E.6 E.10 E.14}
 inner 1.30 {F.2 F.10}
@@ -373,6 +373,15 @@ drop 4 $xENRF ENR
 m4l ENR [expr {$xENRB-0.15}] [expr {$xENRF+0.15}]
 drop 3 $xDET DET
 m4l DET [expr {$xDET-0.15}] $WT
+drop 4 $xRSTRK RSTR
+m4l RSTR [expr {$xRSTRK-0.15}] $WT
+# at the right edge, level with the write drivers' rails when the two bottom edges align: WRITE on Metal1 (from the
+# last WRITE drain, down past the empty NMOS row) and a VDD tap from the top rail; VSS's rails overlap
+set xw [lindex $REGS(N.8) 0]
+R m1 [expr {$xw-0.11}] 2.25 [expr {$xw+0.11}] 3.50
+R m1 [expr {$xw-0.11}] 2.25 $WT 2.51
+R m1 [expr {$WT-0.30}] 3.54 [expr {$WT-0.10}] 7.45
+R m1 [expr {$WT-0.30}] 3.54 $WT 3.84
 # the read strobe, the supply switches' gate and the write strobe up to the top edge
 up 2 $xREAD [expr {$TOP-0.15}]
 up 2 $xRSUPB [expr {$TOP-0.15}]
@@ -386,12 +395,12 @@ edge WE m4 0 [expr {$M4Y(WE)-0.10}] 0.20 [expr {$M4Y(WE)+0.10}] 3
 edge DET m4 [expr {$WT-0.20}] [expr {$M4Y(DET)-0.10}] $WT [expr {$M4Y(DET)+0.10}] 4
 edge READ m3 [expr {$xREAD-0.10}] [expr {$TOP-0.20}] [expr {$xREAD+0.10}] $TOP 5
 edge RSUPB m3 [expr {$xRSUPB-0.10}] [expr {$TOP-0.20}] [expr {$xRSUPB+0.10}] $TOP 6
-edge WRITE m2 [expr {$WT-0.20}] [expr {$TY(2)-0.10}] $WT [expr {$TY(2)+0.10}] 7
+edge WRITE m1 [expr {$WT-0.20}] 2.25 $WT 2.51 7
 edge WRITEB m3 [expr {$xWRITEB-0.10}] [expr {$TOP-0.20}] [expr {$xWRITEB+0.10}] $TOP 8
-edge RSTR m2 [expr {$WT-0.20}] [expr {$TY(4)-0.10}] $WT [expr {$TY(4)+0.10}] 9
+edge RSTR m4 [expr {$WT-0.20}] [expr {$M4Y(RSTR)-0.10}] $WT [expr {$M4Y(RSTR)+0.10}] 9
 edge VDD m1 0 7.05 0.20 7.45 10
 edge VSS m1 0 0 0.20 0.40 11
-puts "timing: [format %.2f $WT] x $TOP um"
+puts "timing: [format %.2f $WT] x $TOP um; READ x [format %.2f $xREAD], RSUPB x [format %.2f $xRSUPB], WRITEB x [format %.2f $xWRITEB]"
 catch {cellname delete (UNNAMED)}
 writeall force timing
 gds write timing.gds
