@@ -50,19 +50,36 @@ proc sig {net} { expr {$net ne "" && $net ne "-" && $net ne "VSS" && $net ne "VD
 # one gate from its slots, its left edge at x; records each column's centre and net in COLS, each contacted
 # region's centre and nets in REGS; returns the right edge
 proc gate {name x slots} {
-    global yN yP COLS REGS
+    global yN yP COLS REGS PADT STRAPT TY
     set n [llength $slots]
-    # each column's gate contact moves 0.09 um away from a drain strap beside it (not where straps are on both sides)
-    set isig {}
+    # a drain strap (Metal1 from its drains to its track) and a neighbouring column's gate contact (on its own
+    # track) clash where they come within 0.18 um vertically: there the contact steps 0.09 um away from the strap,
+    # or where straps clash on both sides, the drains widen
+    set clash {}
     for {set i 0} {$i < $n} {incr i} {
         set s [lindex $slots $i]
-        lappend isig [expr {[lindex $s 0] eq "R" && ([sig [lindex $s 1]] || [sig [lindex $s 2]])}]
+        set c {0 0}
+        if {[lindex $s 0] eq "R" && ([sig [lindex $s 1]] || [sig [lindex $s 2]])} {
+            set t $STRAPT($name.$i)
+            set lo [expr {[sig [lindex $s 1]] ? $yN : $TY($t) - 0.15}]
+            set hi [expr {[sig [lindex $s 2]] ? $yP : $TY($t) + 0.15}]
+            set c {}
+            foreach k [list [expr {$i-1}] [expr {$i+1}]] {
+                set hit 0
+                if {$k >= 0 && $k < $n} {
+                    set tp $PADT($name.$k)
+                    set hit [expr {$lo < $TY($tp) + 0.21 + 0.18 && $TY($tp) - 0.21 < $hi + 0.18}]
+                }
+                lappend c $hit
+            }
+        }
+        lappend clash $c
     }
     set shift {}
     for {set i 0} {$i < $n} {incr i} {
         if {[lindex [lindex $slots $i] 0] ne "G"} { lappend shift 0; continue }
-        set l [expr {$i > 0 && [lindex $isig [expr {$i-1}]]}]
-        set r [expr {$i < $n-1 && [lindex $isig [expr {$i+1}]]}]
+        set l [expr {$i > 0 && [lindex [lindex $clash [expr {$i-1}]] 1]}]
+        set r [expr {$i < $n-1 && [lindex [lindex $clash [expr {$i+1}]] 0]}]
         lappend shift [expr {$l && !$r ? 0.09 : (!$l && $r ? -0.09 : 0)}]
     }
     # x positions and widths
@@ -76,11 +93,15 @@ proc gate {name x slots} {
             lassign $s - nn pn
             set sl [expr {$i > 0 ? [lindex $shift [expr {$i-1}]] : 0}]
             set sr [expr {$i < $n-1 ? [lindex $shift [expr {$i+1}]] : 0}]
-            if {[lindex $isig $i]} {
-                # a drain strap: 0.40 um from each neighbour's gate contact, 0.50 wide where both moved away
-                set w [expr {($i > 0 && $sl == 0) || ($i < $n-1 && $sr == 0) ? 0.68 : 0.50}]
+            lassign [lindex $clash $i] cl cr
+            if {($cl && $sl == 0) || ($cr && $sr == 0)} {
+                # a strap 0.40 um from a contact that could not step away
+                set w 0.68
+            } elseif {$cl || $cr} {
+                # a strap with its clashing neighbours stepped away
+                set w 0.50
             } else {
-                # between two gate contacts: 0.38, 0.46 where one moved in, 0.54 where both did
+                # 0.38 between two gate contacts, 0.08 more for each that stepped in
                 set w [expr {0.38 + ($sl > 0 ? 0.08 : 0) + ($sr < 0 ? 0.08 : 0)}]
             }
             # and 0.45 where a contact lands beside a 0.15 um device
@@ -227,6 +248,46 @@ set G(M) {{R WRN VDD} {G CLKW 0.13 2.0 0.13 0.80} {R - WRN} {G WE 0.13 2.0 0.13 
 set G(N) {{R WRITE WRITE} {G WRN 0.13 1.8 0.15 2.2} {R VSS VDD} {G WRN 0.13 1.8 0.15 2.2} {R WRITE WRITE}
           {G WRN 0.13 0 0.15 2.2} {R "" VDD} {G WRN 0.13 0 0.15 2.2} {R "" WRITE}}
 
+# ---------------------------------------------------------------- the channel's nets
+# each on a track T1..T4: its pads (p, gate contacts on columns) and straps (s, drains), by gate and slot; a name
+# keeps the first one's x for a Metal3 drop or riser. Known before the gates are drawn, which step their contacts
+# clear of the straps.
+set ROUTES {
+    {1 {{s A.0} {p B.3}}}
+    {1 {{s C.0} {s C.2} {p C.7}}}
+    {1 {{p E.1} {p E.3} {p E.5} {p F.1} {p F.11}} xCLK1}
+    {1 {{s G.12} {s G.14} {p I.1}}}
+    {1 {{s J.4} {p J.1}}}
+    {1 {{s L.0} {s L.4} {s L.8}} xWRITEB}
+    {1 {{s M.0} {s M.2} {p N.1} {p N.3} {p N.5} {p N.7}}}
+    {2 {{s A.4} {p C.5}}}
+    {2 {{s E.0} {s E.4} {s E.8}}}
+    {2 {{p F.3} {p F.9}} xXF}
+    {2 {{s G.0} {s G.4} {s G.8}}}
+    {2 {{p G.13} {s I.2} {s I.4}} xXH}
+    {2 {{s J.0} {p K.1} {p L.1} {p L.7} {p M.1}}}
+    {2 {{s N.0} {s N.4} {s N.8}}}
+    {3 {{p A.3} {p B.1}} xWEA}
+    {3 {{p C.1}} xREC}
+    {3 {{s C.8} {s C.6} {p E.7} {p E.9} {p E.11} {p E.13} {p E.15}}}
+    {3 {{s F.0} {s F.4} {s F.12} {p G.1} {p G.3} {p G.5} {p G.7} {p G.9}}}
+    {3 {{p I.3}} xDET}
+    {3 {{p J.3}} xCLKJ}
+    {3 {{p L.3} {p L.5} {p M.3}} xWEL}
+    {4 {{p A.1}} xREA}
+    {4 {{s B.2} {s B.4}} xENRB}
+    {4 {{p C.3}} xXC}
+    {4 {{p F.5} {p F.7}} xENRF}
+    {4 {{p G.11} {s K.2}} xRSTR}
+}
+foreach r $ROUTES {
+    lassign $r t items
+    foreach it $items {
+        lassign $it kind gi
+        if {$kind eq "p"} { set PADT($gi) $t } else { set STRAPT($gi) $t }
+    }
+}
+
 set x 0.45
 foreach g {A B C E F G I J K L M N} {
     set X0($g) $x
@@ -316,38 +377,13 @@ proc inner {y gis} {
     R m2 [expr {[lindex $xs 0]-0.15}] [expr {$y-0.10}] [expr {[lindex $xs end]+0.15}] [expr {$y+0.10}]
 }
 
-# channel track T1
-net 1 {{s A.0} {p B.3}}
-net 1 {{s C.0} {s C.2} {p C.7}}
-set xCLK1 [net 1 {{p E.1} {p E.3} {p E.5} {p F.1} {p F.11}}]
-net 1 {{s G.12} {s G.14} {p I.1}}
-net 1 {{s J.4} {p J.1}}
-set xWRITEB [net 1 {{s L.0} {s L.4} {s L.8}}]
-net 1 {{s M.0} {s M.2} {p N.1} {p N.3} {p N.5} {p N.7}}
-# T2
-net 2 {{s A.4} {p C.5}}
+foreach r $ROUTES {
+    lassign $r t items var
+    set x [net $t $items]
+    if {$var ne ""} { set $var $x }
+}
 set xRSUPB [lindex $REGS(E.4) 0]
-net 2 {{s E.0} {s E.4} {s E.8}}
-set xXF [net 2 {{p F.3} {p F.9}}]
 set xREAD [lindex $REGS(G.4) 0]
-net 2 {{s G.0} {s G.4} {s G.8}}
-set xXH [net 2 {{p G.13} {s I.2} {s I.4}}]
-net 2 {{s J.0} {p K.1} {p L.1} {p L.7} {p M.1}}
-net 2 {{s N.0} {s N.4} {s N.8}}
-# T3
-set xWEA [net 3 {{p A.3} {p B.1}}]
-set xREC [net 3 {{p C.1}}]
-net 3 {{s C.8} {s C.6} {p E.7} {p E.9} {p E.11} {p E.13} {p E.15}}
-net 3 {{s F.0} {s F.4} {s F.12} {p G.1} {p G.3} {p G.5} {p G.7} {p G.9}}
-set xDET [net 3 {{p I.3}}]
-set xCLKJ [net 3 {{p J.3}}]
-set xWEL [net 3 {{p L.3} {p L.5} {p M.3}}]
-# T4
-set xREA [net 4 {{p A.1}}]
-set xENRB [net 4 {{s B.2} {s B.4}}]
-set xXC [net 4 {{p C.3}}]
-set xENRF [net 4 {{p F.5} {p F.7}}]
-set xRSTR [net 4 {{p G.11} {s K.2}}]
 set xRSTRK [lindex $REGS(K.2) 0]
 # the stacks' inner nodes
 inner 1.30 {E.2 E.6 E.10 E.14}
