@@ -73,6 +73,15 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/replica.tcl </dev/null >build/layout_replica.log 2>&1 || { cat build/layout_replica.log; exit 1; }
 	@for f in replica.mag repband.mag repccpc.mag fixcell.mag replica.gds; do test -s build/layout/$$f || { echo "magic wrote no build/layout/$$f (build/layout_replica.log)"; exit 1; }; done
 
+# the decoder's supply switches and predecoders: layout/decoder_pre.tcl writes build/layout/decoder_{rhead,nand3,nand2,
+# ainv}.mag and a .gds of each (Magic's log in build/layout_decpre.log); checked by signoff/decpre.toml
+DECPRE := decoder_rhead decoder_nand3 decoder_nand2 decoder_ainv
+.PHONY: layout-decpre
+layout-decpre:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/decoder_pre.tcl </dev/null >build/layout_decpre.log 2>&1 || { cat build/layout_decpre.log; exit 1; }
+	@for c in $(DECPRE); do for e in mag gds; do test -s build/layout/$$c.$$e || { echo "magic wrote no build/layout/$$c.$$e (build/layout_decpre.log)"; exit 1; }; done; done
+
 # the layout pictures for the docs, from the GDS
 plot: layout
 	$(PYTHON) layout/plot.py build/layout/column.gds doc/column_layout.png

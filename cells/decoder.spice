@@ -41,7 +41,8 @@ XMn2 Y B n1 VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 .subckt decoder_nand3 A B EN Y VDD VN VSS
 XMp1 Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1   ; moves only between cycles
 XMp2 Y B VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1   ; moves only between cycles
-XMp3 Y EN VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1   ; RPk's rise at the read's end: RWL falls with RDL
+XMp3 Y EN VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2 m=1   ; RPk's rise at the read's end: RWL falls with RDL
+*                                                        ; (ng 2: drawn as two 1.0u fingers, the P row's height)
 XMn1 n1 A VN VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 m=1    ; 3-high stack of 4.5u: a 1.5u NMOS, pulls RPk
 XMn2 n2 B n1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 m=1    ;   (about 30 fF) down in one stage after READ
 XMn3 Y EN n2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 m=1
@@ -76,7 +77,8 @@ XMh VR RSUPB VDD VDD sg13_lv_pmos w=80u l=0.20u ng=16 m=1  ; RWL and RDL rise to
 *                                                          ; about 0.1 V; L 0.20u leaks a quarter of 0.13u (ff_hot)
 XMp1 RSUP RSUPB VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=1 m=1  ; lifts the footer's gate (26 fF) one stage after RSUPB
 XMn1 RSUP RSUPB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1 ; its fall (clock low) only turns the footer off
-XMf VN RSUP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1    ; sinks a NAND3 (RPk) and two first inverters at once
+XMf VN RSUP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=16 m=1   ; sinks a NAND3 (RPk) and two first inverters at once
+*                                                          ; (ng 16: drawn as 1.0u fingers under the header)
 .ends decoder_rhead
 
 * Read wordline driver: NOR2(PA, EN) of the A3A2 predecode line and the read predecode line, then a first
