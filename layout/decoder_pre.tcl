@@ -5,10 +5,10 @@
 # Writes build/layout/decoder_{rhead,nand3,nand2,ainv}.mag and a .gds of each. Sizes are cells/decoder.spice's.
 # Every leaf is HC = 8.32 um tall, the height of the column's ccpc band beside which they sit (below the decoder's
 # rows, the timing block below them), with the same rails, ties and n-well edge, so that they abut in a row in any
-# order: VSS on Metal1 at the bottom (y 0 to 0.46) over a substrate tie, VDD on Metal1 at the top (7.80 to 8.32) over
-# an n-well tie, the n-well across the full width from y 6.22 up (from 2.22 in the header). Every device lies within
-# 8 um of both ties (LU.a, LU.b: 20 um). Diffusion keeps 0.15 um from a side edge (0.31 um for P+ in the n-well, its
-# enclosure), metal other than the rails 0.10 um, so two leaves abut without a spacing error.
+# order (and mirrored): VSS on Metal1 at the bottom (y 0 to 0.46) over a substrate tie, VDD on Metal1 at the top
+# (7.80 to 8.32) over an n-well tie, the n-well across the full width from y 6.14 up (from 2.14 in the header). Every
+# device lies within 10 um of both ties (LU.a, LU.b: 20 um). Diffusion keeps 0.31 um from a side edge (N+ from a
+# neighbour's n-well, P+ inside its own), the ties 0.15 (0.24 in the n-well), metal other than the rails 0.10 um.
 # Ports: inputs on Metal2 at the bottom edge (from the timing block and the address pins below), outputs on Metal2
 # at the top edge (up into the decoder's rows); VN on a strap that reaches both edges; VR at the top edge.
 # Rectangles in um on the 5 nm grid; x across the row, y up. Gates are vertical poly lines; a line's contact pad sits
@@ -123,42 +123,43 @@ T VSS m1 0 0 0.20 0.20 1; port 5 index
 # n1 and n2 uncontacted, 0.38 um wide. P at 6.45 to 7.45: VDD | A 0.40 | Y | B 0.40 | VDD | EN 1.0 | Y | EN 1.0 | VDD,
 # the 2.0u EN PMOS in two fingers of 1.0 (the P row's height), the A and B parts 0.40 tall at the row's top (the 1.0 um
 # part starts 0.23 um before EN's gate, Act.c). EN's second line joins the first at the pads, under Y's strip. VN's
-# contact sits 0.42 um left of A, so VN's Metal2 strap (both edges) clears A's pad Metal2.
+# contact sits 0.42 um left of A, so VN's Metal2 strap (both edges) clears A's pad Metal2. The N row keeps 0.31 um
+# from the side edges, clear of a neighbour's n-well (decoder_rhead's comes down to y 2.14).
 load decoder_nand3
-frame 3.15 6.14
-R ndiff 0.15 0.70 2.32 5.20
-R pdiff 0.315 7.05 1.60 7.45
-R pdiff 1.44 6.45 2.83 7.45
+frame 3.30 6.14
+R ndiff 0.31 0.70 2.48 5.20
+R pdiff 0.475 7.05 1.76 7.45
+R pdiff 1.60 6.45 2.99 7.45
 # VN: contacts, Via1 and the strap
-cc ndc 0.30 0.77 5.13
-R via1 0.20 0.87 0.40 5.03
-R m2 0.20 0 0.40 $HC
+cc ndc 0.46 0.77 5.13
+R via1 0.36 0.87 0.56 5.03
+R m2 0.36 0 0.56 $HC
 # Y: N drain to the right P drain, Via1 at the top; the left P drain by its Via1; joined on Metal2, up to the top edge
-R ndc 2.09 0.77 2.25 5.13
-R pdc 2.09 6.52 2.25 7.38
-R m1 2.055 0.72 2.285 7.43
-v1 2.17 7.14 7.34
-cc pdc 0.975 7.12 7.38 0.23 6.97 7.43
-v1 0.975 7.14 7.34
-R m2 0.875 7.09 2.27 7.39
-R m2 2.07 7.09 2.27 $HC
+R ndc 2.25 0.77 2.41 5.13
+R pdc 2.25 6.52 2.41 7.38
+R m1 2.215 0.72 2.445 7.43
+v1 2.33 7.14 7.34
+cc pdc 1.135 7.12 7.38 0.23 6.97 7.43
+v1 1.135 7.14 7.34
+R m2 1.035 7.09 2.43 7.39
+R m2 2.23 7.09 2.43 $HC
 # VDD: the three P sources up to the rail
-cc pdc 0.465 7.12 7.38 0.21 7.07 7.80
-cc pdc 1.485 7.12 7.38 0.21 7.07 7.80
-cc pdc 2.68 6.52 7.38 0.21 6.47 7.80
+cc pdc 0.625 7.12 7.38 0.21 7.07 7.80
+cc pdc 1.645 7.12 7.38 0.21 7.07 7.80
+cc pdc 2.84 6.52 7.38 0.21 6.47 7.80
 # gates: A, B, EN through both rows; EN's second finger from the pads' row; pads 0.40 above the N row
-foreach x {0.72 1.23 1.74} {
+foreach x {0.88 1.39 1.90} {
     gl $x 0.13 0.52 7.63
     gpad $x 5.60
 }
-R poly 1.74 5.45 2.49 5.75
-gl 2.425 0.13 5.45 7.63
-T A m2 0.62 0 0.82 0.20 1; port 1 index
-T B m2 1.13 0 1.33 0.20 1; port 2 index
-T EN m2 1.64 0 1.84 0.20 1; port 3 index
-T Y m2 2.07 [expr {$HC-0.20}] 2.27 $HC 1; port 4 index
+R poly 1.90 5.45 2.65 5.75
+gl 2.585 0.13 5.45 7.63
+T A m2 0.78 0 0.98 0.20 1; port 1 index
+T B m2 1.29 0 1.49 0.20 1; port 2 index
+T EN m2 1.80 0 2.00 0.20 1; port 3 index
+T Y m2 2.23 [expr {$HC-0.20}] 2.43 $HC 1; port 4 index
 T VDD m1 0 [expr {$HC-0.20}] 0.20 $HC 1; port 5 index
-T VN m2 0.20 0 0.40 0.20 1; port 6 index
+T VN m2 0.36 0 0.56 0.20 1; port 6 index
 T VSS m1 0 0 0.20 0.20 1; port 7 index
 
 # ---------------------------------------------------------------- decoder_rhead: header, RSUP inverter, footer
@@ -168,12 +169,13 @@ T VSS m1 0 0 0.20 0.20 1; port 7 index
 # Header XMh 80u/0.20u: 16 fingers of 5.0u (2.45 to 7.45, the band's height less the rails, ties and gate buses)
 #   at the contacted pitch 0.58, sources (even strips) up to VDD, the eight drains (odd strips) side by side under
 #   one Metal2 plate, VR, 8.4 x 5.8 um, which runs on up to the top edge: VR's path in the leaf is under 0.1 ohm
-#   (Metal2 88 mohm/sq, under 1.5 squares from any drain to the edge), 1 mV at the 10 mA that the two rising read
-#   lines draw together, against the header's own 0.1 V sag.
+#   (about one square of Metal2 at 88 mohm/sq), under 2 mV at the 18 mA that RWL and RDL draw rising together
+#   (7 mA a line at tt, 9 mA at ff_hot, benches/rhead.sp), against the header's own 0.1 V sag.
 # Footer XMf 16u/0.13u: 16 fingers of 1.0u (0.62 to 1.62, under the header's gate bus) at the pitch 0.51, sources
-#   to VSS, the eight drains on a Metal2 bar, VN, 7.35 x 1.0 um (7 squares end to end, 0.3 ohm from the strap to
-#   either end), and a Metal3 strap, VN, 1.5 um wide over the header to the top edge and down to the bottom edge
-#   (0.5 ohm over the leaf's height, 5.5 squares): VN sinks a NAND3's and two first inverters' pull-down current.
+#   to VSS, the eight drains on a Metal2 bar, VN, 7.35 x 1.0 um (at most 5 squares, 0.45 ohm, from the strap to the
+#   far drain), and a Metal3 strap, VN, 1.5 um wide over the header to the top edge and down to the bottom edge
+#   (0.5 ohm over the leaf's height, 5.5 squares): VN sinks a NAND3's and two first inverters' pull-down current,
+#   a few mA for some tens of ps, so a few mV.
 # RSUPB: the header's gate bus (poly under a Metal1 strap, a contact on every finger) and the inverter's gate; in on
 #   Metal2 at the bottom edge. RSUP: the inverter's drain strip down the left edge to the footer's gate bus, poly
 #   under the VSS rail, contacted at its left end (about 200 ohm into the footer's 26 fF: 5 ps).
