@@ -73,6 +73,15 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/replica.tcl </dev/null >build/layout_replica.log 2>&1 || { cat build/layout_replica.log; exit 1; }
 	@for f in replica.mag repband.mag repccpc.mag fixcell.mag replica.gds; do test -s build/layout/$$f || { echo "magic wrote no build/layout/$$f (build/layout_replica.log)"; exit 1; }; done
 
+# the decoder's row slices: layout/decoder_rows.tcl writes build/layout/decoder_{rline,wline,dline}.mag and a .gds of
+# each (Magic's log in build/layout_decrow.log)
+.PHONY: layout-decrow
+layout-decrow:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/decoder_rows.tcl </dev/null >build/layout_decrow.log 2>&1 || { cat build/layout_decrow.log; exit 1; }
+	@for c in rline wline dline; do for e in mag gds; do test -s build/layout/decoder_$$c.$$e || \
+	  { echo "magic wrote no build/layout/decoder_$$c.$$e (build/layout_decrow.log)"; exit 1; }; done; done
+
 # the layout pictures for the docs, from the GDS
 plot: layout
 	$(PYTHON) layout/plot.py build/layout/column.gds doc/column_layout.png

@@ -52,10 +52,11 @@ XMn3 Y EN n2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 m=1
 * Input capacitance about 2.3 fF, so WRITEB fans out to 16 of these without a large buffer.
 .subckt decoder_nor3 PA PB EN Y VDD VSS
 * PA and PB (predecode, settled before the strobe) on the upper stack devices
-XMp1 n1 PA VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XMp2 n2 PB n1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+* (drawn as 2 fingers of 0.60 each, layout/decoder_rows.tcl: the row's PMOS band holds 1.0 um at most)
+XMp1 n1 PA VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=2 m=1
+XMp2 n2 PB n1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=2 m=1
 * EN (the strobe, late) nearest the output
-XMp3 Y EN n2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XMp3 Y EN n2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=2 m=1
 XMn1 Y PA VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMn2 Y PB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMn3 Y EN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
@@ -83,18 +84,19 @@ XMf VN RSUP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1    ; sinks a NAND3 (RPk)
 * inverter (NMOS-heavy: its fall is the line's on edge), then the line inverter (PMOS-heavy: its rise is the
 * line's on edge) for about 74 fF (and the line PMOS's own drains). The NOR2's pull-up and the line PMOS hang
 * from VR (the header), the first inverter's NMOS from VN (the footer): all at L 0.13u, as the switches carry
-* their standby leakage.
+* their standby leakage. Finger counts (ng) are the drawing's (layout/decoder_rows.tcl): in the row's pitch NMOS
+* fingers are 0.47 um at most and PMOS fingers 1.0 um.
 .subckt decoder_rline PA EN WL VR VN VDD VSS
-XMp1 n1 PA VR VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1    ; PA settled low: on at the rail end of the stack
-XMp2 x EN n1 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1     ; EN (RPk), late, nearest the output; 2-high 2.4u
+XMp1 n1 PA VR VDD sg13_lv_pmos w=2.4u l=0.13u ng=3 m=1    ; PA settled low: on at the rail end of the stack
+XMp2 x EN n1 VDD sg13_lv_pmos w=2.4u l=0.13u ng=3 m=1     ; EN (RPk), late, nearest the output; 2-high 2.4u
 *                                                          ; lifts x (about 10 fF) as fast as RPk falls
 XMn1 x PA VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1   ; PA moves only between cycles
-XMn2 x EN VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1   ; x's fall at the read's end, against the PMOS stack
+XMn2 x EN VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=2 m=1   ; x's fall at the read's end, against the PMOS stack
 *                                                          ; while RPk rises: 0.40u made RWL's fall slow
-XMp3 y x VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1     ; y's rise at the read's end (line PMOS gate, 30 fF)
-XMn3 y x VN VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1      ; y's fall starts RWL: fanout about 8 into the line inverter
-XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=4 m=1    ; RWL's rise into 74 fF, fanout 4; off in standby behind the header
-XMn4 WL y VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1    ; RWL's fall at the read's end (1.6u: 90 ps slower)
+XMp3 y x VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=2 m=1     ; y's rise at the read's end (line PMOS gate, 30 fF)
+XMn3 y x VN VSS sg13_lv_nmos w=3.6u l=0.13u ng=8 m=1      ; y's fall starts RWL: fanout about 8 into the line inverter
+XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=20 m=1   ; RWL's rise into 74 fF, fanout 4; off in standby behind the header
+XMn4 WL y VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=6 m=1    ; RWL's fall at the read's end (1.6u: 90 ps slower)
 .ends decoder_rline
 
 * Write wordline driver: NOR3, then a small inverter and a line inverter for about 49 fF, on the same
@@ -103,29 +105,31 @@ XMn4 WL y VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1    ; RWL's fall at the re
 * WWL has no budget of its own (it must only rise after the write bitlines have settled), so its
 * PMOS is sized for leakage at L 0.20u: the drive of 1.8u/0.15u keeps WWL within 0.35 ns and keeps the
 * WWL edge that write_time is measured from (half that drive slowed the write 12%; L 0.25u with a 0.45u
-* first-inverter NMOS, 5 to 7%).
+* first-inverter NMOS, 5 to 7%). Finger counts (ng) are the drawing's (layout/decoder_rows.tcl).
 .subckt decoder_wline PA PB EN WL VR VN VDD VSS
 Xn PA PB EN x VDD VSS decoder_nor3
 XMp1 y x VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
-XMn1 y x VN VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-XMp2 WL y VR VDD sg13_lv_pmos w=2.3u l=0.20u ng=1 m=1   ; 1.8u/0.15u's drive, 57% of its leakage
-XMn2 WL y VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+XMn1 y x VN VSS sg13_lv_nmos w=0.60u l=0.13u ng=2 m=1
+XMp2 WL y VR VDD sg13_lv_pmos w=2.3u l=0.20u ng=4 m=1   ; 1.8u/0.15u's drive, 57% of its leakage
+XMn2 WL y VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=3 m=1
 .ends decoder_wline
 
 * RDL driver: the read line's path for 129 fF against 74 fF, so RDL tracks RWL at both edges: its own read
 * predecode NAND3 (EN = READ, A and B tied to VDD), a NOR2 with PA tied to VSS, two inverters. Its NAND3 drives
 * one NOR2 (about 12 fF) where RPk drives four and the wire (about 30 fF), so its first stages are the faster:
 * the line inverter is no larger than RWL's and RDL still leads RWL at the far column (mismatch, ss_cold).
+* Finger counts (ng) are the drawing's (layout/decoder_rows.tcl): the two stacks (the NAND3's NMOS, the NOR2's
+* PMOS) drawn as one finger of the whole width each with horizontal gates; the NAND3's XMp3 as 2 fingers of 1.0.
 .subckt decoder_dline EN WL VR VN VDD VSS
 Xp VDD VDD EN p VDD VN VSS decoder_nand3
 XMp1 n1 VSS VR VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1   ; always on (PA tied low)
 XMp2 x p n1 VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1      ; x loaded 1.9x RWL's x: 1.9x the stack
 XMn1 x VSS VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1  ; always off: RWL's NOR2's drain load, kept
-XMn2 x p VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1     ; x's fall at the read's end, 1.9x RWL's
-XMp3 y x VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1     ; y's rise: RDL's fall within tens of ps of RWL's
-XMn3 y x VN VSS sg13_lv_nmos w=4.0u l=0.13u ng=1 m=1      ; y's fall starts RDL
-XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=4 m=1    ; as RWL's: RDL's lighter front stages already lead
-XMn4 WL y VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 m=1    ; RDL's fall at the read's end
+XMn2 x p VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 m=1     ; x's fall at the read's end, 1.9x RWL's
+XMp3 y x VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=2 m=1     ; y's rise: RDL's fall within tens of ps of RWL's
+XMn3 y x VN VSS sg13_lv_nmos w=4.0u l=0.13u ng=4 m=1      ; y's fall starts RDL
+XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=20 m=1   ; as RWL's: RDL's lighter front stages already lead
+XMn4 WL y VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=2 m=1    ; RDL's fall at the read's end
 .ends decoder_dline
 
 .subckt decoder A0 A1 A2 A3 READ RSUPB WRITEB

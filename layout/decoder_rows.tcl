@@ -325,10 +325,155 @@ proc draw_wline {} {
     rails $W 7 8
 }
 
+# ---------------------------------------------------------------- decoder_dline (26.29 x 4.13 um)
+# NAND3(VDD, VDD, EN) | NOR2(VSS, p) | first inverter | line inverter (20 fingers) | RDL out at the right edge.
+# One slice, below row 0 beside the ccpc band, so its height is its own: 4.13 um, for the NAND3's 3-high NMOS stack
+# and the NOR2's 2-high PMOS stack of 4.5 um each, drawn with horizontal gates (one finger of the whole width each, so
+# the stacks' middle nodes need no wiring). Drawn in the rows' orientation (VSS at y = 0): the assembly places it
+# flipped under row 0, so that its VSS rail is row 0's.
+# hrow T X0 W Y: a row of contacts across a horizontal device of width W (x), bottom at y, with its Metal1
+proc hrow {t x0 w y} {
+    set n [expr {int(($w - 0.14 + 0.18) / 0.34 + 1e-6)}]
+    set o [expr {floor((($w - ($n * 0.34 - 0.18)) / 2) / 0.005 + 1e-6) * 0.005}]
+    for {set k 0} {$k < $n} {incr k} {
+        set cx [snap [expr {$x0 + $o + $k * 0.34}]]
+        R [expr {$t eq "n" ? "ndc" : "pdc"}] $cx $y [expr {$cx + 0.16}] [expr {$y + 0.16}]
+    }
+    R m1 [snap [expr {$x0 + $o - 0.05}]] [expr {$y - 0.05}] [snap [expr {$x0 + $o + $n * 0.34 - 0.13}]] [expr {$y + 0.21}]
+}
+proc draw_dline {} {
+    global LY LB UB NB HT PT
+    load decoder_dline
+    band 1.91 4.13
+    set W 26.29
+    ties $W
+    # NAND3 (its own decoder_nand3, A = B = VDD): the NMOS stack 4.5 um wide at x 0.90..5.40, from the bottom
+    #   VN contacts | A | B | EN | p contacts          (the A/B gates joined at the left, contacted to VDD)
+    R ndiff 0.90 0.48 5.40 1.91
+    hrow n 0.90 4.50 0.55
+    hrow n 0.90 4.50 1.68
+    R poly 0.35 0.82 5.58 0.95
+    R poly 0.35 1.13 5.58 1.26
+    R poly 0.35 0.82 0.65 1.26
+    R pc 0.42 0.96 0.58 1.12
+    R poly 0.72 1.44 6.10 1.57
+    R poly 5.80 1.355 6.10 1.655
+    R pc 5.87 1.425 6.03 1.585
+    # VDD for the A/B gates (and the tied PMOS gates): a Metal1 column up to the VDD rail
+    R m1 0.37 0.91 0.63 $HT
+    # its PMOS: XMp1/XMp2 (gates VDD, 0.40 each) as one island VDD | A | p | B | VDD; XMp3 (EN, 2.0u) as 2 x 1.0
+    set q [fet p 2.89 0.40 0.13 2]
+    set r [fet p 4.42 1.00 0.13 2]
+    foreach i {0 2} { st p [lindex $q $i] 0.40 rail; st p [lindex $r $i] 1.00 rail }
+    foreach x [list [lindex $q 1] [lindex $r 1]] {
+        st p $x 1.00 lane
+        # p: the NMOS stack's top row up to the lane under each p strip
+        R m1 [expr {$x - 0.12}] 1.63 [expr {$x + 0.12}] $LY
+    }
+    st p [lindex $q 1] 0.40 lane
+    gbar 0.35 3.72
+    gpc 0.50
+    gbar 4.61 6.10
+    gpc 5.95
+    lm 3.28 5.05
+    # EN: the stack's gate contact and the PMOS gates' joined by a Metal1 column; the pin over the former
+    R m1 5.82 1.355 6.08 [expr {$LY + 0.18}]
+    v1 5.95 1.505
+    R m2 5.80 1.30 6.10 1.80
+    v2 5.95 1.55
+    T EN m3 5.65 1.40 6.25 1.70 1
+    port 1 index
+    # p over the EN contact on the lane's Metal2 to the NOR2's gate contact
+    v1 4.93 $LY
+    hb m2 $LY 4.78 6.60
+    # NOR2 (PA tied low): the PMOS stack 4.5 um wide at x 7.00..11.50, from the bottom
+    #   x contacts | p (XMp2) | VSS (XMp1) | VR contacts
+    R pdiff 7.00 2.53 11.50 3.65
+    hrow p 7.00 4.50 2.60
+    hrow p 7.00 4.50 3.42
+    R poly 6.30 2.87 11.68 3.00
+    R poly 6.82 3.18 12.20 3.31
+    R poly 6.30 2.785 6.60 3.085
+    R pc 6.37 2.855 6.53 3.015
+    R poly 11.90 3.095 12.20 3.395
+    R pc 11.97 3.165 12.13 3.325
+    # p: the lane's Metal2 down onto a Metal1 column to the gate contact; the NMOS p fingers' bar joins the PMOS gate
+    # in poly on the left
+    v1 6.45 $LY
+    R m1 6.32 [expr {$LY - 0.15}] 6.58 3.085
+    R poly 6.30 [expr {$LY - 0.065}] 6.60 2.785
+    # VSS gates (XMp1, XMn1): a Metal1 column down to the VSS rail
+    R m1 11.92 0 12.18 3.395
+    # its NMOS: XMn2 (p, 1.5u) as 2 x 0.75, VSS | x | VSS; XMn1 (VSS, 0.40) x | VSS
+    set m [fet n 7.20 0.75 0.13 2]
+    set k [fet n 8.94 0.40 0.13 1]
+    st n [lindex $m 0] 0.75 rail
+    st n [lindex $m 2] 0.75 rail
+    st n [lindex $k 1] 0.40 rail
+    # x: the NMOS drains up through the lane to the PMOS stack's bottom row
+    st n [lindex $m 1] 0.75 lane
+    st n [lindex $k 0] 0.40 lane
+    foreach x [list [lindex $m 1] [lindex $k 0]] { R m1 [expr {$x - 0.12}] 1.00 [expr {$x + 0.12}] 2.81 }
+    gbar 6.30 8.03
+    gbar 9.13 12.20
+    gpc 12.05
+    lm 7.59 9.06
+    # x on the lane's Metal2 over the VSS column to the first inverter
+    v1 8.94 $LY
+    hb m2 $LY 8.79 12.70
+    v1 12.55 $LY
+    # VR: the stack's top row by a via stack onto Metal3, along to the line PMOS's bar
+    v1 11.20 $UB
+    R m2 10.95 [expr {$UB - 0.15}] 11.45 [expr {$UB + 0.15}]
+    v2 11.20 $UB
+    hb m3 $UB 11.05 16.27
+    # first inverter: XMn3 4.0u as 4 x 1.0 (VN), XMp3 2.2u as 2 x 1.1 (VDD)
+    set n [fet n 13.06 1.00 0.13 4]
+    set p [fet p 13.06 1.10 0.13 2]
+    foreach i {0 2 4} { st n [lindex $n $i] 1.00 NB }
+    foreach i {1 3} { st n [lindex $n $i] 1.00 lane }
+    st p [lindex $p 0] 1.10 rail
+    st p [lindex $p 1] 1.10 lane
+    st p [lindex $p 2] 1.10 rail
+    hb m2 $NB 12.91 15.25
+    gbar 12.40 14.91
+    gpc 12.55
+    lm 13.45 15.74
+    # VN: the NAND3's VN row by a via stack onto Metal3, along the bottom to the VN track
+    v1 1.20 0.63
+    R m2 0.95 0.48 1.45 0.78
+    v2 1.20 0.63
+    hb m3 0.63 1.05 13.72
+    v2 13.57 0.63
+    # line inverter: XMp4 20u as 20 x 1.0 (VR), XMn4 2.2u as 2 x 1.1
+    set p [fet p 15.61 1.00 0.13 20]
+    set n [fet n 15.61 1.10 0.13 2]
+    for {set i 0} {$i <= 20} {incr i} {
+        if {$i % 2} { st p [lindex $p $i] 1.00 lane } else { st p [lindex $p $i] 1.00 UB }
+    }
+    foreach i {0 2} { st n [lindex $n $i] 1.10 rail }
+    st n [lindex $n 1] 1.10 lane
+    hb m2 $UB 15.46 25.96
+    gbar 15.46 25.62
+    gpc 15.61 15.46 15.93 0.24
+    lm 16.00 25.42
+    v2 16.12 $UB
+    # RDL: down on Metal2 to Metal3 y 0.40..0.60, out at the right edge
+    v1 20.20 $LY
+    R m2 20.05 0.35 20.35 [expr {$LY + 0.15}]
+    v2 20.20 0.50
+    T WL m3 20.05 0.40 $W 0.60 1
+    port 2 index
+    track VR 15.61 3
+    track VN 13.57 4
+    rails $W 5 6
+}
+
 draw_rline
 draw_wline
+draw_dline
 
-foreach c {decoder_rline decoder_wline} {
+foreach c {decoder_rline decoder_wline decoder_dline} {
     load $c
     catch {cellname delete (UNNAMED)}
     save $c
