@@ -179,8 +179,7 @@ proc draw_rline {} {
     global LY LB UB NB HT
     load decoder_rline
     band 0.95 3.05
-    set W 20.15
-    ties $W
+    # the width W follows the line PMOS (20.15 um); rails, ties and n-well are drawn last
     # NOR2: PMOS stack as two groups sharing the n1 strips, 3 fingers of 0.80 each (XMp2 on EN, then XMp1 on PA):
     #   x | EN | n1 | EN | x | EN | n1 | PA | VR | PA | n1 | PA | VR
     # NMOS XMn2 (EN, 2 x 0.40) under the first two EN fingers, XMn1 (PA, 0.40) under the first PA finger.
@@ -223,30 +222,37 @@ proc draw_rline {} {
     v1 4.37 $LY
     # y along the lane to the line inverter's gate
     lm 5.27 9.60
-    # line inverter: XMp4 20u as 20 x 1.0 (sources on VR), XMn4 2.4u as 6 x 0.40
-    set p [fet p 9.47 1.00 0.13 20]
+    # line inverter: XMp4 20u as 20 x 1.0 (sources on VR), XMn4 2.4u as 6 x 0.40; the slice ends 0.33 um past the
+    # PMOS (its n-well enclosure and the column's poly at the edge). LP, the line PMOS's length, sets its pitch.
+    set LP 0.13
+    set p [fet p 9.47 1.00 $LP 20]
     set n [fet n 9.47 0.40 0.13 6]
     for {set i 0} {$i <= 20} {incr i} {
         if {$i % 2} { st p [lindex $p $i] 1.00 lane } else { st p [lindex $p $i] 1.00 UB }
     }
     foreach i {0 2 4 6} { st n [lindex $n $i] 0.40 rail }
     foreach i {1 3 5} { st n [lindex $n $i] 0.40 lane }
-    hb m2 $UB 9.32 19.82
-    gbar 9.32 19.48
+    set xe [lindex $p end]
+    set W [snap [expr {$xe + 0.48}]]
+    hb m2 $UB 9.32 [expr {$xe + 0.15}]
+    gbar 9.32 [snap [expr {[lindex $p end-1] + 0.19 + $LP}]]
     gpc 9.47 9.32 9.79 0.24
-    lm 9.86 19.28
+    lm 9.86 [expr {[lindex $p end-1] + 0.12}]
     # VR: the NOR2's VR strips on Metal3 over the first inverter (and the VN track) to the line PMOS's bar
     v2 3.35 $UB
-    hb m3 $UB 3.20 10.13
-    v2 9.98 $UB
-    # RWL: from the lane down on Metal2 to the RWL track, Metal3 to the right edge
-    v1 14.06 $LY
-    R m2 13.91 0.35 14.21 [expr {$LY + 0.15}]
-    v2 14.06 0.50
-    T WL m3 13.91 0.40 $W 0.60 1
+    set x1 [lindex $p 1]
+    hb m3 $UB 3.20 [expr {$x1 + 0.15}]
+    v2 $x1 $UB
+    # RWL: from the lane (at the PMOS's tenth strip) down on Metal2 to the RWL track, Metal3 to the right edge
+    set xw [lindex $p 9]
+    v1 $xw $LY
+    R m2 [expr {$xw - 0.15}] 0.35 [expr {$xw + 0.15}] [expr {$LY + 0.15}]
+    v2 $xw 0.50
+    T WL m3 [expr {$xw - 0.15}] 0.40 $W 0.60 1
     port 3 index
     track VR 9.47 4
     track VN 6.41 5
+    ties $W
     rails $W 6 7
 }
 
