@@ -14,7 +14,8 @@
 * the last section. The other 12 read lines' and 16 write lines' off drivers load VR and VN as in benches/onecol.inc.
 * Two read cycles (clock period 6 ns, high 3 ns, READB low for 1.5 ns of it) after a VDD ramp from 0 V; the second is
 * measured, so that VR and VN start where a cycle leaves them.
-* Figures (ns): read_to_far_rwl_ns, read_to_far_rdl_ns and read_to_far_rwl_rdl_ns, the later of the two.
+* Figures (ns): read_to_far_rwl_ns, read_to_far_rdl_ns and read_to_far_rwl_rdl_ns, the later of the two; and the
+* switched rails' excursions while the lines rise, vr_sag_mv and vn_lift_mv.
 * the header and the predecode NAND3 from the schematic (signoff drops its copies of the drawn slices)
 .include ../cells/decoder.spice
 .csparam v50={vdd/2}
@@ -107,6 +108,14 @@ let t_far_rdl_s = -1
 meas tran t_read_s when v(read)=$&v50 rise=1 from=9.9n
 meas tran t_far_rwl_s when v(rwl4)=$&v50 rise=1 from=9.9n
 meas tran t_far_rdl_s when v(rdl4)=$&v50 rise=1 from=9.9n
+* a line that never reaches 50% (a driver far too weak: tests/faults/rwl_driver_long.patch) is given the run's end,
+* 12.5 ns: its figure is then a lower bound, 2.4 ns, past any limit (signoff: may_fail)
+if t_far_rwl_s < 0
+  let t_far_rwl_s = 12.5e-9
+end
+if t_far_rdl_s < 0
+  let t_far_rdl_s = 12.5e-9
+end
 let rwl_ns = (t_far_rwl_s - t_read_s)*1e9
 let rdl_ns = (t_far_rdl_s - t_read_s)*1e9
 let worst_ns = rwl_ns
