@@ -148,8 +148,10 @@ proc pin {name x up idx} {
     }
     port $idx index
 }
-# rails, ties and n-well across a slice of width w
-proc ties {w} {
+# rails, ties and n-well across a slice of width w; with edge 1 (the read slice's right edge, which abuts the
+# column) the n-well's last 0.05 um starts at NT + 0.45, 0.31 um from the bitcell's read-stack diffusion (x 0.30,
+# up to y 1.25 at the column's edge: NW.d in the assembly)
+proc ties {w {edge 0}} {
     global NT HT
     R m1 0 -0.16 $w 0.16
     R m1 0 [expr {$HT - 0.16}] $w [expr {$HT + 0.16}]
@@ -159,7 +161,12 @@ proc ties {w} {
         R psc [expr {$x - 0.08}] -0.08 [expr {$x + 0.08}] 0.08
         R nsc [expr {$x - 0.08}] [expr {$HT - 0.08}] [expr {$x + 0.08}] [expr {$HT + 0.08}]
     }
-    R nwell 0 [expr {$NT + 0.31}] $w [expr {$HT + 0.39}]
+    if {$edge} {
+        R nwell 0 [expr {$NT + 0.31}] [expr {$w - 0.05}] [expr {$HT + 0.39}]
+        R nwell [expr {$w - 0.05}] [expr {$NT + 0.45}] $w [expr {$HT + 0.39}]
+    } else {
+        R nwell 0 [expr {$NT + 0.31}] $w [expr {$HT + 0.39}]
+    }
 }
 # a switched rail's vertical Metal2 track at x, over the slice's height
 proc track {name x idx} {
@@ -252,7 +259,7 @@ proc draw_rline {} {
     port 3 index
     track VR 9.47 4
     track VN 6.41 5
-    ties $W
+    ties $W 1
     rails $W 6 7
 }
 
