@@ -343,7 +343,9 @@ proc draw_wline {} {
 # One slice, below row 0 beside the ccpc band, so its height is its own: 4.13 um, for the NAND3's 3-high NMOS stack
 # and the NOR2's 2-high PMOS stack of 4.5 um each, drawn with horizontal gates (one finger of the whole width each, so
 # the stacks' middle nodes need no wiring). Drawn in the rows' orientation (VSS at y = 0): the assembly places it
-# flipped under row 0, so that its VSS rail is row 0's.
+# flipped under row 0, so that its VSS rail is row 0's. RDL leaves on Metal3 y 0.40..0.60 at the right edge (the
+# assembly takes it to the column's RDL port, Metal3 y -2.79..-2.59 at the column's left edge); VR and VN are vertical
+# Metal2 tracks as in the rows, which the NAND3's VN row and the NOR2's VR row reach on Metal3.
 # hrow T X0 W Y: a row of contacts across a horizontal device of width W (x), bottom at y, with its Metal1
 proc hrow {t x0 w y} {
     set n [expr {int(($w - 0.14 + 0.18) / 0.34 + 1e-6)}]
