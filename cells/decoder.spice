@@ -88,15 +88,22 @@ XMf VN RSUP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1    ; sinks a NAND3 (RPk)
 * fingers are 0.47 um at most and PMOS fingers 1.0 um.
 .subckt decoder_rline PA EN WL VR VN VDD VSS
 XMp1 n1 PA VR VDD sg13_lv_pmos w=2.4u l=0.13u ng=3 m=1    ; PA settled low: on at the rail end of the stack
+*                                                          ; ng 3: drawn as 3 fingers of 0.80
 XMp2 x EN n1 VDD sg13_lv_pmos w=2.4u l=0.13u ng=3 m=1     ; EN (RPk), late, nearest the output; 2-high 2.4u
 *                                                          ; lifts x (about 10 fF) as fast as RPk falls
+*                                                          ; ng 3: drawn as 3 fingers of 0.80
 XMn1 x PA VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1   ; PA moves only between cycles
 XMn2 x EN VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=2 m=1   ; x's fall at the read's end, against the PMOS stack
 *                                                          ; while RPk rises: 0.40u made RWL's fall slow
+*                                                          ; ng 2: drawn as 2 fingers of 0.40
 XMp3 y x VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=2 m=1     ; y's rise at the read's end (line PMOS gate, 30 fF)
+*                                                          ; ng 2: drawn as 2 fingers of 0.90
 XMn3 y x VN VSS sg13_lv_nmos w=3.6u l=0.13u ng=8 m=1      ; y's fall starts RWL: fanout about 8 into the line inverter
+*                                                          ; ng 8: drawn as 8 fingers of 0.45
 XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=20 m=1   ; RWL's rise into 74 fF, fanout 4; off in standby behind the header
+*                                                          ; ng 20: drawn as 20 fingers of 1.0 across the row
 XMn4 WL y VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=6 m=1    ; RWL's fall at the read's end (1.6u: 90 ps slower)
+*                                                          ; ng 6: drawn as 6 fingers of 0.40
 .ends decoder_rline
 
 * Write wordline driver: NOR3, then a small inverter and a line inverter for about 49 fF, on the same
@@ -110,8 +117,11 @@ XMn4 WL y VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=6 m=1    ; RWL's fall at the re
 Xn PA PB EN x VDD VSS decoder_nor3
 XMp1 y x VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 XMn1 y x VN VSS sg13_lv_nmos w=0.60u l=0.13u ng=2 m=1
+*                                                          ; ng 2: drawn as 2 fingers of 0.30
 XMp2 WL y VR VDD sg13_lv_pmos w=2.3u l=0.20u ng=4 m=1   ; 1.8u/0.15u's drive, 57% of its leakage
+*                                                          ; ng 4: drawn as 4 fingers of 0.575
 XMn2 WL y VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=3 m=1
+*                                                          ; ng 3: drawn as 3 fingers of 0.40
 .ends decoder_wline
 
 * RDL driver: the read line's path for 129 fF against 74 fF, so RDL tracks RWL at both edges: its own read
@@ -126,10 +136,15 @@ XMp1 n1 VSS VR VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1   ; always on (PA tied l
 XMp2 x p n1 VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1      ; x loaded 1.9x RWL's x: 1.9x the stack
 XMn1 x VSS VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1  ; always off: RWL's NOR2's drain load, kept
 XMn2 x p VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 m=1     ; x's fall at the read's end, 1.9x RWL's
+*                                                          ; ng 2: drawn as 2 fingers of 0.75
 XMp3 y x VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=2 m=1     ; y's rise: RDL's fall within tens of ps of RWL's
+*                                                          ; ng 2: drawn as 2 fingers of 1.1
 XMn3 y x VN VSS sg13_lv_nmos w=4.0u l=0.13u ng=4 m=1      ; y's fall starts RDL
+*                                                          ; ng 4: drawn as 4 fingers of 1.0
 XMp4 WL y VR VDD sg13_lv_pmos w=20.0u l=0.13u ng=20 m=1   ; as RWL's: RDL's lighter front stages already lead
+*                                                          ; ng 20: drawn as 20 fingers of 1.0 across the slice
 XMn4 WL y VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=2 m=1    ; RDL's fall at the read's end
+*                                                          ; ng 2: drawn as 2 fingers of 1.1
 .ends decoder_dline
 
 .subckt decoder A0 A1 A2 A3 READ RSUPB WRITEB
