@@ -62,7 +62,8 @@ rules: layout
 	$(PYTHON) layout/rules.py build/layout/replica.gds replica
 
 # the drawn column: layout/column.tcl writes build/layout/{bitcell,ccpc,column}.mag and column.gds (Magic's log beside);
-# then the drawn replica: layout/replica.tcl writes build/layout/{fixcell,repccpc,repband,replica}.mag and replica.gds
+# then the drawn replica: layout/replica.tcl writes build/layout/{fixcell,repccpc,repband,replica}.mag and replica.gds;
+# then the periphery's leaves, each script writing only its own cells (the column's script starts from an empty folder)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout plot
 layout:
@@ -71,15 +72,25 @@ layout:
 	@for f in column.mag ccpc.mag bitcell.mag column.gds; do test -s build/layout/$$f || { echo "magic wrote no build/layout/$$f (build/layout.log)"; exit 1; }; done
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/replica.tcl </dev/null >build/layout_replica.log 2>&1 || { cat build/layout_replica.log; exit 1; }
 	@for f in replica.mag repband.mag repccpc.mag fixcell.mag replica.gds; do test -s build/layout/$$f || { echo "magic wrote no build/layout/$$f (build/layout_replica.log)"; exit 1; }; done
+	@$(MAKE) --no-print-directory layout-decrow layout-decpre
 
 # the decoder's supply switches and predecoders: layout/decoder_pre.tcl writes build/layout/decoder_{rhead,nand3,nand2,
-# ainv}.mag and a .gds of each (Magic's log in build/layout_decpre.log); checked by signoff/decpre.toml
+# ainv}.mag and a .gds of each (Magic's log in build/layout_decpre.log); judged by signoff/decoder.toml
 DECPRE := decoder_rhead decoder_nand3 decoder_nand2 decoder_ainv
 .PHONY: layout-decpre
 layout-decpre:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/decoder_pre.tcl </dev/null >build/layout_decpre.log 2>&1 || { cat build/layout_decpre.log; exit 1; }
 	@for c in $(DECPRE); do for e in mag gds; do test -s build/layout/$$c.$$e || { echo "magic wrote no build/layout/$$c.$$e (build/layout_decpre.log)"; exit 1; }; done; done
+
+# the decoder's row slices: layout/decoder_rows.tcl writes build/layout/decoder_{rline,wline,dline}.mag and a .gds of
+# each (Magic's log in build/layout_decrow.log)
+.PHONY: layout-decrow
+layout-decrow:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/decoder_rows.tcl </dev/null >build/layout_decrow.log 2>&1 || { cat build/layout_decrow.log; exit 1; }
+	@for c in rline wline dline; do for e in mag gds; do test -s build/layout/decoder_$$c.$$e || \
+	  { echo "magic wrote no build/layout/decoder_$$c.$$e (build/layout_decrow.log)"; exit 1; }; done; done
 
 # the layout pictures for the docs, from the GDS
 plot: layout
