@@ -1,5 +1,5 @@
 * rhead: the read lines' header (decoder_rhead) serving one read line, a check of the drawn header against its
-* schematic (signoff sim signoff/decpre.toml rhead --corner tt, and again with --schematic).
+* schematic (signoff sim signoff/decoder.toml rhead --corner tt, and again with --schematic).
 * One line driver's output inverter on VR, as in decoder_rline: PMOS 20u/0.13u from VR, NMOS 2.4u, into the 74 fF of
 * a read wordline (34 read-port gates and the wire along 17 columns). VDD is an ideal source: the sag is the header's
 * and its wiring's alone. VN carries nothing here.
