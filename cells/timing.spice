@@ -39,25 +39,26 @@ XMn1 CLKB CLK VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
 * (RE and not WE and not DONE, or WE) is (RE and X, or WE): a write needs the switches either way.
 * RSUPB drives the header's gate (80u/0.20u) and the footer's inverter, about 125 fF.
 * ACC's NMOS is the new device off in standby (ACC low with the clock low after a read or a deselected cycle, DONE
-* or RE low): at L 0.20u it leaks about a quarter of 0.13u (ff_hot); 10u keeps the stack's drive, as ACC settles
-* before the clock and only its width, not its gate charge, is on the clock's path. CLK's NMOS 6.0u/0.13u, nearest
-* the output so its rise finds the stack node at VSS: the clock sees about the gate of the 5.0u inverter it
-* replaces (10u at L 0.20u there put three times the gate area on CLK and slowed READ 18 ps at ss_cold). PMOS 1.5u
-* each (their rise, after the clock's fall or DONE, only turns the switches off).
+* or RE low): at L 0.20u it leaks about a quarter of 0.13u (ff_hot); 16u, as ACC settles before the clock and its
+* gate is not on the clock's path. CLK's NMOS 8.0u/0.13u, nearest the output so its rise finds the stack node at
+* VSS. The two in series pull RSUPB down about as the 5.0u inverter they replace did, so the switches come on as
+* early (6.0u on the clock, or 10u at L 0.20u on the clock, cost 12 ps of READ to the far RWL, or 18 ps of CLK to
+* READ, at ss_cold). PMOS 1.5u each (their rise, after the clock's fall or DONE, only turns the switches off).
 XMp23 RSUPB CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 XMp24 RSUPB ACC VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-XMn23 RSUPB CLK n23 VSS sg13_lv_nmos w=6.0u l=0.13u ng=2 m=1
-XMn24 n23 ACC VSS VSS sg13_lv_nmos w=10.0u l=0.20u ng=2 m=1
+XMn23 RSUPB CLK n23 VSS sg13_lv_nmos w=8.0u l=0.13u ng=2 m=1
+XMn24 n23 ACC VSS VSS sg13_lv_nmos w=16.0u l=0.20u ng=4 m=1
 * ACC = NAND2(AXB, WEB), AXB = NAND2(RE, X), WEB = not WE: static through the cycle but for DONE; minimum devices
-* (ACC drives 11.5 fF of gate), PMOS at L 0.20u where they sit off in standby
+* (ACC drives about 30 fF of gate and only needs to settle within the low phase), PMOS at L 0.20u where they
+* sit off in standby
 XMp25 AXB RE VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
 XMp26 AXB X VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
 XMn25 AXB RE n25 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMn26 n25 X VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMp27 WEB WE VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
 XMn27 WEB WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMp28 ACC AXB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XMp29 ACC WEB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+XMp28 ACC AXB VDD VDD sg13_lv_pmos w=0.60u l=0.20u ng=1 m=1
+XMp29 ACC WEB VDD VDD sg13_lv_pmos w=0.60u l=0.20u ng=1 m=1
 XMn28 ACC AXB n28 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XMn29 n28 WEB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XMp19 CLKW CLKB VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1

@@ -78,9 +78,8 @@ def cycle_params(path=ROOT / "benches" / "cycle.inc"):
 
 # ---- decks: assembled as signoff assembles a plain deck, and run with one thread
 
-def inline(path, drop, seen=None):
-    """The deck's text with every .include of a project file inlined (paths relative to the including file), except
-    those in `drop` (cells that $SIGNOFF_NETLIST supplies), which are left out."""
+def inline(path, seen=None):
+    """The deck's text with every .include of a project file inlined (paths relative to the including file)."""
     path = Path(path).resolve()
     seen = set() if seen is None else seen
     if path in seen:
@@ -91,13 +90,10 @@ def inline(path, drop, seen=None):
         m = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
         if m:
             inc = (path.parent / m.group(1)).resolve()
-            if inc in drop:
-                out.append(f"* {m.group(1)}: from $SIGNOFF_NETLIST")
-                continue
             if not inc.exists():
                 raise CharError(f"{path}: included file {inc} is missing")
             out.append(f"* ---- {inc.relative_to(ROOT)}")
-            out.extend(inline(inc, drop, seen))
+            out.extend(inline(inc, seen))
             continue
         out.append(line)
     return out
@@ -114,9 +110,38 @@ def kit_stdcells(header):
     return path
 
 
+def netlist_cells(netlist):
+    """The subcircuits that $SIGNOFF_NETLIST defines: the configuration's cells, drawn ones extracted."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as err:
+        raise CharError(f"cannot read the cells' netlist {netlist}: {err}")
+    return {m.group(1).lower() for m in re.finditer(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def drop_subckts(lines, names):
+    """The lines without the .subckt blocks of `names` (the netlist's, which ngspice would otherwise meet twice)."""
+    out, skip = [], None
+    for line in lines:
+        m = re.match(r"^\.subckt\s+(\S+)", line, re.I)
+        if skip is None and m and m.group(1).lower() in names:
+            skip = m.group(1)
+            out.append(f"* .subckt {skip}: from $SIGNOFF_NETLIST")
+            continue
+        if skip is not None:
+            if re.match(r"^\.ends\b", line, re.I):
+                skip = None
+            continue
+        out.append(line)
+    if skip is not None:
+        raise CharError(f".subckt {skip} has no .ends")
+    return out
+
+
 def assemble(deck, header, netlist, edit=None):
-    """Title, the corner's header, the cells, the kit's standard cells, then the deck with its includes inlined."""
-    body = inline(deck, drop={(ROOT / "cells" / "column.spice").resolve()})
+    """Title, the corner's header, the cells, the kit's standard cells, then the deck with its includes inlined and
+    the cells' own copies (those that $SIGNOFF_NETLIST defines, as the configuration lists them) left out."""
+    body = drop_subckts(inline(deck), netlist_cells(netlist))
     if edit is not None:
         body = edit(body)
     out = [f"* {Path(deck).name} assembled by model/characterise.py",

@@ -125,14 +125,26 @@ def test_column_branch_edit():
         ch.column_branch(lines[:3])
 
 
-def test_deck_assembly_drops_the_column_and_inlines(tmp_path):
+def test_deck_assembly_drops_the_netlists_cells_and_inlines(tmp_path):
     header = tmp_path / "header.spice"     # only its .lib line is read: the kit's root
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     header.write_text(f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n")
-    text = ch.assemble(ROOT / "benches" / "access.sp", header, "cells.spice")
-    assert ".subckt linebuffer" in text and ".subckt replica" in text
-    assert ".subckt column " not in text                       # from $SIGNOFF_NETLIST, never the schematic
+    cells = tmp_path / "cells.spice"       # as $SIGNOFF_NETLIST: the configuration's cells, drawn ones extracted
+    cells.write_text(".subckt column a\n.ends column\n.SUBCKT Decoder_rline a\n.ends\n.subckt replica a\n.ends\n")
+    text = ch.assemble(ROOT / "benches" / "access.sp", header, cells)
+    assert ".subckt linebuffer" in text and ".subckt decoder_wline" in text and ".subckt timing" in text
+    for name in ("column", "decoder_rline", "replica"):             # from $SIGNOFF_NETLIST, never the schematic
+        assert f".subckt {name} " not in text and f"* .subckt {name}: from $SIGNOFF_NETLIST" in text
     assert "sg13g2_stdcell.spice" in text and "set num_threads=1" in text
+    with pytest.raises(ch.CharError):
+        ch.assemble(ROOT / "benches" / "access.sp", header, tmp_path / "no_such_cells.spice")
+
+
+def test_dropping_a_subckt_without_its_end_fails():
+    with pytest.raises(ch.CharError):
+        ch.drop_subckts([".subckt column a", "XM1 a b c d nmos"], {"column"})
+    assert ch.drop_subckts([".subckt keep a", ".ends", ".subckt column a", ".ends column"], {"column"}) == [
+        ".subckt keep a", ".ends", "* .subckt column: from $SIGNOFF_NETLIST"]
 
 
 def test_sequences_match_the_cycle_numbers():

@@ -24,9 +24,8 @@
 Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+8*tper)/200p)})
 Rbp1 bp1 0 1e9
 .include ../../benches/stim/modelper.inc
-.include ../../cells/replica.spice
+* the blocks and the decoder's wired top (decoder_wired: the read predecode lines' wire), as the benches' top has them
 .include ../../cells/linebuffer_wired.spice
-.include ../../cells/timing.spice
 Xtim CLK RE WE DET READ RSUPB WRITE WRITEB RSTR VDD 0 timing
 Xdec A0 A1 A2 A3 READ RSUPB WRITEB RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RDL VDD 0 decoder_wired
