@@ -7,10 +7,11 @@
 # Wiring in three directions: Metal1 local (contacts, rails, the channel's gate contacts and the output straps from
 # NMOS to PMOS drains), Metal2 horizontal (four channel tracks T1..T4 for the nets between neighbouring gates, and
 # the stacks' inner nodes over the NMOS), Metal3 vertical (drops from the Metal4 lines, the outputs up to the top edge)
-# and Metal4 horizontal over the PMOS for the nets that run far: RE, WE, CLK, X, ENR and DET.
+# and Metal4 horizontal over the PMOS for the nets that run far: RE, WE, CLK, X, ENR, DET and RSTR.
 # Ports: CLK, RE, WE at the left edge (Metal4); READ, RSUPB, WRITEB up to the top edge, toward the decoder (Metal3);
-# WRITE and RSTR at the right edge (Metal2), toward the write drivers and the replica at the row's far end, and DET
-# there too (Metal4); VDD and VSS on their rails.
+# at the right edge, toward the write drivers' row: WRITE (Metal1, y 2.25..2.51), a VDD tap (y 3.54..3.84) and the
+# VSS rail (y 0..0.40), which meet the first write driver's WRITE, VDD and VSS rails by abutment when the two bottom
+# edges align, and RSTR and DET on Metal4 for the replica at the row's far end (the write drivers use no Metal4).
 # Gates, left to right: REB and WEB inverters, ENR = NOR2(WE, REB), AXB = NAND2(RE, X), ACC = NAND2(AXB, WEB),
 # RSUPB = NAND2(CLK, ACC), READB = NAND3(CLK, ENR, X), READ, DONE = NOR2(RSTR, X), X = NOR2(DONE, DET), CLKW and
 # CLKB, RSTR, WRITEB = NAND2(CLKW, WE), WRN = NAND2(CLKW, WE), WRITE.
