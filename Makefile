@@ -72,7 +72,7 @@ layout:
 	@for f in column.mag ccpc.mag bitcell.mag column.gds; do test -s build/layout/$$f || { echo "magic wrote no build/layout/$$f (build/layout.log)"; exit 1; }; done
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/replica.tcl </dev/null >build/layout_replica.log 2>&1 || { cat build/layout_replica.log; exit 1; }
 	@for f in replica.mag repband.mag repccpc.mag fixcell.mag replica.gds; do test -s build/layout/$$f || { echo "magic wrote no build/layout/$$f (build/layout_replica.log)"; exit 1; }; done
-	@$(MAKE) --no-print-directory layout-decrow layout-decpre
+	@$(MAKE) --no-print-directory layout-decrow layout-decpre layout-wdtim
 
 # the decoder's supply switches and predecoders: layout/decoder_pre.tcl writes build/layout/decoder_{rhead,nand3,nand2,
 # ainv}.mag and a .gds of each (Magic's log in build/layout_decpre.log); judged by signoff/decoder.toml

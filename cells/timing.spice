@@ -22,7 +22,7 @@
 *   RSUPB  the decoder's read-line header gate (80u/0.20u) and footer inverter + wire, about 125 fF
 *   RSTR   replica reset NMOS (about 1 um) + a NOR2 input, about 5 fF
 *   DET    input here about 4 fF (DET NMOS 1.5u, PMOS 1.0u)
-* Devices: 54 (sg13_lv only).
+* Devices: 52 (sg13_lv only).
 .subckt timing CLK RE WE DET READ RSUPB WRITE WRITEB RSTR VDD VSS
 * clock buffer of the write strobes and RSTR: CLKB, then CLKW (the read takes CLK straight into its NAND3, and
 * RSUPB has its own NAND2).
