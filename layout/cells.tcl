@@ -381,7 +381,7 @@ proc draw_ccpc {name tied} {
     L VDD m1 0.30 -6.73
     L VSS m1 0.30 0
     # the band, in the column's own coordinates: RBL down its edge track, then in to its ccpc track on Metal2; WBL
-    # under RBL on Metal1 (the one crossing), down the outer edge and into its ccpc track below RBL's turn
+    # over RBL on Metal3 (the one crossing) and down into its ccpc track below RBL's turn
     set OY 0
     if {$tied} { R m2 0.35 -1.02 0.55 0 } else { S m2 0.35 -1.02 0.55 0 }
     S m2 0.35 -1.02 2.24 -0.82
@@ -391,12 +391,16 @@ proc draw_ccpc {name tied} {
         # edges (clear of a data column's write bitline jog across its edge), past the ccpc to the band below it
         S m2 0.29 [expr {$CY-7.12}] 0.49 -0.82
     } else {
-        S m2 1.91 -0.61 2.11 0
-        S via1 1.91 -0.56 2.11 -0.36
-        S m1 -0.11 -0.58 2.16 -0.34
-        S via1 -0.06 -0.56 0.14 -0.36
-        S m2 -0.06 -1.43 0.14 -0.31
-        S m2 -0.06 -1.43 0.40 -1.23
+        # WBL crosses RBL on Metal3, every shape 0.20 um inside the side edge: abutted columns keep 0.40 um between
+        # one's WBLB and the next one's WBL (a Metal2 track across the edge joined them). Metal2 has no room left of
+        # RBL's edge track (0.56 um clear) and the ccpc's VSS rail cuts Metal1; Metal3 is free between the array's
+        # power pads (bottom y -0.19) and RDL (top y -2.59).
+        S m2 1.91 -0.41 2.11 0        ;# WBL's stub, 0.41 um above RBL's turn
+        S via2 1.91 -0.36 2.11 -0.16
+        S m3 1.91 -0.65 2.11 -0.11    ;# down, 0.42 um beside the VSS pad at x 1.30
+        S m3 0.20 -0.65 2.11 -0.45    ;# across over RBL's edge track, 0.26 um under the pad
+        S m3 0.20 -1.55 0.40 -0.45    ;# down the outer side
+        S via2 0.20 -1.50 0.40 -1.30  ;# onto the ccpc's WBL track, whose top encloses the cut by 0.05 um
     }
     # the ccpc's VSS rail up the axis to row 0's
     R m1 2.45 $CY 2.65 0
