@@ -29,8 +29,8 @@ Vreadb READB 0 pwl(0 0 0.2n 0 3.2n {vdd} 4.05n {vdd} 4.1n 0 5.5n 0 5.55n {vdd} 1
 * their wires; ACC, the NAND2's other input, high (a read's cycle)
 XMp23 RSUPB CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 XMp24 RSUPB VDD VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-XMn23 RSUPB CLK n23 0 sg13_lv_nmos w=8.0u l=0.13u ng=2 m=1
-XMn24 n23 VDD 0 0 sg13_lv_nmos w=16.0u l=0.20u ng=4 m=1
+XMn23 RSUPB CLK n23 0 sg13_lv_nmos w=8.0u l=0.13u ng=4 m=1
+XMn24 n23 VDD 0 0 sg13_lv_nmos w=12.0u l=0.13u ng=6 m=1
 XMp22 READ READB VDD VDD sg13_lv_pmos w=10.0u l=0.20u ng=2 m=1
 XMn22 READ READB 0 0 sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
 Cw_rsupb RSUPB 0 10.37f

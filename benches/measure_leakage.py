@@ -74,16 +74,21 @@ def standby_cycle(seq):
 
 
 def bench_standby(state, raw, out):
-    """Standby current in one end state (R19, R25): '@idd K amps', the 17 '@pair K C rbl rblb' and '@pulse K rise1
-    rise2 fall1' (READ's 50% crossings from cycle K's clock rise, -1 where none), K the state's cycle.
+    """Standby current in one end state (R19, R25): '@idd K amps', the five '@split K B amps' (block B's share, as the
+    leakage bench's, which must sum to the total), the 17 '@pair K C rbl rblb' and '@pulse K rise1 rise2 fall1'
+    (READ's 50% crossings from cycle K's clock rise, -1 where none), K the state's cycle.
     read_pulse_errors: 1 where a read's READ did not rise exactly once and fall after it (DONE ends the one pulse),
     or where READ rose at all after a cycle that reads nothing; read_pulses: its rises."""
     vdd = one(raw, "vdd")
     idd, pairs, pulse = table(raw, "idd", 1), table(raw, "pair", 2), table(raw, "pulse", 1)
+    split = table(raw, "split", 2)
     seq = stim.SEQUENCES[f"standby_{state}"]()
     k = standby_cycle(seq)
     stray_records(idd, pairs, (k,))
+    if any(kk != k for (kk, _) in split):
+        raise MeasureError(f"a @split record for a cycle other than the state's ({k})")
     i, dist = idle_record(k, f"standby {state}", idd, pairs, vdd)
+    parts = leakage_split(split, k, i, f"standby {state}")
     if k not in pulse or not isinstance(pulse[k], tuple) or len(pulse[k]) != 3:
         raise MeasureError(f"no @pulse record of 3 values for cycle {k}")
     if seq[k][0] == "R":
@@ -93,5 +98,9 @@ def bench_standby(state, raw, out):
         miss = n > 0
         if miss:
             out.append(f"miss: cycle {k}: READ rose {n} times in a cycle that reads nothing")
-    return {"standby_ua": i * 1e6, "idle_pair_from_rails_mv": dist * 1e3, "read_pulses": n,
-            "read_pulse_errors": int(miss)}
+    out.append(f"standby split, {state}: " + ", ".join(f"{b} {v * 1e6:.4f} uA" for b, v in parts.items())
+               + f"; sum {sum(parts.values()) * 1e6:.4f} uA of {i * 1e6:.4f} uA")
+    figs = {"standby_ua": i * 1e6}
+    figs.update({f"standby_{b}_ua": v * 1e6 for b, v in parts.items()})
+    figs.update({"idle_pair_from_rails_mv": dist * 1e3, "read_pulses": n, "read_pulse_errors": int(miss)})
+    return figs

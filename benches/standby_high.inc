@@ -4,7 +4,7 @@
 * (benches/gen_stimulus.py, seq_standby) ends in its state at cycle kst, a deck parameter: the clock stopped high
 * after the read of row 15, after a cycle with RE and WE low, or after a write of row 15, or stopped low after the
 * read. The macro idles 50 us in that state. The mean current into the macro's VDD pin over the idle's last 10 us is
-* printed, every read bitline pair (16 columns and the replica) 1 ns before its end, and READ's 50% rises and fall
+* printed, and each block's share of it (the five supply ammeters of benches/leakage.sp), every read bitline pair (16 columns and the replica) 1 ns before its end, and READ's 50% rises and fall
 * from cycle kst's clock rise (one pulse in a read, none else).
 * No shunt resistors: the transient starts from the zero state (uic), so every figure is the circuit's own current.
 * Raw lines for benches/measure.py standby_STATE.
@@ -25,9 +25,21 @@
 * steps there stay at 100 ps or less, as in the 100 ps decks; the idle keeps its 10 ns largest step
 Vbp1 bp1 0 pulse(0 1 0 100p 100p 0 200p {floor((t0+kst*tper+thi+1n)/200p)})
 Rbp1 bp1 0 1e9
-.include dut.inc
+* the macro as in benches/dut.inc, each Q on the kit flip-flop's D pin (1.83 fF) and 10 fF, with its blocks' supplies
+* split for the ammeters, as in benches/leakage.sp
+.include ../cells/linebuffer_split.spice
+Xdut CLK RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDCOL VDDREP VDDDEC VDDWD VDDTIM 0 linebuffer_split
+* the ammeters, numbered as benches/measure_leakage.py's LEAKAGE_BLOCKS: 0 columns, 1 replica, 2 decoder, 3 write
+* drivers, 4 timing
+Vam0 VDD VDDCOL 0
+Vam1 VDD VDDREP 0
+Vam2 VDD VDDDEC 0
+Vam3 VDD VDDWD 0
+Vam4 VDD VDDTIM 0
+.include qload.inc
 .control
-save i(vsrc) v(xdut.read) v(xdut.xrep.rbl) v(xdut.xrep.rblb)
+save i(vsrc) i(vam0) i(vam1) i(vam2) i(vam3) i(vam4) v(xdut.read) v(xdut.xrep.rbl) v(xdut.xrep.rblb)
 + v(xdut.xcol0.rbl) v(xdut.xcol1.rbl) v(xdut.xcol2.rbl) v(xdut.xcol3.rbl) v(xdut.xcol4.rbl) v(xdut.xcol5.rbl)
 + v(xdut.xcol6.rbl) v(xdut.xcol7.rbl) v(xdut.xcol8.rbl) v(xdut.xcol9.rbl) v(xdut.xcol10.rbl) v(xdut.xcol11.rbl)
 + v(xdut.xcol12.rbl) v(xdut.xcol13.rbl) v(xdut.xcol14.rbl) v(xdut.xcol15.rbl)
@@ -46,6 +58,12 @@ let tp = te - 1e-9
 let ia = -1
 meas tran ia avg idd from=$&t1 to=$&te
 echo "@idd $&kst $&ia"
+* the split: each block's mean current over the same window (an ammeter's current flows from VDD into the block)
+foreach b 0 1 2 3 4
+  let ib = -1
+  meas tran ib avg i(vam{$b}) from=$&t1 to=$&te
+  echo "@split $&kst $b $&ib"
+end
 let r1 = -1
 let r2 = -1
 let f1 = -1

@@ -38,19 +38,21 @@ XMn1 CLKB CLK VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
 * after a read or a deselected cycle they stay off (design review R25); after a write they stay on (WE).
 * (RE and not WE and not DONE, or WE) is (RE and X, or WE): a write needs the switches either way.
 * RSUPB drives the header's gate (80u/0.20u) and the footer's inverter, about 125 fF.
-* ACC's NMOS is the new device off in standby (ACC low with the clock low after a read or a deselected cycle, DONE
-* or RE low): at L 0.20u it leaks about a quarter of 0.13u (ff_hot); 16u, as ACC settles before the clock and its
-* gate is not on the clock's path. CLK's NMOS 8.0u/0.13u, nearest the output so its rise finds the stack node at
-* VSS. The two in series pull RSUPB down about as the 5.0u inverter they replace did, so the switches come on as
-* early (6.0u on the clock, or 10u at L 0.20u on the clock, cost 12 ps of READ to the far RWL, or 18 ps of CLK to
-* READ, at ss_cold). PMOS 1.5u each (their rise, after the clock's fall or DONE, only turns the switches off).
+* ACC's NMOS is the new device off in standby with the clock stopped high after a read or a deselected cycle (ACC
+* low, CLK's NMOS on above it): at L 0.13u, where an off lv NMOS leaks least on this kit (ff_hot, 1.32 V across it:
+* 1.88 nA/um at 0.13u, 2.69 at 0.15u, 5.41 at 0.20u, 9.91 at 0.30u; an lv PMOS the other way, 4.26 nA/um at 0.13u and
+* 1.01 at 0.20u: a scratch DC deck of single devices); at 16u/0.20u it had leaked 87 nA (doc/design_notes.md).
+* CLK's NMOS 8.0u/0.13u, nearest the output so its rise finds the stack node at VSS; ACC's 12u/0.13u: in series they
+* pull RSUPB down about as the 5.0u inverter they replace did, so the switches come on as early (6.0u on the clock
+* cost 12 ps of READ to the far RWL at ss_cold, 10u at L 0.20u on the clock 18 ps of CLK to READ). PMOS 1.5u each
+* (their rise, after the clock's fall or DONE, only turns the switches off).
 XMp23 RSUPB CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 XMp24 RSUPB ACC VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-* Drawn (layout/timing.tcl): the NMOS stack's CLK device in 4 fingers and ACC's in 8, all 2.0u: ng=4 and ng=8.
+* Drawn (layout/timing.tcl): the NMOS stack's CLK device in 4 fingers and ACC's in 6, all 2.0u: ng=4 and ng=6.
 XMn23 RSUPB CLK n23 VSS sg13_lv_nmos w=8.0u l=0.13u ng=4 m=1
-XMn24 n23 ACC VSS VSS sg13_lv_nmos w=16.0u l=0.20u ng=8 m=1
+XMn24 n23 ACC VSS VSS sg13_lv_nmos w=12.0u l=0.13u ng=6 m=1
 * ACC = NAND2(AXB, WEB), AXB = NAND2(RE, X), WEB = not WE: static through the cycle but for DONE; minimum devices
-* (ACC drives about 30 fF of gate and only needs to settle within the low phase), PMOS at L 0.20u where they
+* (ACC drives about 15 fF of gate and only needs to settle within the low phase), PMOS at L 0.20u where they
 * sit off in standby
 XMp25 AXB RE VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
 XMp26 AXB X VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1

@@ -228,14 +228,13 @@ set G(B) {{R VSS VDD} {G WE 0.13 0.15 0.13 0.60} {R ENR -} {G REB 0.13 0.15 0.13
 # AXB and ACC share a VSS/VDD region (ACC drawn mirrored: WEB at the rails, AXB at the output)
 set G(C) {{R AXB VDD} {G RE 0.13 0.30 0.20 0.30} {R - AXB} {G X 0.13 0.30 0.20 0.30} {R VSS VDD}
           {G WEB 0.13 0.60 0.20 0.60} {R - ACC} {G AXB 0.13 0.60 0.20 0.60} {R ACC VDD}}
-# RSUPB's stack: CLK's NMOS in 4 fingers, ACC's in 8, all 2.0 um, the inner node contacted at both ends; the PMOS
+# RSUPB's stack: CLK's NMOS in 4 fingers, ACC's in 6, all 2.0 um, the inner node contacted at both ends; the PMOS
 # on the CLK and ACC columns that meet
 set G(E) {{R i:n23 ""} {G CLK 0.13 2.0 0.13 0} {R RSUPB ""} {G CLK 0.13 2.0 0.13 0} {R i:n23 ""}
           {G CLK 0.13 2.0 0.13 0} {R RSUPB RSUPB} {G CLK 0.13 2.0 0.13 1.5} {R i:n23 VDD}
-          {G ACC 0.20 2.0 0.13 1.5} {R VSS RSUPB} {G ACC 0.20 2.0 0.13 0} {R i:n23 ""}
-          {G ACC 0.20 2.0 0.13 0} {R VSS ""} {G ACC 0.20 2.0 0.13 0} {R i:n23 ""}
-          {G ACC 0.20 2.0 0.13 0} {R VSS ""} {G ACC 0.20 2.0 0.13 0} {R i:n23 ""}
-          {G ACC 0.20 2.0 0.13 0} {R VSS ""} {G ACC 0.20 2.0 0.13 0} {R i:n23 ""}}
+          {G ACC 0.13 2.0 0.13 1.5} {R VSS RSUPB} {G ACC 0.13 2.0 0.13 0} {R i:n23 ""}
+          {G ACC 0.13 2.0 0.13 0} {R VSS ""} {G ACC 0.13 2.0 0.13 0} {R i:n23 ""}
+          {G ACC 0.13 2.0 0.13 0} {R VSS ""} {G ACC 0.13 2.0 0.13 0} {R i:n23 ""}}
 set G(F) {{R READB READB} {G CLK 0.13 1.8 0.13 1.0} {R i:n10 VDD} {G X 0.13 1.8 0.13 1.5} {R i:n11 READB}
           {G ENR 0.13 1.8 0.13 0.4} {R VSS VDD} {G ENR 0.13 1.8 0.13 0} {R i:n11 ""} {G X 0.13 1.8 0.13 0}
           {R i:n10 ""} {G CLK 0.13 1.8 0.13 0} {R READB ""}}
@@ -273,7 +272,7 @@ set ROUTES {
     {2 {{s N.0} {s N.4} {s N.8}}}
     {3 {{p A.3} {p B.1}} xWEA}
     {3 {{p C.1}} xREC}
-    {3 {{s C.8} {s C.6} {p E.9} {p E.11} {p E.13} {p E.15} {p E.17} {p E.19} {p E.21} {p E.23}}}
+    {3 {{s C.8} {s C.6} {p E.9} {p E.11} {p E.13} {p E.15} {p E.17} {p E.19}}}
     {3 {{s F.0} {s F.4} {s F.12} {p G.1} {p G.3} {p G.5} {p G.7} {p G.9}}}
     {3 {{p I.3}} xDET}
     {3 {{p J.3}} xCLKJ}
@@ -390,7 +389,7 @@ set xRSUPB [lindex $REGS(E.6) 0]
 set xREAD [lindex $REGS(G.4) 0]
 set xRSTRK [lindex $REGS(K.2) 0]
 # the stacks' inner nodes
-inner 1.30 {E.0 E.4 E.8 E.12 E.16 E.20 E.24}
+inner 1.30 {E.0 E.4 E.8 E.12 E.16 E.20}
 inner 1.30 {F.2 F.10}
 inner 1.75 {F.4 F.8}
 inner 1.30 {L.2 L.6}

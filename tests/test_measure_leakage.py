@@ -101,6 +101,7 @@ def test_leakage_missing_pattern_pair_or_stray_record_fails():
 def standby_log(k=18, i=0.9e-6, low=0.0, pulse=(0.25e-9, -1, 2.1e-9)):
     """A standby idle at cycle k: column 7's low line sits `low` above VSS; READ's crossings `pulse`."""
     lines = [f"@vdd {VDD}", f"@idd {k} {i}", f"@pulse {k} " + " ".join(str(x) for x in pulse)]
+    lines += [f"@split {k} {b} {i * share:.4g}" for b, share in enumerate((0.6, 0.05, 0.2, 0.1, 0.05))]
     lines += [f"@pair {k} {c} {0.0 if c == 16 else VDD} {low if c == 7 else (VDD if c == 16 else 0.0)}"
               for c in range(17)]
     return "\n".join(lines)
@@ -134,11 +135,16 @@ def test_standby_sequences_and_decks_agree():
 def test_standby_known_answer():
     figs, notes = run("standby_read", standby_log(18, 0.9e-6, low=0.003))
     assert figs["standby_ua"] == pytest.approx(0.9)
+    assert figs["standby_columns_ua"] == pytest.approx(0.54) and figs["standby_timing_ua"] == pytest.approx(0.045)
+    assert sum(figs[f"standby_{b}_ua"] for b in measure_leakage.LEAKAGE_BLOCKS) == pytest.approx(0.9)
+    assert sum("standby split, read" in n for n in notes) == 1
+    notes = [n for n in notes if not n.startswith("standby split")]
     assert figs["idle_pair_from_rails_mv"] == pytest.approx(3.0)       # the replica's pair the other way round: 0
     assert figs["read_pulses"] == 1 and figs["read_pulse_errors"] == 0 and not notes
     figs, notes = run("standby_desel", standby_log(19, 2.5e-6, pulse=(-1, -1, -1)))
     assert figs["standby_ua"] == pytest.approx(2.5) and figs["read_pulses"] == 0
-    assert figs["read_pulse_errors"] == 0 and not notes
+    assert figs["standby_decoder_ua"] == pytest.approx(0.5)
+    assert figs["read_pulse_errors"] == 0 and not [n for n in notes if not n.startswith("standby split")]
 
 
 def test_standby_counts_a_second_pulse_one_never_ended_or_one_in_a_cycle_without_a_read():
@@ -165,3 +171,12 @@ def test_standby_missing_garbled_stray_or_other_cycle_record_fails():
         run("standby_read", text.replace("@idd 18 9e-07", "@idd 18 x"))
     with pytest.raises(measure_common.MeasureError):
         run("standby_desel", text)                                    # cycle 18's records, where 19 is the state's
+    for bad in ("@split 18 4 ", "@split 18 2 "):                      # a block missing, or the split not the total
+        lines = text.splitlines()
+        drop = [x for x in lines if not x.startswith(bad)]
+        with pytest.raises(measure_common.MeasureError):
+            run("standby_read", "\n".join(drop))
+    with pytest.raises(measure_common.MeasureError):
+        run("standby_read", text.replace("@split 18 0 5.4e-07", "@split 18 0 7.4e-07"))
+    with pytest.raises(measure_common.MeasureError):
+        run("standby_read", text + "\n@split 19 0 1e-7")

@@ -785,3 +785,90 @@ Shown by: mismatch at the five corners, 50 samples each, on the extracted column
 Open: the margin's floor is RBLB's 7 um route down the edge past the ccpc; on Metal4, or with the DET stage at the
       ccpc, it would come nearer the 20% budget.
 ```
+
+```
+2026-12-26  the decoder's row slices against the rails' ties (pSD.i, pSD.j) and poly notches (Gat.b)
+Seen: signoff run signoff/decoder.toml --only drc on the first drawing of the read and write slices
+      (layout/decoder_rows.tcl): pSD.i and pSD.j at every gate; Gat.b beside the gate contacts.
+Cause: the NMOS stood at y 0.40 and the PMOS top 0.40 below the row edge, 0.07 um from the ties: Magic's pSD reaches
+      0.30 um past P diffusion but stops at the n-well tie's nSD, and the substrate tie's pSD needs 0.30 um to every
+      NMOS gate. A 0.30 um gate-contact pad 0.04 um from its finger left a notch in the poly.
+Fix: NMOS from y 0.48 and the PMOS top at H - 0.48, which leaves NMOS fingers of 0.47 um and PMOS fingers of 1.00 um
+      at most in the 3.05 um row (XMn3's 3.6 um drawn as 8 x 0.45, the line PMOS's 20 um as 20 x 1.0); the pad runs
+      on to the finger.
+Shown by: signoff run signoff/decoder.toml (commit c0ab9d7): DRC, LVS and extraction of the three slices pass.
+```
+
+```
+2026-12-26  the RDL slice's stacks would not fit the row pitch, and its first LVS joined y to RDL
+Seen: decoder_dline's NAND3 (3-high 4.5 um NMOS) and NOR2 (2-high 4.5 um PMOS) as vertical fingers needed their
+      middle nodes wired across about 8 um; once drawn, its LVS found y and WL (RDL) one net.
+Cause: folded series stacks have a middle region per fold, which must be joined; y's Metal1 lane ran on past the line
+      inverter's gate contact into WL's lane.
+Fix: each stack device one finger of the whole width with horizontal gates (no contacts between series gates, so no
+      middle node to wire), in a slice 4.13 um high (RDL's slice sits below row 0, beside the ccpc band, not in the
+      row pitch); y's lane ends at the gate pad. The write slice's 3-high NOR3 PMOS stack (1.2 um a device, over the
+      1.00 um PMOS band) is three islands of two fingers, their middle nodes joined on Metal2.
+Shown by: signoff run signoff/decoder.toml (commit c0ab9d7): LVS of the three slices matches.
+```
+
+```
+2026-12-26  the read slice's n-well against the column's read stack (NW.d, only once abutted)
+Seen: a scratch abutment of four mirrored rows of write|read slices with the drawn column at x = 0 (the kit's KLayout
+      deck, not committed): NW.d where the read slice's n-well corner (x = W, y 1.26) came 0.30 um from the bitcell's
+      read-stack diffusion (x 0.30, top y 1.25); the slice alone passed.
+Cause: the slice's n-well ran to its right edge at the height of its own PMOS row, where the cell's NMOS read stack
+      sits just across the edge.
+Fix: the n-well's last 0.05 um starts 0.14 um higher (at NT + 0.45).
+Shown by: the same scratch abutment: no violation.
+```
+
+```
+2026-12-26  the planted long line PMOS voided the decoder's run instead of failing its row
+Seen: signoff run signoff/decoder.toml with tests/faults/rwl_driver_long.patch applied: the run was void, not a catch.
+Cause: with the line PMOS at L 2.5 um RWL never reaches 50% within the read, so its measure failed.
+Fix: may_fail on the two far-end measures, and a line that never rises is given the run's end (a lower bound of about
+      2.4 ns after READ), which the row's 0.45 ns fails.
+Shown by: signoff run signoff/decoder.toml (commit c0ab9d7): the fault caught at 2.362 to 2.384 ns at every corner.
+```
+
+```
+2026-12-26  the drawn predecoders and switches against the rails' ties (pSD.i, pSD.j), and two diffusion steps (Act.c)
+Seen: signoff run with --only drc on the first drawing of decoder_rhead, decoder_nand3, decoder_nand2 and decoder_ainv
+      (layout/decoder_pre.tcl): pSD.i on every P gate, pSD.j on every N gate of the three small leaves, Cnt.d at the
+      header's gate bus end; Act.c where the NAND3's P row steps from 0.40 to 1.0 um 0.19 um before EN's gate, and
+      beside the RSUP inverter's NMOS.
+Cause: the rows were spaced from the ties by diffusion and poly rules alone (the n-well tie's nSD 0.22 um above the P
+      rows, the substrate tie's pSD 0.23 um below the N rows); a step in diffusion nearer than 0.23 um to a gate ends
+      that gate's source or drain.
+Fix: P rows end at y 7.45 and N rows start at 0.70; the header's footer gate bus under the VSS rail in place of the
+      substrate tie, which moved to the leaf's right end (every N+ within 10 um); the NAND3's 1.0 um part starts
+      0.23 um before EN's gate; the RSUP inverter's NMOS inside the footer's row.
+Shown by: the four leaves' DRC and LVS (commit 7df18d0), and signoff run signoff/decoder.toml since.
+```
+
+```
+2026-12-26  the NAND3's N row against the header's n-well in a row of leaves (NW.d)
+Seen: a scratch row of the four leaves abutted in every order and flipped (the kit's deck, not committed): NW.d where
+      decoder_nand3's VN diffusion, 0.15 um from its edge, met decoder_rhead's n-well, which comes down to y 2.14.
+Cause: the small leaves kept diffusion 0.15 um from their sides, assuming every neighbour's n-well starts high.
+Fix: every leaf's diffusion 0.31 um from its sides (decoder_nand3 widened to 3.30 um).
+Shown by: the scratch row of 17 leaves, both flips, passes the kit's deck.
+```
+
+```
+2026-12-26  the write driver's and the timing block's first DRC, and folded stacks in LVS
+Seen: signoff run --only drc on the first drawings (layout/wdriver.tcl, layout/timing.tcl): NW.c (the PMOS 0.30 um
+      from where the n-well ended at the top edge), Act.c (0.18 um of diffusion past a gate where the strip
+      narrows), Act.d (0.34 um square n-well ties), pSD.j and pSD.i (ties' implants near gates), Gat.b (a contact
+      0.095 um from a gate), M1.c1, M2.c1, V1.c, V1.c1, M2.d, Cnt.c; later Gat.b again where two gate contacts
+      stepped toward one narrowed drain. In LVS a 2 + 2 folded series stack extracted as two half-stacks in parallel.
+Cause: each a spacing or enclosure drawn at the rule's edge or short of it; a folded stack has a middle region per
+      fold.
+Fix: the write driver's n-well 0.05 um past its top edge into the ccpc's, the stack's middle region 0.30 um, the
+      ties 0.34 x 0.38 um and kept 0.30 um from the gates, contacts moved onto the gate columns, metal extended;
+      the timing block's PMOS row 0.10 um lower and tie 0.05 um higher, 0.72 um track pieces, 0.45 um landings, a
+      0.54 um drain where two contacts step in. The folded stacks' middle nodes (pa and pb in the write driver; n23,
+      n10, n11 and n13 in the timing block) joined on Metal2.
+Shown by: signoff run signoff/wdriver.toml and signoff/timing.toml (commit 0aa486d): SIGNOFF PASS each.
+```
