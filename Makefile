@@ -97,7 +97,7 @@ plot: layout
 	$(PYTHON) layout/plot.py build/layout/column.gds doc/column_layout.png
 	$(PYTHON) layout/plot.py build/layout/replica.gds doc/replica_layout.png replica
 
-# R26: the last data column with the replica abutted at its right edge (layout/colrep.tcl), matched by LVS against
+# R26: two data columns and the replica abutted as in the array (layout/colrep.tcl), matched by LVS against
 # cells/colrep.spice; the record doc/runs/pair_lvs.txt (run it on a committed tree)
 .PHONY: pair-lvs
 pair-lvs: cells layout

@@ -388,7 +388,8 @@ proc draw_ccpc {name tied} {
     S m2 2.04 $CY 2.24 -0.82
     if {$tied} {
         # tied: no write bitlines; RBL and RBLB go on down the edge tracks that they leave free, 0.23 um inside the
-        # edges (clear of a data column's write bitline jog across its edge), past the ccpc to the band below it
+        # edges (clear of the neighbouring data column's write bitline route, which stays 0.20 um inside its own edge),
+        # past the ccpc to the band below it
         S m2 0.29 [expr {$CY-7.12}] 0.49 -0.82
     } else {
         # WBL crosses RBL on Metal3, every shape 0.20 um inside the side edge: abutted columns keep 0.40 um between
