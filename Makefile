@@ -130,7 +130,7 @@ clean:
 # ---- runs outside CI, each recorded in doc/runs/ with its command, date and commit (a failure is recorded too,
 # and the target then exits 1). SIM_JOBS: simulations at once.
 SIM_JOBS ?= 2
-RUNHDR = echo "\# run $$(date -u '+%Y-%m-%d %H:%M UTC') on commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches signoff 2>/dev/null || echo ', with uncommitted changes in cells, benches or signoff'); the column and the replica extracted where signoff/linebuffer.toml gives them a layout, the cells that signoff names below from their schematics"
+RUNHDR = echo "\# run $$(date -u '+%Y-%m-%d %H:%M UTC') on commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches signoff 2>/dev/null || echo ', with uncommitted changes in cells, benches or signoff'); every drawn block extracted where signoff/linebuffer.toml gives it a layout, the cells that signoff names below from their schematics"
 POSTLOGS = for f in $(1)/spec/*/*/post.log; do echo "== $$f" | sed 's|$(1)/spec/||'; cat $$f; done
 .PHONY: longhigh lowtime crossings qload segments
 # the crossings of the specification's ranges (signoff/extra/crossings.toml)
