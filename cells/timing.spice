@@ -22,7 +22,7 @@
 *   RSUPB  the decoder's read-line header gate (80u/0.20u) and footer inverter + wire, about 125 fF
 *   RSTR   replica reset NMOS (about 1 um) + a NOR2 input, about 5 fF
 *   DET    input here about 4 fF (DET NMOS 1.5u, PMOS 1.0u)
-* Devices: 52 (sg13_lv only).
+* Devices: 53 (sg13_lv only).
 .subckt timing CLK RE WE DET READ RSUPB WRITE WRITEB RSTR VDD VSS
 * clock buffer of the write strobes and RSTR: CLKB, then CLKW (the read takes CLK straight into its NAND3, and
 * RSUPB has its own NAND2).
@@ -38,30 +38,33 @@ XMn1 CLKB CLK VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
 * after a read or a deselected cycle they stay off (design review R25); after a write they stay on (WE).
 * (RE and not WE and not DONE, or WE) is (RE and X, or WE): a write needs the switches either way.
 * RSUPB drives the header's gate (80u/0.20u) and the footer's inverter, about 125 fF.
-* ACC's NMOS is the new device off in standby with the clock stopped high after a read or a deselected cycle (ACC
-* low, CLK's NMOS on above it): at L 0.13u, where an off lv NMOS leaks least on this kit (ff_hot, 1.32 V across it:
-* 1.88 nA/um at 0.13u, 2.69 at 0.15u, 5.41 at 0.20u, 9.91 at 0.30u; an lv PMOS the other way, 4.26 nA/um at 0.13u and
-* 1.01 at 0.20u: a scratch DC deck of single devices); at 16u/0.20u it had leaked 87 nA (doc/design_notes.md).
-* CLK's NMOS 8.0u/0.13u, nearest the output so its rise finds the stack node at VSS; ACC's 12u/0.13u: in series they
-* pull RSUPB down about as the 5.0u inverter they replace did, so the switches come on as early (6.0u on the clock
-* cost 12 ps of READ to the far RWL at ss_cold, 10u at L 0.20u on the clock 18 ps of CLK to READ). PMOS 1.5u each
-* (their rise, after the clock's fall or DONE, only turns the switches off).
-XMp23 RSUPB CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-XMp24 RSUPB ACC VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-* Drawn (layout/timing.tcl): the NMOS stack's CLK device in 4 fingers and ACC's in 6, all 2.0u: ng=4 and ng=6.
-XMn23 RSUPB CLK n23 VSS sg13_lv_nmos w=8.0u l=0.13u ng=4 m=1
-XMn24 n23 ACC VSS VSS sg13_lv_nmos w=12.0u l=0.13u ng=6 m=1
+* ACC's device is the new one off in standby with the clock stopped high after a read or a deselected cycle (ACC
+* low, CLK's NMOS on above it). It is split in two in series, so that each off device has the other below it: a
+* single 12u/0.13u leaked 27 nA there, the two 26u/0.13u about 8 (ff_hot, the timing block alone, a scratch DC deck;
+* 16u at L 0.20u had leaked 87 nA in the whole macro's standby run, doc/design_notes.md). L 0.13u: an off lv NMOS
+* leaks least at the shortest length on this kit (ff_hot, 1.32 V across it, a 1 um device: 1.88 nA/um at 0.13u,
+* 2.69 at 0.15u, 5.41 at 0.20u, 9.91 at 0.30u; an lv PMOS the other way, 4.26 nA/um at 0.13u and 1.01 at 0.20u).
+* CLK's NMOS 10u/0.13u, nearest the output so its rise finds the stack's nodes at VSS: the three in series pull RSUPB
+* down a little harder than the 5.0u inverter they replace, so the switches come on as early (READ to the far RWL at
+* ss_cold: doc/runs/segments.txt). PMOS 0.8u and 0.6u: their rise, after the clock's fall or DONE, only turns the
+* switches off, and the smaller drains and CLK's smaller gate give RSUPB's fall and CLK back what the stack costs.
+* Drawn (layout/timing.tcl): CLK's device in 5 fingers, ACC's two in 13 each, all 2.0u.
+XMp23 RSUPB CLK VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+XMp24 RSUPB ACC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMn23 RSUPB CLK n23 VSS sg13_lv_nmos w=10.0u l=0.13u ng=5 m=1
+XMn24 n23 ACC n24 VSS sg13_lv_nmos w=26.0u l=0.13u ng=13 m=1
+XMn30 n24 ACC VSS VSS sg13_lv_nmos w=26.0u l=0.13u ng=13 m=1
 * ACC = NAND2(AXB, WEB), AXB = NAND2(RE, X), WEB = not WE: static through the cycle but for DONE; minimum devices
-* (ACC drives about 15 fF of gate and only needs to settle within the low phase), PMOS at L 0.20u where they
-* sit off in standby
+* (ACC drives about 60 fF of gate and only needs to settle within the low phase: ACC's PMOS 1.0u), PMOS at L 0.20u
+* where they sit off in standby
 XMp25 AXB RE VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
 XMp26 AXB X VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
 XMn25 AXB RE n25 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMn26 n25 X VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMp27 WEB WE VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
 XMn27 WEB WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMp28 ACC AXB VDD VDD sg13_lv_pmos w=0.60u l=0.20u ng=1 m=1
-XMp29 ACC WEB VDD VDD sg13_lv_pmos w=0.60u l=0.20u ng=1 m=1
+XMp28 ACC AXB VDD VDD sg13_lv_pmos w=1.0u l=0.20u ng=1 m=1
+XMp29 ACC WEB VDD VDD sg13_lv_pmos w=1.0u l=0.20u ng=1 m=1
 XMn28 ACC AXB n28 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XMn29 n28 WEB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XMp19 CLKW CLKB VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1
@@ -113,15 +116,17 @@ XMn13 WRITEB CLKW n13 VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 m=1
 XMn14 n13 WE VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 m=1
 * WRITE = not NAND2(CLKW, WE): a separate small NAND2 keeps WRITE off the WRITEB node.
 * The inverter drives about 110 fF with an edge sharp enough for the wdriver budget (the drivers'
-* delay grows with WRITE's slope). Its PMOS is off in standby: L 0.15u halves its leakage.
+* delay grows with WRITE's slope). Its PMOS is off in standby: at L 0.20u it leaks about half of 8.8u/0.15u
+* with about its drive (10.5u: 5 fingers of 2.1u, drawn).
 XMp15 WRN CLKW VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 XMp16 WRN WE VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 XMn15 WRN CLKW n15 VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
 XMn16 n15 WE VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
-XMp17 WRITE WRN VDD VDD sg13_lv_pmos w=8.8u l=0.15u ng=4 m=1
+XMp17 WRITE WRN VDD VDD sg13_lv_pmos w=10.5u l=0.20u ng=5 m=1
 XMn17 WRITE WRN VSS VSS sg13_lv_nmos w=3.6u l=0.13u ng=2 m=1
 
-* RSTR = not CLKW, about 5 fF outside plus the DONE NOR2 input
-XMp18 RSTR CLKW VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+* RSTR = not CLKW, about 5 fF outside plus the DONE NOR2 input. Its PMOS is off with the clock high: 1.6u at L 0.20u
+* leaks a third of 1.2u/0.13u; RSTR's rise at the clock's fall starts the replica's reset, which has the low phase.
+XMp18 RSTR CLKW VDD VDD sg13_lv_pmos w=1.6u l=0.20u ng=1 m=1
 XMn18 RSTR CLKW VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 .ends timing
