@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "results_table.py"
 CASES = ROOT / "tests" / "cases"
@@ -48,6 +50,28 @@ def test_source_is_the_extracted_column_only_where_every_run_of_the_bench_had_it
     # the replica's extraction too, in every run, or in only some of them
     assert line(res.stdout, "write_time").endswith("| extracted column and replica | run X |")
     assert line(res.stdout, "read_energy").endswith("| extracted column | run X |")
+
+
+def test_every_drawn_block_only_where_every_run_of_the_bench_had_each(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "values_known.csv").read_text() + "write_time,tt,0.14,ns,schematic\n")
+    blocks = ["column", "replica", "decoder_rline", "timing"]
+    every = "".join(f"* {b}, extracted by Magic\n.subckt {b} A B\n.ends\n" for b in blocks)
+    short = every.replace("* timing, extracted by Magic\n", "")
+    for bench, corner, text in (("write", "tt", every), ("write", "ss_cold", every),
+                                ("bounce", "tt", every), ("bounce", "ss_cold", short)):
+        (tmp_path / bench / corner).mkdir(parents=True)
+        (tmp_path / bench / corner / "cells.spice").write_text(text)
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import results_table as rt
+    out = rt.table(values, "run X", drawn=blocks)
+    assert line(out, "write_time").endswith("| every drawn block extracted | run X |")
+    assert line(out, "read_access").endswith("| extracted column and replica | run X |")   # one run lacks timing
+    assert "timing" in rt.drawn_blocks() and "column" in rt.drawn_blocks()
+    bad = tmp_path / "none.toml"
+    bad.write_text('[[cell]]\nname = "column"\n')
+    with pytest.raises(ValueError):
+        rt.drawn_blocks(bad)
 
 
 def test_missing_and_garbled_files_fail():
