@@ -22,7 +22,7 @@
 *   RSUPB  the decoder's read-line header gate (80u/0.20u) and footer inverter + wire, about 125 fF
 *   RSTR   replica reset NMOS (about 1 um) + a NOR2 input, about 5 fF
 *   DET    input here about 4 fF (DET NMOS 1.5u, PMOS 1.0u)
-* Devices: 52 (sg13_lv only).
+* Devices: 53 (sg13_lv only).
 .subckt timing CLK RE WE DET READ RSUPB WRITE WRITEB RSTR VDD VSS
 * clock buffer of the write strobes and RSTR: CLKB, then CLKW (the read takes CLK straight into its NAND3, and
 * RSUPB has its own NAND2).
@@ -38,24 +38,25 @@ XMn1 CLKB CLK VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
 * after a read or a deselected cycle they stay off (design review R25); after a write they stay on (WE).
 * (RE and not WE and not DONE, or WE) is (RE and X, or WE): a write needs the switches either way.
 * RSUPB drives the header's gate (80u/0.20u) and the footer's inverter, about 125 fF.
-* ACC's NMOS is the new device off in standby with the clock stopped high after a read or a deselected cycle (ACC
-* low, CLK's NMOS on above it): at L 0.13u, where an off lv NMOS leaks least on this kit (ff_hot, 1.32 V across it,
-* a 1 um device: 1.88 nA/um at 0.13u, 2.69 at 0.15u, 5.41 at 0.20u, 9.91 at 0.30u; an lv PMOS the other way,
-* 4.26 nA/um at 0.13u and 1.01 at 0.20u: a scratch DC deck of single devices); at 16u/0.20u it had leaked 87 nA
-* (doc/design_notes.md, where ACC's device split in two in series is also written down: a quarter of the leakage,
-* but the drawn stack slowed the decoder's lines at 0.96 V).
-* CLK's NMOS 10u/0.13u, nearest the output so its rise finds the stack node at VSS; ACC's 14u/0.13u: in series they
-* pull RSUPB down a little harder than the 5.0u inverter they replace, so the switches come on as early (READ to the
-* far RWL at ss_cold: doc/runs/segments.txt). PMOS 0.8u and 0.6u: their rise, after the clock's fall or DONE, only
-* turns the switches off, and their smaller drains and CLK's smaller gate give RSUPB's fall and CLK back what the
-* stack costs. Drawn (layout/timing.tcl): CLK's device in 5 fingers, ACC's in 7, all 2.0u.
+* ACC's device is the new one off in standby with the clock stopped high after a read or a deselected cycle (ACC
+* low, CLK's NMOS on above it). It is split in two in series, so that each off device has the other below it: a
+* single 12u/0.13u leaked 27 nA there, the two 26u/0.13u about 8 (ff_hot, the timing block alone, a scratch DC deck;
+* 16u at L 0.20u had leaked 87 nA in the whole macro's standby run, doc/design_notes.md). L 0.13u: an off lv NMOS
+* leaks least at the shortest length on this kit (ff_hot, 1.32 V across it, a 1 um device: 1.88 nA/um at 0.13u,
+* 2.69 at 0.15u, 5.41 at 0.20u, 9.91 at 0.30u; an lv PMOS the other way, 4.26 nA/um at 0.13u and 1.01 at 0.20u).
+* CLK's NMOS 10u/0.13u, nearest the output so its rise finds the stack's nodes at VSS: the three in series pull RSUPB
+* down a little harder than the 5.0u inverter they replace, so the switches come on as early (READ to the far RWL at
+* ss_cold: doc/runs/segments.txt). PMOS 0.8u and 0.6u: their rise, after the clock's fall or DONE, only turns the
+* switches off, and the smaller drains and CLK's smaller gate give RSUPB's fall and CLK back what the stack costs.
+* Drawn (layout/timing.tcl): CLK's device in 5 fingers, ACC's two in 13 each, all 2.0u.
 XMp23 RSUPB CLK VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XMp24 RSUPB ACC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMn23 RSUPB CLK n23 VSS sg13_lv_nmos w=10.0u l=0.13u ng=5 m=1
-XMn24 n23 ACC VSS VSS sg13_lv_nmos w=14.0u l=0.13u ng=7 m=1
+XMn24 n23 ACC n24 VSS sg13_lv_nmos w=26.0u l=0.13u ng=13 m=1
+XMn30 n24 ACC VSS VSS sg13_lv_nmos w=26.0u l=0.13u ng=13 m=1
 * ACC = NAND2(AXB, WEB), AXB = NAND2(RE, X), WEB = not WE: static through the cycle but for DONE; minimum devices
-* (ACC drives about 20 fF of gate and only needs to settle within the low phase), PMOS at L 0.20u where they sit
-* off in standby
+* (ACC drives about 60 fF of gate and only needs to settle within the low phase: ACC's PMOS 1.0u), PMOS at L 0.20u
+* where they sit off in standby
 XMp25 AXB RE VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
 XMp26 AXB X VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
 XMn25 AXB RE n25 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1

@@ -228,8 +228,10 @@ set G(B) {{R VSS VDD} {G WE 0.13 0.15 0.13 0.60} {R ENR -} {G REB 0.13 0.15 0.13
 # AXB and ACC share a VSS/VDD region (ACC drawn mirrored: WEB at the rails, AXB at the output)
 set G(C) {{R AXB VDD} {G RE 0.13 0.30 0.20 0.30} {R - AXB} {G X 0.13 0.30 0.20 0.30} {R VSS VDD}
           {G WEB 0.13 0.60 0.20 1.0} {R - ACC} {G AXB 0.13 0.60 0.20 1.0} {R ACC VDD}}
-# RSUPB's stack, NAND2(CLK, ACC): CLK's NMOS in 5 fingers (RSUPB | n23), ACC's in 7 (n23 | VSS), all 2.0 um; the
-# inner node contacted region by region and joined on Metal2 over the NMOS. The PMOS: CLK's on the last CLK column,
+# RSUPB's stack, NAND2(CLK, ACC) with ACC's device split in two in series (each off device then has the other below
+# it: the stack leaks a fraction of one device with the clock stopped high and ACC low): CLK's NMOS in 5 fingers
+# (RSUPB | n23), ACC's upper device in 13 (n23 | n24), its lower in 13 (n24 | VSS), all 2.0 um; the inner nodes
+# contacted region by region (n23 and n24 joined on Metal2 over the NMOS). The PMOS: CLK's on the last CLK column,
 # ACC's on the last ACC column, the VDD region between each and its RSUPB drain.
 set G(E) {{R RSUPB ""}}
 for {set k 1} {$k <= 5} {incr k} {
@@ -237,10 +239,14 @@ for {set k 1} {$k <= 5} {incr k} {
     if {$k == 5} { lappend G(E) {R i:n23 VDD} } elseif {$k % 2} { lappend G(E) {R i:n23 ""} } elseif {$k == 4} {
         lappend G(E) {R RSUPB RSUPB} } else { lappend G(E) {R RSUPB ""} }
 }
-for {set k 0} {$k < 7} {incr k} {
-    lappend G(E) [list G ACC 0.13 2.0 0.13 [expr {$k == 6 ? 0.6 : 0}]]
-    if {$k == 6} { lappend G(E) {R VSS RSUPB} } elseif {$k % 2} {
-        lappend G(E) [expr {$k == 5 ? {R i:n23 VDD} : {R i:n23 ""}}] } else { lappend G(E) {R VSS ""} }
+for {set k 0} {$k < 13} {incr k} {
+    lappend G(E) {G ACC 0.13 2.0 0.13 0}
+    lappend G(E) [expr {$k % 2 ? {R i:n23 ""} : {R i:n24 ""}}]
+}
+for {set k 0} {$k < 13} {incr k} {
+    lappend G(E) [list G ACC 0.13 2.0 0.13 [expr {$k == 12 ? 0.6 : 0}]]
+    if {$k == 12} { lappend G(E) {R VSS RSUPB} } elseif {$k % 2} {
+        lappend G(E) [expr {$k == 11 ? {R i:n24 VDD} : {R i:n24 ""}}] } else { lappend G(E) {R VSS ""} }
 }
 set G(F) {{R READB READB} {G CLK 0.13 1.8 0.13 1.0} {R i:n10 VDD} {G X 0.13 1.8 0.13 1.5} {R i:n11 READB}
           {G ENR 0.13 1.8 0.13 0.4} {R VSS VDD} {G ENR 0.13 1.8 0.13 0} {R i:n11 ""} {G X 0.13 1.8 0.13 0}
@@ -271,7 +277,7 @@ set ROUTES {
     {1 {{s L.0} {s L.4} {s L.8}} xWRITEB}
     {1 {{s M.0} {s M.2} {p N.1} {p N.3} {p N.5} {p N.7} {p N.9}}}
     {2 {{s A.4} {p C.5}}}
-    {2 {{s E.0} {s E.4} {s E.8} {s E.24}}}
+    {2 {{s E.0} {s E.4} {s E.8} {s E.62}}}
     {2 {{p F.3} {p F.9}} xXF}
     {2 {{s G.0} {s G.4} {s G.8}}}
     {2 {{p G.13} {s I.2} {s I.4}} xXH}
@@ -279,7 +285,7 @@ set ROUTES {
     {2 {{s N.0} {s N.4} {s N.8}}}
     {3 {{p A.3} {p B.1}} xWEA}
     {3 {{p C.1}} xREC}
-    {3 {{s C.8} {s C.6} {p E.11} {p E.13} {p E.15} {p E.17} {p E.19} {p E.21} {p E.23}}}
+    {3 {{s C.8} {s C.6} {p E.11} {p E.13} {p E.15} {p E.17} {p E.19} {p E.21} {p E.23} {p E.25} {p E.27} {p E.29} {p E.31} {p E.33} {p E.35} {p E.37} {p E.39} {p E.41} {p E.43} {p E.45} {p E.47} {p E.49} {p E.51} {p E.53} {p E.55} {p E.57} {p E.59} {p E.61}}}
     {3 {{s F.0} {s F.4} {s F.12} {p G.1} {p G.3} {p G.5} {p G.7} {p G.9}}}
     {3 {{p I.3}} xDET}
     {3 {{p J.3}} xCLKJ}
@@ -396,7 +402,8 @@ set xRSUPB [lindex $REGS(E.4) 0]
 set xREAD [lindex $REGS(G.4) 0]
 set xRSTRK [lindex $REGS(K.2) 0]
 # the stacks' inner nodes
-inner 1.30 {E.2 E.6 E.10 E.14 E.18 E.22}
+inner 1.30 {E.2 E.6 E.10 E.14 E.18 E.22 E.26 E.30 E.34}
+inner 1.75 {E.12 E.16 E.20 E.24 E.28 E.32 E.36 E.40 E.44 E.48 E.52 E.56 E.60}
 inner 1.30 {F.2 F.10}
 inner 1.75 {F.4 F.8}
 inner 1.30 {L.2 L.6}
