@@ -54,17 +54,19 @@ XMp24 RSUPB ACC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMn23 RSUPB CLK n23 VSS sg13_lv_nmos w=10.0u l=0.13u ng=5 m=1
 XMn24 n23 ACC n24 VSS sg13_lv_nmos w=26.0u l=0.13u ng=13 m=1
 XMn30 n24 ACC VSS VSS sg13_lv_nmos w=26.0u l=0.13u ng=13 m=1
-* ACC = NAND2(AXB, WEB), AXB = NAND2(RE, X), WEB = not WE: static through the cycle but for DONE; minimum devices
-* (ACC drives about 60 fF of gate and only needs to settle within the low phase: ACC's PMOS 1.0u), PMOS at L 0.20u
-* where they sit off in standby
+* ACC = NAND2(AXB, WEB), AXB = NAND2(RE, X), WEB = not WE: static through the cycle but for DONE. ACC rises in the
+* low phase, once RSTR has cleared DONE, into RSUPB's two ACC devices (about 60 fF with its wire): its PMOS 2.0u at
+* L 0.20u (off in standby, where they leak a quarter of 0.13u's), since at 1.0u ACC was still rising at the next
+* clock at ss, -40 C and 0.96 V and READ reached the far RWL 60 ps late there (doc/design_notes.md). The other
+* devices minimum, PMOS at L 0.20u where they sit off in standby.
 XMp25 AXB RE VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
 XMp26 AXB X VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
 XMn25 AXB RE n25 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMn26 n25 X VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMp27 WEB WE VDD VDD sg13_lv_pmos w=0.30u l=0.20u ng=1 m=1
 XMn27 WEB WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMp28 ACC AXB VDD VDD sg13_lv_pmos w=1.0u l=0.20u ng=1 m=1
-XMp29 ACC WEB VDD VDD sg13_lv_pmos w=1.0u l=0.20u ng=1 m=1
+XMp28 ACC AXB VDD VDD sg13_lv_pmos w=2.0u l=0.20u ng=1 m=1
+XMp29 ACC WEB VDD VDD sg13_lv_pmos w=2.0u l=0.20u ng=1 m=1
 XMn28 ACC AXB n28 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XMn29 n28 WEB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XMp19 CLKW CLKB VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1

@@ -227,7 +227,7 @@ set G(A) {{R REB REB} {G RE 0.13 0.15 0.13 0.30} {R VSS VDD} {G WE 0.13 0.15 0.2
 set G(B) {{R VSS VDD} {G WE 0.13 0.15 0.13 0.60} {R ENR -} {G REB 0.13 0.15 0.13 0.60} {R VSS ENR}}
 # AXB and ACC share a VSS/VDD region (ACC drawn mirrored: WEB at the rails, AXB at the output)
 set G(C) {{R AXB VDD} {G RE 0.13 0.30 0.20 0.30} {R - AXB} {G X 0.13 0.30 0.20 0.30} {R VSS VDD}
-          {G WEB 0.13 0.60 0.20 1.0} {R - ACC} {G AXB 0.13 0.60 0.20 1.0} {R ACC VDD}}
+          {G WEB 0.13 0.60 0.20 2.0} {R - ACC} {G AXB 0.13 0.60 0.20 2.0} {R ACC VDD}}
 # RSUPB's stack, NAND2(CLK, ACC) with ACC's device split in two in series (each off device then has the other below
 # it: the stack leaks a fraction of one device with the clock stopped high and ACC low): CLK's NMOS in 5 fingers
 # (RSUPB | n23), ACC's upper device in 13 (n23 | n24), its lower in 13 (n24 | VSS), all 2.0 um; the inner nodes

@@ -872,3 +872,35 @@ Fix: the write driver's n-well 0.05 um past its top edge into the ccpc's, the st
       n10, n11 and n13 in the timing block) joined on Metal2.
 Shown by: signoff run signoff/wdriver.toml and signoff/timing.toml (commit 0aa486d): SIGNOFF PASS each.
 ```
+
+```
+2026-12-26  the read and write line drivers' switches on through a clock stopped high (design review R25)
+Seen: make standby-high on commit 23a70ab: 2.566 uA at ff_hot with the clock stopped high after a read, against the
+      1.14 uA budget: RSUPB = not CLK kept the decoder's header and footer on for the whole high phase.
+Cause: the switches followed the clock, not the access; after a read (DONE), a deselected cycle or in any clock-high
+      idle nothing turned them off.
+Fix: RSUPB = NAND(CLK, ACC), ACC = RE and not DONE, or WE (cells/timing.spice), so the switches are on only while an
+      access needs them; RWL and RDL stay held low by their line NMOS, which hang from VSS. Four tries on the way:
+      - CLK's NMOS 10u at L 0.20u on the clock (the review's length for the new device): CLK to READ 18 ps slower at
+        ss_cold (make segments, scratch runs), three times the gate area on CLK;
+      - CLK's NMOS 6u/0.13u and ACC's 10u/0.20u: READ to the far RWL 12 ps slower at ss_cold;
+      - CLK 8u/0.13u and ACC 16u/0.20u: the read no slower, but the clock-high standby 1.225 uA after a read and
+        1.236 uA after a deselected cycle, 87 nA of it ACC's NMOS: an off lv NMOS leaks more at a longer channel on
+        this kit (1.88 nA/um at 0.13u, 5.41 at 0.20u, 9.91 at 0.30u, ff_hot, 1.32 V across it, a scratch DC deck of
+        one 1 um device; an lv PMOS the other way, 4.26 and 1.01 nA/um at 0.13u and 0.20u), so the review's
+        'L 0.20 um' holds for a PMOS, not for this NMOS;
+      - ACC's NMOS one device of 12 to 14u/0.13u (CLK 10u): 1.141 uA after a read, 1.152 uA after a deselected cycle
+        (commit 67f8de7, standby decks at ff_hot, scratch runs).
+      Kept: ACC's device split in two in series, 26u/0.13u each, CLK's 10u/0.13u (each off device has the other
+      below it); the PMOS 0.8u and 0.6u; WRITE's PMOS 10.5u/0.20u (8.8u/0.15u leaked about twice as much) and
+      RSTR's 1.6u/0.20u. The timing block alone leaks 60 to 66 nA in the clock-high states against 147 to 152 nA
+      with ACC's 16u/0.20u (scratch DC deck, ff_hot).
+Shown by: make standby-high (doc/runs/standby_high.txt), the four states at ff_hot; make segments (doc/runs/segments.txt)
+      against its record on commit 4c9ce74 (doc/runs/segments_before_r25.txt).
+Then: the drawn two-device stack made the decoder's lines start later at 0.96 V: READ to the far RWL at ss and 0.96 V
+      604 and 592 ps against 537 and 528 ps with the single drawn device (make segments on commits 6a7bed2 and
+      67f8de7); at 1.08 V the two were within 1 ps. Cause: ACC, which rises in the low phase into the two devices'
+      gates (about 60 fF), was still rising at the next clock through its 1.0u/0.20u PMOS at 0.96 V and -40 C, so
+      the stack pulled RSUPB down weakly. Fix: ACC's PMOS 2.0u/0.20u: 543 and 534 ps (make segments on a scratch copy
+      of commit 7612791 with the change; the committed record follows).
+```
