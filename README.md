@@ -16,13 +16,16 @@ machine's `signoff` command: only its last line `SIGNOFF PASS` is signed off.
               │ timing: clock buffer,         ├──────────────────────────┐
               │ READ = CLK·RE·/WE·/DONE,      │◄── DET ───────────┐      │
               │ WRITE = CLK·WE, RSTR = /CLK,  │                   │      │
+              │ RSUPB = /(CLK·(RE·/DONE + WE))│                   │      │
               │ DONE latch: set DET, clr RSTR │                   │      │
               └───────────────────────────────┘                   │      │
  A[3:0] ──►┌────────────────────────┐ RWL[15:0], WWL[15:0], RDL   │      │
            │ decoder: NAND2 predec; ├──────┬─────── … ───────┬────┤      │
            │ NAND3(A1A0, READ), NOR2│  ┌───┴───┐        ┌────┴────┴─┐    │
            │ + 2 inv per read line; │  │column0│  …x16  │ replica   │    │
-           │ RDL: same, no address  │  │16 cell│        │ 17th col, │    │
+           │ RDL: same, no address; │  │16 cell│        │ 17th col, │    │
+           │ drivers' header/footer │  │       │        │           │    │
+           │ switched by RSUPB      │  │       │        │           │    │
            └────────────────────────┘  │+ ccpc │        │ far end   │    │
                                        └─┬───┬─┘        └───────────┘    │
                                    Q[i]◄─┘   │ WBL/WBLB                  │
