@@ -904,3 +904,21 @@ Then: the drawn two-device stack made the decoder's lines start later at 0.96 V:
       the stack pulled RSUPB down weakly. Fix: ACC's PMOS 2.0u/0.20u: 543 and 534 ps (make segments on a scratch copy
       of commit 7612791 with the change; the committed record follows).
 ```
+
+```
+2026-12-26  write bitlines joined across two abutted data columns
+Seen: two drawn data columns placed side by side at the 5.10 um pitch, as the macro's array will place them, failed
+      the kit's DRC (V1.a at x 5.10, y -0.46 in the column's coordinates) and their extraction joined column k's WBLB
+      to column k+1's WBL (a scratch abutment made while drawing the write driver); each column alone passed DRC and
+      LVS, and the committed pair check abutted only the last column and the replica, which has no write bitlines.
+Cause: the write bitline jog in the band above the ccpc took WBL down a Metal2 track at x -0.06..0.14, straddling the
+      column's left edge, and its mirror took WBLB down one straddling the right edge.
+Fix: WBL crosses RBL on Metal3 (layout/cells.tcl): from its Metal2 stub by a Via2, down beside the VSS pad, across at
+      y -0.65..-0.45, down at x 0.20..0.40 and by a Via2 onto the ccpc's WBL track, every shape 0.20 um inside the
+      edge (Metal2 has no room left of RBL's edge track, and the ccpc's VSS rail cuts Metal1). WBL and WBLB 12.58 and
+      12.87 to 12.12 and 12.41 fF of wiring; rwl_to_cross at ss_cold 0.542 to 0.538 ns. The pair check grew to two
+      data columns and the replica (layout/colrep.tcl, cells/colrep.spice).
+Shown by: make pair-lvs (doc/runs/pair_lvs.txt, commit 51aed35: a match, 547 devices, 43 ports); on the old jog the
+      same check failed with 'the ports WBLB0 and WBL1 are shorted' (a scratch copy); signoff run
+      signoff/column.toml and signoff/replica.toml: SIGNOFF PASS.
+```
