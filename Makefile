@@ -92,10 +92,11 @@ layout-decrow:
 	@for c in rline wline dline; do for e in mag gds; do test -s build/layout/decoder_$$c.$$e || \
 	  { echo "magic wrote no build/layout/decoder_$$c.$$e (build/layout_decrow.log)"; exit 1; }; done; done
 
-# the layout pictures for the docs, from the GDS
+# the layout pictures for the docs, from the GDS: the two columns, and the periphery's leaves
 plot: layout
 	$(PYTHON) layout/plot.py build/layout/column.gds doc/column_layout.png
 	$(PYTHON) layout/plot.py build/layout/replica.gds doc/replica_layout.png replica
+	$(PYTHON) layout/plot_periphery.py build/layout doc/periphery_layout.png
 
 # R26: two data columns and the replica abutted as in the array (layout/colrep.tcl), matched by LVS against
 # cells/colrep.spice; the record doc/runs/pair_lvs.txt (run it on a committed tree)

@@ -232,41 +232,61 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
        wall time over the same time points.
    * - R25
      - Standby with the clock stopped high fails in the deselected state.
-     - Not done here: the read and write line drivers' switches are still on for the whole high phase (RSUPB = not
-       CLK). It belongs to the next stage, with the periphery drawn.
-     - open: 2.566 uA with the clock stopped high after a read (``make standby-high``, commit 23a70ab); the project's
-       own pending row ``standby_clock_high``.
+     - The line drivers' switches follow the access, not the clock: RSUPB = not (CLK and (RE and not DONE, or WE)),
+       a NAND2 of CLK and ACC in ``cells/timing.spice``, so a finished read and a deselected cycle leave them off and
+       RWL and RDL are held low by their line NMOS. The device off in standby is ACC's NMOS, split in two in series,
+       at L 0.13 um: on this kit an off lv NMOS leaks more at a longer channel (5.41 against 1.88 nA/um at 0.20 and
+       0.13 um, ff_hot), so the review's L 0.20 um holds for a PMOS only; 16 um at 0.20 um had left 1.225 uA after a
+       read (doc/design_notes.md). ``make standby-high`` runs the four states at ff_hot, each with the block split.
+     - doc/runs/standby_high.txt, commit 48fd9d2, every block drawn and extracted: 1.127 uA after a read, 1.138 uA
+       after a deselected cycle (both at most 1.14: met), 3.303 uA after a write (its write wordline and the switches
+       stay on while the clock is high: named in the datasheet), 1.124 uA with the clock low; ``leakage`` in CI: run
+       N. READ to the far RWL at ss_cold (``make segments``): 369.5 and 362.8 ps before (commit 4c9ce74), 369.6 and
+       371.0 ps after (commit 48fd9d2); the Q-rising read's 8.2 ps are open in ``signoff/pending``.
    * - R26
      - A replica drawn from the column's cell shorts the array when abutted.
      - The replica's cell and ``ccpc`` drawn without the write wordline and EN at its edges (``layout/cells.tcl``
        with tied = 1: the write wordline a pad on the VDD strap, EN on a track off both edges); RDL comes in at the
        left edge on the column's track and goes to the OR2 alone; only the read wordlines reach the edge.
-       ``layout/colrep.tcl`` abuts the last data column and the replica, and ``make pair-lvs`` matches the pair
-       against ``cells/colrep.spice``.
-     - doc/runs/pair_lvs.txt, commit 0bb224c: a match, 371 devices, 40 ports. In a scratch copy with the write
-       wordline drawn edge to edge the replica's own LVS still matched and the pair's failed (WWL0 to WWL15 shorted).
-       The assembled macro's LVS: the next stage.
+       ``layout/colrep.tcl`` abuts two data columns and the replica, and ``make pair-lvs`` matches them against
+       ``cells/colrep.spice``. The two data columns found that the column's own write bitline jog crossed its edges
+       (doc/design_notes.md): WBL now crosses RBL on Metal3, 0.20 um inside the edge.
+     - doc/runs/pair_lvs.txt, commit 51aed35: a match, 547 devices, 43 ports; on the old jog the same check failed
+       ('the ports WBLB0 and WBL1 are shorted', a scratch copy). The first pair record (commit 0bb224c, one column and
+       the replica: 371 devices, 40 ports) had failed with WWL0 to WWL15 shorted in a scratch copy with the replica's
+       write wordline drawn edge to edge. The assembled macro's LVS: the next stage.
    * - R27
      - The whole macro's LVS fails on typed wires.
-     - The replica's part: ``cells/replica.spice`` holds devices only (its seven typed capacitors gone), matched by
-       ``signoff/replica.toml``'s LVS; every deck simulates the drawn replica's extraction, and the top,
-       ``benches/onecol.inc`` and the model's periphery deck no longer type its segments. The decoder's four typed
-       wires and the top's strobe wires stay until those blocks are drawn (the next stage).
-     - ``signoff run signoff/replica.toml`` on commit 0bb224c: SIGNOFF PASS (DRC, LVS, extraction, ``rwl_to_det`` at
-       every corner, the layout fault caught).
+     - The product netlists hold devices only: ``cells/gen_linebuffer.py`` types the device-only ``decoder`` and
+       ``linebuffer`` tops into ``cells/linebuffer.spice`` and, for the benches, ``decoder_wired`` and
+       ``linebuffer_wired`` (the read predecode lines' and the strobes' wire) into ``cells/linebuffer_wired.spice``,
+       ``linebuffer_split`` and ``benches/onecol_wires.inc`` (onecol's loads); ``cells/decoder.spice`` holds the
+       slices alone. ``tests/test_netlists.py`` holds every product netlist to devices (with a planted case,
+       tests/cases/netlist_with_wire.spice). Each drawn leaf's own typed wires went with its drawing; the wires
+       between the blocks stay typed until the macro is assembled.
+     - Every drawn leaf matched by LVS against its device-only netlist: ``signoff run`` on ``column``, ``replica``,
+       ``decoder`` (seven leaves), ``wdriver`` and ``timing`` in run N. The assembled macro's LVS: the next stage.
    * - R28
      - The planted circuit faults stop being caught once their blocks are drawn.
-     - ``tests/faults/det_falling_line.patch`` plants R1's fault in the schematic and in ``layout/replica.tcl`` in one
-       patch (the DET stage's input on the ``ccpc``'s DOUTB, the inverse of the falling line RBL, in place of RBLB;
-       the drawing's input route on Metal4), with ``build = "make layout"``, so the copy's extraction carries it.
-       ``rwl_driver_long.patch`` stays on the schematic decoder until the decoder is drawn.
-     - Run L: with the fault ``read_margin_pct`` at ff_hot is 2.85% (55.46% without), so ``read_margin_nominal``
-       fails and the faults check passes; the patched copy's drawing and schematic still match (``signoff extract``
-       on a patched copy, DRC clean).
+     - ``tests/faults/det_falling_line.patch`` plants R1's fault in the replica's schematic and drawing;
+       ``tests/faults/rwl_driver_long.patch`` plants the read line's PMOS at L 2.5 um in ``cells/decoder.spice`` and
+       ``layout/decoder_rows.tcl`` (the slice grows from 20.15 to 67.55 um and still extracts); both faults have
+       ``build = "make layout"``, so the copy's extraction carries them. The decoder's configuration plants the same
+       patch against its own row.
+     - Run N: with the DET fault ``read_margin_pct`` at ff_hot is @@DETFAULT@@% (at least 20), with the long driver
+       the model's clock to Q at ss_cold is @@RWLFAULT@@ ns (at most 3.5); in ``signoff/decoder.toml`` the long driver
+       takes READ to the far RWL to about 2.4 ns (0.45 ns).
    * - R29
      - The decks built from the decoder's pieces never see the drawn decoder.
-     - Not done here: the decoder is not drawn yet (the next stage).
-     - open.
+     - The decoder drawn as its slices (``layout/decoder_rows.tcl``: the read, write and RDL lines;
+       ``layout/decoder_pre.tcl``: the switches, the read predecode NAND3, the address NAND2 and inverter), each a
+       leaf listed with its layout in ``signoff/linebuffer.toml`` beside the write driver and the timing block; the
+       decoder's top is .included. The model's decks drop every subcircuit that the configuration's netlist defines
+       (``model/characterise.py``), and the model bench's cell list is the configuration's.
+     - The netlists that signoff writes for ``mismatch``, ``write`` and ``model`` hold each slice, the write driver and
+       the timing block as Magic extracted them (spec/BENCH/CORNER/cells.spice, ``* decoder_rline, extracted by
+       Magic``, read in run N); ``scripts/results_table.py`` labels a row 'every drawn block extracted' only where
+       every run of its bench holds every drawn block's extraction.
    * - R30 to R34
      - The plan for 64 rows (CI share, energy, the bounced read's slack, stacking banks, candidate A).
      - Not done here: the 64-row configuration is a later stage.

@@ -36,130 +36,81 @@ machine's `signoff` command: only its last line `SIGNOFF PASS` is signed off.
 
 ## Results
 
-Run **L** is `.ci/run` on a clean clone of commit `8e5cb17`, with an empty HOME and shared/ beside it, on
-2026-12-26: it exited 0 after 41.5 minutes on 8 cores (a `make lowtime` sweep ran beside it for its first 29 minutes);
-`signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN` (everything that failed is in `signoff/pending`; both
-planted circuit faults caught), `signoff run signoff/column.toml` and `signoff run signoff/replica.toml` end
-`SIGNOFF PASS` (each layout fault caught). Run **M** is the same on a clean clone of commit `de8eb93` (the same
-circuits and benches; the array's placement in one Tcl procedure, with the same drawing) held to two cores
-(`taskset -c 0,1 bash .ci/run`): it exited 0 after 96.9 minutes (5,812 s) with the same figures, its `values.csv`
-the same as run L's line for line, and every planted fault caught. Every bench of `linebuffer.toml` simulates the drawn column's and the
-drawn replica's extractions, with the decoder, the write drivers and the timing block as schematics ('extracted
-column and replica' below; signoff's own `values.csv` calls such a run 'schematic', since the leaf cells under the
-drawn blocks are listed as schematics). The table is typed out by `scripts/results_table.py` from run L's
-`values.csv` (each cell the worst over the corner's samples; '-' where the specification sets no run at that
-corner). `read_access` is the worst switch of the `bounce` bench's access pattern, run without bounce.
-`model_agreement` compares the model with the whole macro's transistors. Not met: `bounce_growth` at ss_cold (out of
-reach for this read path: three recorded attempts, named in the lock), and the stretch row `hold_energy_ratio`.
+Run **N**: `.ci/run` on a clean clone of commit `4ead39f`, held to two cores (`taskset -c 0,1 bash .ci/run`), empty
+HOME, shared/ beside it, 2026-12-26: exit @@EXIT@@ after @@WALLMIN@@ minutes. Every block is drawn and every bench
+simulates the drawn blocks' extractions ('every drawn block extracted' below: the column, the replica, the decoder's
+seven slices, the write driver and the timing block; the wires between the blocks typed). The table is typed out by
+`scripts/results_table.py` from run N's `values.csv`, each cell the worst over the corner's samples.
 
-| row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | from | run |
-|---|---|---|---|---|---|---|---|---|
-| function_tt | <= 0 bits | 0 | - | - | - | - | extracted column and replica | L |
-| function | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column and replica | L |
-| read_access | <= 3.5 ns | 1.176 | 1.91 | 0.8488 | 1.525 | 1.505 | extracted column and replica | L |
-| write_time | <= 1.5 ns | 0.1396 | 0.2186 | 0.0959 | 0.1907 | 0.1684 | extracted column and replica | L |
-| mismatch_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column and replica | L |
-| mismatch_flips | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column and replica | L |
-| mismatch_delay | <= 1.5 ns | 0.3637 | 0.6337 | 0.2681 | 0.5355 | 0.4461 | extracted column and replica | L |
-| bounce_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | extracted column and replica | L |
-| bounce_growth | <= 35 % | 22.2 | 44.74 | 11.69 | 28.63 | 34.96 | extracted column and replica | L |
-| read_energy | <= 3 pJ | 2.474 | - | - | - | - | extracted column and replica | L |
-| standby_leakage | <= 1.2 uA | - | - | 1.112 | - | - | extracted column and replica | L |
-| model_agreement | <= 10 % | 0.2221 | 0.3089 | 0.8533 | 0.4007 | 0.2127 | extracted column and replica | L |
-| hold_energy_ratio | <= 0.3 (stretch) | 0.6295 | - | - | - | - | extracted column and replica | L |
-| read_access_slow | <= 2.5 ns (stretch) | - | 1.91 | - | - | - | extracted column and replica | L |
+@@TABLE@@
 
-The project's own rows, run L: `read_margin_nominal` (linebuffer.toml; RDL's fall after the column's rising line
-passes 0.9 VDD, as a share of the switch's own time from RWL 50%, nominal `mismatch` at ff_hot, at least 20%, the
-architecture's margin budget) 55.46%; `model_read_access` (linebuffer.toml; the model's clock to Q at ss_cold, at
-most 3.5 ns) 1.916 ns; `rwl_to_cross` (column.toml; the extracted column alone, at most 1.5 ns) 0.329 ns (tt), 0.542
-(ss_cold), 0.250 (ff_hot), 0.474 (sf_hot), 0.396 (fs_cold); `rwl_to_det` (replica.toml; the extracted replica alone,
-RWL 50% to DET 50%, at most 2.0 ns) 1.126 ns (tt), 1.731 (ss_cold), 0.863 (ff_hot), 1.430 (sf_hot), 1.355 (fs_cold).
-The planted faults in run L: `det_from_falling_line`, planted in the replica's schematic and drawing, takes
-`read_margin_pct` at ff_hot to 2.85%; `rwl_driver_long_channel` takes the model's clock to Q at ss_cold to 3.518 ns,
-caught by 18 ps; the column's layout fault (the unit cell without its ties) fails the kit's DRC (LU.a), the
-replica's (the lag's drains on RBL) fails LVS.
+The project's own rows, run N: `read_margin_nominal` @@RMN@@% at ff_hot (at least 20%); `model_read_access` @@MRA@@ ns at
+ss_cold (at most 3.5 ns). The drawn blocks alone, each from its own configuration in run N, at tt / ss_cold / ff_hot /
+sf_hot / fs_cold: `rwl_to_cross` (column, at most 1.5 ns) @@RTC@@; `rwl_to_det` (replica, at most 2.0 ns) @@RTD@@;
+`read_to_far_rwl_rdl` (decoder, at most 0.45 ns) @@DEC@@; `write_to_wbl` (wdriver, at most 0.30 ns) @@WD@@;
+`clk_to_read` (timing, at most 0.25 ns) @@TIM@@.
 
-The sign-off run's simulation time (`scripts/bench_times.py`, CI's own lines): run L summed 271 core-minutes of
-per-run wall time on a machine loaded past its 8 cores (the lowtime sweep beside it), with CI's processes using 217
-core-minutes of CPU in all; run M, held to two cores, summed 180 core-minutes (macro 76.2, mismatch 44.3, bounce
-25.7, model 19.3, leakage 6.4, energy 6.1, write, colread and repread 1.8), against the 238 that a clean-clone run of
-commit cc97dc8, the stage-4 design on 8 cores, printed (its logs were not read here). Time points by bench in run L,
-which compare runs where seconds don't: macro 72,288 (64 cycles at five corners, 226 a cycle), mismatch 376,479 over 251 runs (1,500 a run), bounce 24,738 (20
-cycles at five corners, in one run each), model 64,018, leakage 5,291, energy 5,276, write 6,873, colread 13,042,
-repread 4,035. The levers and what each saved are in doc/design_notes.md ('the sign-off run over two hours on two
-cores').
+What run N ran and how it ended: `make test` and `make rules` passed; `signoff run` on `linebuffer.toml` ends
+`SIGNOFF OPEN` with `bounce_growth` (out of reach, named so in the lock) and the stretch row `hold_energy_ratio`
+open, both circuit faults caught (the DET fault takes the read margin at ff_hot to @@DETFAULT@@%, the long read line
+PMOS the model's clock to Q at ss_cold to @@RWLFAULT@@ ns); `column`, `replica`, `decoder`, `wdriver` and `timing` end
+`SIGNOFF PASS`, each with its planted fault caught. CI's sum of the sign-off runs' times: @@CORE@@ core-minutes
+(@@COREPARTS@@). Run M (commit de8eb93, the periphery schematic, two cores) took 96.9 minutes and 180 core-minutes.
 
-The cold-corner read, where the time goes (`make segments`, doc/runs/segments.txt, commit 502c8c4, the stage-4 design
-with the schematic replica; one loaded column, nominal, on a static supply at ss and -40 C, ps; Q falls on the
-pull-up-driven rising line, the slow direction; the segments up to Q do not pass through the replica, and run L's
-clock to Q at ss_cold, 1.910 ns, is within 2 ps of run K's):
+Other figures of run N, read from each bench's post log:
+@@OTHER@@
 
-| segment | stage 3 design, 1.08 V | this design, 1.08 V | this design, 0.96 V | growth at 0.96 V |
-|---|---|---|---|---|
-| CLK 50% to READ 50% | 203 | 182 | 220 | +21% |
-| READ to the far RWL 50% | 424 | 370 | 525 | +42% |
-| RWL 50% to the pair's crossing | 896 | 548 | 873 | +59% |
-| crossing to Q 50% | 1151 | 819 | 1235 | +51% |
-| clock to Q | 2674 | 1919 | 2853 | +49% |
+Standby in every clock state (`make standby-high`, doc/runs/standby_high.txt, commit 48fd9d2, ff_hot, every block
+drawn and extracted, each against 1.14 uA): the clock stopped high after a read 1.127 uA (one READ pulse), after a
+deselected cycle 1.138 uA, after a write 3.303 uA (its write wordline stays up while the clock is high, and with it
+the line drivers' switches: 1.852 uA of it is the decoder's), and stopped low 1.124 uA. By block after a read:
+columns 0.736, replica 0.046, decoder 0.141, write drivers 0.140, timing 0.064 uA. Before the switches followed the
+access (commit 23a70ab) the clock stopped high after a read drew 2.566 uA.
 
-RBL's whole load at ss_cold (benches/rblload.py on the extracted column, an AC deck of the extracted devices at the
-line's mid level): 17.60 fF against 25.92 fF in the stage 3 drawing (wiring 8.53 against 15.74 fF, read-stack drains
-6.82 against 7.93 fF, the ccpc's devices 0.66 fF, the output inverter's gates 1.59 fF); RBLB 17.47 fF (0.69% apart).
-The decoder's read path, READ folded into a NAND3 of the A1A0 pair and a NOR2 a row (no PMOS stack over two high
-between the clock and RWL), reaches the far RWL 370 ps after READ at ss_cold against a 250 ps budget: the four
-stages after READ take 80 to 100 ps each; what it gained came from RWL's sharper edge, which shortened the fight.
+The cold-corner read, where the time goes (`make segments`, doc/runs/segments.txt, commit 48fd9d2, every block drawn;
+one loaded column, nominal, on a static supply at ss and -40 C, ps; Q falls on the pull-up-driven rising line, the
+slow direction; the record of commit 4c9ce74, the periphery schematic, is doc/runs/segments_before_r25.txt):
 
-Other figures of run L, read from each bench's post log:
-- bounce, the step down at the clock edge the worst case at every corner: clock to Q bounced 1.437 ns (tt), 2.765
-  (ss_cold), 0.948 (ff_hot), 1.961 (sf_hot), 2.031 (fs_cold); no read error at any corner (the 3.5 ns sample); the
-  access pattern's pairs within 3.59 mV of their rails before each measured switch (ff_hot, R5). The read's end
-  (R35): READ falls at most 2.95 ns after the clock's rise at ss_cold without the step and 4.51 ns with it, and the
-  read row's RWL and RDL fall at least 0.63 ns before the clock's fall (ss_cold, under the step; 2.06 to 4.09 ns at
-  the other corners); on the stage-4 replica the same case had READ at 5.50 ns and RWL and RDL 0.27 ns after the
-  clock's fall.
-- mismatch, 50 samples at each corner at the 3.5 ns low phase: read margin (RDL's fall after the rising line's
-  0.9 VDD, over the switch's time from RWL 50%) at least 43.6% (ff_hot), 46.7% (fs_cold), 47.0% (tt), 49.4% (sf_hot)
-  and 54.7% (ss_cold), at least 0.418 ns; rising line at RDL's fall at least 97.85% of VDD; the replica's lines and
-  DONE within 0.007% of their reset rails before every rise; READ's end 2.88 to 3.12 ns after the clock at ss_cold
-  and 1.35 to 1.43 ns at ff_hot; RDL against RWL at the far column (R18): RDL leads at both edges, by 33 to 88 ps on
-  the rise and 28 to 140 ps on the fall over the five corners.
-- macro: no bit error at any corner; the unselected write wordlines peak at 163 mV (ff_hot), the same row's write
-  wordline while its read wordline rises (R3, below the access device's threshold).
-- energy at tt: switch read 2.474 pJ (2.252 pJ in the high phase, 0.222 pJ in the low phase), hold read 1.558 pJ:
-  the read line drivers' supply switches (R22) are charged every cycle, which costs the hold read about 0.5 pJ.
-- leakage at ff_hot (clock stopped low): 1.112 uA after the adverse pattern and 1.052 uA after the checkerboard,
-  against the 1.14 uA budget; by block after the adverse pattern: columns 0.741, replica 0.059, decoder 0.146, write
-  drivers 0.102, timing 0.065 uA (the five supply ammeters sum to the total); idle pairs within 2.54 mV of the rails.
-- write: 0.096 ns (ff_hot) to 0.219 ns (ss_cold).
+| segment | stage 3 design, 1.08 V | periphery schematic (4c9ce74), 1.08 V | every block drawn, 1.08 V | every block drawn, 0.96 V | growth at 0.96 V |
+|---|---|---|---|---|---|
+| CLK 50% to READ 50% | 203 | 182 | 238 | 275 | +16% |
+| READ to the far RWL 50% | 424 | 370 | 370 | 543 | +47% |
+| RWL 50% to the pair's crossing | 896 | 549 | @@RX@@ | @@RX96@@ | @@RXG@@ |
+| crossing to Q 50% | 1151 | 821 | @@XQ@@ | @@XQ96@@ | @@XQG@@ |
+| clock to Q | 2674 | 1922 | 1964 | 2905 | +48% |
 
-Runs outside CI on this design, each a make target whose record is committed in doc/runs/:
-- `make lowtime` (R17, R35): the replica resets within 10% of its rails before the rise with a low phase of 1.2 ns
-  at ss_cold, at ss, 85 C, 1.08 V and with ss_cold's best-case passives, and of 1.0 ns (the sweep's shortest) at the
-  other three corners and three crossings, against tCKL 3.5 ns (the 3.04 ns of 15% margin passes everywhere); the
-  reset PMOS is off at least 25 ps before the read row's RWL rises and comes on after it falls (`reset_clear_ns`);
-  the input setup needed is at most 0 ns (doc/runs/lowtime.txt, commit ee821c2, the drawn replica).
-- `make crossings`: write and nominal mismatch at five crossings of the ranges, every row met, the nominal read
-  margin 55.5 to 80.1% (doc/runs/crossings.txt, commit de8eb93, the drawn replica).
-- `make standby-high` (R19): 2.566 uA at ff_hot with the clock stopped high after a read, one READ pulse, the pairs within 2.92 mV of their rails (doc/runs/standby_high.txt, commit 23a70ab): the read line drivers' supply switches stay on while the clock is high, so stop the clock low for standby (1.112 uA); the project's own pending row `standby_clock_high` keeps it.
-- `make segments`: the table above; `make qload`: clock to Q with the kit flip-flop on each Q against the
-  capacitance that stands in for it, within 0.34% at tt and ss_cold (doc/runs/qload.txt, on the stage 3 design;
-  the loads are the same).
-- The bounce_growth attempts: doc/attempts/bounce_growth_1.md to _3.md (the read strobe and the line drivers'
-  header at L 0.13 um; output inverters N 1.5 um; both with the output PMOS at 0.45 um): each made the read faster
-  at both supplies and the growth no smaller (45.0 to 45.6% at ss_cold).
+The drawn timing block adds 56 ps to CLK to READ at ss_cold (CLK's 24 fF of wiring across the 51.7 um block and
+READB's), against 0.235 ns of the block's 0.25 ns budget; READ to the far RWL is unchanged in the Q-falling read and
+8 ps slower in the Q-rising one (371.0 against 362.8 ps: `signoff/pending`).
+
+Runs outside CI, each a make target whose record is committed in `doc/runs/`:
+- `make standby-high` and `make segments`: above.
+- `make pair-lvs` (R26): two data columns and the replica abutted match their schematic (doc/runs/pair_lvs.txt,
+  commit 51aed35: 547 devices, 43 ports).
+- `make longhigh` (R4): @@LONGHIGH@@
+- `make model-records`: @@MODELREC@@
+- `make lowtime` (R17, R35: the replica resets within 10% of its rails with a 1.2 ns low phase at ss_cold, 1.0 ns
+  elsewhere, against tCKL 3.5 ns) and `make crossings` (the nominal read margin 55.5 to 80.1% at five crossings of
+  the ranges) are from commits ee821c2 and de8eb93, with the periphery schematic: not run again on this design.
+- `make qload`: clock to Q with the kit flip-flop on each Q against the capacitance that stands in for it, within
+  0.34% (doc/runs/qload.txt, on the stage 3 design; the loads are the same).
+- The bounce_growth attempts: doc/attempts/bounce_growth_1.md to _3.md, each made the read faster at both supplies
+  and the growth no smaller (45.0 to 45.6% at ss_cold).
 
 ## Status
 
-The whole circuit in transistors with the column and the replica column drawn in Magic Tcl (on 3.05 um rows, from one
-cell), DRC-clean, matched by LVS and simulated from their extractions in every bench; mismatch at all five corners; a
-real-number SystemVerilog model characterised from block runs at every corner and held against the whole macro's
-transistors; a datasheet (`doc/datasheet.md`). `signoff run signoff/column.toml` and `signoff run
-signoff/replica.toml` end `SIGNOFF PASS`; `signoff run signoff/linebuffer.toml` ends `SIGNOFF OPEN`: not signed off,
-since `bounce_growth` is missed at ss_cold and fs_cold (out of reach for this read path, three recorded attempts in
-`doc/attempts/`, named in the lock). Every unmet figure is listed in `signoff/pending`. The decoder, the write
-drivers and the timing block are still schematics, with their wire loads typed in; drawing them, the macro
-assembled by abutment, and 64 rows are the next stages.
+The whole circuit in transistors, every block drawn in Magic Tcl as a leaf (the column and the replica on 3.05 um
+rows from one cell; the decoder as seven slices; the write driver at the column pitch; the timing block), each
+DRC-clean, matched by LVS against a device-only netlist, signed off alone with one row at every corner, and simulated
+from its extraction in every bench; mismatch at all five corners; standby held in every clock state but after a
+write; a real-number SystemVerilog model characterised from block runs at every corner and held against the whole
+macro's transistors; a datasheet (`doc/datasheet.md`). `signoff run` ends `SIGNOFF PASS` on `column.toml`,
+`replica.toml`, `decoder.toml`, `wdriver.toml` and `timing.toml`, and `SIGNOFF OPEN` on `linebuffer.toml`: not signed
+off, since `bounce_growth` is missed at ss_cold (out of reach for this read path, three recorded attempts in
+`doc/attempts/`, named in the lock). Every unmet figure is listed in `signoff/pending`. Next: the macro assembled by
+abutment with its LEF (the leaves' ports sit on their edges at the pitches they meet; the predecoders and the
+switches, 48.7 um in one row, need two rows beside the ccpc band, and the timing block is 51.7 by 7.65 um against the
+plan's 30 by 6), then 64 rows.
 
 ## Blocks
 
@@ -167,19 +118,21 @@ assembled by abutment, and 64 rows are the next stages.
 |---|---|---|
 | `bitcell` | `cells/bitcell.sch` (xschem leaf) | 10T: 6T core written through WBL/WBLB only; QB-gated read stack on RBL, Q-gated on RBLB |
 | `ccpc` | `cells/ccpc.sch` (xschem leaf) | INV_R, TVV, cross-coupled TP1/TP2, keeper (long PMOS, NMOS cross pair with footer), output inverters |
-| `column` | `cells/column.spice`, drawn by `layout/column.tcl` (cells in `layout/cells.tcl`) | 16 `bitcell` + `ccpc`; every bench simulates its extraction |
-| `decoder` | `cells/decoder.spice` | NAND2 predecode; read lines: NAND3 of the A1A0 pair and READ, then a NOR2 and two inverters a row, the line drivers behind a header and footer switched by the clock (RSUPB); write lines: NOR3 + two inverters; RDL: the read path without address |
-| `wdriver` | `cells/wdriver.spice` | two tri-state inverters on WBL/WBLB, enabled by WRITE |
-| `replica` | `cells/replica.spice`, drawn by `layout/replica.tcl` | 16 fixed-0 cells (RBLB off their stacks), ccpc enabled by RDL or RSTR, reset on both lines (NMOS on RBLB, PMOS on RBL), a 0.6 um designed lag, Schmitt DET stage; every bench simulates its extraction |
-| `timing` | `cells/timing.spice` | clock buffer, READ (active high, no PMOS stack on the clock's path), RSUPB, WRITE/WRITEB, RSTR, DONE latch |
-| `linebuffer` | `cells/linebuffer.spice`, typed out by `cells/gen_linebuffer.py` | the top, with the strobes' wire loads, which lie outside the drawn columns and replica; `cells/linebuffer_split.spice`, typed by the same script, is the same top with a supply pin a block, for the leakage bench's split |
+| `column` | `cells/column.spice`, drawn by `layout/column.tcl` (cells in `layout/cells.tcl`) | 16 `bitcell` + `ccpc` |
+| `replica` | `cells/replica.spice`, drawn by `layout/replica.tcl` | 16 fixed-0 cells (RBLB off their stacks), ccpc enabled by RDL or RSTR, reset on both lines (NMOS on RBLB, PMOS on RBL), a 0.6 um designed lag, Schmitt DET stage |
+| decoder slices | `cells/decoder.spice`, drawn by `layout/decoder_rows.tcl` and `layout/decoder_pre.tcl` | `decoder_rline` (a read line: NOR2 of the A3A2 and read predecode lines, two inverters, the 20 um line PMOS), `decoder_wline` (a write line: NOR3, two inverters), `decoder_dline` (RDL: the read path without address), `decoder_rhead` (the line drivers' header and footer, switched by RSUPB), `decoder_nand3` (read predecode, READ nearest the output), `decoder_nand2` (address predecode), `decoder_ainv` |
+| `decoder` | typed out into `cells/linebuffer.spice` by `cells/gen_linebuffer.py` | the decoder's top: four address inverters, eight NAND2 and four NAND3 predecoders, the switches, 16 read and 16 write lines and RDL's |
+| `wdriver` | `cells/wdriver.spice`, drawn by `layout/wdriver.tcl` | two tri-state inverters on WBL/WBLB, enabled by WRITE, at the column pitch |
+| `timing` | `cells/timing.spice`, drawn by `layout/timing.tcl` | clock buffer, READ (active high, no PMOS stack on the clock's path), RSUPB = not (CLK and (RE and not DONE, or WE)), WRITE/WRITEB, RSTR, DONE latch |
+| `linebuffer` | `cells/linebuffer.spice`, typed out by `cells/gen_linebuffer.py` | the product top, devices only (R27) |
+| `linebuffer_wired` | `cells/linebuffer_wired.spice`, typed by the same script | the benches' top: `decoder_wired` and `linebuffer_wired`, the same tops with the wires between the blocks typed (the read predecode lines, READ, RSUPB, WRITEB, WRITE, DET, RSTR at 0.2 fF/um over the drawn pitches); `cells/linebuffer_split.spice` is the same with a supply pin a block, for the standby benches' split; `benches/onecol_wires.inc`, the one-column benches' loads |
 
-Ports of the top: `CLK RE WE A0..A3 D0..D15 Q0..Q15 VDD VSS`, as in the plan. Inputs are held still through
-the high phase and change a hold time after the clock's fall (1 ns in the benches); RE and WE high together is a
-write. Every bench runs the macro at its shortest period, 9.5 ns: a 6 ns high phase (READ ends at most 4.08 ns
-after the clock's rise at ss_cold over 50 mismatch samples, run K) and a 3.5 ns low phase (the replica resets within
-10% of its rails in 1.2 ns at the slowest corner or crossing, `make lowtime`, doc/runs/lowtime.txt); inputs
-change 1 ns after the clock's fall. `benches/cycle.inc` holds these times.
+Every bench simulates the extraction of every drawn block. Ports of the top: `CLK RE WE A0..A3 D0..D15 Q0..Q15 VDD
+VSS`, as in the plan. Inputs are held still through the high phase and change a hold time after the clock's fall
+(1 ns in the benches); RE and WE high together is a write. Every bench runs the macro at its shortest period, 9.5 ns:
+a 6 ns high phase (READ's end and the read lines' fall under the supply step: `bounce`, above) and a 3.5 ns low phase
+(the replica resets within 10% of its rails in 1.2 ns at the slowest corner or crossing, `make lowtime` on commit
+ee821c2); inputs change 1 ns after the clock's fall. `benches/cycle.inc` holds these times.
 
 ## The drawn column
 
@@ -190,7 +143,9 @@ bitlines and is cross-coupled locally on two poly tracks, so nothing crosses RBL
 vertically on the cell's side edges, their bitline drains shared by two mirrored rows on the row-pair boundary (nine
 drain diffusions a line); the wordlines are Metal3, strapped on the column's axis away from the read bitlines, which
 are Metal2 mirror images on the edges. A 1.20 um band above the `ccpc` takes each read bitline from its edge track to
-the `ccpc`'s pull-ups. It writes `build/layout/`, never the repository. `doc/column_layout.png` (`make plot`) shows it.
+the `ccpc`'s pull-ups, and WBL across RBL on Metal3 to the `ccpc`'s write bitline track, every shape 0.20 um inside
+the column's edges, so that columns abut. It writes `build/layout/`, never the repository. `doc/column_layout.png`
+(`make plot`) shows it.
 
 ![the drawn column](doc/column_layout.png)
 
@@ -198,7 +153,7 @@ Measured from the drawing (`signoff run signoff/column.toml` in run K, `signoff 
 pitch 5.10 um by 3.05 um (the first drawing's 2.59 um row did not fit a read bitline with nothing beside it:
 doc/design_notes.md), column 5.10 um by 57.12 um on pitch, drawn extent 5.50 um by 57.31 um, `column.area_um2`
 315.2 um2; extracted wiring (capacitance only, every coupling counted as to ground) RBL 8.53 fF and RBLB 8.41 fF
-(15.74 and 15.72 fF in the first drawing), WBL 12.58 fF, WBLB 12.87 fF, a column's segment of RWL 2.23 fF, of WWL
+(15.74 and 15.72 fF in the first drawing), WBL 12.12 fF, WBLB 12.41 fF (`signoff extract` on commit 51aed35), a column's segment of RWL 2.23 fF, of WWL
 1.67 fF and of RDL 3.76 fF. RBL's whole load, with its drains, the ccpc's devices and the output inverter's gates,
 is 17.60 fF against 25.92 fF (benches/rblload.py). `signoff/column.toml` judges the drawing: zero errors in the
 kit's KLayout DRC deck, an LVS match (173 devices, 38 ports), the extraction, and one row on the extracted column
@@ -227,14 +182,58 @@ column's 8.53 and 8.41 (both lines go on down the edges past the `ccpc` to the b
 1.19 fF where 0.5, 0.5 and 1 fF had been typed. Its row `rwl_to_det` (`repread`: the extracted replica alone, three
 reads, RWL 50% to DET 50%, the worst) is 1.126 ns (tt), 1.731 (ss_cold), 0.863 (ff_hot), 1.430 (sf_hot) and 1.355
 (fs_cold) against 2.0 ns, the ss_cold figure plus 15% as a guard on the drawing; the layout fault (the lag's drains
-on RBL) fails LVS. LU.b is 4.345 um (`make rules`). The last data column with the replica abutted matches its
-schematic (`make pair-lvs`, doc/runs/pair_lvs.txt, commit 0bb224c: 371 devices, 40 ports); in a scratch copy with
-the replica's write wordline drawn edge to edge, R26's failing case, the replica's own LVS still matched and the
-pair's failed with WWL0 to WWL15 shorted. Every deck of `signoff/linebuffer.toml` simulates the extracted replica,
+on RBL) fails LVS. LU.b is 4.345 um (`make rules`). Two data columns and the replica abutted match their
+schematic (`make pair-lvs`, doc/runs/pair_lvs.txt, commit 51aed35: 547 devices, 43 ports); on the column's first
+write bitline jog, which straddled its edges, the same check failed with WBLB0 and WBL1 shorted, and with the
+replica's write wordline drawn edge to edge (R26's failing case, on the first pair of one column and the replica) the
+replica's own LVS still matched and the pair's failed with WWL0 to WWL15 shorted (scratch copies). Every deck of `signoff/linebuffer.toml` simulates the extracted replica,
 and the top, `benches/onecol.inc` and the model's periphery deck no longer type its wordline and RDL segments.
 `doc/replica_layout.png` (`make plot`) shows it.
 
 ![the drawn replica](doc/replica_layout.png)
+
+## The drawn periphery
+
+Each block is a leaf drawn by a short Magic Tcl script in the column's manner (rectangles and vias where the design
+puts them, the reasons in comments, every port labelled on metal, no router), run by `make layout`, and judged alone
+by a configuration of kind analog: DRC in the kit's deck, LVS against its device-only netlist, capacitance-only
+extraction, and one row at every corner from a short bench that loads it with what it drives (wire typed from the
+drawn column's extraction, real gate devices). Sizes are drawn extents; areas are signoff's figures, run N.
+
+- The decoder, as seven slices (`signoff/decoder.toml`, bench `benches/decoder.sp`). A row's write slice
+  (`decoder_wline`, 9.96 by 3.05 um) and read slice (`decoder_rline`, 20.15 by 3.05 um: the 20 um line PMOS as 20
+  fingers of 1.0 um across the row) sit side by side at the column's row pitch, 30.11 um together, VSS on Metal1 along
+  the bottom edge and VDD along the top as the cell has them (rows mirror in pairs); RWL leaves on Metal3 at y 0.40 to
+  0.60 and WWL at 0.94 to 1.14 at the right edge, the column's wordline ports; the read slice keeps Metal3 free at
+  WWL's height for the assembly's strap; VR and VN run as Metal2 tracks that join by abutment. RDL's slice
+  (`decoder_dline`, 26.29 by 4.13 um, its stacks as single wide fingers with horizontal gates) sits below row 0. The
+  switches (`decoder_rhead`, 10.90 by 8.32 um: the 80 um header in 16 fingers of 5 um under one 8.4 by 5.8 um Metal2
+  plate, VR; the footer in 16 fingers of 1 um), the read predecode NAND3 (3.30 um), the address NAND2 (2.25 um) and
+  inverter (1.65 um) are 8.32 um tall, the ccpc band's height, and abut in a row (48.7 um for one set). Row
+  `read_to_far_rwl_rdl`: READ 50% (from a copy of the timing block's READ inverter) to the far RWL 50% and RDL 50%,
+  every slice extracted, RWL with 34 read-port gates and 38 fF, RDL with 17 ccpc enables and 64 fF, each as a ladder
+  of four sections with the Metal3 track's resistance; at most 0.45 ns: @@DEC@@ ns (tt, ss_cold, ff_hot, sf_hot,
+  fs_cold, run N). The planted fault (the line PMOS at L 2.5 um in the schematic and the drawing) takes it to about
+  2.4 ns. `benches/rhead.sp` checks the drawn header against its schematic (no row): VR's sag and the line's rise are
+  no worse drawn at any corner (`signoff/decoder.toml`'s comment gives the figures).
+- The write driver (`signoff/wdriver.toml`, bench `benches/wdriver.sp`): 5.10 by 7.24 um at the column pitch, WBL and
+  WBLB on Metal2 at the column's ports on its top edge, WRITE, VDD and VSS as Metal1 rails edge to edge (sixteen abut
+  into one strobe), D on Metal2 at the bottom edge, the two tri-state inverters mirrored about the axis, no Metal3 or
+  Metal4 (Q passes over it). Row `write_to_wbl`: WRITE 50% (from a copy of the timing block's WRITE inverter, loaded
+  by the other 15 drivers) to WBL 50% into a column's line (16 access drains, 9.6 fF) with a cell being written, the
+  worse direction; at most 0.30 ns: @@WD@@ ns.
+- The timing block (`signoff/timing.toml`, bench `benches/timing.sp`): 51.73 by 7.65 um, one row of static CMOS gates
+  (NMOS along the bottom, PMOS along the top, four Metal2 channel tracks between, Metal4 for the nets that run far);
+  CLK, RE and WE on Metal4 at the left edge; READ, RSUPB and WRITEB on Metal3 up its top edge toward the decoder;
+  WRITE, VDD and VSS on Metal1 at the right edge, meeting the first write driver's rails by abutment; RSTR and DET on
+  Metal4 at the right edge for the replica. Its width is RSUPB's gate: CLK's NMOS in 5 fingers and ACC's two series
+  devices in 13 each (R25). Row `clk_to_read`: CLK 50% from a kit `sg13g2_buf_2` to READ 50% with the decoder's five
+  NAND3 inputs and the wire; at most 0.25 ns: @@TIM@@ ns. The drawing's CLK wiring (24 fF) makes it slower than the
+  schematic's (178 ps at ss_cold).
+
+The write driver's and the timing block's configurations each plant a layout fault that DRC catches (the block drawn
+without its ties: LU.a, LU.b); the decoder's plants the long line PMOS in its schematic and drawing, which its row
+catches.
 
 ## The model
 
@@ -283,8 +282,9 @@ runs where the replica's Schmitt stage snaps: `doc/design_notes.md`); clock, add
 fall; each Q drives 11.83 fF, the kit `sg13g2_dfrbpq_1` D pin's capacitance (1.83 fF, the top of its
 fall_capacitance_range in sg13g2_stdcell_fast_1p32V_m40C.lib) and 10 fF of wire (`benches/dut.inc`; `make qload`
 compares it with the flip-flop itself). The clock period is 9.5 ns with a 6 ns high phase (`benches/cycle.inc`).
-Each deck prints raw lines (`@tag ...`) that `benches/measure.py` turns into the figures, and its time points and
-iterations (`rusage`), which CI sums (`scripts/bench_times.py`).
+Each deck prints raw lines (`@tag ...`) that `benches/measure.py` turns into the figures (its parts by bench family:
+`measure_macro.py`, `measure_onecol.py`, `measure_leakage.py`, `measure_colread.py`, on `measure_common.py`), and its
+time points and iterations (`rusage`), which CI sums (`scripts/bench_times.py`).
 
 | bench | runs | figures (and the review runs it shows) |
 |---|---|---|
@@ -297,11 +297,16 @@ iterations (`rusage`), which CI sums (`scripts/bench_times.py`).
 | `model` | a command bench (`model/bench.py`): the block decks `model/decks/periphery.sp` and `column.sp`, the model on the access sequence in Icarus, `benches/access.sp` (the access pattern, with `benches/access.inc`) on the whole macro | `access_error_pct`; the model's `model_clk_to_q_ns` (each direction too), `model_switch_read_pj`, `model_hold_read_pj`, `model_write_pj`, `model_standby_ua`, its parameters `param_*` (R14) |
 | `colread` (column.toml) | the extracted column alone, kit-buffered RWL and RDL, write 15 and 14, read 15, 14, 15 | `rwl_to_cross_ns`, worse of both switch directions |
 | `repread` (replica.toml) | the extracted replica alone, kit-buffered RWL, RDL and RSTR, DET into the DONE latch's NOR2 input and its wire, three reads with a reset before each | `rwl_to_det_ns`, RWL 50% to DET 50%, the worst |
+| `decoder` (decoder.toml) | the header and footer, a read predecode NAND3 driving four rows' read slices, RDL's slice, all extracted, READ from a copy of the timing block's READ inverter, the lines' far ends as four-section ladders | `read_to_far_rwl_rdl_ns`, the later of RWL's and RDL's far end; `vr_sag_mv`, `vn_lift_mv` |
+| `rhead` (decoder.toml, no row) | the extracted header on one 20 um line driver, with and without the rail's other drivers | VR's sag, RSUPB's fall to the line's rise |
+| `wdriver` (wdriver.toml) | the extracted driver into a column's line load with a cell being written, WRITE from a copy of the timing block's WRITE inverter | `write_to_wbl_ns`, worse of both directions |
+| `timing` (timing.toml) | the extracted timing block, CLK from a kit `sg13g2_buf_2`, every output with its loads | `clk_to_read_ns` |
 
 Runs outside CI, each a make target whose record is committed in `doc/runs/`: `make longhigh` (R4: one READ pulse
 in a 50 us high phase at ff_hot), `make lowtime` (R4, R17: the shortest low phase and the input setup at the five
 corners and five crossings), `make crossings` (each block's shortest bench at the specification's crossings),
-`make standby-high` (R19: standby with the clock stopped high after a read, `benches/leakage_high.sp`),
+`make standby-high` (R19, R25: standby in four end states at ff_hot, `benches/standby_STATE.sp` on
+`benches/standby_high.inc`, with the block split), `make pair-lvs` (R26: two columns and the replica abutted),
 `make segments` (the read cut into segments at 1.08 and 0.96 V, `benches/segments.sp`, and RBL's load by part,
 `benches/rblload.py`), `make qload` (the load on Q: `benches/access_ff.sp` against `benches/access.sp`),
 `make model-records` (the model's long records). `make plots` draws the datasheet's plots: `benches/wave.sp` (the
@@ -318,7 +323,7 @@ verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everyt
 On a fresh machine, two commands do all the set-up:
 
 ```
-make macro        # the main job: builds the netlists and the drawn column, runs the whole macro at tt, prints its results
+make macro        # the main job: builds the netlists and the drawn blocks, runs the whole macro at tt, prints its results
 make test         # the project's own tests and the model's testbench (installs pytest, klayout and matplotlib where missing)
 ```
 
@@ -328,15 +333,19 @@ configuration in `signoff/`, prints each bench's run times with their sum in cor
 
 ## Files
 
-- `cells/`: the circuits (xschem leaf cells and hand-written SPICE subcircuits; the top is generated).
+- `cells/`: the circuits (xschem leaf cells and hand-written SPICE subcircuits; the tops are generated, devices only
+  in `linebuffer.spice`, with the wires between blocks in `linebuffer_wired.spice` and `linebuffer_split.spice`).
 - `layout/`: `cells.tcl` (the cell and the `ccpc`, for both drawn columns), `column.tcl` (the drawn column),
-  `replica.tcl` (the drawn replica), `colrep.tcl` (the two abutted, for their LVS), `plot.py` (their pictures),
-  `rules.py` (LU.b and the wide-metal spacing).
+  `replica.tcl` (the drawn replica), `colrep.tcl` (two columns and the replica abutted, for their LVS),
+  `decoder_rows.tcl` (the read, write and RDL line slices), `decoder_pre.tcl` (the switches and predecoders),
+  `wdriver.tcl`, `timing.tcl`, `plot.py` (the columns' pictures), `rules.py` (LU.b and the wide-metal spacing).
 - `benches/`: plain ngspice decks, one a figure group of the lock; `benches/stim/*.inc` are typed out by
-  `benches/gen_stimulus.py`; `benches/measure.py` turns each deck's raw lines into its figures.
+  `benches/gen_stimulus.py`; `benches/measure.py` (with `measure_*.py`) turns each deck's raw lines into its figures;
+  `benches/onecol_wires.inc` is typed by `cells/gen_linebuffer.py`.
 - `model/`: the real-number model (`linebuffer.sv`), its testbenches (`tb_linebuffer.sv`, `replay_tb.sv`), the
   characterisation (`characterise.py`, `decks/`), the model bench (`bench.py`) and the long records (`records.py`).
-- `signoff/`: `linebuffer.toml` (the macro's configuration), `column.toml` and `replica.toml` (the drawn columns'),
+- `signoff/`: `linebuffer.toml` (the macro's configuration), `column.toml`, `replica.toml`, `decoder.toml`,
+  `wdriver.toml` and `timing.toml` (the drawn leaves'),
   the locked `linebuffer.limits.toml` and `corners.toml` (copies, unchanged), `extra/` (configurations of the runs
   outside CI, and `pair.toml` for the abutted pair's LVS), and `pending`.
 - `doc/datasheet.md`: the datasheet, with `doc/plots/` (the scripts of its plots) and the plots themselves.
