@@ -6,8 +6,9 @@ Size             : 16 words x 16 bits
 Column mux       : 1 (one column per bit)
 Number of ports  : 1 (read or write in each cycle)
 Devices          : sg13_lv NMOS and PMOS only (IHP SG13G2), one supply VDD, 1.2 V nominal
-Area             : column 315.2 um2 (5.50 x 57.31 um) and replica 355.6 um2 (5.50 x 65.16 um) as drawn; the whole
-                   macro is not drawn (see Physical layout)
+Area             : every block drawn as a leaf: column 315.2 um2 (5.50 x 57.31 um), replica 355.6 um2 (5.50 x
+                   65.16 um), the decoder's seven slices, the write driver 40.1 um2 (5.10 x 7.24 um) and the timing
+                   block 395.7 um2 (51.73 x 7.65 um); the macro is not assembled yet (see Physical layout)
 ```
 
 Every figure below names the run that made it and its source. Run **L** is `.ci/run` on a clean clone of commit
@@ -55,13 +56,16 @@ Features:
               │ timing: clock buffer,         ├──────────────────────────┐
               │ READ = CLK·RE·/WE·/DONE,      │◄── DET ───────────┐      │
               │ WRITE = CLK·WE, RSTR = /CLK,  │                   │      │
+              │ RSUPB = /(CLK·(RE·/DONE + WE))│                   │      │
               │ DONE latch: set DET, clr RSTR │                   │      │
               └───────────────────────────────┘                   │      │
  A[3:0] ──►┌────────────────────────┐ RWL[15:0], WWL[15:0], RDL   │      │
            │ decoder: NAND2 predec; ├──────┬─────── … ───────┬────┤      │
            │ NAND3(A1A0, READ), NOR2│  ┌───┴───┐        ┌────┴────┴─┐    │
            │ + 2 inv per read line; │  │column0│  …x16  │ replica   │    │
-           │ RDL: same, no address  │  │16 cell│        │ 17th col, │    │
+           │ RDL: same, no address; │  │16 cell│        │ 17th col, │    │
+           │ drivers' header/footer │  │       │        │           │    │
+           │ switched by RSUPB      │  │       │        │           │    │
            └────────────────────────┘  │+ ccpc │        │ far end   │    │
                                        └─┬───┬─┘        └───────────┘    │
                                    Q[i]◄─┘   │ WBL/WBLB                  │
@@ -77,9 +81,9 @@ word is column i (D[i] in, Q[i] out). There is no address scrambling and no colu
 
 | pin | direction | sensitivity | function | load (what the pin drives or sees) |
 |---|---|---|---|---|
-| CLK | input | clock, both edges | rise starts the access and switches on the read line drivers' supply; fall ends a write, resets the replica and clears DONE | about 15 fF (cells/timing.spice, estimate): the READB NAND3 and two inverters |
-| RE | input | level, held through the high phase | read enable: read when RE = 1 and WE = 0 | one inverter, PMOS 0.30 / NMOS 0.15 um (capacitance not measured) |
-| WE | input | level, held through the high phase | write enable; wins over RE | gates of PMOS 0.60 + 0.40 + 0.80 um and NMOS 0.15 + 2.4 + 2.0 um in the timing block (capacitance not measured) |
+| CLK | input | clock, both edges | rise starts the access and, in a read or a write, switches on the line drivers' supply; fall ends a write, resets the replica and clears DONE | the READB NAND3's, the CLKB inverter's and RSUPB's NAND2 gates (NMOS 3.6 + 0.7 + 10 um, PMOS 1.0 + 0.5 + 0.8 um) and 24 fF of wiring in the drawn timing block (its extraction; the gates' capacitance not measured) |
+| RE | input | level, held through the high phase | read enable: read when RE = 1 and WE = 0 | an inverter (PMOS 0.30 / NMOS 0.15 um) and a NAND2 input (PMOS 0.30/0.20 / NMOS 0.30 um) (capacitance not measured) |
+| WE | input | level, held through the high phase | write enable; wins over RE | gates of PMOS 0.60 + 0.40 + 0.80 + 0.30 um and NMOS 0.15 + 2.4 + 2.0 + 0.15 um in the timing block (capacitance not measured) |
 | A0..A3 | input | level, held through the high phase | row address, A3 the MSB | each: an inverter (PMOS 0.60 / NMOS 0.30 um) and two predecode NAND2 inputs (PMOS 1.0/0.20 um, NMOS 1.0 um) (capacitance not measured) |
 | D0..D15 | input | level, held through the high phase of a write | write data, D[i] to column i | about 7.5 fF each (cells/wdriver.spice, estimate) |
 | Q0..Q15 | output | static | read data, Q[i] from column i; valid tCQ after the clock's rise in a read, held otherwise; never high impedance | driven by an inverter PMOS 0.60 / NMOS 1.0 um; characterised into 11.83 fF: a kit `sg13g2_dfrbpq_1` D pin (1.83 fF, the top of its fall_capacitance_range in sg13g2_stdcell_fast_1p32V_m40C.lib) and 10 fF; with the flip-flop itself clock to Q is within 0.34% (`make qload`, doc/runs/qload.txt) |
@@ -98,19 +102,34 @@ Inputs in every bench come from kit `sg13g2_buf_2` cells with 100 ps source edge
 | rise, then high | 1 | 1 | write D to row A (WE wins) | unchanged |
 | rise, then high | 0 | 0 | no operation | unchanged |
 | low | x | x | replica reset (RSTR), DONE cleared; inputs may change after tH | unchanged |
-| stopped low | x | x | standby (the standby figure): the read line drivers' supply switched off | held by the keepers |
-| stopped high | as set at the rise | | one READ pulse only (the DONE latch holds READ off until the clock falls); the read line drivers' supply stays on | held |
+| stopped low | x | x | standby (the standby figure): the line drivers' supply switched off | held by the keepers |
+| stopped high after a read | 1 | 0 | one READ pulse only (the DONE latch holds READ off until the clock falls); DONE switches the line drivers' supply off: standby | held |
+| stopped high, RE = WE = 0 | 0 | 0 | no operation; the line drivers' supply stays off: standby | held |
+| stopped high after a write | x | 1 | the write wordline stays up while the clock is high, and with it the line drivers' supply: 3.303 uA at ff_hot, not a standby state | held |
 
 A read is a switch read on every bit whose value differs from the last value read in that column, and a hold read on
 the others; the access time of a read is set by its switch bits. After power-up each pair's state is unknown: take
 the first read as a switch read. A write does not move Q: READ needs WE low (cells/timing.spice), so the read pairs
 stay held by their keepers; this is the design's logic, not a measured figure.
 
-The clock stopped high was run once at ff_hot for 50 us on the stage 3 design (`make longhigh`,
-doc/runs/longhigh.txt, commit 1e2e584, extracted column): one READ pulse in the high phase, DONE above 99.99% of VDD,
-Q within 0.02 mV of its rail; it was not run again on this design. Standby with the clock stopped high after a read
-(RE high, WE low; `make standby-high`, doc/runs/standby_high.txt): 2.566 uA at ff_hot, one READ pulse, the pairs within 2.92 mV of their rails (commit 23a70ab): the read line drivers' supply switches stay on while the clock is high, so their line PMOS leak; stop the clock low for standby (the project's own pending row `standby_clock_high`). Standby with the clock stopped
-low, the datasheet's standby figure, is below.
+The clock stopped high for 50 us after each of two reads (a switch each way), at ff_hot (`make longhigh`,
+doc/runs/longhigh.txt, commit 4ead39f, every block drawn and extracted): each read made one READ pulse; after it READ
+stayed within 0.013% of VDD of VSS, DONE above 99.97% of VDD and Q within 0.1 mV of its rail to the clock's fall.
+
+Standby in each clock state (`make standby-high`, doc/runs/standby_high.txt, commit 48fd9d2, every block drawn and
+extracted; ff_hot, 1.32 V, 85 C; rows 0 to 14 one word and row 15 its inverse, row 15 read last; 50 us idle, the mean
+current over its last 10 us), against the 1.14 uA budget (the specification's limit, 1.2 uA, is on the clock stopped
+low):
+
+| clock stopped | after | standby current | by block: columns, replica, decoder, write drivers, timing (uA) |
+|---|---|---|---|
+| high | a read | 1.127 uA | 0.736, 0.046, 0.141, 0.140, 0.064 |
+| high | a cycle with RE = WE = 0 | 1.138 uA | 0.736, 0.057, 0.136, 0.140, 0.068 |
+| high | a write | 3.303 uA (not a standby state) | 0.900, 0.057, 1.852, 0.402, 0.092 |
+| low | a read | 1.124 uA | 0.736, 0.059, 0.136, 0.140, 0.054 |
+
+Stop the clock low, or high after a read or a cycle with RE and WE low; after a write the write wordline and the line
+drivers' supply stay on until the clock falls.
 
 ## Timing
 
@@ -287,7 +306,8 @@ read pairs within 2.54 and 1.70 mV of their rails. Limit 1.2 uA, budget 1.14 uA.
 | timing | 0.065 | 0.065 |
 | whole macro | 1.112 | 1.052 |
 
-With the clock stopped high after a read: 2.566 uA at ff_hot, one READ pulse, the pairs within 2.92 mV of their rails (commit 23a70ab): the read line drivers' supply switches stay on while the clock is high, so their line PMOS leak; stop the clock low for standby (the project's own pending row `standby_clock_high`). Other corners, from the model only (`model_standby_ua`,
+With the clock stopped high after a read, or after a cycle with RE and WE low, 1.127 and 1.138 uA (the table under
+Operation). Other corners, from the model only (`model_standby_ua`,
 run L): 0.02157 uA (tt), 0.001583 uA (ss_cold), 0.8980 uA (ff_hot), 0.1528 uA (sf_hot), 0.008160 uA (fs_cold).
 
 ## Mismatch and supply bounce
@@ -328,9 +348,16 @@ The replica, at the far end of the read wordlines: sixteen cells of the same dra
 write wordline a pad on the VDD strap, WBL on VSS, WBLB on VDD) and their RBLB-side stacks' drains left off RBLB, the
 pull-up circuit enabled by EN on a track of its own, and below it a band with the OR2, the reset devices, the DET
 stage and a 0.6 um lag; only the read wordlines reach the edge that the last data column abuts, and RDL comes in on
-its own track to the OR2 alone. `signoff run signoff/replica.toml` on commit 0bb224c: `SIGNOFF PASS`, zero DRC
-errors, an LVS match, the row `rwl_to_det` met at every corner; the last data column with the replica abutted
-matches its schematic (`make pair-lvs`, doc/runs/pair_lvs.txt: 371 devices, 40 ports); LU.b 4.345 um.
+its own track to the OR2 alone. `signoff run signoff/replica.toml` (run N): `SIGNOFF PASS`, zero DRC errors, an LVS
+match, the row `rwl_to_det` met at every corner; two data columns and the replica abutted match their schematic
+(`make pair-lvs`, doc/runs/pair_lvs.txt, commit 51aed35: 547 devices, 43 ports); LU.b 4.345 um.
+
+The periphery is drawn as leaves (README.md, 'The drawn periphery'), each signed off alone in run N: the decoder as
+seven slices (`signoff/decoder.toml`: a row's write and read slices side by side at the 3.05 um row pitch, 30.11 um
+wide, RWL and WWL on Metal3 at the column's wordline ports; RDL's slice; the switches and the predecoders, 8.32 um
+tall, the column pull-up circuit's band), the write driver at the 5.10 um column pitch (`signoff/wdriver.toml`, WBL
+and WBLB on Metal2 at the column's ports) and the timing block (`signoff/timing.toml`). The leaves are not yet
+placed as one macro: its layout, LEF and area are the next stage.
 
 | figure | value | source |
 |---|---|---|
@@ -340,10 +367,14 @@ matches its schematic (`make pair-lvs`, doc/runs/pair_lvs.txt: 371 devices, 40 p
 | replica on pitch | 5.10 x 65.16 um (the column's 57.12 and a 7.85 um band) | drawn |
 | replica, drawn extent | 5.50 x 65.16 um, 355.6 um2 (`replica.area_um2`) | drawn, commit 0bb224c |
 | 16 data columns and the replica on pitch | 86.7 um wide; 4,661 um2 for the 16 columns | arithmetic from the pitch; not drawn as one |
-| decoder, timing block, write drivers | not drawn | schematics with wire loads from the drawing |
+| decoder's read and write slices, a row | 20.15 x 3.05 and 9.96 x 3.05 um (72.9 and 36.1 um2) | drawn, run N |
+| decoder's RDL slice | 26.29 x 4.13 um, 123.6 um2 | drawn, run N |
+| the switches, read predecode NAND3, NAND2, inverter | 10.90, 3.30, 2.25 and 1.65 um wide, 8.32 um tall (90.7, 27.5, 18.7, 13.7 um2) | drawn, run N |
+| write driver | 5.10 x 7.24 um, 40.1 um2 | drawn, run N |
+| timing block | 51.73 x 7.65 um, 395.7 um2 | drawn, run N |
 | RBL, RBLB wiring | 8.53, 8.41 fF | extracted (capacitance only, all coupling to ground) |
 | RBL, RBLB whole load | 17.60, 17.47 fF | the extraction's wiring and devices, ss_cold (benches/rblload.py, doc/runs/segments.txt) |
-| WBL, WBLB wiring | 12.58, 12.87 fF | extracted |
+| WBL, WBLB wiring | 12.12, 12.41 fF | extracted, commit 51aed35 |
 | a column's segment of RWL, WWL, RDL | 2.23, 1.67, 3.76 fF | extracted |
 | replica's RBL, RBLB wiring | 9.63, 6.80 fF | extracted, commit 0bb224c |
 | replica, `rwl_to_det` (RWL 50% to DET 50%, alone) | 1.126 (tt), 1.731 (ss_cold), 0.863 (ff_hot), 1.430 (sf_hot), 1.355 (fs_cold) ns, budget 2.0 ns | extracted, commit 0bb224c |
@@ -357,12 +388,19 @@ column's GDS).
 
 The whole replica and, beside it, its pull-up circuit and band magnified (`make plot`, from the replica's GDS).
 
+![the drawn periphery](periphery_layout.png)
+
+The periphery's leaves, each apart (`make plot`, `layout/plot_periphery.py`, from their GDS files): at the top a row
+pair of the decoder (the write slice, then the read slice, the rows mirrored about their shared VDD rail); below it
+RDL's slice, the switches, the read predecode NAND3, the address NAND2 and inverter; at the bottom the timing block
+and a write driver.
+
 ## Views
 
 | view | file | what it holds |
 |---|---|---|
-| transistor netlist | `cells/linebuffer.spice` (top, typed out by `cells/gen_linebuffer.py`) and the blocks it includes | every device; the strobes' wire loads, outside the drawn columns and replica |
-| column and replica layout | `layout/column.tcl`, `layout/replica.tcl` (Magic, `make layout`) | the drawn column and replica; their extractions are what every bench simulates |
+| transistor netlist | `cells/linebuffer.spice` (the decoder's top and the macro's, typed out by `cells/gen_linebuffer.py`) and the blocks it includes | every device, devices only; `cells/linebuffer_wired.spice` adds the wires between the blocks for simulation |
+| layout of each block | `layout/column.tcl`, `layout/replica.tcl`, `layout/decoder_rows.tcl`, `layout/decoder_pre.tcl`, `layout/wdriver.tcl`, `layout/timing.tcl` (Magic, `make layout`) | every block drawn as a leaf; their extractions are what every bench simulates |
 | real-number model | `model/linebuffer.sv` | the macro's pins at logic speed: each read's Q edges at t_clk_rwl + t_rwl_q of the bit's direction (no edge on a hold bit), energy per access by switching bits, toggled write bitlines and the periphery, leakage while the clock is stopped; a parameter file per corner (`+params=PATH`, written by `model/characterise.py`); RE = WE = 1 is a write with a warning; an X on a pin, an input moving inside the high phase or its setup and hold, and a short high or low phase are flagged as `linebuffer: VIOLATION` and make what they spoil X |
 
 The model agrees with the whole macro's transistors within 0.86% on the read access at every corner (run L, the
