@@ -87,7 +87,7 @@ Runs outside CI, each a make target whose record is committed in `doc/runs/`:
 - `make standby-high` and `make segments`: above.
 - `make pair-lvs` (R26): two data columns and the replica abutted match their schematic (doc/runs/pair_lvs.txt,
   commit 51aed35: 547 devices, 43 ports).
-- `make longhigh` (R4): the clock held high 50 us after each of two reads at ff_hot, one READ pulse a read, READ
+- `make longhigh` (R4): every high phase held 50 us (two writes, two reads) at ff_hot, one READ pulse a read, READ
   within 0.013% of VDD after it, DONE above 99.97% and Q within 0.1 mV of its rail (doc/runs/longhigh.txt, commit
   4ead39f).
 - `make model-records`: @@MODELREC@@

@@ -112,7 +112,7 @@ the others; the access time of a read is set by its switch bits. After power-up 
 the first read as a switch read. A write does not move Q: READ needs WE low (cells/timing.spice), so the read pairs
 stay held by their keepers; this is the design's logic, not a measured figure.
 
-The clock stopped high for 50 us after each of two reads (a switch each way), at ff_hot (`make longhigh`,
+Every high phase held 50 us (two writes, then two reads, the second a switch), at ff_hot (`make longhigh`,
 doc/runs/longhigh.txt, commit 4ead39f, every block drawn and extracted): each read made one READ pulse; after it READ
 stayed within 0.013% of VDD of VSS, DONE above 99.97% of VDD and Q within 0.1 mV of its rail to the clock's fall.
 
