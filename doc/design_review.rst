@@ -11,8 +11,10 @@ that made it, or what is still open. Unless a row says otherwise the figures com
 periphery as schematics; run F (commit 0c30f0c), which the rows written before the model name, gave the same
 transistor figures. Rows R16 to R24 name run K of README.md (``.ci/run`` on a clean clone of commit 4b0373a,
 on the drawn 3.05 um column, the NAND3-NOR2 decoder and the replica's reset on both lines) or their own records;
-rows R20, R24 and R25 to R35 name run L (``.ci/run`` on a clean clone of commit 8e5cb17, the replica drawn too) and
-run M (the same held to two cores) or their own records.
+rows R20, R24, R30 to R35 name run L (``.ci/run`` on a clean clone of commit 8e5cb17, the replica drawn too) and
+run M (the same held to two cores) or their own records; rows R25 to R29 name run N (``.ci/run`` on a clean clone of
+commit 4ead39f held to two cores, every block drawn: the column, the replica, the decoder's slices, the write driver
+and the timing block) or their own records.
 Rows still open are in ``signoff/pending``. The minor notes of the review follow the table.
 
 .. list-table::
