@@ -3,7 +3,7 @@
 * One line driver's output inverter on VR, as in decoder_rline: PMOS 20u/0.13u from VR, NMOS 2.4u, into the 74 fF of
 * a read wordline (34 read-port gates and the wire along 17 columns). VDD is an ideal source: the sag is the header's
 * and its wiring's alone. VN carries nothing here.
-* Two copies side by side on the same inputs: Xhd with that driver alone on VR (the brief's load), and Xhd2 with the
+* Two copies side by side on the same inputs: Xhd with that driver alone on VR (the one-driver load), and Xhd2 with the
 * rest of the rail's load too, as benches/onecol.inc stands it in: the other 16 read lines' (15 RWL and RDL) off
 * line PMOS, 16 x 20u/0.13u, and the 16 write lines' off line PMOS, 16 x 2.3u/0.20u, each drain on a low line.
 * Sequence: RSUPB low (clock high, header on) to 0.5 ns, high through a 3.5 ns low phase (header off, VR held only by

@@ -20,6 +20,26 @@ MAG = 3.0
 SHOW = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (14, 0)}
 
 
+def render(ly, top, png, width, height):
+    """Writes the picture of cell `top` of layout `ly` to `png`: only the layers in SHOW, in the kit's colours, on
+    white, without text."""
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if (info.layer, info.datatype) not in SHOW:
+            ly.clear_layer(li)
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.show_layout(ly, False)
+    view.active_cellview().cell = top
+    if os.path.isfile(LYP):
+        view.load_layer_props(LYP)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, width, height)
+
+
 def main(argv):
     if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
@@ -46,21 +66,7 @@ def main(argv):
     dx = col.dbbox().right + 2.0 - zoom.left * MAG
     dy = col.dbbox().bottom - zoom.bottom * MAG
     top.insert(db.DCellInstArray(clip.cell_index(), db.DCplxTrans(MAG, 0, False, dx, dy)))
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        if (info.layer, info.datatype) not in SHOW:
-            ly.clear_layer(li)
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    n = view.show_layout(ly, False)
-    view.active_cellview().cell = top
-    if os.path.isfile(LYP):
-        view.load_layer_props(LYP)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 760, 940)
+    render(ly, top, png, 760, 940)
     return 0
 
 

@@ -10,10 +10,10 @@ import os
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
 
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-SHOW = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (14, 0)}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plot import render  # noqa: E402  (the columns' pictures' layers and view)
+
 GAP = 2.0
 PITCH = 3.05   # the row pitch (layout/cells.tcl, H): the row slices' rails lie on it
 # rows of the picture, bottom first: each a list of (cell, mirrored about x)
@@ -74,21 +74,7 @@ def main(argv):
         name, mirrored = ROWS[r][i]
         trans = db.DTrans(db.DTrans.M0, x, y) if mirrored else db.DTrans(x, y)
         top.insert(db.DCellInstArray(cells[name].cell_index(), trans))
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        if (info.layer, info.datatype) not in SHOW:
-            ly.clear_layer(li)
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.show_layout(ly, False)
-    view.active_cellview().cell = top
-    if os.path.isfile(LYP):
-        view.load_layer_props(LYP)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1000, 700)
+    render(ly, top, png, 1000, 700)
     return 0
 
 
