@@ -12,8 +12,8 @@ periphery as schematics; run F (commit 0c30f0c), which the rows written before t
 transistor figures. Rows R16 to R24 name run K of README.md (``.ci/run`` on a clean clone of commit 4b0373a,
 on the drawn 3.05 um column, the NAND3-NOR2 decoder and the replica's reset on both lines) or their own records;
 rows R20, R24, R30 to R35 name run L (``.ci/run`` on a clean clone of commit 8e5cb17, the replica drawn too) and
-run M (the same held to two cores) or their own records; rows R25 to R29 name run N (``.ci/run`` on a clean clone of
-commit 4ead39f held to two cores, every block drawn: the column, the replica, the decoder's slices, the write driver
+run M (the same held to two cores) or their own records; rows R25 to R29 name run O (``.ci/run`` on a clean clone of
+commit 6892c4f held to six cores, every block drawn: the column, the replica, the decoder's slices, the write driver
 and the timing block) or their own records.
 Rows still open are in ``signoff/pending``. The minor notes of the review follow the table.
 
@@ -242,8 +242,8 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
        read (doc/design_notes.md). ``make standby-high`` runs the four states at ff_hot, each with the block split.
      - doc/runs/standby_high.txt, commit 48fd9d2, every block drawn and extracted: 1.127 uA after a read, 1.138 uA
        after a deselected cycle (both at most 1.14: met), 3.303 uA after a write (its write wordline and the switches
-       stay on while the clock is high: named in the datasheet), 1.124 uA with the clock low; ``leakage`` in CI: run
-       N. READ to the far RWL at ss_cold (``make segments``): 369.5 and 362.8 ps before (commit 4c9ce74), 369.6 and
+       stay on while the clock is high: named in the datasheet), 1.124 uA with the clock low; ``leakage`` in CI, run O: 1.092 uA after the adverse
+       pattern (at most 1.14). READ to the far RWL at ss_cold (``make segments``): 369.5 and 362.8 ps before (commit 4c9ce74), 369.6 and
        371.0 ps after (commit 48fd9d2); the Q-rising read's 8.2 ps are open in ``signoff/pending``.
    * - R26
      - A replica drawn from the column's cell shorts the array when abutted.
@@ -267,7 +267,7 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
        tests/cases/netlist_with_wire.spice). Each drawn leaf's own typed wires went with its drawing; the wires
        between the blocks stay typed until the macro is assembled.
      - Every drawn leaf matched by LVS against its device-only netlist: ``signoff run`` on ``column``, ``replica``,
-       ``decoder`` (seven leaves), ``wdriver`` and ``timing`` in run N. The assembled macro's LVS: the next stage.
+       ``decoder`` (seven leaves), ``wdriver`` and ``timing`` in run O. The assembled macro's LVS: the next stage.
    * - R28
      - The planted circuit faults stop being caught once their blocks are drawn.
      - ``tests/faults/det_falling_line.patch`` plants R1's fault in the replica's schematic and drawing;
@@ -275,8 +275,8 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
        ``layout/decoder_rows.tcl`` (the slice grows from 20.15 to 67.55 um and still extracts); both faults have
        ``build = "make layout"``, so the copy's extraction carries them. The decoder's configuration plants the same
        patch against its own row.
-     - Run N: with the DET fault ``read_margin_pct`` at ff_hot is @@DETFAULT@@% (at least 20), with the long driver
-       the model's clock to Q at ss_cold is @@RWLFAULT@@ ns (at most 3.5); in ``signoff/decoder.toml`` the long driver
+     - Run O: with the DET fault ``read_margin_pct`` at ff_hot is 8.16% (at least 20), with the long driver
+       the model's clock to Q at ss_cold is 3.674 ns (at most 3.5); in ``signoff/decoder.toml`` the long driver
        takes READ to the far RWL to about 2.4 ns (0.45 ns).
    * - R29
      - The decks built from the decoder's pieces never see the drawn decoder.
@@ -287,7 +287,7 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
        (``model/characterise.py``), and the model bench's cell list is the configuration's.
      - The netlists that signoff writes for ``mismatch``, ``write`` and ``model`` hold each slice, the write driver and
        the timing block as Magic extracted them (spec/BENCH/CORNER/cells.spice, ``* decoder_rline, extracted by
-       Magic``, read in run N); ``scripts/results_table.py`` labels a row 'every drawn block extracted' only where
+       Magic``, read in run O); ``scripts/results_table.py`` labels a row 'every drawn block extracted' only where
        every run of its bench holds every drawn block's extraction.
    * - R30 to R34
      - The plan for 64 rows (CI share, energy, the bounced read's slack, stacking banks, candidate A).

@@ -36,29 +36,59 @@ machine's `signoff` command: only its last line `SIGNOFF PASS` is signed off.
 
 ## Results
 
-Run **N**: `.ci/run` on a clean clone of commit `4ead39f`, held to two cores (`taskset -c 0,1 bash .ci/run`), empty
-HOME, shared/ beside it, 2026-12-26: exit @@EXIT@@ after @@WALLMIN@@ minutes. Every block is drawn and every bench
-simulates the drawn blocks' extractions ('every drawn block extracted' below: the column, the replica, the decoder's
-seven slices, the write driver and the timing block; the wires between the blocks typed). The table is typed out by
-`scripts/results_table.py` from run N's `values.csv`, each cell the worst over the corner's samples.
+Run **O**: `.ci/run` on a clean clone of commit `6892c4f` (2026-12-26), every block drawn and simulated from its extraction:
 
-@@TABLE@@
+| row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | from | run |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | <= 0 bits | 0 | - | - | - | - | every drawn block extracted | O |
+| function | <= 0 bits | 0 | 0 | 0 | 0 | 0 | every drawn block extracted | O |
+| read_access | <= 3.5 ns | 1.183 | 1.956 | 0.8465 | 1.543 | 1.533 | every drawn block extracted | O |
+| write_time | <= 1.5 ns | 0.132 | 0.2093 | 0.0945 | 0.1815 | 0.1633 | every drawn block extracted | O |
+| mismatch_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | every drawn block extracted | O |
+| mismatch_flips | <= 0 bits | 0 | 0 | 0 | 0 | 0 | every drawn block extracted | O |
+| mismatch_delay | <= 1.5 ns | 0.3536 | 0.5815 | 0.2639 | 0.5105 | 0.4257 | every drawn block extracted | O |
+| bounce_read | <= 0 bits | 0 | 0 | 0 | 0 | 0 | every drawn block extracted | O |
+| bounce_growth | <= 35 % | 22.46 | 43.54 | 11.31 | 27.99 | 33.76 | every drawn block extracted | O |
+| read_energy | <= 3 pJ | 2.656 | - | - | - | - | every drawn block extracted | O |
+| standby_leakage | <= 1.2 uA | - | - | 1.092 | - | - | every drawn block extracted | O |
+| model_agreement | <= 10 % | 2.605 | 2.9 | 1.094 | 2.118 | 2.753 | every drawn block extracted | O |
+| hold_energy_ratio | <= 0.3 (stretch) | 0.6552 | - | - | - | - | every drawn block extracted | O |
+| read_access_slow | <= 2.5 ns (stretch) | - | 1.956 | - | - | - | every drawn block extracted | O |
 
-The project's own rows, run N: `read_margin_nominal` @@RMN@@% at ff_hot (at least 20%); `model_read_access` @@MRA@@ ns at
-ss_cold (at most 3.5 ns). The drawn blocks alone, each from its own configuration in run N, at tt / ss_cold / ff_hot /
-sf_hot / fs_cold: `rwl_to_cross` (column, at most 1.5 ns) @@RTC@@; `rwl_to_det` (replica, at most 2.0 ns) @@RTD@@;
-`read_to_far_rwl_rdl` (decoder, at most 0.45 ns) @@DEC@@; `write_to_wbl` (wdriver, at most 0.30 ns) @@WD@@;
-`clk_to_read` (timing, at most 0.25 ns) @@TIM@@.
+The run: `.ci/run` on a clean clone with an empty HOME and shared/ beside it, held to six cores (`taskset -c 2-7`),
+exit 0 in 63 minutes. `make test` and `make rules` passed. `signoff run` on `linebuffer.toml` ends `SIGNOFF OPEN`:
+only `bounce_growth` is open (out of reach, named so in the lock) and the stretch row `hold_energy_ratio` is missed.
+Both circuit faults are caught: the DET fault takes the read margin at ff_hot to 8.16%, the long read line PMOS the
+model's clock to Q at ss_cold to 3.674 ns. `column`, `replica`, `decoder`, `wdriver` and `timing` end `SIGNOFF PASS`,
+each with its planted fault caught. CI's sum: 294 core-minutes (macro 115, mismatch 80, bounce 41, model 35, leakage
+10, energy 9, the rest 4), against run M's 180 with the periphery schematic, on the same time points (macro 68,105,
+mismatch 374,493, bounce 23,873, model 65,404): each point costs about 1.6 times as much, since the drawn leaves'
+extractions carry every finger as a device (the decoder 1,166 devices against its schematic's 370). Run N, the same
+held to two cores on commit 4ead39f (the same circuits and benches), @@RUNN@@ `ci_budget` is open in
+`signoff/pending`.
 
-What run N ran and how it ended: `make test` and `make rules` passed; `signoff run` on `linebuffer.toml` ends
-`SIGNOFF OPEN` with `bounce_growth` (out of reach, named so in the lock) and the stretch row `hold_energy_ratio`
-open, both circuit faults caught (the DET fault takes the read margin at ff_hot to @@DETFAULT@@%, the long read line
-PMOS the model's clock to Q at ss_cold to @@RWLFAULT@@ ns); `column`, `replica`, `decoder`, `wdriver` and `timing` end
-`SIGNOFF PASS`, each with its planted fault caught. CI's sum of the sign-off runs' times: @@CORE@@ core-minutes
-(@@COREPARTS@@). Run M (commit de8eb93, the periphery schematic, two cores) took 96.9 minutes and 180 core-minutes.
+The project's own rows, run O: `read_margin_nominal` 59.95% at ff_hot (at least 20%); `model_read_access` 1.992 ns at
+ss_cold (at most 3.5 ns). The drawn blocks alone, each from its own configuration in run O, at tt / ss_cold / ff_hot /
+sf_hot / fs_cold: `rwl_to_cross` (column, at most 1.5 ns) 0.326 / 0.538 / 0.248 / 0.470 / 0.393 ns; `rwl_to_det`
+(replica, at most 2.0 ns) 1.126 / 1.731 / 0.863 / 1.430 / 1.355 ns; `read_to_far_rwl_rdl` (decoder, at most 0.45 ns)
+0.243 / 0.396 / 0.171 / 0.301 / 0.325 ns; `write_to_wbl` (wdriver, at most 0.30 ns) 0.153 / 0.235 / 0.104 / 0.181 /
+0.200 ns; `clk_to_read` (timing, at most 0.25 ns) 0.152 / 0.235 / 0.116 / 0.188 / 0.194 ns.
 
-Other figures of run N, read from each bench's post log:
-@@OTHER@@
+Other figures of run O, read from each bench's post log:
+- bounce, the step down at the clock edge the worst case at every corner: clock to Q bounced 1.449 ns (tt), 2.808
+  (ss_cold), 0.942 (ff_hot), 1.974 (sf_hot), 2.050 (fs_cold); no read error at any corner; the access pattern's pairs
+  within 3.93 mV of their rails before each measured switch (ff_hot). The read's end (R35): READ falls at most 3.127 ns
+  after the clock's rise at ss_cold without the step and 4.667 ns with it; the read row's RWL and RDL fall 0.431 ns
+  before the clock's fall there (ss_cold, under the step; 1.92 to 4.06 ns at the other corners).
+- mismatch, 50 samples at each corner at the 3.5 ns low phase: no read error; read margin at least 46.0% (ff_hot),
+  54.6% (tt), 56.8% (sf_hot), 57.2% (fs_cold) and 67.4% (ss_cold); READ's end 2.99 to 3.40 ns after the clock at
+  ss_cold; the rising line at RDL's fall at least 97.97% of VDD; the replica within 0.01% of its reset rails; RDL
+  leads RWL at the far column at both edges (by 34 to 157 ps).
+- macro: no bit error at any corner; the unselected write wordlines peak at 170 mV (ff_hot).
+- energy at tt: switch read 2.656 pJ (2.321 in the high phase, 0.335 in the low phase), hold read 1.740 pJ.
+- leakage at ff_hot (clock stopped low): 1.092 uA after the adverse pattern, 1.035 uA after the checkerboard; by block
+  after the adverse pattern: columns 0.740, replica 0.059, decoder 0.136, write drivers 0.103, timing 0.054 uA.
+- write: 0.095 ns (ff_hot) to 0.209 ns (ss_cold); model against transistors at most 2.90% (ss_cold).
 
 Standby in every clock state (`make standby-high`, doc/runs/standby_high.txt, commit 48fd9d2, ff_hot, every block
 drawn and extracted, each against 1.14 uA): the clock stopped high after a read 1.127 uA (one READ pulse), after a
@@ -75,8 +105,8 @@ slow direction; the record of commit 4c9ce74, the periphery schematic, is doc/ru
 |---|---|---|---|---|---|
 | CLK 50% to READ 50% | 203 | 182 | 238 | 275 | +16% |
 | READ to the far RWL 50% | 424 | 370 | 370 | 543 | +47% |
-| RWL 50% to the pair's crossing | 896 | 549 | @@RX@@ | @@RX96@@ | @@RXG@@ |
-| crossing to Q 50% | 1151 | 821 | @@XQ@@ | @@XQ96@@ | @@XQG@@ |
+| RWL 50% to the pair's crossing | 896 | 549 | 541 | 860 | +59% |
+| crossing to Q 50% | 1151 | 821 | 816 | 1227 | +50% |
 | clock to Q | 2674 | 1922 | 1964 | 2905 | +48% |
 
 The drawn timing block adds 56 ps to CLK to READ at ss_cold (CLK's 24 fF of wiring across the 51.7 um block and
@@ -90,7 +120,9 @@ Runs outside CI, each a make target whose record is committed in `doc/runs/`:
 - `make longhigh` (R4): every high phase held 50 us (two writes, two reads) at ff_hot, one READ pulse a read, READ
   within 0.013% of VDD after it, DONE above 99.97% and Q within 0.1 mV of its rail (doc/runs/longhigh.txt, commit
   4ead39f).
-- `make model-records`: @@MODELREC@@
+- `make model-records` (doc/runs/model_records.txt, with run O's parameters): every address pair and data pattern
+  read right in the model; a sensor line at tt 62.5 pJ for a 10 us line time; the 64-row estimate 3.48 ns at ss_cold
+  and 3.62 pJ at tt (its decode allowance is still written for the stage 3 NOR3 path: the script's text, not updated).
 - `make lowtime` (R17, R35: the replica resets within 10% of its rails with a 1.2 ns low phase at ss_cold, 1.0 ns
   elsewhere, against tCKL 3.5 ns) and `make crossings` (the nominal read margin 55.5 to 80.1% at five crossings of
   the ranges) are from commits ee821c2 and de8eb93, with the periphery schematic: not run again on this design.
@@ -151,20 +183,22 @@ the column's edges, so that columns abut. It writes `build/layout/`, never the r
 
 ![the drawn column](doc/column_layout.png)
 
-Measured from the drawing (`signoff run signoff/column.toml` in run K, `signoff extract` and `make segments`): cell
-pitch 5.10 um by 3.05 um (the first drawing's 2.59 um row did not fit a read bitline with nothing beside it:
-doc/design_notes.md), column 5.10 um by 57.12 um on pitch, drawn extent 5.50 um by 57.31 um, `column.area_um2`
-315.2 um2; extracted wiring (capacitance only, every coupling counted as to ground) RBL 8.53 fF and RBLB 8.41 fF
-(15.74 and 15.72 fF in the first drawing), WBL 12.12 fF, WBLB 12.41 fF (`signoff extract` on commit 51aed35), a column's segment of RWL 2.23 fF, of WWL
-1.67 fF and of RDL 3.76 fF. RBL's whole load, with its drains, the ccpc's devices and the output inverter's gates,
-is 17.60 fF against 25.92 fF (benches/rblload.py). `signoff/column.toml` judges the drawing: zero errors in the
-kit's KLayout DRC deck, an LVS match (173 devices, 38 ports), the extraction, and one row on the extracted column
-alone (`colread`: RWL 50% to the pair's crossing, both switch directions, at most 1.5 ns at every corner).
+Measured from the drawing (`signoff run signoff/column.toml` in run O, `signoff extract` and `make segments` on commit
+48fd9d2): cell pitch 5.10 um by 3.05 um (the first drawing's 2.59 um row did not fit a read bitline with nothing
+beside it: doc/design_notes.md), column 5.10 um by 57.12 um on pitch, drawn extent 5.50 um by 57.31 um,
+`column.area_um2` 315.2 um2; extracted wiring (capacitance only, every coupling counted as to ground) RBL 8.34 fF and
+RBLB 8.22 fF (15.74 and 15.72 fF in the first drawing), WBL 12.12 fF, WBLB 12.41 fF, a column's segment of RWL 2.23
+fF, of WWL 1.67 fF and of RDL 3.76 fF (these three from the drawing before the write bitline's Metal3 route, commit
+4b0373a: the route changed only the band above the ccpc). RBL's whole load, with its drains, the ccpc's devices and
+the output inverter's gates, is 17.40 fF against 25.92 fF in the first drawing (benches/rblload.py,
+doc/runs/segments.txt). `signoff/column.toml` judges the drawing: zero errors in the kit's KLayout DRC deck, an LVS
+match (173 devices, 38 ports), the extraction, and one row on the extracted column alone (`colread`: RWL 50% to the
+pair's crossing, both switch directions, at most 1.5 ns at every corner).
 
 The project's own script `layout/rules.py` (`make rules`, in CI) measures two kit rules on the column's GDS:
 the farthest point of an N+ area outside NWell from a substrate tie (LU.b) is 1.985 um (limit 20 um); no
 line on Metal1 is wider than 0.3 um and none on Metal2 to Metal5 wider than 0.39 um, and there is no TopMetal2,
-so the wide-metal spacing rules have nothing to measure on this column (run K's log).
+so the wide-metal spacing rules have nothing to measure on this column (run O's log).
 
 The replica column is drawn the same way, from the same cells (`layout/replica.tcl`, run by `make layout` after the
 column; `layout/cells.tcl` draws the cell and the `ccpc` for both scripts, and for the replica only what its circuit
@@ -200,7 +234,7 @@ Each block is a leaf drawn by a short Magic Tcl script in the column's manner (r
 puts them, the reasons in comments, every port labelled on metal, no router), run by `make layout`, and judged alone
 by a configuration of kind analog: DRC in the kit's deck, LVS against its device-only netlist, capacitance-only
 extraction, and one row at every corner from a short bench that loads it with what it drives (wire typed from the
-drawn column's extraction, real gate devices). Sizes are drawn extents; areas are signoff's figures, run N.
+drawn column's extraction, real gate devices). Sizes are drawn extents; areas are signoff's figures, run O.
 
 - The decoder, as seven slices (`signoff/decoder.toml`, bench `benches/decoder.sp`). A row's write slice
   (`decoder_wline`, 9.96 by 3.05 um) and read slice (`decoder_rline`, 20.15 by 3.05 um: the 20 um line PMOS as 20
@@ -214,8 +248,8 @@ drawn column's extraction, real gate devices). Sizes are drawn extents; areas ar
   inverter (1.65 um) are 8.32 um tall, the ccpc band's height, and abut in a row (48.7 um for one set). Row
   `read_to_far_rwl_rdl`: READ 50% (from a copy of the timing block's READ inverter) to the far RWL 50% and RDL 50%,
   every slice extracted, RWL with 34 read-port gates and 38 fF, RDL with 17 ccpc enables and 64 fF, each as a ladder
-  of four sections with the Metal3 track's resistance; at most 0.45 ns: @@DEC@@ ns (tt, ss_cold, ff_hot, sf_hot,
-  fs_cold, run N). The planted fault (the line PMOS at L 2.5 um in the schematic and the drawing) takes it to about
+  of four sections with the Metal3 track's resistance; at most 0.45 ns: 0.243 / 0.396 / 0.171 / 0.301 / 0.325 ns (tt, ss_cold, ff_hot, sf_hot,
+  fs_cold, run O). The planted fault (the line PMOS at L 2.5 um in the schematic and the drawing) takes it to about
   2.4 ns. `benches/rhead.sp` checks the drawn header against its schematic (no row): VR's sag and the line's rise are
   no worse drawn at any corner (`signoff/decoder.toml`'s comment gives the figures).
 - The write driver (`signoff/wdriver.toml`, bench `benches/wdriver.sp`): 5.10 by 7.24 um at the column pitch, WBL and
@@ -223,14 +257,14 @@ drawn column's extraction, real gate devices). Sizes are drawn extents; areas ar
   into one strobe), D on Metal2 at the bottom edge, the two tri-state inverters mirrored about the axis, no Metal3 or
   Metal4 (Q passes over it). Row `write_to_wbl`: WRITE 50% (from a copy of the timing block's WRITE inverter, loaded
   by the other 15 drivers) to WBL 50% into a column's line (16 access drains, 9.6 fF) with a cell being written, the
-  worse direction; at most 0.30 ns: @@WD@@ ns.
+  worse direction; at most 0.30 ns: 0.153 / 0.235 / 0.104 / 0.181 / 0.200 (tt, ss_cold, ff_hot, sf_hot, fs_cold, run O) ns.
 - The timing block (`signoff/timing.toml`, bench `benches/timing.sp`): 51.73 by 7.65 um, one row of static CMOS gates
   (NMOS along the bottom, PMOS along the top, four Metal2 channel tracks between, Metal4 for the nets that run far);
   CLK, RE and WE on Metal4 at the left edge; READ, RSUPB and WRITEB on Metal3 up its top edge toward the decoder;
   WRITE, VDD and VSS on Metal1 at the right edge, meeting the first write driver's rails by abutment; RSTR and DET on
   Metal4 at the right edge for the replica. Its width is RSUPB's gate: CLK's NMOS in 5 fingers and ACC's two series
   devices in 13 each (R25). Row `clk_to_read`: CLK 50% from a kit `sg13g2_buf_2` to READ 50% with the decoder's five
-  NAND3 inputs and the wire; at most 0.25 ns: @@TIM@@ ns. The drawing's CLK wiring (24 fF) makes it slower than the
+  NAND3 inputs and the wire; at most 0.25 ns: 0.152 / 0.235 / 0.116 / 0.188 / 0.194 (run O) ns. The drawing's CLK wiring (24 fF) makes it slower than the
   schematic's (178 ps at ss_cold).
 
 The write driver's and the timing block's configurations each plant a layout fault that DRC catches (the block drawn
