@@ -305,7 +305,11 @@ Rows still open are in ``signoff/pending``. The minor notes of the review follow
        mismatch's 0.24 ns spread of READ's end (2.88 to 3.12 ns at ss_cold, 50 samples) 0.39 ns is left of the
        6 ns high phase. The read margin with mismatch at least 43.6% (ff_hot) to 54.7% (ss_cold): above the 20%
        budget by the floor that RBLB's route sets, 48.9% nominal at ff_hot with no lag at all. ``make lowtime`` on
-       commit ee821c2: the replica resets in 1.2 ns at most at every corner and crossing (tCKL 3.5 ns).
+       commit ee821c2: the replica resets in 1.2 ns at most at every corner and crossing (tCKL 3.5 ns). With every
+       block drawn (run O) the margin is smaller: READ ends 4.67 ns after the rise under the step and RWL and RDL fall
+       0.43 ns before the clock's fall; READ's end spreads 0.41 ns over the 50 samples at ss_cold (2.99 to 3.40 ns,
+       the latest 0.27 ns after the nominal 3.13 ns), which leaves 0.16 ns from the nominal, 0.02 ns with the whole
+       spread: tCKH 6 ns holds with little room (the datasheet says so).
 
 Minor notes
 -----------
