@@ -11,17 +11,17 @@ Area             : every block drawn as a leaf: column 315.2 um2 (5.50 x 57.31 u
                    block 395.7 um2 (51.73 x 7.65 um); the macro is not assembled yet (see Physical layout)
 ```
 
-Every figure below names the run that made it and its source. Run **L** is `.ci/run` on a clean clone of commit
-`8e5cb17` (2026-12-26), which runs `signoff run signoff/linebuffer.toml` (ends `SIGNOFF OPEN`),
-`signoff run signoff/column.toml` and `signoff run signoff/replica.toml` (both end `SIGNOFF PASS`); its figures are
-typed from its `values.csv` and its benches' logs, as README.md gives them (run M, the same on a clean clone held to
-two cores, is README.md's). "Extracted column and replica" means the drawn column's and the drawn replica's Magic
-extractions (capacitance only) simulated with the decoder, write drivers and timing block as schematics with wire
-loads from the drawing; signoff's own `values.csv` calls such a run 'schematic', since the leaf cells under the drawn
-blocks are listed as schematics. Run **K** (commit `4b0373a`) is the same on the stage-4 design, whose replica was a
-schematic; a figure that names it is from that design. "Model" is the real-number SystemVerilog model
-(`model/linebuffer.sv`), characterised at each corner from block runs (`model/characterise.py`) by the `model` bench
-of run L. Records outside CI name their own make target and commit.
+Every figure below names the run that made it and its source. Run **O** is `.ci/run` on a clean clone of commit
+`6892c4f` (2026-12-26), which runs `signoff run` on `signoff/linebuffer.toml` (ends `SIGNOFF OPEN`) and on the drawn
+blocks' own configurations `column`, `replica`, `decoder`, `wdriver` and `timing` (each ends `SIGNOFF PASS`); its
+figures are typed from its `values.csv` and its benches' logs, as README.md gives them. "Every drawn block
+extracted" means that every block (the column, the replica, the decoder's seven slices, the write driver and the
+timing block) is simulated from its Magic extraction (capacitance only), with the wires between the blocks typed
+from the drawn pitches; signoff's own `values.csv` calls such a run 'schematic', since the leaf cells under the drawn
+blocks are listed as schematics. Run **L** (commit `8e5cb17`) is the same with the periphery as schematics; a figure
+that names it is from that design. "Model" is the real-number SystemVerilog model (`model/linebuffer.sv`),
+characterised at each corner from block runs (`model/characterise.py`) by the `model` bench of run O. Records
+outside CI name their own make target and commit.
 
 ## Introduction
 
@@ -40,14 +40,15 @@ full switch read on every access and ends the read (READ) through a latch; a kee
 rails between reads.
 
 Features:
-- read access (clock to Q, worst switch read, whole macro, extracted column and replica) 0.849 to 1.910 ns over the
-  five corners (run L), limit 3.5 ns;
-- every read right under a 120 mV supply step at the 3.5 ns sample (run L; bounced clock to Q at most 2.765 ns);
+- read access (clock to Q, worst switch read, whole macro, every drawn block extracted) 0.847 to 1.956 ns over the
+  five corners (run O), limit 3.5 ns;
+- every read right under a 120 mV supply step at the 3.5 ns sample (run O; bounced clock to Q at most 2.808 ns);
 - self-timed read: one READ pulse a high phase, however long the clock stays high;
-- separate write bitlines: write 0.096 to 0.219 ns from wordline to cell (run L);
+- separate write bitlines: write 0.095 to 0.209 ns from wordline to cell (run O);
 - static outputs, held between reads; no precharge, no sense amplifier, no bitline equalisation;
-- switch read 2.474 pJ, hold read 1.558 pJ at tt; standby 1.112 uA at ff_hot, 1.32 V, 85 C, clock stopped low
-  (run L).
+- switch read 2.656 pJ, hold read 1.740 pJ at tt (run O); standby 1.092 uA at ff_hot, 1.32 V, 85 C, clock stopped
+  low (run O), and at most 1.138 uA with the clock stopped high after a read or a cycle without access
+  (`make standby-high`).
 
 ## Block diagram
 
@@ -156,12 +157,12 @@ the signal.
 
 | parameter | symbol | value | conditions, source and run |
 |---|---|---|---|
-| clock period, minimum | tCYC | 9.5 ns | tCKH + tCKL; every bench runs at it (benches/cycle.inc), run L |
-| clock high time, minimum | tCKH | 6 ns | the read must be over, RWL and RDL down, before the clock falls (R35). At ss_cold under the 120 mV step down at the clock edge, nominal, they fall 5.37 ns after the clock's rise (0.63 ns before its fall; `bounce`, run L); READ's end spreads over 0.24 ns across 50 mismatch samples at ss_cold without the step (2.88 to 3.12 ns, `mismatch`, run L); the two together, 5.61 ns, leave 0.39 ns. At the other corners the lines fall at least 2.06 ns before the clock. Shorter high times were not run |
-| clock low time, minimum | tCKL | 3.5 ns | the replica back within 10% of its reset rails: 1.2 ns at ss_cold, at ss, 85 C, 1.08 V and with ss_cold's best-case passives, 1.0 ns or less (the sweep's end) at the other corners and crossings, commit ee821c2 (`make lowtime`, doc/runs/lowtime.txt, extracted column and replica); in run L every mismatch run at the 3.5 ns low phase had the replica within 0.007% of its rails before each rise |
+| clock period, minimum | tCYC | 9.5 ns | tCKH + tCKL; every bench runs at it (benches/cycle.inc), run O |
+| clock high time, minimum | tCKH | 6 ns | the read must be over, RWL and RDL down, before the clock falls (R35). At ss_cold under the 120 mV step down at the clock edge, nominal, they fall 5.57 ns after the clock's rise (0.43 ns before its fall; `bounce`, run O); READ's end spreads over 0.41 ns across 50 mismatch samples at ss_cold without the step (2.99 to 3.40 ns, `mismatch`, run O), the latest 0.27 ns after the nominal (3.13 ns): 0.16 ns is left counted from the nominal, 0.02 ns with the whole spread. At the other corners the lines fall at least 1.92 ns before the clock. Shorter high times were not run |
+| clock low time, minimum | tCKL | 3.5 ns | the replica back within 10% of its reset rails: 1.2 ns at ss_cold, at ss, 85 C, 1.08 V and with ss_cold's best-case passives, 1.0 ns or less (the sweep's end) at the other corners and crossings, commit ee821c2 (`make lowtime`, doc/runs/lowtime.txt, extracted column and replica); in run O every mismatch run at the 3.5 ns low phase had the replica within 0.01% of its rails before each rise; the low-phase sweep was not run again on the drawn periphery, whose RSUPB gate adds ACC's rise to the low phase |
 | input setup to the clock's rise | tSU | 0.2 ns | least setup that still read right: -0.2 ns (ss_cold) to 0 ns (ff_hot), commit ee821c2, from a sweep of the inputs' time at a 5 ns low phase (`make lowtime`); the benches give 2.4 ns |
-| input hold after the clock's fall | tH | 1 ns | the benches' setting (inputs change 1 ns after the fall in every bench, run L); the least hold was not measured. No input may change while the clock is high. |
-| clock to Q, worst switch read | tCQ | 3.5 ns max | at each corner in the table below (run L, extracted column and replica) |
+| input hold after the clock's fall | tH | 1 ns | the benches' setting (inputs change 1 ns after the fall in every bench, run O); the least hold was not measured. No input may change while the clock is high. |
+| clock to Q, worst switch read | tCQ | 3.5 ns max | at each corner in the table below (run O, every drawn block extracted) |
 
 The model's access times (`model_clk_to_q_ns`, and Q rising and falling apart: `model_clk_to_q_rise_ns`,
 `model_clk_to_q_fall_ns`) are in the corner table below. A switch read whose Q falls is the slow one at every corner
@@ -209,128 +210,132 @@ run at that corner.
 
 | figure | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | source | run |
 |---|---|---|---|---|---|---|---|---|
-| clock to Q, worst switch read, whole macro (read_access), ns | <= 3.5 | 1.176 | 1.910 | 0.8488 | 1.525 | 1.505 | extracted column and replica | L |
-| clock to Q, slow corner (read_access_slow, stretch), ns | <= 2.5 | - | 1.910 (met) | - | - | - | extracted column and replica | L |
-| clock to Q under a 120 mV step down at the clock edge (bounce), ns |  | 1.437 | 2.765 | 0.948 | 1.961 | 2.031 | extracted column and replica | L |
-| clock to Q, model, ns (model_clk_to_q_ns) |  | 1.177 | 1.916 | 0.847 | 1.524 | 1.508 | model | L |
-| clock to Q rising, model, ns (model_clk_to_q_rise_ns) |  | 0.674 | 1.099 | 0.488 | 0.870 | 0.864 | model | L |
-| clock to Q rising, whole macro, ns (the model bench's transistor run) |  | 0.6755 | 1.096 | 0.4922 | 0.8735 | 0.8636 | extracted column and replica | L |
-| clock to Q falling, model, ns (model_clk_to_q_fall_ns) |  | 1.177 | 1.916 | 0.847 | 1.524 | 1.508 | model | L |
-| clock to Q falling, whole macro, ns (the model bench's transistor run) |  | 1.176 | 1.910 | 0.8488 | 1.525 | 1.505 | extracted column and replica | L |
-| model against transistors, read access (model_agreement), % | <= 10 | 0.2221 | 0.3089 | 0.8533 | 0.4007 | 0.2127 | model and extracted column and replica | L |
-| model's clock to Q at ss_cold (model_read_access, the project's own row), ns | <= 3.5 | - | 1.916 | - | - | - | model | L |
-| write, WWL 50% to cell crossing (write_time), ns | <= 1.5 | 0.1396 | 0.2186 | 0.0959 | 0.1907 | 0.1684 | extracted column and replica | L |
-| bits read wrong, checkerboard and inverse (function), bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted column and replica | L |
-| unselected write wordline, highest (macro), mV |  | 139.0 | 126.9 | 162.9 | 136.9 | 120.3 | extracted column and replica | L |
-| read pair from its rails before a switch (bounce's access pattern), mV |  | 0.14 | 0 | 3.59 | 1.27 | 0 | extracted column and replica | L |
-| switch read energy (read_energy), pJ | <= 3 | 2.474 | - | - | - | - | extracted column and replica | L |
-| hold read over switch read (hold_energy_ratio, stretch) | <= 0.30 | 0.6295 (missed) | - | - | - | - | extracted column and replica | L |
-| switch read energy, model, pJ (model_switch_read_pj) |  | 2.543 | 1.990 | 3.349 | 2.101 | 2.000 | model | L |
-| hold read energy, model, pJ (model_hold_read_pj) |  | 1.636 | 1.265 | 2.144 | 1.333 | 1.295 | model | L |
-| write energy, 16 bitline pairs toggled, model, pJ (model_write_pj) |  | 2.020 | 1.553 | 2.590 | 1.651 | 1.592 | model | L |
-| standby current, clock stopped low (standby_leakage), uA | <= 1.2 | - | - | 1.112 | - | - | extracted column and replica | L |
-| standby current, model, uA (model_standby_ua) |  | 0.02157 | 0.001583 | 0.8980 | 0.1528 | 0.008160 | model | L |
-| mismatch: wrong data out (mismatch_read), bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted column and replica | L |
-| mismatch: stored bits changed (mismatch_flips), bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted column and replica | L |
-| mismatch: RWL 50% to read pair crossing (mismatch_delay), ns | <= 1.5 | 0.3637 | 0.6337 | 0.2681 | 0.5355 | 0.4461 | extracted column and replica | L |
-| mismatch: read margin, RDL's fall after the rising line's 0.9 VDD, least, ns |  | 0.583 | 1.013 | 0.418 | 0.771 | 0.717 | extracted column and replica | L |
-| mismatch: read margin over the switch's time, least, % | >= 20 (budget) | 47.0 | 54.7 | 43.6 | 49.4 | 46.7 | extracted column and replica | L |
-| mismatch: READ's end after the clock's rise, ns (R12, R35) |  | 1.82..1.95 | 2.88..3.12 | 1.35..1.43 | 2.31..2.48 | 2.28..2.44 | extracted column and replica | L |
-| mismatch: RDL 50% less RWL 50% at the far column, rise / fall, ps (R18) |  | -44..-56 / -54..-79 | -70..-88 / -84..-140 | -33..-43 / -28..-54 | -58..-72 / -52..-98 | -59..-72 / -74..-127 | extracted column and replica | L |
-| bounce: READ's end after the clock's rise, without / with the step, latest, ns (R35) |  | 1.863 / 2.316 | 2.952 / 4.505 | 1.391 / 1.586 | 2.372 / 3.090 | 2.333 / 3.263 | extracted column and replica | L |
-| bounce: the read row's RWL and RDL fall before the clock's fall, least, ns (R35) |  | 3.204 | 0.631 | 4.088 | 2.303 | 2.062 | extracted column and replica | L |
-| bounce: bits read wrong (bounce_read), bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted column and replica | L |
-| bounce: growth of clock to Q (bounce_growth), % | <= 35 | 22.20 | 44.74 (missed) | 11.69 | 28.63 | 34.96 | extracted column and replica | L |
-| read margin, nominal, over the switch's time (read_margin_nominal, the project's own row), % | >= 20 | - | - | 55.46 | - | - | extracted column and replica | L |
-| RWL 50% to read pair crossing, column alone (rwl_to_cross, signoff/column.toml), ns | <= 1.5 | 0.329 | 0.542 | 0.250 | 0.474 | 0.396 | extracted column | L |
-| RWL 50% to DET 50%, replica alone (rwl_to_det, signoff/replica.toml), ns | <= 2.0 | 1.126 | 1.731 | 0.863 | 1.430 | 1.355 | extracted replica | L |
+| clock to Q, worst switch read, whole macro (read_access), ns | <= 3.5 | 1.183 | 1.956 | 0.8465 | 1.543 | 1.533 | every drawn block extracted | O |
+| clock to Q, slow corner (read_access_slow, stretch), ns | <= 2.5 | - | 1.956 (met) | - | - | - | every drawn block extracted | O |
+| clock to Q under a 120 mV step down at the clock edge (bounce), ns |  | 1.449 | 2.808 | 0.942 | 1.974 | 2.050 | every drawn block extracted | O |
+| clock to Q, model, ns (model_clk_to_q_ns) |  | 1.207 | 1.992 | 0.855 | 1.563 | 1.559 | model | O |
+| clock to Q rising, model, ns (model_clk_to_q_rise_ns) |  | 0.709 | 1.185 | 0.499 | 0.916 | 0.922 | model | O |
+| clock to Q rising, whole macro, ns (the model bench's transistor run) |  | 0.691 | 1.152 | 0.4936 | 0.897 | 0.8973 | every drawn block extracted | O |
+| clock to Q falling, model, ns (model_clk_to_q_fall_ns) |  | 1.207 | 1.992 | 0.855 | 1.563 | 1.559 | model | O |
+| clock to Q falling, whole macro, ns (the model bench's transistor run) |  | 1.183 | 1.956 | 0.8464 | 1.543 | 1.533 | every drawn block extracted | O |
+| model against transistors, read access (model_agreement), % | <= 10 | 2.605 | 2.900 | 1.094 | 2.118 | 2.753 | model and every drawn block extracted | O |
+| model's clock to Q at ss_cold (model_read_access, the project's own row), ns | <= 3.5 | - | 1.992 | - | - | - | model | O |
+| write, WWL 50% to cell crossing (write_time), ns | <= 1.5 | 0.1320 | 0.2093 | 0.0945 | 0.1815 | 0.1633 | every drawn block extracted | O |
+| bits read wrong, checkerboard and inverse (function), bits | 0 | 0 | 0 | 0 | 0 | 0 | every drawn block extracted | O |
+| unselected write wordline, highest (macro), mV |  | 151.0 | 125.3 | 169.5 | 148.3 | 124.1 | every drawn block extracted | O |
+| read pair from its rails before a switch (bounce's access pattern), mV |  | 0.08 | 0 | 3.93 | 0.53 | 0 | every drawn block extracted | O |
+| switch read energy (read_energy), pJ | <= 3 | 2.656 | - | - | - | - | every drawn block extracted | O |
+| hold read over switch read (hold_energy_ratio, stretch) | <= 0.30 | 0.6552 (missed) | - | - | - | - | every drawn block extracted | O |
+| switch read energy, model, pJ (model_switch_read_pj) |  | 2.723 | 2.132 | 3.591 | 2.245 | 2.146 | model | O |
+| hold read energy, model, pJ (model_hold_read_pj) |  | 1.826 | 1.414 | 2.397 | 1.485 | 1.447 | model | O |
+| write energy, 16 bitline pairs toggled, model, pJ (model_write_pj) |  | 2.010 | 1.560 | 2.578 | 1.641 | 1.589 | model | O |
+| standby current, clock stopped low (standby_leakage), uA | <= 1.2 | - | - | 1.092 | - | - | every drawn block extracted | O |
+| standby current, model, uA (model_standby_ua) |  | 0.0200 | 0.001403 | 0.8786 | 0.1524 | 0.007313 | model | O |
+| mismatch: wrong data out (mismatch_read), bits | 0 | 0 | 0 | 0 | 0 | 0 | every drawn block extracted | O |
+| mismatch: stored bits changed (mismatch_flips), bits | 0 | 0 | 0 | 0 | 0 | 0 | every drawn block extracted | O |
+| mismatch: RWL 50% to read pair crossing (mismatch_delay), ns | <= 1.5 | 0.3536 | 0.5815 | 0.2639 | 0.5105 | 0.4257 | every drawn block extracted | O |
+| mismatch: read margin, RDL's fall after the rising line's 0.9 VDD, least, ns |  | 0.665 | 1.210 | 0.441 | 0.872 | 0.858 | every drawn block extracted | O |
+| mismatch: read margin over the switch's time, least, % | >= 20 (budget) | 54.6 | 67.4 | 46.0 | 56.8 | 57.2 | every drawn block extracted | O |
+| mismatch: READ's end after the clock's rise, ns (R12, R35) |  | 1.89..2.06 | 2.99..3.40 | 1.40..1.52 | 2.39..2.65 | 2.36..2.64 | every drawn block extracted | O |
+| mismatch: RDL 50% less RWL 50% at the far column, rise / fall, ps (R18) |  | -49..-61 / -63..-82 | -87..-104 / -119..-157 | -37..-44 / -34..-59 | -66..-77 / -59..-98 | -66..-78 / -89..-117 | every drawn block extracted | O |
+| bounce: READ's end after the clock's rise, without / with the step, latest, ns (R35) |  | 1.941 / 2.415 | 3.127 / 4.667 | 1.440 / 1.625 | 2.471 / 3.210 | 2.450 / 3.398 | every drawn block extracted | O |
+| bounce: the read row's RWL and RDL fall before the clock's fall, least, ns (R35) |  | 3.116 | 0.431 | 4.055 | 2.184 | 1.919 | every drawn block extracted | O |
+| bounce: bits read wrong (bounce_read), bits | 0 | 0 | 0 | 0 | 0 | 0 | every drawn block extracted | O |
+| bounce: growth of clock to Q (bounce_growth), % | <= 35 | 22.46 | 43.54 (missed) | 11.31 | 27.99 | 33.76 | every drawn block extracted | O |
+| read margin, nominal, over the switch's time (read_margin_nominal, the project's own row), % | >= 20 | - | - | 59.95 | - | - | every drawn block extracted | O |
+| RWL 50% to read pair crossing, column alone (rwl_to_cross, signoff/column.toml), ns | <= 1.5 | 0.326 | 0.538 | 0.248 | 0.470 | 0.393 | extracted column | O |
+| RWL 50% to DET 50%, replica alone (rwl_to_det, signoff/replica.toml), ns | <= 2.0 | 1.126 | 1.731 | 0.863 | 1.430 | 1.355 | extracted replica | O |
+| READ 50% to the far RWL and RDL 50%, decoder alone (read_to_far_rwl_rdl, signoff/decoder.toml), ns | <= 0.45 | 0.243 | 0.396 | 0.171 | 0.301 | 0.325 | extracted decoder slices | O |
+| WRITE 50% to WBL 50%, write driver alone (write_to_wbl, signoff/wdriver.toml), ns | <= 0.30 | 0.153 | 0.235 | 0.104 | 0.181 | 0.200 | extracted write driver | O |
+| CLK 50% to READ 50%, timing block alone (clk_to_read, signoff/timing.toml), ns | <= 0.25 | 0.152 | 0.235 | 0.116 | 0.188 | 0.194 | extracted timing block | O |
 
-The model's parameters at each corner, as run L's model bench wrote them (build/signoff/linebuffer/spec/model/
-CORNER/model.params, from the block decks model/decks/periphery.sp and column.sp, the column and the replica
-extracted). The last four are the datasheet's cycle, written beside them for the model's checks.
+The model's parameters at each corner, as run O's model bench wrote them (build/signoff/linebuffer/spec/model/
+CORNER/model.params, from the block decks model/decks/periphery.sp and column.sp, every drawn block extracted). The
+last four are the datasheet's cycle, written beside them for the model's checks.
 
 | parameter | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
 | vdd_v | 1.2 | 1.08 | 1.32 | 1.08 | 1.08 |
 | t_cycle_ns | 9.5 | 9.5 | 9.5 | 9.5 | 9.5 |
-| t_clk_rwl_ns | 0.3509 | 0.5467 | 0.259 | 0.4356 | 0.4506 |
-| t_rwl_q_rise_ns | 0.323 | 0.5525 | 0.2288 | 0.4342 | 0.4137 |
-| t_rwl_q_fall_ns | 0.8262 | 1.3697 | 0.588 | 1.0884 | 1.0571 |
+| t_clk_rwl_ns | 0.3896 | 0.6378 | 0.2735 | 0.4869 | 0.513 |
+| t_rwl_q_rise_ns | 0.3189 | 0.5467 | 0.2258 | 0.4288 | 0.4091 |
+| t_rwl_q_fall_ns | 0.8172 | 1.354 | 0.5814 | 1.076 | 1.046 |
 | t_rwl_q_hold_ns | 0 | 0 | 0 | 0 | 0 |
-| e_switch_rise_pj | 0.06718 | 0.05349 | 0.08872 | 0.05654 | 0.05229 |
-| e_switch_fall_pj | 0.04617 | 0.03717 | 0.06185 | 0.03937 | 0.03585 |
-| e_read_periphery_pj | 1.636 | 1.265 | 2.144 | 1.333 | 1.295 |
-| e_write_bit_pj | 0.04736 | 0.037 | 0.05754 | 0.03865 | 0.03742 |
-| e_write_periphery_pj | 1.262 | 0.9611 | 1.669 | 1.033 | 0.9937 |
-| e_nop_pj | 0.4083 | 0.3073 | 0.5699 | 0.3396 | 0.3164 |
-| p_leak_uw | 0.02588 | 0.00171 | 1.185 | 0.165 | 0.008813 |
+| e_switch_rise_pj | 0.06661 | 0.05305 | 0.08791 | 0.05602 | 0.0519 |
+| e_switch_fall_pj | 0.04563 | 0.03669 | 0.06124 | 0.03898 | 0.03545 |
+| e_read_periphery_pj | 1.826 | 1.414 | 2.397 | 1.485 | 1.447 |
+| e_write_bit_pj | 0.04531 | 0.03551 | 0.0553 | 0.03699 | 0.03587 |
+| e_write_periphery_pj | 1.285 | 0.9921 | 1.693 | 1.049 | 1.015 |
+| e_nop_pj | 0.1511 | 0.1177 | 0.2118 | 0.1302 | 0.12 |
+| p_leak_uw | 0.024 | 0.001516 | 1.16 | 0.1646 | 0.007898 |
 | t_high_min_ns | 6 | 6 | 6 | 6 | 6 |
 | t_low_min_ns | 3.5 | 3.5 | 3.5 | 3.5 | 3.5 |
 | t_setup_ns | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
 | t_hold_ns | 1 | 1 | 1 | 1 | 1 |
 
-The model's switch read at ff_hot (3.35 pJ) is above the 3 pJ that the specification sets at tt only. Its standby current is 0.898 uA at ff_hot against the transistors' 1.112 uA (`leakage`, after the adverse pattern, a 50 us idle): the model's idle current comes from 20 us idles of the two block decks and has no data pattern, so the transistor figure is the standby figure of this datasheet.
+The model's switch read at ff_hot (3.59 pJ) is above the 3 pJ that the specification sets at tt only. Its standby current is 0.879 uA at ff_hot against the transistors' 1.092 uA (`leakage`, after the adverse pattern, a 50 us idle): the model's idle current comes from 20 us idles of the two block decks and has no data pattern, so the transistor figure is the standby figure of this datasheet.
 
 ![the figures at each corner](corners.png)
 
 `doc/plots/corners.py` (`make plots`) draws clock to Q at each corner against its 3.5 ns limit, with the model's
 access time beside it where the run has it, and the energy per read at each corner from the model, with the
-transistors' switch and hold read at tt marked. The committed picture is drawn from run L's `values.csv` and its
+transistors' switch and hold read at tt marked. The committed picture is drawn from run O's `values.csv` and its
 model bench's logs (`make plots VALUES=... VALUES_RUN=...`).
 
 ## Energy and power
 
-Whole macro, tt, extracted column and replica, run L (`energy`: whole clock cycles, 8 checkerboard switch reads then
+Whole macro, tt, every drawn block extracted, run O (`energy`: whole clock cycles, 8 checkerboard switch reads then
 8 hold reads, the supply energy from the ideal source's own current):
 
 | access | energy per access | notes |
 |---|---|---|
-| switch read | 2.474 pJ | 2.252 pJ in the high phase, 0.222 pJ in the low phase (the replica's reset among it); limit 3 pJ |
-| hold read | 1.558 pJ | 0.630 of the switch read (stretch row 0.30: missed); about 0.5 pJ of it charges the read line drivers' switched supply, which cuts their leakage in standby (design review R22) |
-| write | 2.020 pJ (model) | all 16 write bitline pairs toggled; 1.262 pJ with none (`e_write_periphery`), 0.0474 pJ a toggled pair (`e_write_bit`): the model, run L; no transistor bench measures a write's energy |
+| switch read | 2.656 pJ | 2.321 pJ in the high phase, 0.335 pJ in the low phase (the replica's reset among it); limit 3 pJ |
+| hold read | 1.740 pJ | 0.655 of the switch read (stretch row 0.30: missed); part of it charges the line drivers' switched supply, which cuts their leakage in standby (design review R22) |
+| write | 2.010 pJ (model) | all 16 write bitline pairs toggled; 1.285 pJ with none (`e_write_periphery`), 0.0453 pJ a toggled pair (`e_write_bit`): the model, run O; no transistor bench measures a write's energy |
 
-In the kit macros' unit a switch read every cycle is 2.474 uW/MHz, 0.260 mW at the 9.5 ns period (arithmetic from
-run L's figure).
+In the kit macros' unit a switch read every cycle is 2.656 uW/MHz, 0.280 mW at the 9.5 ns period (arithmetic from
+run O's figure).
 
-Standby, clock stopped low, whole macro, ff_hot (1.32 V, 85 C), extracted column and replica, run L (`leakage`: 50 us idle after
-writes and reads, the mean current over the last 10 us, each block on its own supply ammeter): 1.112 uA after the
-adverse pattern (rows 0 to 14 one word, row 15 its inverse, read last), 1.052 uA after the checkerboard; the idle
-read pairs within 2.54 and 1.70 mV of their rails. Limit 1.2 uA, budget 1.14 uA.
+Standby, clock stopped low, whole macro, ff_hot (1.32 V, 85 C), every drawn block extracted, run O (`leakage`: 50 us
+idle after writes and reads, the mean current over the last 10 us, each block on its own supply ammeter): 1.092 uA
+after the adverse pattern (rows 0 to 14 one word, row 15 its inverse, read last), 1.035 uA after the checkerboard; the
+idle read pairs within 2.53 and 1.70 mV of their rails. Limit 1.2 uA, budget 1.14 uA.
 
 | block | adverse pattern, uA | checkerboard, uA |
 |---|---|---|
-| the 16 columns (cores, keepers, read stacks, output inverters) | 0.741 | 0.650 |
+| the 16 columns (cores, keepers, read stacks, output inverters) | 0.740 | 0.649 |
 | replica | 0.059 | 0.059 |
-| decoder and line drivers | 0.146 | 0.146 |
-| write drivers | 0.102 | 0.132 |
-| timing | 0.065 | 0.065 |
-| whole macro | 1.112 | 1.052 |
+| decoder and line drivers | 0.136 | 0.136 |
+| write drivers | 0.103 | 0.138 |
+| timing | 0.054 | 0.054 |
+| whole macro | 1.092 | 1.035 |
 
 With the clock stopped high after a read, or after a cycle with RE and WE low, 1.127 and 1.138 uA (the table under
 Operation). Other corners, from the model only (`model_standby_ua`,
-run L): 0.02157 uA (tt), 0.001583 uA (ss_cold), 0.8980 uA (ff_hot), 0.1528 uA (sf_hot), 0.008160 uA (fs_cold).
+run O): 0.0200 uA (tt), 0.00140 uA (ss_cold), 0.879 uA (ff_hot), 0.152 uA (sf_hot), 0.00731 uA (fs_cold).
 
 ## Mismatch and supply bounce
 
-Mismatch (`mismatch`, run L, extracted column and replica): one loaded column with the timing block, the decoder's
-lines, the replica and a write driver, mismatch in every device, 50 fixed-seed samples at each of the five corners,
-at the 3.5 ns low phase; both switch directions. In all 250 runs: no wrong data out and no stored bit changed; RWL
-50% to the pair's crossing at most 0.634 ns (ss_cold); the column's rising line at RDL's fall at least 97.85% of
-VDD, and RDL's fall at least 0.418 ns, 43.6% of the switch's time, after that line passed 0.9 VDD (ff_hot; the
-architecture's budget is 20%); the replica's lines and DONE within 0.007% of their reset rails before every rise;
-READ ended 2.88 to 3.12 ns after the clock's rise at ss_cold and 1.35 to 1.43 ns at ff_hot; RDL leads RWL at the far
-column at both edges, by 33 to 88 ps on the rise and 28 to 140 ps on the fall.
+Mismatch (`mismatch`, run O, every drawn block extracted): one loaded column with the timing block, the decoder's
+slices for rows 14 and 15, the replica and a write driver, mismatch in every device, 50 fixed-seed samples at each of
+the five corners, at the 3.5 ns low phase; both switch directions. In all 250 runs: no wrong data out and no stored
+bit changed; RWL 50% to the pair's crossing at most 0.582 ns (ss_cold); the column's rising line at RDL's fall at
+least 97.97% of VDD, and RDL's fall at least 0.441 ns, 46.0% of the switch's time, after that line passed 0.9 VDD
+(ff_hot; the architecture's budget is 20%); the replica's lines and DONE within 0.01% of their reset rails before
+every rise; READ ended 2.99 to 3.40 ns after the clock's rise at ss_cold and 1.40 to 1.52 ns at ff_hot; RDL leads RWL
+at the far column at both edges, by 37 to 104 ps on the rise and 34 to 157 ps on the fall.
 
-Supply bounce (`bounce`, run L, extracted column and replica): the whole macro's switch reads of the access pattern (each after a
-hold read), first without a step, then in six cases of a 120 mV step of 0.5 ns edges on the bench's ideal source,
-which reaches VDD through 1 ohm and 0.1 nH: the step starts at the clock edge, at RWL 50% or mid-fight, down or up,
-and ends at the clock's fall; two switch reads a case. The worst case at every corner is the step down at the clock
-edge. No bit read wrong at any corner at the 3.5 ns sample. Clock to Q bounced: 1.437 ns (tt), 2.765 (ss_cold),
-0.948 (ff_hot), 1.961 (sf_hot), 2.031 (fs_cold); it grows by 22.20%, 44.74%, 11.69%, 28.63% and 34.96% over the
-same corner without the step, against a limit of 35%: missed at ss_cold (out of reach for this read path: three
-recorded attempts, doc/attempts/, named in the lock). Under the step READ ends at most 4.51 ns after the clock's rise
-at ss_cold, and the read row's RWL and RDL fall 0.63 ns before the clock's fall (the high phase's minimum above). At ss, -40 C every segment of the read slows by 21 to 59% between a static 1.08 V and 0.96 V
-(`make segments`, doc/runs/segments.txt).
+Supply bounce (`bounce`, run O, every drawn block extracted): the whole macro's switch reads of the access pattern
+(each after a hold read), first without a step, then in six cases of a 120 mV step of 0.5 ns edges on the bench's
+ideal source, which reaches VDD through 1 ohm and 0.1 nH: the step starts at the clock edge, at RWL 50% or mid-fight,
+down or up, and ends at the clock's fall; two switch reads a case. The worst case at every corner is the step down at
+the clock edge. No bit read wrong at any corner at the 3.5 ns sample. Clock to Q bounced: 1.449 ns (tt), 2.808
+(ss_cold), 0.942 (ff_hot), 1.974 (sf_hot), 2.050 (fs_cold); it grows by 22.46%, 43.54%, 11.31%, 27.99% and 33.76% over
+the same corner without the step, against a limit of 35%: missed at ss_cold (out of reach for this read path: three
+recorded attempts, doc/attempts/, named in the lock). Under the step READ ends at most 4.67 ns after the clock's rise
+at ss_cold, and the read row's RWL and RDL fall 0.43 ns before the clock's fall (the high phase's minimum above). At
+ss, -40 C every segment of the read slows by 16 to 74% between a static 1.08 V and 0.96 V (`make segments`,
+doc/runs/segments.txt, commit 48fd9d2).
 
 ## Physical layout
 
@@ -339,9 +344,9 @@ from the cell and the column pull-up circuit that `layout/cells.tcl` draws). The
 array with rows mirrored in pairs and a substrate tie and an n-well tie in every row pair, and the column pull-up
 circuit with its output inverters below row 0. The 6T core sits between the read bitlines, cross-coupled locally on
 poly; the read stacks run vertically on the cell's edges, their bitline drains shared by two mirrored rows; bitlines
-on Metal2, wordlines on Metal3 strapped on the column's axis; every port labelled on metal. Run L (`signoff run
+on Metal2, wordlines on Metal3 strapped on the column's axis; every port labelled on metal. Run O (`signoff run
 signoff/column.toml`): zero errors in the kit's KLayout DRC deck, an LVS match (173 devices, 38 ports).
-`layout/rules.py` on the column's GDS (run L): the farthest point of an N+ area outside NWell from a substrate tie
+`layout/rules.py` on the column's GDS (run O): the farthest point of an N+ area outside NWell from a substrate tie
 1.985 um (LU.b, limit 20 um); no line wide enough for the wide-metal spacing rules.
 
 The replica, at the far end of the read wordlines: sixteen cells of the same drawing with their write port tied (the
@@ -363,7 +368,7 @@ placed as one macro: its layout, LEF and area are the next stage.
 |---|---|---|
 | cell pitch | 5.10 x 3.05 um | drawn |
 | column on pitch | 5.10 x 57.12 um | drawn |
-| column, drawn extent | 5.50 x 57.31 um, 315.2 um2 (`column.area_um2`) | drawn, run L |
+| column, drawn extent | 5.50 x 57.31 um, 315.2 um2 (`column.area_um2`) | drawn, run O |
 | replica on pitch | 5.10 x 65.16 um (the column's 57.12 and a 7.85 um band) | drawn |
 | replica, drawn extent | 5.50 x 65.16 um, 355.6 um2 (`replica.area_um2`) | drawn, commit 0bb224c |
 | 16 data columns and the replica on pitch | 86.7 um wide; 4,661 um2 for the 16 columns | arithmetic from the pitch; not drawn as one |
@@ -372,12 +377,12 @@ placed as one macro: its layout, LEF and area are the next stage.
 | the switches, read predecode NAND3, NAND2, inverter | 10.90, 3.30, 2.25 and 1.65 um wide, 8.32 um tall (90.7, 27.5, 18.7, 13.7 um2) | drawn, run N |
 | write driver | 5.10 x 7.24 um, 40.1 um2 | drawn, run N |
 | timing block | 51.73 x 7.65 um, 395.7 um2 | drawn, run N |
-| RBL, RBLB wiring | 8.53, 8.41 fF | extracted (capacitance only, all coupling to ground) |
-| RBL, RBLB whole load | 17.60, 17.47 fF | the extraction's wiring and devices, ss_cold (benches/rblload.py, doc/runs/segments.txt) |
+| RBL, RBLB wiring | 8.34, 8.22 fF | extracted (capacitance only, all coupling to ground), commit 48fd9d2 |
+| RBL, RBLB whole load | 17.40, 17.28 fF | the extraction's wiring and devices, ss_cold (benches/rblload.py, doc/runs/segments.txt, commit 48fd9d2) |
 | WBL, WBLB wiring | 12.12, 12.41 fF | extracted, commit 51aed35 |
-| a column's segment of RWL, WWL, RDL | 2.23, 1.67, 3.76 fF | extracted |
+| a column's segment of RWL, WWL, RDL | 2.23, 1.67, 3.76 fF | extracted, commit 4b0373a (the wordlines and RDL are unchanged since) |
 | replica's RBL, RBLB wiring | 9.63, 6.80 fF | extracted, commit 0bb224c |
-| replica, `rwl_to_det` (RWL 50% to DET 50%, alone) | 1.126 (tt), 1.731 (ss_cold), 0.863 (ff_hot), 1.430 (sf_hot), 1.355 (fs_cold) ns, budget 2.0 ns | extracted, commit 0bb224c |
+| replica, `rwl_to_det` (RWL 50% to DET 50%, alone) | 1.126 (tt), 1.731 (ss_cold), 0.863 (ff_hot), 1.430 (sf_hot), 1.355 (fs_cold) ns, budget 2.0 ns | extracted, run O |
 
 ![the drawn column](column_layout.png)
 
@@ -403,25 +408,28 @@ and a write driver.
 | layout of each block | `layout/column.tcl`, `layout/replica.tcl`, `layout/decoder_rows.tcl`, `layout/decoder_pre.tcl`, `layout/wdriver.tcl`, `layout/timing.tcl` (Magic, `make layout`) | every block drawn as a leaf; their extractions are what every bench simulates |
 | real-number model | `model/linebuffer.sv` | the macro's pins at logic speed: each read's Q edges at t_clk_rwl + t_rwl_q of the bit's direction (no edge on a hold bit), energy per access by switching bits, toggled write bitlines and the periphery, leakage while the clock is stopped; a parameter file per corner (`+params=PATH`, written by `model/characterise.py`); RE = WE = 1 is a write with a warning; an X on a pin, an input moving inside the high phase or its setup and hold, and a short high or low phase are flagged as `linebuffer: VIOLATION` and make what they spoil X |
 
-The model agrees with the whole macro's transistors within 0.86% on the read access at every corner (run L, the
+The model agrees with the whole macro's transistors within 2.90% on the read access at every corner (run O, the
 `model_agreement` row). Its testbench (`make model-test`) checks it against a reference memory with a fixed seed.
 
 ## Records from the model
 
-Records too long for CI come from the model (`make model-records`, doc/runs/model_records.txt); the committed record
-was made on commit 07462fc with the parameters of run H (`.ci/run` on a clean clone of commit 47862d0), on the stage 3 design (its read access 2.654 ns at ss_cold), and
-was not made again on this design; every figure there is the model's, and no transistor run is made: every address
-pair and data pattern read right; a line of the image sensor's energy (49.6 pJ a line at tt for a 10 us line time on
-that design); the 64-row option's estimate (4.82 ns at ss_cold on the stage 3 decoder's terms).
+Records too long for CI come from the model (`make model-records`, doc/runs/model_records.txt, with the parameters of
+run O, every drawn block extracted); every figure there is the model's, and no transistor run is made: every address
+pair and data pattern read right (worst access 1.992 ns at ss_cold); a line of the image sensor's energy (62.5 pJ a
+line at tt for a 10 us line time); the 64-row option's estimate (3.48 ns at ss_cold and 3.62 pJ at tt; its decode
+allowance is still the record script's for the stage 3 NOR3 path, not this decoder's).
 
 ## Not met, and not done
 
-From signoff/pending (run L):
-- `bounce_growth`: 44.74% at ss_cold against 35%, the step down at the clock edge (34.96% at fs_cold, met); out of
+From signoff/pending (run O):
+- `bounce_growth`: 43.54% at ss_cold against 35%, the step down at the clock edge (33.76% at fs_cold, met); out of
   reach for this read path: three recorded attempts on the stage-4 design made the read faster and never the growth
   smaller (doc/attempts/), named in the lock.
-- Stretch row, printed and gating nothing: `hold_energy_ratio` 0.630 against 0.30.
-- No longer pending: `ci_budget`. Run M, `.ci/run` on a clean clone of commit de8eb93 held to two cores, took 96.9
-  minutes, its simulations 180 core-minutes by CI's own line (README.md).
+- Stretch row, printed and gating nothing: `hold_energy_ratio` 0.655 against 0.30.
+- `ci_budget`: the sign-off run's simulations sum 294 core-minutes (run O), against about 180; held to two cores CI
+  takes longer than the 110 minutes planned (README.md). The drawn leaves' extractions carry every finger as a device.
+- `read_to_rwl_after_r25`: READ to the far RWL at ss_cold in the Q-rising read 371.0 ps against 362.8 ps before the
+  line drivers' switches followed the access (`make segments`).
 - Not measured anywhere: the input pins' capacitance, the least input hold time, a clock high time under 6 ns, a
-  write's energy on transistors (the model's only), the layout of anything but the column and the replica.
+  write's energy on transistors (the model's only), the shortest low phase on the drawn periphery (`make lowtime` is
+  from commit ee821c2), the assembled macro (its layout, LEF, area and whole-macro run: the next stage).
