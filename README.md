@@ -61,8 +61,9 @@ only `bounce_growth` is open (out of reach, named so in the lock) and the stretc
 Both circuit faults are caught: the DET fault takes the read margin at ff_hot to 8.16%, the long read line PMOS the
 model's clock to Q at ss_cold to 3.674 ns. `column`, `replica`, `decoder`, `wdriver` and `timing` end `SIGNOFF PASS`,
 each with its planted fault caught. CI's sum: 294 core-minutes (macro 115, mismatch 80, bounce 41, model 35, leakage
-10, energy 9, the rest 4), against run M's 180 with the periphery schematic, on the same time points (macro 68,105,
-mismatch 374,493, bounce 23,873, model 65,404): each point costs about 1.6 times as much, since the drawn leaves'
+10, energy 9, the rest 4), against run M's 180 with the periphery schematic, on about the same time points (macro 68,105
+against run L's 72,288, mismatch 374,493 against 376,479, bounce 23,873 against 24,738, model 65,404 against
+64,018): each point costs about 1.6 times as much, since the drawn leaves'
 extractions carry every finger as a device (the decoder 1,166 devices against its schematic's 370). Run N, the same
 held to two cores on commit 4ead39f (the same circuits and benches), @@RUNN@@ `ci_budget` is open in
 `signoff/pending`.
@@ -304,9 +305,8 @@ hand-typed parameter file: the checkerboard, its inverse and random words at ran
 every Q against a reference memory and its timing against the parameters, the energy sum, no X on Q after the
 first read, and each flagged case planted once. `make model-records` (`model/records.py`) writes the records too
 long for CI from the model, with the parameters of a sign-off run: every address pair and data pattern, a sensor
-line with long idle, and the 64-row option's estimate (`doc/runs/model_records.txt`). That record is from run H (`.ci/run`
-on a clean clone of commit 47862d0), on the stage 3 design (its parameters and its 64-row decode allowance, the NOR3 path); it was not made again on this
-design.
+line with long idle, and the 64-row option's estimate (`doc/runs/model_records.txt`). The record is made with run O's parameters
+(every drawn block extracted); its 64-row section's decode allowance is still written for the stage 3 NOR3 path.
 
 ## Benches
 

@@ -171,10 +171,10 @@ The model's access times (`model_clk_to_q_ns`, and Q rising and falling apart: `
 ![switch read at tt](switch_read.png)
 
 The switch read at tt, nominal (no mismatch), from `benches/wave.sp` (`make plots`): one loaded column with the
-timing block, the decoder's lines for rows 14 and 15, the replica and a write driver (benches/onecol.inc), the column
-and the replica extracted. Row 15 holds 1 and row 14 holds 0; cycle 3 reads row 15, cycle 4 row 14 (Q falls: RBLB rises), cycle 5
-row 15 (Q rises: RBL rises). The picture is from `make plots` on commit de8eb93 (`signoff sim
-signoff/linebuffer.toml wave --corner tt`, the column and the replica extracted); the datasheet's clock-to-Q figures are the whole macro's (`bounce`'s run
+timing block, the decoder's slices for rows 14 and 15, the replica and a write driver (benches/onecol.inc), every
+drawn block extracted. Row 15 holds 1 and row 14 holds 0; cycle 3 reads row 15, cycle 4 row 14 (Q falls: RBLB
+rises), cycle 5 row 15 (Q rises: RBL rises). The picture is from `make plots` on commit dc63d06 (`signoff sim
+signoff/linebuffer.toml wave --corner tt`); the datasheet's clock-to-Q figures are the whole macro's (`bounce`'s run
 without bounce, below).
 
 ## Operating conditions
