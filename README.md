@@ -142,8 +142,9 @@ write; a real-number SystemVerilog model characterised from block runs at every 
 macro's transistors; a datasheet (`doc/datasheet.md`). `signoff run` ends `SIGNOFF PASS` on `column.toml`,
 `replica.toml`, `decoder.toml`, `wdriver.toml` and `timing.toml`, and `SIGNOFF OPEN` on `linebuffer.toml`: not signed
 off, since `bounce_growth` is missed at ss_cold (out of reach for this read path, three recorded attempts in
-`doc/attempts/`, named in the lock). Every unmet figure is listed in `signoff/pending`. Next: the macro assembled by
-abutment with its LEF (the leaves' ports sit on their edges at the pitches they meet; the predecoders and the
+`doc/attempts/`, named in the lock). Every unmet figure is listed in `signoff/pending`, among them the sign-off run's
+time: with every block extracted it sums 294 core-minutes, so CI held to two cores no longer fits its 110 minutes
+(`ci_budget`). Next: the simulated netlists' cost, then the macro assembled by abutment with its LEF (the leaves' ports sit on their edges at the pitches they meet; the predecoders and the
 switches, 48.7 um in one row, need two rows beside the ccpc band, and the timing block is 51.7 by 7.65 um against the
 plan's 30 by 6), then 64 rows.
 
