@@ -39,9 +39,10 @@ XMn1 CLKB CLK VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
 * (RE and not WE and not DONE, or WE) is (RE and X, or WE): a write needs the switches either way.
 * RSUPB drives the header's gate (80u/0.20u) and the footer's inverter, about 125 fF.
 * ACC's device is the new one off in standby with the clock stopped high after a read or a deselected cycle (ACC
-* low, CLK's NMOS on above it). It is split in two in series, so that each off device has the other below it: a
-* single 12u/0.13u leaked 27 nA there, the two 26u/0.13u about 8 (ff_hot, the timing block alone, a scratch DC deck;
-* 16u at L 0.20u had leaked 87 nA in the whole macro's standby run, doc/design_notes.md). L 0.13u: an off lv NMOS
+* low, CLK's NMOS on above it). It is split in two in series, so that each off device has the other below it: the
+* timing block alone drew 27 nA more with the clock stopped high than low with a single 12u/0.13u device, 14 nA more
+* with two of 24u (ff_hot, a scratch DC deck of the block); 16u at L 0.20u had cost 87 nA in the whole macro's
+* standby run (doc/design_notes.md). L 0.13u: an off lv NMOS
 * leaks least at the shortest length on this kit (ff_hot, 1.32 V across it, a 1 um device: 1.88 nA/um at 0.13u,
 * 2.69 at 0.15u, 5.41 at 0.20u, 9.91 at 0.30u; an lv PMOS the other way, 4.26 nA/um at 0.13u and 1.01 at 0.20u).
 * CLK's NMOS 10u/0.13u, nearest the output so its rise finds the stack's nodes at VSS: the three in series pull RSUPB
