@@ -893,8 +893,8 @@ Fix: RSUPB = NAND(CLK, ACC), ACC = RE and not DONE, or WE (cells/timing.spice), 
         (commit 67f8de7, standby decks at ff_hot, scratch runs).
       Kept: ACC's device split in two in series, 26u/0.13u each, CLK's 10u/0.13u (each off device has the other
       below it); the PMOS 0.8u and 0.6u; WRITE's PMOS 10.5u/0.20u (8.8u/0.15u leaked about twice as much) and
-      RSTR's 1.6u/0.20u. The timing block alone leaks 60 to 66 nA in the clock-high states against 147 to 152 nA
-      with ACC's 16u/0.20u (scratch DC deck, ff_hot).
+      RSTR's 1.6u/0.20u. The timing block's share of the standby, after a read and after a deselected cycle: 64 and
+      68 nA (doc/runs/standby_high.txt) against 148 and 152 nA with ACC's 16u/0.20u (scratch standby runs, ff_hot).
 Shown by: make standby-high (doc/runs/standby_high.txt), the four states at ff_hot; make segments (doc/runs/segments.txt)
       against its record on commit 4c9ce74 (doc/runs/segments_before_r25.txt).
 Then: the drawn two-device stack made the decoder's lines start later at 0.96 V: READ to the far RWL at ss and 0.96 V
