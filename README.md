@@ -65,8 +65,11 @@ each with its planted fault caught. CI's sum: 294 core-minutes (macro 115, misma
 against run L's 72,288, mismatch 374,493 against 376,479, bounce 23,873 against 24,738, model 65,404 against
 64,018): each point costs about 1.6 times as much, since the drawn leaves'
 extractions carry every finger as a device (the decoder 1,166 devices against its schematic's 370). Run N, the same
-held to two cores on commit 4ead39f (the same circuits and benches), @@RUNN@@ `ci_budget` is open in
-`signoff/pending`.
+held to two cores (`taskset -c 0,1`) on a clean clone of commit 4ead39f (the same circuits and benches), was 110
+minutes in when it had finished `macro`, `write` and `bounce` and 162 of `mismatch`'s 251 runs, with `energy`,
+`leakage`, `model` and the faults still to run: held to two cores CI takes well over 110 minutes (`ci_budget`, open
+in `signoff/pending`). Commits after 6892c4f change only the docs, the records, the plots, `signoff/pending` and one
+comment in `cells/timing.spice`.
 
 The project's own rows, run O: `read_margin_nominal` 59.95% at ff_hot (at least 20%); `model_read_access` 1.992 ns at
 ss_cold (at most 3.5 ns). The drawn blocks alone, each from its own configuration in run O, at tt / ss_cold / ff_hot /
