@@ -61,15 +61,12 @@ only `bounce_growth` is open (out of reach, named so in the lock) and the stretc
 Both circuit faults are caught: the DET fault takes the read margin at ff_hot to 8.16%, the long read line PMOS the
 model's clock to Q at ss_cold to 3.674 ns. `column`, `replica`, `decoder`, `wdriver` and `timing` end `SIGNOFF PASS`,
 each with its planted fault caught. CI's sum: 294 core-minutes (macro 115, mismatch 80, bounce 41, model 35, leakage
-10, energy 9, the rest 4), against run M's 180 with the periphery schematic, on about the same time points (macro 68,105
-against run L's 72,288, mismatch 374,493 against 376,479, bounce 23,873 against 24,738, model 65,404 against
-64,018): each point costs about 1.6 times as much, since the drawn leaves'
-extractions carry every finger as a device (the decoder 1,166 devices against its schematic's 370). Run N, the same
-held to two cores (`taskset -c 0,1`) on a clean clone of commit 4ead39f (the same circuits and benches), was 110
-minutes in when it had finished `macro`, `write` and `bounce` and 162 of `mismatch`'s 251 runs, with `energy`,
-`leakage`, `model` and the faults still to run: held to two cores CI takes well over 110 minutes (`ci_budget`, open
-in `signoff/pending`). Commits after 6892c4f change only the docs, the records, the plots, `signoff/pending` and one
-comment in `cells/timing.spice`.
+10, energy 9, the rest 4) against run M's 180: the time points are about run L's (macro 68,105 against 72,288), but
+each costs about 1.6 times as much, since the drawn leaves' extractions carry every finger as a device (the decoder
+1,166 devices against its schematic's 370). Run N, the same held to two cores on a clean clone of commit 4ead39f,
+had at 110 minutes finished `macro`, `write`, `bounce` and 162 of `mismatch`'s 251 runs, with `energy`, `leakage`,
+`model` and the faults still to run (`ci_budget`, in `signoff/pending`). Commits after 6892c4f change only the docs,
+the records, the plots, `signoff/pending` and one comment in `cells/timing.spice`.
 
 The project's own rows, run O: `read_margin_nominal` 59.95% at ff_hot (at least 20%); `model_read_access` 1.992 ns at
 ss_cold (at most 3.5 ns). The drawn blocks alone, each from its own configuration in run O, at tt / ss_cold / ff_hot /
