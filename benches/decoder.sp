@@ -26,15 +26,14 @@ Vclk CLK 0 pwl(0 0 4n 0 4.1n {vdd} 7n {vdd} 7.1n 0 10n 0 10.1n {vdd} 13n {vdd} 1
 Vreadb READB 0 pwl(0 0 0.2n 0 3.2n {vdd} 4.05n {vdd} 4.1n 0 5.5n 0 5.55n {vdd} 10.05n {vdd} 10.1n 0 11.5n 0
 + 11.55n {vdd})
 * the timing block's RSUPB gate and READ inverter (cells/timing.spice XMp23, XMp24, XMn23, XMn24, XMn30,
-* XMp22/XMn22) and
-* their wires; ACC, the NAND2's other input, high (a read's cycle)
+* XMp22/XMn22, with their drawn finger counts) and their wires; ACC, the gate's other input, high (a read's cycle)
 XMp23 RSUPB CLK VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XMp24 RSUPB VDD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMn23 RSUPB CLK n23 0 sg13_lv_nmos w=10.0u l=0.13u ng=5 m=1
 XMn24 n23 VDD n24 0 sg13_lv_nmos w=26.0u l=0.13u ng=13 m=1
 XMn30 n24 VDD 0 0 sg13_lv_nmos w=26.0u l=0.13u ng=13 m=1
-XMp22 READ READB VDD VDD sg13_lv_pmos w=10.0u l=0.20u ng=2 m=1
-XMn22 READ READB 0 0 sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
+XMp22 READ READB VDD VDD sg13_lv_pmos w=10.0u l=0.20u ng=5 m=1
+XMn22 READ READB 0 0 sg13_lv_nmos w=2.0u l=0.13u ng=2 m=1
 Cw_rsupb RSUPB 0 10.37f
 Cw_read READ 0 10.37f
 * header and footer
