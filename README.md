@@ -66,7 +66,9 @@ each costs about 1.6 times as much, since the drawn leaves' extractions carry ev
 1,166 devices against its schematic's 370). Run N, the same held to two cores on a clean clone of commit 4ead39f,
 had at 110 minutes finished `macro`, `write`, `bounce` and 162 of `mismatch`'s 251 runs, with `energy`, `leakage`,
 `model` and the faults still to run (`ci_budget`, in `signoff/pending`). Commits after 6892c4f change only the docs,
-the records, the plots, `signoff/pending` and one comment in `cells/timing.spice`.
+the records, the plots, `signoff/pending`, one comment in `cells/timing.spice`, and the finger counts of the
+decoder bench's copy of the READ inverter (commit 7ccdd44: `signoff run signoff/decoder.toml` SIGNOFF PASS, 0.243 /
+0.397 / 0.171 / 0.301 / 0.325 ns, within 1 ps of run O's).
 
 The project's own rows, run O: `read_margin_nominal` 59.95% at ff_hot (at least 20%); `model_read_access` 1.992 ns at
 ss_cold (at most 3.5 ns). The drawn blocks alone, each from its own configuration in run O, at tt / ss_cold / ff_hot /
